@@ -1,0 +1,3 @@
+* bias (placeholder until the first cut lands)
+.subckt bias vdd vss
+.ends

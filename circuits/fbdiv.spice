@@ -1,0 +1,3 @@
+* fbdiv (placeholder until the first cut lands)
+.subckt fbdiv vdd vss
+.ends

@@ -1,0 +1,3 @@
+* outdiv (placeholder until the first cut lands)
+.subckt outdiv vdd vss
+.ends

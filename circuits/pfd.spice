@@ -1,0 +1,3 @@
+* pfd (placeholder until the first cut lands)
+.subckt pfd vdd vss
+.ends

@@ -1,0 +1,3 @@
+* preset (placeholder until the first cut lands)
+.subckt preset vdd vss
+.ends

@@ -1,0 +1,3 @@
+* pump (placeholder until the first cut lands)
+.subckt pump vdd vss
+.ends

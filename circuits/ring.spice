@@ -1,0 +1,3 @@
+* ring (placeholder until the first cut lands)
+.subckt ring vdd vss
+.ends
