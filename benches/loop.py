@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Closed BOWRA loop on transistors at one corner (signoff command bench)."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches" / "loop"
+MEASURE = ROOT / "build" / "cmake" / "meas" / "bowra-measure"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_REF = 100e6
+N = 10
+R_FILTER = 8e3
+FC_TARGET = 4.24e6
+PUMP_LEVELS_UA = [16.0 * 1.17 ** code for code in range(8)]
+
+# preset taps, ratiometric to vdd, values at 1.2 V
+TAP_MID = 0.575 / 1.2
+TAP_LOW = 0.40 / 1.2
+TAP_HIGH = 0.75 / 1.2
+
+T_RAMP = 100e-9
+T_CLOSE = 400e-9
+T_ENABLE = T_CLOSE + 5e-9
+T_RUN = 2300e-9
+T_WINDOW = 300e-9
+PHASE_STEP = 1e-9
+SETTLE_TOLERANCE = 20e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def spiceinit(folder):
+    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    body = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in body and "simulation(s) aborted" in body:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    return body
+
+
+def deck_head(title, vdd):
+    return "\n".join([
+        f"* {title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'circuits' / 'bowra_top.spice'}",
+        f".include {STDCELLS}",
+        f".param vdd={vdd}",
+    ]) + "\n"
+
+
+def measure(*args):
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing; build the measurement code first (make measure)")
+    result = subprocess.run([str(MEASURE), *map(str, args)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"bowra-measure {' '.join(map(str, args))}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+# ring frequency at one band and vctrl, as the controller's counts would see it
+def ring_frequencies(folder, vdd, points):
+    body = (BODY / "ring_probe.sp").read_text()
+    control = [".control", "set wr_singlescale"]
+    for index, (band, vctrl) in enumerate(points):
+        band2, band1, band0 = bits(band, 3)
+        control += [
+            f"alter vband2 dc={band2 * vdd}", f"alter vband1 dc={band1 * vdd}", f"alter vband0 dc={band0 * vdd}",
+            f"alter vvctrl dc={vctrl}",
+            "tran 10p 60n 0 10p",
+            f"meas tran t_first when v(ring_out)={vdd / 2} rise=10",
+            f"meas tran t_last when v(ring_out)={vdd / 2} rise=26",
+            f"echo probe {index} $&t_first $&t_last",
+            "destroy all",
+        ]
+    control += [".endc", ".end"]
+    log = ngspice(folder, "ring_probe", deck_head("ring probe", vdd) + body + "\n".join(control) + "\n")
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "probe":
+            first, last = float(words[2]), float(words[3])
+            found[int(words[1])] = 16.0 / (last - first)
+    if len(found) != len(points):
+        raise BenchError(f"ring probe measured {len(found)} of {len(points)} points; see {folder / 'ring_probe.log'}")
+    return [found[index] for index in range(len(points))]
+
+
+# band search and gain trim as the controller makes them
+def controller_choice(folder, vdd):
+    mids = ring_frequencies(folder, vdd, [(band, TAP_MID * vdd) for band in range(8)])
+    target = N * F_REF
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        if mids[trial] >= target:
+            band = trial
+    low, high = ring_frequencies(folder, vdd, [(band, TAP_LOW * vdd), (band, TAP_HIGH * vdd)])
+    kvco = (high - low) / ((TAP_HIGH - TAP_LOW) * vdd)
+    pump_needed = 2 * math.pi * N * FC_TARGET / (R_FILTER * kvco) * 1e6
+    code = min(range(8), key=lambda level: abs(math.log(PUMP_LEVELS_UA[level] / pump_needed)))
+    return band, code, kvco, mids
+
+
+def loop_deck(vdd, band, code, t_ref, t_stop, title):
+    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_enable": T_ENABLE, "t_ref": t_ref}
+    for name, value in zip(("band2", "band1", "band0"), bits(band, 3)):
+        params[name] = value
+    for name, value in zip(("code2", "code1", "code0"), bits(code, 3)):
+        params[name] = value
+    for name, value in zip(("n3", "n2", "n1", "n0"), bits(N, 4)):
+        params[name] = value
+    lines = [f".param {name}={value}" for name, value in params.items()]
+    control = [
+        ".control",
+        f"tran 20p {t_stop} 0 20p",
+        "wrdata waves.txt v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)",
+        ".endc",
+        ".end",
+    ]
+    return deck_head(title, vdd) + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    spiceinit(folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    band, code, kvco, mids = controller_choice(folder, vdd)
+
+    # first pass, open loop: where does the first fb edge fall after the divider restarts
+    ngspice(folder, "first_edge", loop_deck(vdd, band, code, 1e-9, T_ENABLE + 30e-9, "BOWRA loop, first fb edge"))
+    first = measure("edges", "--signal", "v(fb)", "--threshold", vdd / 2, "--from", T_ENABLE, folder / "waves.txt")
+    t_fb = first["first_rise_s"]
+
+    # second pass: ref leads that edge by the phase step
+    t_ref = (t_fb - PHASE_STEP) % (1 / F_REF)
+    t_stop = T_CLOSE + T_RUN
+    ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_ref, t_stop, "BOWRA closed loop"))
+    waves = folder / "waves.txt"
+
+    phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", vdd / 2, "--from", T_ENABLE,
+                    "--tolerance", SETTLE_TOLERANCE, "--hold", T_WINDOW, "--sequence", folder / "phase_error.txt", waves)
+    spur = measure("spur", "--signal", "v(clk_out)", "--threshold", vdd / 2, "--offset", F_REF,
+                   "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
+    supply = measure("average", "--signal", "i(vvdd)", "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
+    vctrl = measure("average", "--signal", "v(vctrl)", "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+
+    print(f"settle_ns = {phase['settle_ns'] + (T_ENABLE - T_CLOSE) * 1e9:.1f}")
+    print(f"settled = {phase['settled']:.0f}")
+    print(f"hold_pp_ps = {phase['hold_pp_ps']:.2f}")
+    print(f"spur_dbc = {spur['spur_dbc']:.1f}")
+    print(f"power_mw = {-supply['average'] * vdd * 1e3:.3f}")
+    print(f"static_offset_ps = {phase['final_ps']:.2f}")
+    print(f"vctrl_lock_v = {vctrl['average']:.4f}")
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
