@@ -17,6 +17,7 @@ measure: setup
 
 unit: measure
 	cd $(BUILD) && ctest --output-on-failure
+	bash benches/behavioural/run.sh test
 
 # the test command: unit tests, then sign-off whole on every configuration
 test: unit signoff
@@ -34,11 +35,16 @@ loop: measure
 	python3 scripts/plot_lock.py build/signoff/bowra.sim.loop/spec/loop/$(CORNER)/waves.txt doc/plots/lock_$(CORNER).png
 
 loop-behavioural:
-	bash benches/behavioural/run.sh
+	bash benches/behavioural/run.sh $(CORNER)
 
 plots: setup
 	signoff sim signoff/bowra.toml ring --corner $(CORNER)
 	python3 scripts/plot_tuning.py build/signoff/bowra.sim.ring/spec/ring/$(CORNER)/ring_tuning.txt doc/plots/tuning_$(CORNER).png
+
+# first jitter estimate from the ISF and .noise, recorded in doc/jitter_budget.rst
+jitter:
+	signoff sim signoff/bowra.toml jitter --corner slow
+	signoff sim signoff/bowra.toml jitter --corner tt
 
 clean:
 	rm -rf build

@@ -24,10 +24,9 @@ TAP_MID = 0.575 / 1.2
 TAP_LOW = 0.40 / 1.2
 TAP_HIGH = 0.75 / 1.2
 
-T_RAMP = 100e-9
-T_CLOSE = 400e-9
-T_ENABLE = T_CLOSE + 5e-9
-T_RUN = 2300e-9
+T_RAMP = 50e-9
+T_CLOSE = 200e-9
+T_RUN = 1000e-9
 T_WINDOW = 300e-9
 PHASE_STEP = 1e-9
 SETTLE_TOLERANCE = 20e-12
@@ -92,51 +91,53 @@ def bits(value, width):
 
 
 # ring frequency at one band and vctrl, as the controller's counts would see it
-def ring_frequencies(folder, vdd, points):
+def ring_frequencies(folder, vdd, points, name):
     body = (BODY / "ring_probe.sp").read_text()
-    control = [".control", "set wr_singlescale"]
+    control = [".control"]
     for index, (band, vctrl) in enumerate(points):
         band2, band1, band0 = bits(band, 3)
         control += [
             f"alter vband2 dc={band2 * vdd}", f"alter vband1 dc={band1 * vdd}", f"alter vband0 dc={band0 * vdd}",
             f"alter vvctrl dc={vctrl}",
-            "tran 10p 60n 0 10p",
-            f"meas tran t_first when v(ring_out)={vdd / 2} rise=10",
-            f"meas tran t_last when v(ring_out)={vdd / 2} rise=26",
+            "tran 20p 26n 0 20p",
+            f"meas tran t_first when v(ring_out)={vdd / 2} rise=6",
+            f"meas tran t_last when v(ring_out)={vdd / 2} rise=14",
             f"echo probe {index} $&t_first $&t_last",
             "destroy all",
         ]
     control += [".endc", ".end"]
-    log = ngspice(folder, "ring_probe", deck_head("ring probe", vdd) + body + "\n".join(control) + "\n")
+    log = ngspice(folder, name, deck_head("ring probe", vdd) + body + "\n".join(control) + "\n")
     found = {}
     for line in log.splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "probe":
             first, last = float(words[2]), float(words[3])
-            found[int(words[1])] = 16.0 / (last - first)
+            found[int(words[1])] = 8.0 / (last - first)
     if len(found) != len(points):
-        raise BenchError(f"ring probe measured {len(found)} of {len(points)} points; see {folder / 'ring_probe.log'}")
+        raise BenchError(f"ring probe measured {len(found)} of {len(points)} points; see {folder / (name + '.log')}")
     return [found[index] for index in range(len(points))]
 
 
 # band search and gain trim as the controller makes them
 def controller_choice(folder, vdd):
-    mids = ring_frequencies(folder, vdd, [(band, TAP_MID * vdd) for band in range(8)])
     target = N * F_REF
     band = 0
+    searched = []
     for bit in (4, 2, 1):
         trial = band | bit
-        if mids[trial] >= target:
+        (mid,) = ring_frequencies(folder, vdd, [(trial, TAP_MID * vdd)], f"search_{trial}")
+        searched.append((trial, mid))
+        if mid >= target:
             band = trial
-    low, high = ring_frequencies(folder, vdd, [(band, TAP_LOW * vdd), (band, TAP_HIGH * vdd)])
+    low, high = ring_frequencies(folder, vdd, [(band, TAP_LOW * vdd), (band, TAP_HIGH * vdd)], "trim")
     kvco = (high - low) / ((TAP_HIGH - TAP_LOW) * vdd)
     pump_needed = 2 * math.pi * N * FC_TARGET / (R_FILTER * kvco) * 1e6
     code = min(range(8), key=lambda level: abs(math.log(PUMP_LEVELS_UA[level] / pump_needed)))
-    return band, code, kvco, mids
+    return band, code, kvco, searched
 
 
-def loop_deck(vdd, band, code, t_ref, t_stop, title):
-    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_enable": T_ENABLE, "t_ref": t_ref}
+def loop_deck(vdd, band, code, t_ref, t_enable, t_stop, title):
+    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_enable": t_enable, "t_ref": t_ref}
     for name, value in zip(("band2", "band1", "band0"), bits(band, 3)):
         params[name] = value
     for name, value in zip(("code2", "code1", "code0"), bits(code, 3)):
@@ -146,7 +147,7 @@ def loop_deck(vdd, band, code, t_ref, t_stop, title):
     lines = [f".param {name}={value}" for name, value in params.items()]
     control = [
         ".control",
-        f"tran 20p {t_stop} 0 20p",
+        f"tran 25p {t_stop} 0 25p",
         "wrdata waves.txt v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)",
         ".endc",
         ".end",
@@ -160,20 +161,23 @@ def main():
     spiceinit(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    band, code, kvco, mids = controller_choice(folder, vdd)
+    band, code, kvco, searched = controller_choice(folder, vdd)
 
-    # first pass, open loop: where does the first fb edge fall after the divider restarts
-    ngspice(folder, "first_edge", loop_deck(vdd, band, code, 1e-9, T_ENABLE + 30e-9, "BOWRA loop, first fb edge"))
-    first = measure("edges", "--signal", "v(fb)", "--threshold", vdd / 2, "--from", T_ENABLE, folder / "waves.txt")
+    # first pass, loop open: where the first fb edge falls after the divider restarts
+    t_first_stop = T_CLOSE + 30e-9
+    ngspice(folder, "first_edge", loop_deck(vdd, band, code, 1e-9, t_first_stop + 1e-9, t_first_stop,
+                                            "BOWRA loop, first fb edge"))
+    first = measure("edges", "--signal", "v(fb)", "--threshold", vdd / 2, "--from", T_CLOSE, folder / "waves.txt")
     t_fb = first["first_rise_s"]
 
-    # second pass: ref leads that edge by the phase step
+    # second pass: the PFD wakes just before a ref edge that leads that fb edge by the phase step
+    t_enable = t_fb - PHASE_STEP - 3e-9
     t_ref = (t_fb - PHASE_STEP) % (1 / F_REF)
-    t_stop = T_CLOSE + T_RUN
-    ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_ref, t_stop, "BOWRA closed loop"))
+    t_stop = t_enable + T_RUN
+    ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_ref, t_enable, t_stop, "BOWRA closed loop"))
     waves = folder / "waves.txt"
 
-    phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", vdd / 2, "--from", T_ENABLE,
+    phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", vdd / 2, "--from", t_enable,
                     "--tolerance", SETTLE_TOLERANCE, "--hold", T_WINDOW, "--sequence", folder / "phase_error.txt", waves)
     spur = measure("spur", "--signal", "v(clk_out)", "--threshold", vdd / 2, "--offset", F_REF,
                    "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
@@ -183,8 +187,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
 
-    print(f"settle_ns = {phase['settle_ns'] + (T_ENABLE - T_CLOSE) * 1e9:.1f}")
-    print(f"settled = {phase['settled']:.0f}")
+    print(f"settle_ns = {phase['settle_ns']:.1f}")
     print(f"hold_pp_ps = {phase['hold_pp_ps']:.2f}")
     print(f"spur_dbc = {spur['spur_dbc']:.1f}")
     print(f"power_mw = {-supply['average'] * vdd * 1e3:.3f}")
@@ -194,6 +197,10 @@ def main():
     print(f"code = {code}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"cpu_s = {cpu:.0f}")
+
+    if not phase["settled"]:
+        raise BenchError(f"the phase error had not settled within {SETTLE_TOLERANCE * 1e12:.0f} ps of its final value "
+                         f"by the end of the {T_RUN * 1e9:.0f} ns run; see {folder / 'phase_error.txt'}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,168 @@
-* pump (placeholder until the first cut lands)
-.subckt pump vdd vss
-.ends
+* pump: current-steering charge pump, geometric code, op-amp trimmed up current
+.subckt pump vdd vss up upb dn dnb en code2 code1 code0 iref_pump iref_amp out
+
+* code decoder to thermometer enables, active low
+xdec code2 code1 code0 t1b t2b t3b t4b t5b t6b t7b vdd vss pump_decoder
+xenb en enb vdd vss pump_inv
+
+* reference diode, 24 units for 8 uA
+* Units are 0.5/1 um, long enough for the code legs below to match.
+xpref iref_pump iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=24 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* geometric DAC: 24 base units plus thermometer legs of 4, 5, 5, 7, 8, 9 and 10 units (17% steps)
+* The leg switches are minimum length and drop about 10 mV at the leg currents. The base leg has an
+* always-on switch so that every leg sees the same drop.
+xleg0 dac0 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=24 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw0 dac vss dac0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg1 dac1 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=4 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw1 dac t1b dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg2 dac2 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=5 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw2 dac t2b dac2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg3 dac3 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=5 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw3 dac t3b dac3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg4 dac4 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=7 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw4 dac t4b dac4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg5 dac5 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=8 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw5 dac t5b dac5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg6 dac6 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=9 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw6 dac t6b dac6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xleg7 dac7 iref_pump vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=10 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xsw7 dac t7b dac7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* dn source, twice the DAC current (16 to 48 uA)
+* L = 1 um for output resistance and flicker noise. The 1 pF on the gate keeps the switch kicks
+* off the mirror, whose own time constant is near 1 ns.
+xnref dac dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xndn sn dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xcdac dac vss cap_cmim w=26u l=26u
+
+* up source, 0.8 of the dn current fixed plus a trim part set by the op-amp
+* The 3/1 um units are wide so that the source still holds its current with about 0.25 V across it,
+* which is what is left at slow with vout at 0.85 V. The trim part is a quarter of the fixed part,
+* enough to absorb corner and mismatch errors. The gate capacitor does the same job as the one on dac.
+xnup bpf dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xpbpf bpf bpf vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=5 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xcbpf bpf vdd cap_cmim w=26u l=26u
+xpupf sp bpf vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=8 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xpupt sp bpt vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=2 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+
+* switch drivers
+* Every switch has its own gate of the same kind, the dump ones with en tied on, so the edges of a
+* pair line up. Rise and fall are kept equal on purpose: the switches turn on at a level that moves
+* with vout, and unequal edges would turn that into a pulse-width error between up and dn.
+xgup_out up en gup_out vdd vss pump_nand
+xgup_dump upb vdd gup_dump vdd vss pump_nand
+xgdn_out dnb enb gdn_out vdd vss pump_nor
+xgdn_dump dn vss gdn_dump vdd vss pump_nor
+
+* steering switches, minimum length for small gate charge
+xswup out gup_out sp vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xswupx x gup_dump sp vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xswdn out gdn_out sn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xswdnx x gdn_dump sn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+
+* dump node, held at out by the op-amp through the trim current
+* x carries both idle currents, so the op-amp sets Iup = Idn at the present vout. 2 pF keeps x within
+* 25 mV over a 1 ns one-sided pulse at 48 uA. The 40 kohm and 2 pF give the loop its zero near 2 MHz,
+* below its crossover.
+xcx x vss cap_cmim w=36u l=36u
+xamp x out bpt iref_amp vdd vss pump_amp
+xrz bpt bpz vss rppd w=0.5u l=76u b=0
+xcc bpz vdd cap_cmim w=36u l=36u
+
+* wire loads
+cw_out out vss 2f
+cw_sp sp vss 2f
+cw_sn sn vss 1f
+.ends pump
+
+* rail-to-rail transconductor
+.subckt pump_amp inp inn o iref vdd vss
+* 10 uA reference, 2.5 uA tails
+xpa iref iref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpt tp iref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpn nb iref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xna nb nb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xnt tn nb vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* NMOS pair into a PMOS mirror, L = 1 um for offset
+xn1 an inp tn vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xn2 o inn tn vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xl1 an an vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xl2 o an vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* PMOS pair folded onto the same mirror
+* The folding keeps the output near the mirror voltage at any input level, which holds the systematic
+* offset to about 3 mV. With two separate loads it reached 50 mV at 0.30 V and cost 20 ps.
+xp1 f1 inp tp vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xp2 f2 inn tp vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xf1 f1 f1 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xg1 o f1 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xf2 f2 f2 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xg2 an f2 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+.ends pump_amp
+
+* rise and fall matched into the switch gate
+.subckt pump_nand a b y vdd vss
+xna y a mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpa y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpb y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+.ends pump_nand
+
+* rise and fall matched into the switch gate
+.subckt pump_nor a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpb y b mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+.ends pump_nor
+
+.subckt pump_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+.ends pump_inv
+
+* minimum-size static gates
+* t1b = nor3(c0, c1, c2), t2b = nor(c1, c2), t3b = not(c2 or c1 c0), t4b = not c2,
+* t5b = not(c2 (c1 or c0)), t6b = nand(c2, c1), t7b = nand3(c2, c1, c0)
+.subckt pump_decoder c2 c1 c0 t1b t2b t3b t4b t5b t6b t7b vdd vss
+xt1n0 t1b c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt1n1 t1b c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt1n2 t1b c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt1p0 t1a c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt1p1 t1c c1 t1a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt1p2 t1b c2 t1c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt2n1 t2b c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt2n2 t2b c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt2p1 t2a c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt2p2 t2b c2 t2a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt3n2 t3b c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt3n1 t3b c1 t3a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt3n0 t3a c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt3p2 t3c c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt3p1 t3b c1 t3c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt3p0 t3b c0 t3c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt4n t4b c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt4p t4b c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt5n2 t5b c2 t5a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt5n1 t5a c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt5n0 t5a c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt5p2 t5b c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt5p1 t5c c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt5p0 t5b c0 t5c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt6n2 t6b c2 t6a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt6n1 t6a c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt6p2 t6b c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt6p1 t6b c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+xt7n2 t7b c2 t7a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt7n1 t7a c1 t7c vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt7n0 t7c c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt7p2 t7b c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt7p1 t7b c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xt7p0 t7b c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+.ends pump_decoder
