@@ -26,6 +26,7 @@ TAP_HIGH = 0.75 / 1.2
 
 T_RAMP = 50e-9
 T_CLOSE = 200e-9
+T_OPEN = 40e-9
 T_RUN = 1000e-9
 T_WINDOW = 300e-9
 PHASE_STEP = 1e-9
@@ -136,8 +137,8 @@ def controller_choice(folder, vdd):
     return band, code, kvco, searched
 
 
-def loop_deck(vdd, band, code, t_ref, t_enable, t_stop, title):
-    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_enable": t_enable, "t_ref": t_ref}
+def loop_deck(vdd, band, code, t_stop):
+    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_ref": 1e-9}
     for name, value in zip(("band2", "band1", "band0"), bits(band, 3)):
         params[name] = value
     for name, value in zip(("code2", "code1", "code0"), bits(code, 3)):
@@ -145,14 +146,41 @@ def loop_deck(vdd, band, code, t_ref, t_enable, t_stop, title):
     for name, value in zip(("n3", "n2", "n1", "n0"), bits(N, 4)):
         params[name] = value
     lines = [f".param {name}={value}" for name, value in params.items()]
+    threshold = vdd / 2
+
+    # The loop stays open until two fb edges after the divider restarts have given its period.
+    # ref is then moved to lead the third edge by the phase step, and the PFD and pump wake
+    # 3 ns before that ref edge, so the first comparison carries exactly the step.
     control = [
         ".control",
+        f"stop when time > {T_CLOSE}",
         f"tran 25p {t_stop} 0 25p",
+        "delete all",
+        f"stop when v(fb) > {threshold}",
+        "resume",
+        "delete all",
+        f"stop when v(fb) < {threshold}",
+        "resume",
+        "delete all",
+        f"stop when v(fb) > {threshold}",
+        "resume",
+        "delete all",
+        f"meas tran fb_first when v(fb)={threshold} rise=1 from={T_CLOSE}",
+        f"meas tran fb_second when v(fb)={threshold} rise=2 from={T_CLOSE}",
+        "let fb_third = 2 * fb_second - fb_first",
+        f"let ref_edge = fb_third - {PHASE_STEP}",
+        f"let ref_delay = ref_edge - {1 / F_REF} * floor(ref_edge / {1 / F_REF})",
+        "let enable_time = ref_edge - 3e-9",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 100p 100p 4.9n 10n ]",
+        f"alter @venable[pulse] = [ 0 {vdd} $&enable_time 100p 100p 1 2 ]",
+        f"alter @vouten[pulse] = [ 0 {vdd} $&enable_time 100p 100p 1 2 ]",
+        "echo loop_enable $&enable_time",
+        "resume",
         "wrdata waves.txt v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)",
         ".endc",
         ".end",
     ]
-    return deck_head(title, vdd) + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"
+    return deck_head("BOWRA closed loop", vdd) + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"
 
 
 def main():
@@ -163,18 +191,12 @@ def main():
 
     band, code, kvco, searched = controller_choice(folder, vdd)
 
-    # first pass, loop open: where the first fb edge falls after the divider restarts
-    t_first_stop = T_CLOSE + 30e-9
-    ngspice(folder, "first_edge", loop_deck(vdd, band, code, 1e-9, t_first_stop + 1e-9, t_first_stop,
-                                            "BOWRA loop, first fb edge"))
-    first = measure("edges", "--signal", "v(fb)", "--threshold", vdd / 2, "--from", T_CLOSE, folder / "waves.txt")
-    t_fb = first["first_rise_s"]
-
-    # second pass: the PFD wakes just before a ref edge that leads that fb edge by the phase step
-    t_enable = t_fb - PHASE_STEP - 3e-9
-    t_ref = (t_fb - PHASE_STEP) % (1 / F_REF)
-    t_stop = t_enable + T_RUN
-    ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_ref, t_enable, t_stop, "BOWRA closed loop"))
+    t_stop = T_CLOSE + T_OPEN + T_RUN
+    log = ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_stop))
+    enables = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_enable ")]
+    if len(enables) != 1:
+        raise BenchError(f"the loop was never enabled; see {folder / 'closed_loop.log'}")
+    t_enable = enables[0]
     waves = folder / "waves.txt"
 
     phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", vdd / 2, "--from", t_enable,

@@ -10,6 +10,21 @@ We closed the planned loop on behavioural PFD, pump, ring and divider around the
 
 Overshoot does not give the phase margin in this loop. It follows how far the crossover sits above the filter zero, so it is 18.4% at 16 uA (about 62 degrees) and 9.8% at 48 uA (56.5 degrees). Margin comes from the linear loop.
 
+Swapping in the transistor blocks
+   The behavioural blocks were then swapped for their transistor cells one step at a time at tt, N = 10, each step a closed loop from a 1 ns phase error (``benches/behavioural/swap.sh``, bench only). No swap broke lock. With 20 ps of tolerance the error settled in 490 ns with behavioural blocks only, 371 ns with the transistor PFD, pump and bias, 451 ns with the transistor ring added, and 481 ns with fbdiv, outdiv into 200 fF and the preset (off) as well. The hold over the last 300 ns was 2.4 to 5.4 ps p-p, and the fb period 10.0001 ns. The undershoot rose from 11.8% to 19.8% when the transistor ring went in, although its static gain in the loop matches its tuning table, so the ring's response to fast vctrl steps needs a measurement before the model is fitted to it.
+
+First fb edge after one clock
+   The behavioural divider set fb high at counts N and 1, and the count reached 1 on the first edge after reset. It now counts 1 to N+1 and wraps to 2.
+
+Phase error in exact 20 ps steps
+   The behavioural divider's latches settled in 5 ps, inside one 20 ps time step, so every fb edge landed on a time point and the hold read 18.8 ps. Clock gates linear in clk and latches settling in about 50 ps brought it to 2.4 ps.
+
+Behavioural fb short of the rail
+   With slower latches the behavioural counter carried a rounding shortfall forward, fb swung only to 0.80 V, and the transistor PFD's fb buffer switched 70 ps late (-67 ps static error, 39 ps hold). The counter now loads the rounded count plus one.
+
+Runs that stopped without a message
+   At reltol 1e-4 with every node kept, two transistor runs ended at the same instant with nothing in their logs, most likely from memory. The decks save only the vectors they measure and use the default reltol.
+
 False PFD edge
    The behavioural loop slipped three cycles at 397 ns, because a down flip-flop was set on the falling edge of fb while both halves of the behavioural latch were partly open. The master now opens below vdd/4 and the slave above vdd/2, so the two never conduct together.
 
@@ -39,3 +54,126 @@ Settled on the last sample
 
 Signal names split by CMake
    Unquoted ``v(clk)`` in ``add_test`` arguments was split into separate words. The names are quoted.
+
+Ring
+----
+
+Wide PMOS fingers lose current
+   A single sg13_lv_pmos finger wider than about 15 um gives less current than a narrower one (40 um gave a quarter of 20 um), so the ring's P side was weak and the swing collapsed to 0 to 0.6 V. Every PMOS finger is now 4 um or less.
+
+Mirror ratio off by a factor of two
+   Diodes of 0.5 um against starve devices of 0.26 um made the effective mirror ratio about 15 instead of the drawn 8. Diodes and starve devices now share one length.
+
+Slow control path
+   Long starve devices with their gate load put about 4 ns between vctrl and frequency, a pole near 40 MHz. Minimum-length starve devices and bias diodes bring it to about 1.1 ns (ring bench, tt, schematic).
+
+Power-down switch out of overdrive
+   In the follower's drain, with its gate at vdd, the power-down switch ran out of overdrive and flattened the tuning above 0.75 V at slow. It now sits under R1.
+
+Compressed tuning at slow
+   The inverters, not the starve devices, limited the edge current, so the range over W was only 1.42 times at slow. Inverters of 64/32 um give 1.63 times.
+
+Kvco bump at the V-to-I turn-on
+   A sink that cancelled the follower's bias went into triode near 0 V. It was removed, and the follower runs in weak inversion at 5 uA.
+
+Temperature drift
+   With the floor current copied from the bias cell's reference, which rises with temperature, band 3 at 0.575 V moved by 66% from -40 to 125 C (about -430 mV of vctrl), and the slow and cold crossing topped out at 0.73 GHz. A Vgs/R floor cell brings the drift to about 4% (ring_drift bench, slow and fast, schematic).
+
+Ring bench run time
+   Each 10 mV point as its own transient took about 11 minutes a corner. Each band is now swept as a ramp up and a ramp down at 25 mV a ring period, whose mean cancels the 1 ns control lag, and each grid point takes its frequency from the whole periods around it. ngspice drops a vector made with ``let`` after a ``tran`` at the next ``tran``, so persistent vectors are made before the first run.
+
+Open at the slow and cold crossing
+   At ss, 1.14 V and -40 C the V-to-I turns on only at about 0.37 V, inside W, and local Kvco varies by 93% there (ring bench run by hand). Coverage still holds (0.361 to 1.039 GHz). This is not fixed and is listed in signoff/pending.
+
+PFD and pump
+------------
+
+Reset held by en the wrong way
+   The reset was up and dn and en, so en low released the flip-flops and the operating point found both set, driving the dump node 250 mV off out. The reset is now NAND(NAND(up, dn), en).
+
+Self-timed reset too short
+   The reset lasted about two gate delays, less than the master latch needs to flip, so the flip-flop set itself again. Both latch gates now take the reset complement and clear in one gate delay.
+
+Reset width of 560 ps
+   An inverter and MIM delay chain plus slow gates added up to 560 ps at tt. The chain was removed and the loop gates upsized (221 ps at tt, 313 ps at slow, 163 ps at fast, pfd_cp bench, schematic). Slow is still above the planned 250 ps and is listed.
+
+Series enable switches
+   The pump's source node jumped at every edge through series en devices and break-before-make steering, giving 24 ps of static phase error at mid window. en moved into per-switch NAND and NOR drivers.
+
+Unequal switch-driver edges
+   The switch threshold moves with vout, so a fast-on, slow-off driver became a vout-dependent width error of -48 ps at 0.30 V. Matched rise and fall drivers brought it to -31 ps, and the op-amp fix below to -10 ps.
+
+Op-amp offset at low input level
+   Two five-transistor amplifiers tied at one output left 50 mV of offset at 0.30 V, about 20 ps of error. Folding the PMOS pair onto the NMOS mirror gives 3 mV over 0.30 to 0.85 V.
+
+Op-amp pair squeezed at slow
+   The 1/2 um mirror loads needed 0.64 V of Vsg at slow and 0.85 V, so the loop lost control and the error was 223 ps. Loads and input pairs of 4/1 um fixed it.
+
+Bench numerical error
+   The default time step gave about 10 ps of error in the static phase error and 100 ps steps up to 20 ps. The bench uses 25 ps steps, ``chgtol=1e-16`` and a charge window limited to the pulse.
+
+Bias gates kicked by the switches
+   Switching edges kicked the current-source gates, which took 1 to 4 ns to recover. 1 pF cap_cmim decoupling was added on both.
+
+Up and down mismatch still above 2%
+   The pfd_cp bench reads 4.3 to 5.8% over the pump window against the planned 2%. At DC the currents match by construction (the dump node holds within 3 mV of out), and most of the figure comes from out moving 10 to 15 mV on C2 during the 1 ns test pulses. This is listed in signoff/pending until the measurement or the pump is mended.
+
+Dividers
+--------
+
+Stacked feedback gate
+   Feedback taps merged into the first TSPC stage put three PMOS in series, so the node could not rise within the low half of clk, and slow counted N+1 from 2.2 GHz. Taps are now chosen by transmission gates, with a two-device AND in the first stage.
+
+Weak output stage
+   A 0.6 um clocked pull-down let a stage stop near 0.5 V and charge-share to mid-rail, giving N+1 at 1.8 GHz at slow, while the internal clock reached only 1.06 V. A 1.2 um output stack, a 1.5 um evaluate device and a 4.5/9 um clock buffer fixed it.
+
+Shared tap
+   The retiming flip-flop loaded the counter's tap, and N = 6 and 8 miscounted at 2.2 GHz at slow. The terminal count now takes its own taps through a NOR.
+
+Counter resetting onto its own cycle
+   With every stage on the count cycle after reset, the retimed fb gave either the exact first edge or a two-cycle pulse, not both. The count is taken two stages past the loop, whose reset state is off the cycle.
+
+Output chain overcompensated
+   The first chain gave 48.5% duty at tt and 47.6% at slow, because the TSPC output rises about 20 ps later than it falls. Resized P/N ratios give 50.0 to 50.2% (outdiv bench, schematic).
+
+Bench output read as figures
+   ``meas`` lines were judged as figures by signoff. Crossings are found with vector code, and only the figures are printed.
+
+Bias, preset and filter
+-----------------------
+
+Bias current off target
+   The first cut gave iref_amp 11.9 uA with an 18 kohm core resistor. 20.5 kohm gives 10.3 uA (bias bench, tt, schematic).
+
+Pump reference mismatch
+   The bias amplifier's offset gave iref_pump 1.8% sigma, so three sigma exceeded the 3% allowed for Icp R. Input pair and load four times larger in area give 0.8%.
+
+Bias amplifier margin lost
+   The larger devices cut the amplifier's phase margin to 36 to 44 degrees and slowed start-up to 168 ns. A smaller second stage and 40 kohm in series with the compensation capacitor restore 66 to 73 degrees and 30 to 91 ns.
+
+Preset gates at slow and cold
+   A 1u/1u transmission gate at 0.55 V is 74 kohm at slow and cold, so a 1 kohm gate would put about 110 fF on vctrl. C1 is charged from the ladder through wide gates on a common node and vz, whose capacitance is off vctrl, and the gates on vctrl stay small. The span error at slow and cold is -0.34% (preset bench run by hand), against a shrink of 4 to 33% found for the plan. The gates on vctrl are therefore above the planned 1 kohm, which is the price of the C2 budget.
+
+Taps pulled by the switches
+   Header and footer resistance shrank the span by 0.8%. They were widened and the two end units trimmed (-0.06% at tt).
+
+Leakage into the filter when off
+   With the preset off, the ladder floated near 1.0 V and the wide gates leaked 61 to 75 nA into vz at ff and 125 C. The common node is parked at vdd/2 through 2 Mohm, and the vz gate's PMOS was narrowed to 60 um to cut drain-junction leakage. At most 1 nA into vctrl and 4.2 nA into vz remain, about 3 ps of static phase error at the 16 uA code.
+
+Jitter estimate
+---------------
+
+ISF kick phases drifted
+   The kicks were placed at phases read from the quiet run, but earlier kicks had already moved the edges by up to 5% of a cycle, so the 1x and 2x ISFs disagreed by 28% on the steep parts. Each kick's phase is now read from its own run, and they agree within 4 to 9%.
+
+Edge pairing at the end of the record
+   A kicked run lost its last edge. Edges are paired by nearest time, and a pair more than T/8 apart fails the bench.
+
+No per-device noise from .noise
+   ngspice lists each device's noise only when the noise command has the points-per-summary argument, and the noise1 plot is found reliably only after ``destroy all`` before each noise run. The decks do both.
+
+Pump noise state
+   With up on in a static state, the pump's dump node floats and the op-amp runs to a rail (64 uA up current at code 0, slow, on an earlier pump). Only the dn source is measured, and its noise is counted twice for the two sources.
+
+Ring noise far above its budget
+   The first estimate puts the ring at -83 dBc/Hz at 1 MHz from 1 GHz at slow (1/f2 part), 10 dB above the -93 dBc/Hz that the budget needs, with a 2.7 MHz flicker corner. About half of it comes from the short mirrors on the starve bias (nsum and pbias), a quarter from the V-to-I and a sixth from the floor source, and only 2% from the stages. The mirrors were cut to minimum length to bring the control lag from 4 ns to 1.1 ns, so the next ring must find the noise elsewhere: longer mirrors with a lower mirror ratio, or more V-to-I current. This is listed in signoff/pending.

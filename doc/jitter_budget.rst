@@ -81,7 +81,7 @@ The figures below are from ``make jitter`` on the schematic. All jitter and phas
      -
    * - ISF check against a transient (%)
      - 8.5
-     - 7.6
+     - 7.5
      - 4.5
      - 2.4
      -
@@ -147,6 +147,8 @@ The figures below are from ``make jitter`` on the schematic. All jitter and phas
      - 5.7
 
 The budget column holds the plan's jitter budget for 1.0 GHz at the worst corner. Its sums leave out the dividers (1.0 ps) and the reference (0.6 ps), which the bench does not estimate.
+
+One run at fast, outside ``make jitter`` (``signoff sim signoff/bowra.toml jitter --corner fast``), puts 1.0 GHz in band 3 at 0.597 V. It gives a 1/f² level of -85.0 dBc/Hz at 1 MHz, a flicker corner of 3.0 MHz, and 15.5 ps from the ring at 3 MHz (15.7 ps for the three sources, 10.7 ps at 6 MHz).
 
 .. figure:: plots/phase_noise_slow.png
 

@@ -29,7 +29,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(bands.items()):
         points.sort()
-        axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], label=f"band {band}")
+        axes.plot([v for v, _ in points], [f for _, f in points], label=f"band {band}")
     axes.axvspan(0.35, 0.80, color="0.9", zorder=0)
     axes.axhline(0.6, color="0.5", linestyle=":")
     axes.axhline(1.0, color="0.5", linestyle=":")

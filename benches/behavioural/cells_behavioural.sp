@@ -109,23 +109,27 @@ riref_ring vdd iref_ring 25k
 * rst clears the count to 0, and from there it runs 1, 2 ... N, N+1, 2, 3 ... with fb high at N and
 * N+1. The first fb edge then comes N edges after rst falls, every later one N edges after the last,
 * and the pulse is two cycles wide, as in the transistor cell.
+* The latch gates are linear in clk and the latches settle in about 50 ps, longer than a 20 ps
+* time step. With sharp gates every fb edge landed on a time point, and the phase error moved in
+* steps of exactly one time step. The master loads the rounded count plus one, because with
+* unrounded counts a small shortfall in each step added up over the run.
 .subckt fbdiv_behavioural vdd vss clk n3 n2 n1 n0 rst fb
-.param g=1m c=5f
+.param g=1m c=50f
 bsupply supply vss v={v(vdd,vss)}
 bratio ratio vss v={8*logic_high(v(n3,vss), v(supply))+4*logic_high(v(n2,vss), v(supply))+2*logic_high(v(n1,vss), v(supply))+logic_high(v(n0,vss), v(supply))}
 bclear clear vss v={logic_high(v(rst,vss), v(supply))}
 
-* master loads the next count while clk is low, the count follows it while clk is high
-bmaster vss master i={g*((1-v(clear))*(1-logic_above(v(clk,vss), 0.25, v(supply)))*(v(count)+1-v(ratio)*count_above(v(count), v(ratio)+0.5)-v(master))-v(clear)*v(master))}
-bcount vss count i={g*((1-v(clear))*logic_high(v(clk,vss), v(supply))*(v(master)-v(count))-v(clear)*v(count))}
+* master loads the next count while clk is below a quarter of the supply, the count follows it
+* while clk is above half
+bmaster_gate master_gate vss v={min(max(1-4*v(clk,vss)/v(supply), 0), 1)}
+bcount_gate count_gate vss v={min(max(2*v(clk,vss)/v(supply)-1, 0), 1)}
+bmaster vss master i={g*((1-v(clear))*v(master_gate)*(floor(v(count)+0.5)+1-v(ratio)*count_above(floor(v(count)+0.5), v(ratio)+0.5)-v(master))-v(clear)*v(master))}
+bcount vss count i={g*((1-v(clear))*v(count_gate)*(v(master)-v(count))-v(clear)*v(count))}
 cmaster master vss {c}
 ccount count vss {c}
 
-* output, edges of about 40 ps
-bfb_level fb_level vss v={v(supply)*count_above(v(count), v(ratio)-0.5)}
-rfb_level fb_level fb_slow 2k
-cfb_slow fb_slow vss 10f
-bfb fb_drive vss v={v(fb_slow)}
+* output, high from count N on
+bfb fb_drive vss v={v(supply)*min(max(v(count)-v(ratio)+1, 0), 1)}
 rfb fb_drive fb 100
 
 * clock input load

@@ -95,6 +95,9 @@ EOF
 param() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" run.param | head -1; }
 band=$(param band)
 code=$(param code)
+
+# The behavioural ring starts where its straight-line fit gives 1.0 GHz, the transistor ring
+# where its own table does.
 if [ "$step" -ge 2 ]; then
     vlock=$(param vlock_table)
 else
@@ -301,6 +304,7 @@ t_hold=$(python3 -c "print($t_stop - 300e-9)")
     --sequence phase_error.txt closed_loop.txt > phase.txt
 "$measure" phase --ref 'v(ref)' --fb 'v(fb)' --threshold 0.6 --from "$t_from" --tolerance 10e-12 --hold 300e-9 \
     closed_loop.txt > phase_10ps.txt
+
 # vctrl, the fb period and the pump pulse widths over the hold span, where a loop out of lock shows
 for signal in vctrl fb up dn; do
     case $signal in

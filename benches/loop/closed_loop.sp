@@ -30,13 +30,13 @@ rn1 n1_source n1 1k
 rn0 n0_source n0 1k
 rpd pd 0 1k
 
-* controller outputs: preset at mid with bypass, then the loop closes at t_close
+* controller outputs: preset at mid with bypass until t_close, PFD and pump enabled by .control
 vsel0 sel0_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
 vsel1 sel1_source 0 dc 0
 vbypass bypass_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
 vdivrst div_rst_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
-venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
-vouten out_en_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
+venable enable_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
+vouten out_en_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rsel0 sel0_source sel0 1k
 rsel1 sel1_source sel1 1k
 rbypass bypass_source bypass 1k
@@ -53,4 +53,5 @@ xload clk_out 0 cap_cmim w=11.55u l=11.55u
 xsync_fb sync_fb_q sync_fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xsync_pwin sync_pwin_q sync_pwin_qn ref pwin vdd vdd 0 sg13g2_dfrbp_1
 
-.options method=trap
+.save v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)
+.options method=trap klu
