@@ -189,7 +189,7 @@ def main():
     spiceinit(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    band, code, kvco, searched = controller_choice(folder, vdd)
+    band, code, kvco, _ = controller_choice(folder, vdd)
 
     t_stop = T_CLOSE + T_OPEN + T_RUN
     log = ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_stop))
@@ -209,7 +209,14 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
 
-    print(f"settle_ns = {phase['settle_ns']:.1f}")
+    # An error still outside the band at the end of the run has no settling time, so none is printed
+    # and the settling rows fail for want of it; every other figure stands.
+    if phase["settled"]:
+        print(f"settle_ns = {phase['settle_ns']:.1f}")
+    else:
+        print(f"loop: the phase error had not settled within {SETTLE_TOLERANCE * 1e12:.0f} ps of its final value "
+              f"by the end of the {T_RUN * 1e9:.0f} ns run; see {folder / 'phase_error.txt'}", file=sys.stderr)
+    print(f"settled = {phase['settled']:.0f}")
     print(f"hold_pp_ps = {phase['hold_pp_ps']:.2f}")
     print(f"spur_dbc = {spur['spur_dbc']:.1f}")
     print(f"power_mw = {-supply['average'] * vdd * 1e3:.3f}")
@@ -219,10 +226,6 @@ def main():
     print(f"code = {code}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"cpu_s = {cpu:.0f}")
-
-    if not phase["settled"]:
-        raise BenchError(f"the phase error had not settled within {SETTLE_TOLERANCE * 1e12:.0f} ps of its final value "
-                         f"by the end of the {T_RUN * 1e9:.0f} ns run; see {folder / 'phase_error.txt'}")
 
 
 if __name__ == "__main__":

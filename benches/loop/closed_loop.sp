@@ -53,5 +53,4 @@ xload clk_out 0 cap_cmim w=11.55u l=11.55u
 xsync_fb sync_fb_q sync_fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xsync_pwin sync_pwin_q sync_pwin_qn ref pwin vdd vdd 0 sg13g2_dfrbp_1
 
-.save v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)
 .options method=trap klu
