@@ -3,6 +3,20 @@ Design notes
 
 Each entry is a failure met while building BOWRA, with its cause and its fix. The figures name the run that showed them.
 
+Transistor loop bench
+---------------------
+
+The loop bench (benches/loop.py) first makes the controller's choice from short ring runs at the corner: the binary band search at the mid tap and the gain trim from the two trim taps, which sets the pump code for 4.24 MHz. It then runs the whole transistor loop once. vdd ramps from zero in 50 ns, the preset holds vctrl at mid with bypass until 200 ns, and fbdiv restarts there. Two fb edges give the open-loop fb period, ref is moved to lead the third edge by 1 ns, and the PFD and pump wake 3 ns before that ref edge. In CI at tt the loop chose band 0 and code 3, settled within 20 ps in 593 ns, and held 13.8 ps p-p over the last 300 ns. Most of that time is the pull-in from the mid tap, which starts the ring about 4% fast at tt and 15% slow at slow.
+
+Ring probe during bias start-up
+   The first probes ramped vdd and read the ring within 25 ns, while the bias was still starting (51 ns at tt, 91 ns at slow), so band 3 seemed to tune from 0.60 to 1.39 GHz between the trim taps. The probes now start from the operating point, with the ring kicked by an initial condition on two stage nodes.
+
+Loop run stopped by the time-out
+   The first whole run (two passes, 1.2 us after closing, reltol 1e-4) was stopped by signoff's 30-minute time-out before it wrote any waveform. The default reltol, a 25 ps step limit, KLU and a single pass brought it to about 31 minutes of CPU at tt. The single pass stops ngspice at the fb edges and moves the reference with ``alter`` before it resumes, instead of a second, open-loop run to find the first fb edge. The time-out is now 80 minutes, and the cost above 30 minutes is listed in signoff/pending.
+
+Slow corner pulls in too slowly
+   At slow, band 0 reaches 1.0 GHz only at 0.695 V, so from the mid tap (0.546 V) the ring starts 15% slow. The error falls from 3.4 ns with a time constant of about 220 ns and is still 38 ps at the end of the 1000 ns run. The bench then prints no settling time, so the row fails for want of it, and the miss is listed. A ring whose fastest band sits higher at slow, or a longer run, would cure it.
+
 Behavioural loop
 ----------------
 
