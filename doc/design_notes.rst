@@ -132,6 +132,9 @@ Bias gates kicked by the switches
 Up and down mismatch still above 2%
    The pfd_cp bench reads 4.3 to 5.8% over the pump window against the planned 2%. At DC the currents match by construction (the dump node holds within 3 mV of out), and most of the figure comes from out moving 10 to 15 mV on C2 during the 1 ns test pulses. This is listed in signoff/pending until the measurement or the pump is mended.
 
+Code currents read from pulses
+   The pfd_cp bench reads 16.2 uA at code 0 and 45.0 uA at code 7 at tt from 1 ns pulses, a ratio of 2.8, while the supply current between codes gives about 48 uA at code 7. The loop trims with the pulsed currents, so the model must take them from this bench. The pfd_cp runs also take 45 to 80 s each on a loaded machine, over the minute planned for the 20 mismatch samples, because of their 25 ps time step.
+
 Dividers
 --------
 
