@@ -3,8 +3,10 @@ BOWRA output divider and buffer, duty into 200 fF
 vvdd vdd 0 {vdd}
 vout_supply vdd vdd_out 0
 
-* ring bias, sunk from the ring's own diode as the bias cell would
-iring iref_ring 0 20u
+* bias cell and its other users
+xbias vdd 0 0 iref_pump iref_amp iref_ring bias
+xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * ring operating points, the same at every corner
 * The points were picked so the slow corner lands near 1.0, 0.7 and 0.6 GHz.

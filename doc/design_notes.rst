@@ -194,3 +194,6 @@ Pump noise state
 
 Ring noise far above its budget
    The first estimate puts the ring at -83 dBc/Hz at 1 MHz from 1 GHz at slow (1/f2 part), 10 dB above the -93 dBc/Hz that the budget needs, with a 2.7 MHz flicker corner. About half of it comes from the short mirrors on the starve bias (nsum and pbias), a quarter from the V-to-I and a sixth from the floor source, and only 2% from the stages. The mirrors were cut to minimum length to bring the control lag from 4 ns to 1.1 ns, so the next ring must find the noise elsewhere: longer mirrors with a lower mirror ratio, or more V-to-I current. This is listed in signoff/pending.
+
+Ideal bias in the outdiv bench
+   The outdiv bench fed the ring's iref_ring from an ideal 20 uA source, an ideal element between two of the IP's blocks. The bench now instantiates the bias cell with diode loads on its other outputs, as the ring bench does. At tt the duty moved by under 0.1% (outdiv bench, schematic).
