@@ -23,8 +23,8 @@ Every figure below is from the schematic (no block is drawn yet), from the CI ru
 | 2. Static phase error, untrimmed | at most 50 ps (stretch 25) | 7.6 | 6.2 | 7.0 | pfd_cp | met, stretch met |
 | 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 19.4 | | | pfd_cp | met, stretch met |
 | 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -54.2 | -60.8 | -54.5 | loop | met, stretch met |
-| 4. Duty into 200 fF, 300 to 500 MHz | 48 to 52% | 50.04 to 50.17 | 49.99 to 50.04 | 50.10 to 50.18 | outdiv | met |
-| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.75 to 50.58 | | | outdiv | met |
+| 4. Duty into 200 fF, 300 to 500 MHz | 48 to 52% | 50.04 to 50.10 | 50.00 to 50.04 | 50.09 to 50.33 | outdiv | met |
+| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.68 to 50.65 | | | outdiv | met |
 | 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | estimate 18.6 at 3 MHz bandwidth | estimate 18.7 | | jitter (make jitter) | open, model not built |
 | 6. Bandwidth and phase margin after trim | 3 to 6 MHz, 50 degrees | | | | model | open, model not built |
 | 7. Lock time from reset release | at most 5 us | | | | model | open, model not built |
@@ -35,7 +35,7 @@ Every figure below is from the schematic (no block is drawn yet), from the CI ru
 | Divider headroom | at least 1.1 | 1.96 | 1.73 | at least 1.60 | fbdiv, ring | open as a model row, own rows met |
 | Controller bench, reset test, flow | | | | | logic, flow | open, not built |
 
-At tt the loop chose band 0 and code 3 (25.6 uA), locked at vctrl = 0.536 V with a static offset of -10.3 ps (fb leads ref), and the run cost 1851 s of CPU. The lock transient is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_tt.png`. At slow, 1.0 GHz needs band 0 at 0.695 V, so the loop starts 15% slow from the mid tap. Its error was still 38 ps and falling at the end of the run.
+At tt the loop chose band 0 and code 3 (25.6 uA), locked at vctrl = 0.536 V with a static offset of -10.3 ps (fb leads ref), and the run cost 1874 s of CPU. The lock transient is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_tt.png`. At slow, 1.0 GHz needs band 0 at 0.695 V, so the loop starts 15% slow from the mid tap. Its error was still 38 ps and falling at the end of the run.
 
 The project's own rows hold the plan's rules and the findings of its review (`doc/design_review.rst`). They are met at every corner, except two PFD and pump rules: up and down match within 4.3 to 4.8% against 2%, and the reset width is 313 ps at slow against 250 ps. The jitter estimate (`doc/jitter_budget.rst`, `make jitter`) finds the ring about 10 dB noisier than its budget, so row 5 cannot be met with this ring.
 
