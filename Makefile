@@ -7,25 +7,29 @@ CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
 
-.PHONY: setup measure unit test signoff loop loop-behavioural plots jitter clean
+.PHONY: setup build unit test signoff loop model logic loop-behavioural plots clean
 
-# Debian packages the project uses, installed once
+# Debian packages the project uses, installed once, and the chip tools it needs
 setup:
 	bash scripts/setup.sh
 
-measure: setup
+# measurement code, loop model, Verilated controller and logic bench
+build: setup
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j 4
 
-unit: measure
+unit: build
 	cd $(BUILD) && ctest --output-on-failure
 	bash benches/behavioural/run.sh test
-	python3 -m unittest scripts/test_jitter_estimate.py
+	python3 -m unittest discover -s scripts -p 'test_*.py'
 
-# the test command: unit tests, then sign-off whole on every configuration
-test: unit signoff
+# the test command: build, unit tests, then sign-off whole on every configuration
+test:
+	bash scripts/stage.sh build $(MAKE) build
+	bash scripts/stage.sh unit $(MAKE) unit
+	bash scripts/stage.sh signoff $(MAKE) signoff
 
-signoff: measure
+signoff: build
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
@@ -33,11 +37,19 @@ signoff: measure
 	@cat signoff/pending
 
 # main job: the closed loop at one corner and its lock transient
-loop: measure
+loop: build
 	mkdir -p doc/plots
 	signoff sim signoff/bowra.toml loop --corner $(CORNER)
 	$(PLOT_PYTHON) scripts/plot_lock.py build/signoff/bowra.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
 		"Transistor loop at $(CORNER), N = 10 (schematic, make loop)"
+
+# the loop model with every block measured at one corner
+model: build
+	signoff sim signoff/bowra.toml model --corner $(CORNER)
+
+# the controller's self-checking bench and reset test
+logic: build
+	bash logic/run.sh
 
 loop-behavioural:
 	bash benches/behavioural/run.sh $(CORNER)
@@ -46,11 +58,6 @@ plots: setup
 	signoff sim signoff/bowra.toml ring --corner $(CORNER)
 	$(PLOT_PYTHON) scripts/plot_tuning.py build/signoff/bowra.sim.ring/spec/ring/$(CORNER)/ring_tuning.txt doc/plots/tuning_$(CORNER).png \
 		"Ring tuning at $(CORNER) (schematic, ring bench, make plots)"
-
-# first jitter estimate from the ISF and .noise, recorded in doc/jitter_budget.rst
-jitter: setup
-	signoff sim signoff/bowra.toml jitter --corner slow,tt -j 1
-	$(PLOT_PYTHON) scripts/jitter_estimate.py plot build/signoff/bowra.sim.jitter/spec/jitter/slow/phase_noise.txt doc/plots/phase_noise_slow.png
 
 clean:
 	rm -rf build

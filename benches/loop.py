@@ -1,186 +1,121 @@
 #!/usr/bin/env python3
-"""Closed BOWRA loop on transistors at one corner (signoff command bench)."""
+"""Closed BOWRA loop on transistors with the controller's RTL at one corner (signoff command bench)."""
 
-import math
-import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model as model_bench  # noqa: E402
+from spice import ROOT, BenchError, deck_head, env, ngspice, spiceinit  # noqa: E402
+
 BODY = ROOT / "benches" / "loop"
 MEASURE = ROOT / "build" / "cmake" / "meas" / "bowra-measure"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODEL = ROOT / "build" / "cmake" / "model" / "bowra-model"
+STDCELLS = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 F_REF = 100e6
 N = 10
-R_FILTER = 8e3
-FC_TARGET = 4.24e6
-PUMP_LEVELS_UA = [16.0 * 1.17 ** code for code in range(8)]
-
-# preset taps, ratiometric to vdd, values at 1.2 V
-TAP_MID = 0.575 / 1.2
-TAP_LOW = 0.40 / 1.2
-TAP_HIGH = 0.75 / 1.2
 
 T_RAMP = 50e-9
-T_CLOSE = 200e-9
-T_OPEN = 40e-9
-T_RUN = 1000e-9
+T_RESET = 65e-9
+T_AFTER_CLOSE = 1100e-9
+T_LIMIT = 3000e-9
 T_WINDOW = 300e-9
-PHASE_STEP = 1e-9
 SETTLE_TOLERANCE = 20e-12
 
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
+WAVES = ("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vvdd)", "v(pwin)",
+         "v(pump_en)", "v(div_rst)", "v(out_en)", "v(lock)", "v(lock_lost)")
 
 
-def spiceinit(folder):
-    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+def run(program, *args):
+    if not Path(program).exists():
+        raise BenchError(f"{program} is missing; build the project first (make build)")
+    result = subprocess.run([str(program), *map(str, args)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{Path(program).name} {' '.join(map(str, args))}: {result.stderr.strip()}")
+    return result.stdout
 
 
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in body and "simulation(s) aborted" in body:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    return body
-
-
-def deck_head(title, vdd):
-    return "\n".join([
-        f"* {title}",
-        f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
-        f".include {ROOT / 'circuits' / 'bowra_top.spice'}",
-        f".include {STDCELLS}",
-        f".param vdd={vdd}",
-    ]) + "\n"
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            found[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"unparsed figure line '{line}'") from None
+    return found
 
 
 def measure(*args):
-    if not MEASURE.exists():
-        raise BenchError(f"{MEASURE} is missing; build the measurement code first (make measure)")
-    result = subprocess.run([str(MEASURE), *map(str, args)], capture_output=True, text=True)
+    return figures(run(MEASURE, *args))
+
+
+def rose(waves, signal, threshold, start):
+    """Time of the first rise of a logic pin after start, or None if it never rose."""
+    result = subprocess.run([str(MEASURE), "edges", "--signal", signal, "--threshold", str(threshold),
+                             "--from", str(start), str(waves)], capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"bowra-measure {' '.join(map(str, args))}: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value)
-    return figures
+        if "no rising edge in the window" in result.stderr:
+            return None
+        raise BenchError(f"bowra-measure edges on {signal}: {result.stderr.strip()}")
+    return figures(result.stdout)["first_rise_s"]
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+# The controller runs in ngspice through d_cosim, built by Verilator with the band and code as parameters.
+def build_controller(folder, band, code):
+    sources = [BODY / "ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "ctrl_cosim", f"-GBAND={band}", f"-GCODE={code}",
+               *map(str, sources)]
+    log = folder / "vlnggen.log"
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # vlnggen names its library after the first *.v source and finds none among *.sv files
+    built = folder / ".so"
+    if result.returncode != 0 or not built.exists():
+        raise BenchError(f"Verilator could not build the controller for d_cosim; see {log}")
+    built.rename(folder / "ctrl_cosim.so")
 
 
-# ring frequency at one band and vctrl, as the controller's counts would see it
-def ring_frequencies(folder, vdd, points, name):
-    body = (BODY / "ring_probe.sp").read_text()
-    control = [".control"]
-    for index, (band, vctrl) in enumerate(points):
-        band2, band1, band0 = bits(band, 3)
-        control += [
-            f"alter vband2 dc={band2 * vdd}", f"alter vband1 dc={band1 * vdd}", f"alter vband0 dc={band0 * vdd}",
-            f"alter vvctrl dc={vctrl}",
-            "tran 20p 26n 0 20p",
-            f"meas tran t_first when v(ring_out)={vdd / 2} rise=6",
-            f"meas tran t_last when v(ring_out)={vdd / 2} rise=14",
-            f"echo probe {index} $&t_first $&t_last",
-            "destroy all",
-        ]
-    control += [".endc", ".end"]
-    log = ngspice(folder, name, deck_head("ring probe", vdd) + body + "\n".join(control) + "\n")
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "probe":
-            first, last = float(words[2]), float(words[3])
-            found[int(words[1])] = 8.0 / (last - first)
-    if len(found) != len(points):
-        raise BenchError(f"ring probe measured {len(found)} of {len(points)} points; see {folder / (name + '.log')}")
-    return [found[index] for index in range(len(points))]
-
-
-# band search and gain trim as the controller makes them
-def controller_choice(folder, vdd):
-    target = N * F_REF
-    band = 0
-    searched = []
-    for bit in (4, 2, 1):
-        trial = band | bit
-        (mid,) = ring_frequencies(folder, vdd, [(trial, TAP_MID * vdd)], f"search_{trial}")
-        searched.append((trial, mid))
-        if mid >= target:
-            band = trial
-    low, high = ring_frequencies(folder, vdd, [(band, TAP_LOW * vdd), (band, TAP_HIGH * vdd)], "trim")
-    kvco = (high - low) / ((TAP_HIGH - TAP_LOW) * vdd)
-    pump_needed = 2 * math.pi * N * FC_TARGET / (R_FILTER * kvco) * 1e6
-    code = min(range(8), key=lambda level: abs(math.log(PUMP_LEVELS_UA[level] / pump_needed)))
-    return band, code, kvco, searched
-
-
-def loop_deck(vdd, band, code, t_stop):
-    params = {"t_ramp": T_RAMP, "t_close": T_CLOSE, "t_ref": 1e-9}
-    for name, value in zip(("band2", "band1", "band0"), bits(band, 3)):
-        params[name] = value
-    for name, value in zip(("code2", "code1", "code0"), bits(code, 3)):
-        params[name] = value
-    for name, value in zip(("n3", "n2", "n1", "n0"), bits(N, 4)):
-        params[name] = value
-    lines = [f".param {name}={value}" for name, value in params.items()]
+def loop_deck(vdd):
+    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9}
     threshold = vdd / 2
-
-    # The loop stays open until two fb edges after the divider restarts have given its period.
-    # ref is then moved to lead the third edge by the phase step, and the PFD and pump wake
-    # 3 ns before that ref edge, so the first comparison carries exactly the step.
     control = [
         ".control",
-        f"stop when time > {T_CLOSE}",
-        f"tran 25p {t_stop} 0 25p",
+        f"stop when v(pump_en) > {threshold}",
+        f"tran 25p {T_LIMIT} 0 25p",
+        "let close_time = time[length(time) - 1]",
+        "echo loop_close $&close_time",
         "delete all",
-        f"stop when v(fb) > {threshold}",
+        "let stop_time = close_time + " + f"{T_AFTER_CLOSE}",
+        "stop when time > $&stop_time",
         "resume",
-        "delete all",
-        f"stop when v(fb) < {threshold}",
-        "resume",
-        "delete all",
-        f"stop when v(fb) > {threshold}",
-        "resume",
-        "delete all",
-        f"meas tran fb_first when v(fb)={threshold} rise=1 from={T_CLOSE}",
-        f"meas tran fb_second when v(fb)={threshold} rise=2 from={T_CLOSE}",
-        "let fb_third = 2 * fb_second - fb_first",
-        f"let ref_edge = fb_third - {PHASE_STEP}",
-        f"let ref_delay = ref_edge - {1 / F_REF} * floor(ref_edge / {1 / F_REF})",
-        "let enable_time = ref_edge - 3e-9",
-        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 100p 100p 4.9n 10n ]",
-        f"alter @venable[pulse] = [ 0 {vdd} $&enable_time 100p 100p 1 2 ]",
-        f"alter @vouten[pulse] = [ 0 {vdd} $&enable_time 100p 100p 1 2 ]",
-        "echo loop_enable $&enable_time",
-        "resume",
-        "wrdata waves.txt v(ref) v(fb) v(clk_out) v(vctrl) i(vvdd) v(pwin)",
+        "wrdata waves.txt " + " ".join(WAVES),
         ".endc",
         ".end",
     ]
-    return deck_head("BOWRA closed loop", vdd) + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"
+    lines = [f".param {name}={value}" for name, value in params.items()]
+    head = deck_head("BOWRA closed loop with the controller's RTL", vdd, ROOT / "circuits" / "bowra_top.spice", STDCELLS)
+    return head + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"
+
+
+def model_sequence(text, path):
+    rows = []
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if name.strip() != "edge":
+            continue
+        words = value.split()
+        if len(words) != 3:
+            raise BenchError(f"unparsed model edge line '{line}'")
+        rows.append((float(words[1]), float(words[2])))
+    if len(rows) < 2:
+        raise BenchError("the model's step run gave fewer than two edges")
+    path.write_text("time phase_error\n" + "".join(f"{time:.9e} {error:.9e}\n" for time, error in rows))
 
 
 def main():
@@ -189,22 +124,54 @@ def main():
     spiceinit(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    band, code, kvco, _ = controller_choice(folder, vdd)
+    # the controller's calibration on the model, from the blocks measured at this corner
+    params = model_bench.measure_for_loop(folder, vdd)
+    choice = figures(run(MODEL, "calibrate", params, "--n", N))
+    if choice.get("cal_fail", 1) != 0:
+        raise BenchError(f"the controller's calibration on the model failed at N = {N}: {choice}")
+    band, code = int(choice["band"]), int(choice["code"])
 
-    t_stop = T_CLOSE + T_OPEN + T_RUN
-    log = ngspice(folder, "closed_loop", loop_deck(vdd, band, code, t_stop))
-    enables = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_enable ")]
-    if len(enables) != 1:
-        raise BenchError(f"the loop was never enabled; see {folder / 'closed_loop.log'}")
-    t_enable = enables[0]
+    # the whole transistor loop from reset release
+    build_controller(folder, band, code)
+    log = ngspice(folder, "closed_loop", loop_deck(vdd))
+    closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
+    if len(closes) != 1:
+        raise BenchError(f"the controller never closed the loop; see {folder / 'closed_loop.log'}")
+    t_close = closes[0]
     waves = folder / "waves.txt"
+    t_stop = t_close + T_AFTER_CLOSE
+    threshold = vdd / 2
 
-    phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", vdd / 2, "--from", t_enable,
+    phase = measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", threshold, "--from", t_close,
                     "--tolerance", SETTLE_TOLERANCE, "--hold", T_WINDOW, "--sequence", folder / "phase_error.txt", waves)
-    spur = measure("spur", "--signal", "v(clk_out)", "--threshold", vdd / 2, "--offset", F_REF,
+    spur = measure("spur", "--signal", "v(clk_out)", "--threshold", threshold, "--offset", F_REF,
                    "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
     supply = measure("average", "--signal", "i(vvdd)", "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
     vctrl = measure("average", "--signal", "v(vctrl)", "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
+
+    # open-loop fb period from the two fb edges before the close, and the first offset after it (R21)
+    fb_before = measure("edges", "--signal", "v(fb)", "--threshold", threshold,
+                        "--from", t_close - 6 / F_REF, "--to", t_close, waves)
+    if fb_before["rise_count"] < 2:
+        raise BenchError("fewer than two fb edges in the last 60 ns before the close")
+    fb_period = (fb_before["last_rise_s"] - fb_before["first_rise_s"]) / (fb_before["rise_count"] - 1)
+    first = Path(folder / "phase_error.txt").read_text().split("\n")[1].split()
+    offset = float(first[1])
+    edges = int((t_stop - t_close) * F_REF) - 1
+    stepped = run(MODEL, "step", params, "--n", N, "--band", band, "--code", code,
+                  "--fb-period", fb_period, "--offset", offset, "--edges", edges)
+    model_sequence(stepped, folder / "model_phase_error.txt")
+    settled_at = t_close + phase["settle_ns"] * 1e-9
+    agreement = measure("step-error", "--model", folder / "model_phase_error.txt", "--until", settled_at,
+                        folder / "phase_error.txt")
+
+    # the controller's flags and the first clk_out pulse after out_en
+    t_lock = rose(waves, "v(lock)", threshold, t_close)
+    t_lost = rose(waves, "v(lock_lost)", threshold, T_RESET)
+    t_out_en = rose(waves, "v(out_en)", threshold, t_close)
+    if t_lock is None or t_out_en is None:
+        raise BenchError(f"lock or out_en never rose by {t_stop * 1e9:.0f} ns; see {waves}")
+    pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", t_out_en, waves)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
@@ -213,18 +180,24 @@ def main():
     # and the settling rows fail for want of it; every other figure stands.
     if phase["settled"]:
         print(f"settle_ns = {phase['settle_ns']:.1f}")
+        print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
     else:
         print(f"loop: the phase error had not settled within {SETTLE_TOLERANCE * 1e12:.0f} ps of its final value "
-              f"by the end of the {T_RUN * 1e9:.0f} ns run; see {folder / 'phase_error.txt'}", file=sys.stderr)
+              f"by the end of the run; see {folder / 'phase_error.txt'}", file=sys.stderr)
     print(f"settled = {phase['settled']:.0f}")
     print(f"hold_pp_ps = {phase['hold_pp_ps']:.2f}")
     print(f"spur_dbc = {spur['spur_dbc']:.1f}")
     print(f"power_mw = {-supply['average'] * vdd * 1e3:.3f}")
+    print(f"lock_flag_ns = {(t_lock - T_RESET) * 1e9:.1f}")
+    print(f"close_ns = {(t_close - T_RESET) * 1e9:.1f}")
+    print(f"lock_lost = {0 if t_lost is None else 1}")
+    print(f"out_first_pulse_pct = {pulse['first_pulse_pct']:.2f}")
     print(f"static_offset_ps = {phase['final_ps']:.2f}")
+    print(f"close_offset_ps = {offset * 1e12:.1f}")
+    print(f"fb_period_open_ns = {fb_period * 1e9:.4f}")
     print(f"vctrl_lock_v = {vctrl['average']:.4f}")
     print(f"band = {band}")
     print(f"code = {code}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

@@ -25,7 +25,7 @@ We closed the planned loop on behavioural PFD, pump, ring and divider around the
 Overshoot does not give the phase margin in this loop. It follows how far the crossover sits above the filter zero, so it is 18.4% at 16 uA (about 62 degrees) and 9.8% at 48 uA (56.5 degrees). Margin comes from the linear loop.
 
 Swapping in the transistor blocks
-   The behavioural blocks were then swapped for their transistor cells one step at a time at tt, N = 10, each step a closed loop from a 1 ns phase error (``benches/behavioural/swap.sh``, bench only). No swap broke lock. With 20 ps of tolerance the error settled in 490 ns with behavioural blocks only, 371 ns with the transistor PFD, pump and bias, 451 ns with the transistor ring added, and 481 ns with fbdiv, outdiv into 200 fF and the preset (off) as well. The hold over the last 300 ns was 2.4 to 5.4 ps p-p, and the fb period 10.0001 ns. The undershoot rose from 11.8% to 19.8% when the transistor ring went in, although its static gain in the loop matches its tuning table, so the ring's response to fast vctrl steps needs a measurement before the model is fitted to it.
+   The behavioural blocks were then swapped for their transistor cells one step at a time at tt, N = 10, each step a closed loop from a 1 ns phase error (a swap bench, since removed, because it carried its own Python copy of the band search and trim; the loop model with the controller's RTL has taken its place). No swap broke lock. With 20 ps of tolerance the error settled in 490 ns with behavioural blocks only, 371 ns with the transistor PFD, pump and bias, 451 ns with the transistor ring added, and 481 ns with fbdiv, outdiv into 200 fF and the preset (off) as well. The hold over the last 300 ns was 2.4 to 5.4 ps p-p, and the fb period 10.0001 ns. The undershoot rose from 11.8% to 19.8% when the transistor ring went in, although its static gain in the loop matches its tuning table, so the ring's response to fast vctrl steps needs a measurement before the model is fitted to it.
 
 First fb edge after one clock
    The behavioural divider set fb high at counts N and 1, and the count reached 1 on the first edge after reset. It now counts 1 to N+1 and wraps to 2.

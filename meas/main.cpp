@@ -34,6 +34,13 @@ Times are in seconds. --from and --to bound the window (default: the whole recor
            prints average (the mean of the signal times K)
   edges    --signal V --threshold X
            prints first_rise_s, last_rise_s and rise_count in the window
+  first-pulse --signal V --threshold X
+           prints first_pulse_pct, the first high pulse in the window against
+           half the mean period of the four after it
+  step-error --model MODEL --until S
+           FILE and MODEL are phase error sequences (time phase_error), paired
+           by index; prints step_error_pct, 100 times the rms difference over
+           the rms of FILE's error, for FILE's edges up to S
 )";
 
 struct UsageError : std::runtime_error {
@@ -86,6 +93,8 @@ const std::map<std::string, std::set<std::string>> valued_options = {
     {"spur", {"signal", "threshold", "offset", "from", "to"}},
     {"average", {"signal", "scale", "from", "to"}},
     {"edges", {"signal", "threshold", "from", "to"}},
+    {"first-pulse", {"signal", "threshold", "from", "to"}},
+    {"step-error", {"model", "until"}},
 };
 
 const std::map<std::string, std::set<std::string>> flag_options = {
@@ -146,6 +155,15 @@ void write_sequence(const std::string& path, const std::vector<Sample>& sequence
     for (const Sample& sample : sequence)
         std::fprintf(file, "%.9e %.9e\n", sample.time, sample.value);
     std::fclose(file);
+}
+
+std::vector<Sample> sequence(const Waveform& wave)
+{
+    Signal error = wave.signal("phase_error");
+    std::vector<Sample> samples;
+    for (size_t index = 0; index < error.time.size(); ++index)
+        samples.push_back({error.time[index], error.value[index]});
+    return samples;
 }
 
 void run(const Command& command)
@@ -212,6 +230,14 @@ void run(const Command& command)
         print("first_rise_s", edges.front());
         print("last_rise_s", edges.back());
         print("rise_count", edges.size());
+
+    } else if (command.name == "first-pulse") {
+        print("first_pulse_pct", 100 * first_pulse_fraction(wave.signal(command.text("signal")),
+                                                             command.number("threshold"), window));
+
+    } else if (command.name == "step-error") {
+        print("step_error_pct", 100 * step_error(sequence(wave), sequence(read_wrdata(command.text("model"))),
+                                                 command.number("until")));
     }
 }
 

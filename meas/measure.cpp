@@ -325,4 +325,42 @@ double average(const Signal& signal, Window window)
     return integral / (high - low);
 }
 
+double first_pulse_fraction(const Signal& signal, double threshold, Window window)
+{
+    const size_t periods = 4;
+    std::vector<double> rises = rising_in_window(signal, threshold, window, periods + 2);
+    std::vector<double> falls = in_window(crossings(signal, threshold, Edge::falling), window);
+
+    auto fall_after = [&](double time) {
+        auto found = std::upper_bound(falls.begin(), falls.end(), time);
+        if (found == falls.end())
+            throw MeasureError("no falling edge after the rise at " + seconds(time));
+        return *found;
+    };
+
+    double width = fall_after(rises[0]) - rises[0];
+    double half_period = (rises[periods + 1] - rises[1]) / periods / 2;
+    return width / half_period;
+}
+
+double step_error(const std::vector<Sample>& measured, const std::vector<Sample>& model, double until)
+{
+    double difference = 0;
+    double reference = 0;
+    size_t count = 0;
+    for (size_t index = 0; index < measured.size() && measured[index].time <= until; ++index) {
+        if (index >= model.size())
+            throw MeasureError("the model sequence ends at edge " + std::to_string(index) + ", before " + seconds(until));
+        double error = model[index].value - measured[index].value;
+        difference += error * error;
+        reference += measured[index].value * measured[index].value;
+        ++count;
+    }
+    if (count < 2)
+        throw MeasureError("fewer than two measured edges up to " + seconds(until));
+    if (reference == 0)
+        throw MeasureError("the measured phase error is zero throughout");
+    return std::sqrt(difference / reference);
+}
+
 }  // namespace bowra

@@ -1,4 +1,4 @@
-* closed loop body, included after the corner header, the cells, bowra_top and run.param
+* closed loop body, included after the corner header, the cells, bowra_top, the standard cells and the run's .params
 
 * supply ramps from zero so the bias start-up runs at every corner
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -7,50 +7,70 @@ vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vref ref_source 0 pulse(0 {vdd} {t_ref} 100p 100p 4.9n 10n)
 rref ref_source ref 100
 
-* static codes, following the supply ramp through 1 kohm
-vband2 band2_source 0 pwl(0 0 {t_ramp} {band2*vdd})
-vband1 band1_source 0 pwl(0 0 {t_ramp} {band1*vdd})
-vband0 band0_source 0 pwl(0 0 {t_ramp} {band0*vdd})
-vcode2 code2_source 0 pwl(0 0 {t_ramp} {code2*vdd})
-vcode1 code1_source 0 pwl(0 0 {t_ramp} {code1*vdd})
-vcode0 code0_source 0 pwl(0 0 {t_ramp} {code0*vdd})
-vn3 n3_source 0 pwl(0 0 {t_ramp} {n3*vdd})
-vn2 n2_source 0 pwl(0 0 {t_ramp} {n2*vdd})
-vn1 n1_source 0 pwl(0 0 {t_ramp} {n1*vdd})
-vn0 n0_source 0 pwl(0 0 {t_ramp} {n0*vdd})
-rband2 band2_source band2 1k
-rband1 band1_source band1 1k
-rband0 band0_source band0 1k
-rcode2 code2_source code2 1k
-rcode1 code1_source code1 1k
-rcode0 code0_source code0 1k
-rn3 n3_source n3 1k
-rn2 n2_source n2 1k
-rn1 n1_source n1 1k
-rn0 n0_source n0 1k
+* reset of the controller, released after the ramp, and the chip's power-down held low
+vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
+rrst rst_source rst_n 1k
 rpd pd 0 1k
 
-* controller outputs: preset at mid with bypass until t_close, PFD and pump enabled by .control
-vsel0 sel0_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
-vsel1 sel1_source 0 dc 0
-vbypass bypass_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
-vdivrst div_rst_source 0 pwl(0 0 {t_ramp} {vdd} {t_close} {vdd} {t_close+100p} 0)
-venable enable_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
-vouten out_en_source 0 pulse(0 {vdd} 1 100p 100p 1 2)
-rsel0 sel0_source sel0 1k
-rsel1 sel1_source sel1 1k
-rbypass bypass_source bypass 1k
-rdivrst div_rst_source div_rst 1k
-rpfden enable_source pfd_en 1k
-rpumpen enable_source pump_en 1k
-routen out_en_source out_en 1k
+* controller RTL through d_cosim, inputs sampled at half the supply
+ain [ref rst_n fb pwin] [ref_d rst_n_d fb_d pwin_d] logic_in
+.model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+actrl [ref_d rst_n_d fb_d pwin_d]
++ [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
++ bypass_d pfd_en_d pump_en_d div_rst_d out_en_d lock_d lock_lost_d] controller
+.model controller d_cosim simulation="./ctrl_cosim.so" delay=50p
+aout [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
++ bypass_d pfd_en_d pump_en_d div_rst_d out_en_d lock_d lock_lost_d]
++ [band3_q band2_q band1_q band0_q code2_q code1_q code0_q n3_q n2_q n1_q n0_q sel1_q sel0_q
++ bypass_q pfd_en_q pump_en_q div_rst_q out_en_q lock lock_lost] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
 
-xtop vdd 0 ref pd band2 band1 band0 code2 code1 code0 n3 n2 n1 n0
+* The controller's output cells: kit buffers on the chip's supply drive the analog pins.
+xdrv_band3 band3 band3_q vdd 0 sg13g2_buf_1
+xdrv_band2 band2 band2_q vdd 0 sg13g2_buf_1
+xdrv_band1 band1 band1_q vdd 0 sg13g2_buf_1
+xdrv_band0 band0 band0_q vdd 0 sg13g2_buf_1
+xdrv_code2 code2 code2_q vdd 0 sg13g2_buf_1
+xdrv_code1 code1 code1_q vdd 0 sg13g2_buf_1
+xdrv_code0 code0 code0_q vdd 0 sg13g2_buf_1
+xdrv_n3 n3 n3_q vdd 0 sg13g2_buf_1
+xdrv_n2 n2 n2_q vdd 0 sg13g2_buf_1
+xdrv_n1 n1 n1_q vdd 0 sg13g2_buf_1
+xdrv_n0 n0 n0_q vdd 0 sg13g2_buf_1
+xdrv_sel1 sel1 sel1_q vdd 0 sg13g2_buf_1
+xdrv_sel0 sel0 sel0_q vdd 0 sg13g2_buf_1
+xdrv_bypass bypass bypass_q vdd 0 sg13g2_buf_1
+xdrv_pfd_en pfd_en pfd_en_q vdd 0 sg13g2_buf_1
+xdrv_pump_en pump_en pump_en_q vdd 0 sg13g2_buf_1
+xdrv_div_rst div_rst div_rst_q vdd 0 sg13g2_buf_1
+xdrv_out_en out_en out_en_q vdd 0 sg13g2_buf_1
+
+xtop vdd 0 ref pd band3 band2 band1 band0 code2 code1 code0 n3 n2 n1 n0
 + sel1 sel0 bypass pfd_en pump_en div_rst out_en clk_out fb pwin vctrl bowra_top
 
-* the converter's clock input, and the controller's synchroniser on fb and pwin
+* the converter's clock input, and the controller's synchronisers on fb and pwin
 xload clk_out 0 cap_cmim w=11.55u l=11.55u
 xsync_fb sync_fb_q sync_fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xsync_pwin sync_pwin_q sync_pwin_qn ref pwin vdd vdd 0 sg13g2_dfrbp_1
+
+* wires from the controller's cells to bowra_top, about 100 um each
+cw_band3 band3 0 10f
+cw_band2 band2 0 10f
+cw_band1 band1 0 10f
+cw_band0 band0 0 10f
+cw_code2 code2 0 10f
+cw_code1 code1 0 10f
+cw_code0 code0 0 10f
+cw_n3 n3 0 10f
+cw_n2 n2 0 10f
+cw_n1 n1 0 10f
+cw_n0 n0 0 10f
+cw_sel1 sel1 0 10f
+cw_sel0 sel0 0 10f
+cw_bypass bypass 0 10f
+cw_pfd_en pfd_en 0 10f
+cw_pump_en pump_en 0 10f
+cw_div_rst div_rst 0 10f
+cw_out_en out_en 0 10f
 
 .options method=trap klu

@@ -1,0 +1,65 @@
+// Loop model parameters at one corner, as written by the model bench
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace bowra {
+
+constexpr int band_count = 16;
+constexpr int code_count = 8;
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct LoopParameters {
+    std::string corner;
+    double vdd = 0;
+    double temperature = 0;
+    double reference_frequency = 0;
+
+    std::vector<double> ring_vctrl;
+    std::array<std::vector<double>, band_count> ring_frequency_table;
+    double ring_lag = 0;
+
+    std::vector<double> pump_vout;
+    std::array<std::vector<double>, code_count> pump_up_table;
+    std::array<std::vector<double>, code_count> pump_dn_table;
+    double pump_leak = 0;
+
+    double reset_width = 0;
+    double pwin_window = 0;
+    double divider_delay = 0;
+    double divider_max_frequency = 0;
+
+    double resistance = 0;
+    double c1 = 0;
+    double c2 = 0;
+
+    double preset_low = 0;
+    double preset_mid = 0;
+    double preset_high = 0;
+
+    double ring_noise_carrier = 0;
+    double ring_white_dbc = 0;
+    double ring_flicker_corner = 0;
+    double pump_white_noise = 0;
+    double pump_flicker_corner = 0;
+    double resistor_noise = 0;
+
+    double ring_frequency(int band, double vctrl) const;
+    double ring_gain(int band, double vctrl) const;
+    double pump_up(int code, double vout) const;
+    double pump_dn(int code, double vout) const;
+    double reference_period() const { return 1.0 / reference_frequency; }
+};
+
+// Throws ParameterError naming the file, the line and the key.
+LoopParameters read_parameters(const std::string& path);
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+
+}  // namespace bowra
