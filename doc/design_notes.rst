@@ -17,6 +17,42 @@ Loop run stopped by the time-out
 Slow corner pulls in too slowly
    At slow, band 0 reaches 1.0 GHz only at 0.695 V, so from the mid tap (0.546 V) the ring starts 15% slow. The error falls from 3.4 ns with a time constant of about 220 ns and is still 38 ps at the end of the 1000 ns run. The bench then prints no settling time, so the row fails for want of it, and the miss is listed. A ring whose fastest band sits higher at slow, or a longer run, would cure it.
 
+Controller and the transistor loop
+----------------------------------
+
+Writes lost after reset
+   The whole controller sat behind its reset synchroniser, so bus writes in the first two cycles after reset release were dropped and the logic bench's lock cases for N = 6 to 9 ran at N = 10. The register block now takes rst_n directly, and the sequencer starts two cycles later (logic bench, model).
+
+Long ref_clk path
+   A rough timing run (Yosys and abc on the slow 1.08 V, 125 C library, no wires) left 0.96 ns of slack, because the Gray decode, the window subtraction, the trim extrapolation and the state decode sat in one path. The decode now runs in the half period after the falling-edge sample, and the trim is judged one cycle later (3.1 ns of slack in the same run). The kit's flow has not been run yet.
+
+Unknown fb counter in Icarus
+   The fb counter was cleared by rst_n, and in Icarus a clear needs an edge, so it stayed unknown when rst_n started low with fb still, which is the normal case because fbdiv is held. It is now cleared by div_rst (reset test, 12 unknown outputs before, 0 after).
+
+No fb edges before the close
+   fbdiv was held in reset from reset release until the close, so the loop bench could not read the ring's open-loop fb period at the mid tap (R21). fbdiv now runs free for five cycles of the return to mid and is restarted once more at the close.
+
+Library name from vlnggen
+   ngspice's vlnggen names its library after the first ``*.v`` source and found none among ``*.sv`` files, so it wrote ``.so``. The loop bench renames it. vlnggen also reorders ports, so the controller sits in a wrapper with one input and one output vector, most significant bit first on both sides of the d_cosim instance.
+
+Bus writes in the loop deck
+   The loop deck's register master wrote BAND and CODE in the first two cycles after reset release, before the controller's first sequencer version took writes, and the loop ran in band 0 with code 0. The master now waits four cycles.
+
+Loop model
+----------
+
+Seeded step offset
+   A 1 ns offset asked of ``bowra-model step`` gave -4 ns at the first edge, because the seed took the next reference falling edge for a rising one. After the fix the first edge carries 0.997 ns, and a unit test holds it.
+
+Linear reference for the step test
+   A continuous loop model with a half-period sampling delay differed by 19% rms from the event model after a 200 ps step, because the first pump pulse kicks vctrl on C2 at once. An impulse model (charge Icp e on C2 at each edge) agrees within 0.45%, and the test compares against it.
+
+Lost first fb edge after a hold
+   With fbdiv's first fb edge moved two ring cycles later for its rst retiming, the logic bench failed lock_tt_n8 and lock_tt_n9 (count differences of 27 and 26 against 25.4 and 24.6 from the ring table) and r3_high_low_count. At N = 8 the last search window's terminal count came 0.37 ns before div_rst rose, and the model delivered its fb edge 30 ps after the rise, so fb stayed high over the 60 ns hold and the first edge of the low trim window never reached the controller (51 counts for 52 edges). The cell's reset clears its output at once, so the model now drops fb edges still inside the divider delay when div_rst rises. The logic bench then passed 45 of 45 (model, hand-written corner files). The typical calibration on the unit tests' parameters moved from band 7 and code 5 to band 6 and code 4, which the retiming alone causes (band 7 counts 31 at mid).
+
+Count errors for the lock detector
+   A forced phase offset large enough to move the controller's window count made the model loop unstable, because the offset acts as a delay at the PFD. The model has a hook that adds or removes fb pulses at the controller's pin alone, 0.5 ns wide and only where fb is low. 1 ns pulses 2 ns apart ran into fb's high half, so +2 counted as +1.
+
 Behavioural loop
 ----------------
 

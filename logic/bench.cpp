@@ -232,8 +232,9 @@ double ring_scale_for(const LoopParameters& p, int band, double volts_at_nominal
     return target / p.ring_frequency(band, volts_at_nominal * p.vdd / 1.2);
 }
 
-// fb counts of a trim window, before rounding down: fbdiv's first edge comes N ring cycles after its
-// release, and the window closes on the falling edge 64.5 reference cycles later
+// fb counts of a trim window, before rounding down. The window closes on the falling edge 64.5 reference
+// cycles after fbdiv's release. fb's first edge comes N + 2 to N + 3 ring cycles after the release, an
+// offset that is the same in both windows to within one ring cycle and so left out here.
 double trim_counts(const LoopParameters& p, unsigned band, double vctrl, unsigned divide)
 {
     return (64.5 * p.reference_period() - p.divider_delay) * p.ring_frequency(int(band), vctrl) / divide;
@@ -272,8 +273,8 @@ void lock_at_each_ratio(Bench& bench)
             bool band_right = p.ring_frequency(int(band), p.preset_mid) >= 0.98 * target
                               && (band == 15 || p.ring_frequency(int(band) + 1, p.preset_mid) < target);
 
-            // Each trim count may lose up to one count to rounding, and the first fb edge waits for a
-            // whole ring cycle, so the difference lies within 1 + 1/N of the table's.
+            // Each trim count may lose up to one count to rounding, and the first fb edge waits up to
+            // one ring cycle beyond its fixed N + 2, so the difference lies within 1 + 1/N of the table's.
             unsigned gain = run.read(Register::gain);
             double expected_gain = trim_counts(p, band, p.preset_high, divide) - trim_counts(p, band, p.preset_low, divide);
             bool gain_right = std::abs(gain - expected_gain) < 1 + 1.0 / divide;

@@ -86,6 +86,7 @@ struct Loop::State {
     bool fb_fall_pending = false;
     bool have_last_terminal = false;
     double last_terminal = 0;
+    std::uint64_t divider_generation = 0;  // raised at every hold
 
     // PFD
     bool up = false;
@@ -319,12 +320,17 @@ struct Loop::State {
             ctrl->pwin = 0;
         }
 
+        // The cell's reset clears its output flip-flop at once, so an fb edge still inside div.delay_s
+        // never leaves it and fb stays low over the hold. A rise landing after div_rst would otherwise
+        // leave fb high, and the first edge after the restart would be lost to the controller's count.
         if (next.div_rst && !previous.div_rst) {
             divider_running = false;
             have_last_terminal = false;
             fb_fall_pending = false;
+            ++divider_generation;
+            rise_queued = INFINITY;
             if (fb)
-                schedule(time, EventType::fb_fall);
+                schedule(time, EventType::fb_fall, divider_generation);
         }
         if (!next.div_rst && previous.div_rst) {
             divider_running = true;
@@ -335,10 +341,14 @@ struct Loop::State {
         update_current();
     }
 
+    // fbdiv retimes rst with two flip-flops on the ring clock, so its first fb edge comes two cycles later
+    // than a bare counter's (fbdiv bench, row fbdiv_restart_cycles: N + 3 ring edges after rst falls)
+    static constexpr unsigned divider_retime_cycles = 2;
+
     void restart_divider()
     {
         divider_n = std::max(1u, pins.n);
-        next_terminal = std::floor(ring_phase) + 1 + divider_n;
+        next_terminal = std::floor(ring_phase) + 1 + divider_retime_cycles + divider_n;
         fb_fall_pending = false;
         have_last_terminal = false;
     }
@@ -368,7 +378,7 @@ struct Loop::State {
     {
         if (fb_fall_pending && next_fall <= next_terminal && ring_phase >= next_fall) {
             fb_fall_pending = false;
-            schedule(time + p.divider_delay, EventType::fb_fall);
+            schedule(time + p.divider_delay, EventType::fb_fall, divider_generation);
             return;
         }
 
@@ -378,12 +388,12 @@ struct Loop::State {
         have_last_terminal = true;
         last_terminal = terminal;
 
-        schedule(time + p.divider_delay, EventType::fb_rise);
+        schedule(time + p.divider_delay, EventType::fb_rise, divider_generation);
         rise_queued = time + p.divider_delay;
         double at_pfd = time + p.divider_delay + phase_offset;
         if (phase_jitter > 0)
             at_pfd += phase_jitter * normal(random);
-        schedule(std::max(at_pfd, time), EventType::pfd_fb);
+        schedule(std::max(at_pfd, time), EventType::pfd_fb, divider_generation);
 
         if (pins.out_en != outdiv_enabled) {
             outdiv_enabled = pins.out_en;
@@ -425,6 +435,12 @@ struct Loop::State {
 
     void queued_event(const Event& event)
     {
+        // fb edges from before a hold
+        bool divider_event = event.type == EventType::fb_rise || event.type == EventType::fb_fall
+                             || event.type == EventType::pfd_fb;
+        if (divider_event && event.generation != divider_generation)
+            return;
+
         switch (event.type) {
         case EventType::fb_rise:
             fb = true;

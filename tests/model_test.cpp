@@ -359,7 +359,7 @@ TEST(EventModel, LocksAtTypicalAndCountsTenCycles)
     loop.run_for(2e-9);
     loop.set_reset(false);
     ASSERT_TRUE(loop.run_until([](const Loop& l) { return l.lock(); }, 6e-6));
-    EXPECT_EQ(loop.code(), 5u);
+    EXPECT_EQ(loop.code(), 4u);
     double now = loop.time();
     EXPECT_EQ(loop.status() & (status_bits::lock | status_bits::cal_fail), status_bits::lock);
     EXPECT_EQ(loop.time(), now);

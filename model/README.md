@@ -9,7 +9,7 @@ The model is an event-driven simulator of the BOWRA loop built around the contro
 | Filter | C2 on vctrl, R to vz, C1 from vz. For a constant current the total charge grows linearly and vctrl - vz relaxes with R C1 C2 / (C1 + C2), so each interval is exact. vctrl is clamped to the rails. |
 | Preset | While sel is not 0, vctrl sits at the tap (preset.low_v, mid_v or high_v). With bypass high, vz follows. Otherwise C1 charges through R. With sel at 0 and bypass high, R is shorted. |
 | Ring | Frequency from ring.bandB.f_hz at the band and the lagged control, which follows vctrl with the first-order time constant ring.lag_s. A band switch or a scale hook acts at once. |
-| fbdiv | Counts ring cycles. Its first fb edge comes N ring cycles after the first ring edge that follows the fall of div_rst, and fb is high for N/2 cycles. n is loaded at every terminal count. fb leaves div.delay_s after the ring edge. |
+| fbdiv | Counts ring cycles. Its first fb edge comes N + 2 ring cycles after the first ring edge that follows the fall of div_rst (two cycles for the cell's retiming of rst). fb is held low while div_rst is high, and an fb edge still inside the divider delay when div_rst rises is dropped, as the cell's reset clears its output at once, and fb is high for N/2 cycles. n is loaded at every terminal count. fb leaves div.delay_s after the ring edge. |
 | PFD and pump | Tristate. Both outputs clear pfd.reset_width_s after the later edge, so up and dn overlap by the reset width. Currents come from the tables at the present vctrl and code, and pump.leak_a always flows. pfd_en low clears the PFD, and pump_en low leaves only the leak. |
 | pwin | High when the last PFD cycle's error lay within half of pfd.pwin_window_s, and low once pfd_en falls. |
 | outdiv | Loads out_en at an fb terminal count and then rises on every second ring edge from there. |
