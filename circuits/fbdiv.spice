@@ -1,12 +1,30 @@
-* fbdiv: TSPC Johnson counter dividing clk by 6 to 10, fb retimed on clk
+* fbdiv: TSPC Johnson counter dividing clk by 6 to 10, rst and fb retimed on clk
 .subckt fbdiv vdd vss clk n3 n2 n1 n0 rst fb
 
 * local clock buffer
-* 1/2 um keeps the ring's tap load near 4 fF. 4.5/9 um drives the 8 flip-flops
-* (about 55 fF with wire) rail to rail at 2.2 GHz at the slow corner.
+* 1/2 um keeps the ring's tap load near 4 fF. 4.5/9 um drives the 10 flip-flops
+* (about 70 fF with wire) rail to rail at 2.1 GHz at the slow corner.
 xclk1 clk clkb vdd vss fbdiv_inv wn=1 wp=2
 xclk2 clkb clki vdd vss fbdiv_inv wn=4.5 wp=9
 cw_clki clki vss 8f
+
+* rst synchroniser
+* rst is sampled as data, not through a reset input, because a TSPC stage
+* released by its reset needs about 110 ps of recovery and would decide the
+* restart a tenth of a cycle ahead of the ring edge. Three gate delays on d,
+* against the clock buffer's two loaded ones, put the decision just after the
+* ring edge at the clk pin. The second stage is reset at once, so assertion
+* stays asynchronous, and rst must stay high over one clk cycle to clear the
+* first.
+xrst1 rst rstb vdd vss fbdiv_inv wn=0.3 wp=0.6
+xrst2 rstb rsti vdd vss fbdiv_inv wn=0.6 wp=1.2
+xrst3 rsti rstn vdd vss fbdiv_inv wn=0.3 wp=0.6
+cw_rsti rsti vss 2f
+xsync1 rstn clki vss sync1b sync1 vdd vss fbdiv_tspc
+xsync2 sync1 clki rsti sync2b sync2 vdd vss fbdiv_tspc
+* 1/2 um drives the eight reset inputs of the counter and retimer (about 20 fF).
+xrstc sync2 rstc vdd vss fbdiv_inv wn=1 wp=2
+cw_rstc rstc vss 3f
 
 * select decode
 * Every code lands on a ratio of 6 to 10, so a bad code can never stop the
@@ -43,13 +61,13 @@ cw_tapk tapk vss 1.5f
 cw_tapodd tapodd vss 1.5f
 
 * counter
-xff1 tapk tapodd clki rst qb1 q1 vdd vss fbdiv_tspc_and
-xff2 q1 clki rst qb2 q2 vdd vss fbdiv_tspc
-xff3 q2 clki rst qb3 q3 vdd vss fbdiv_tspc
-xff4 q3 clki rst qb4 q4 vdd vss fbdiv_tspc
-xff5 q4 clki rst qb5 q5 vdd vss fbdiv_tspc
-xff6 q5 clki rst qb6 q6 vdd vss fbdiv_tspc
-xff7 q6 clki rst qb7 q7 vdd vss fbdiv_tspc
+xff1 tapk tapodd clki rstc qb1 q1 vdd vss fbdiv_tspc_and
+xff2 q1 clki rstc qb2 q2 vdd vss fbdiv_tspc
+xff3 q2 clki rstc qb3 q3 vdd vss fbdiv_tspc
+xff4 q3 clki rstc qb4 q4 vdd vss fbdiv_tspc
+xff5 q4 clki rstc qb5 q5 vdd vss fbdiv_tspc
+xff6 q5 clki rstc qb6 q6 vdd vss fbdiv_tspc
+xff7 q6 clki rstc qb7 q7 vdd vss fbdiv_tspc
 
 * terminal count tap
 * fb is q(k+2) and qb(k), two stages past the loop. Reset clears those two
@@ -68,7 +86,7 @@ cw_tapq tapq vss 1.5f
 
 * retiming and output
 * 1.6/3.2 um drives the PFD, the outdiv sync input and the route (about 20 fF).
-xffo count clki rst fbo fbq vdd vss fbdiv_tspc
+xffo count clki rstc fbo fbq vdd vss fbdiv_tspc
 xfb1 fbq fbb vdd vss fbdiv_inv wn=0.6 wp=1.2
 xfb2 fbb fb vdd vss fbdiv_inv wn=1.6 wp=3.2
 cw_fb fb vss 4f
