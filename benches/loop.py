@@ -124,8 +124,12 @@ def main():
     spiceinit(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # the controller's calibration on the model, from the blocks measured at this corner
-    params = model_bench.measure_for_loop(folder, vdd)
+    # the controller's calibration on the model, from every block measured at this corner
+    corner = model_bench.Corner.from_env()
+    parameters, _ = model_bench.measure(corner, noise=False)
+    params = folder / "model_parameters.txt"
+    params.write_text(model_bench.parameter_text(parameters, f"BOWRA loop model parameters at {corner.name}, "
+                                                             "from the loop bench (schematic)"))
     choice = figures(run(MODEL, "calibrate", params, "--n", N))
     if choice.get("cal_fail", 1) != 0:
         raise BenchError(f"the controller's calibration on the model failed at N = {N}: {choice}")
@@ -133,7 +137,7 @@ def main():
 
     # the whole transistor loop from reset release
     build_controller(folder, band, code)
-    log = ngspice(folder, "closed_loop", loop_deck(vdd))
+    log = ngspice(folder, "closed_loop", loop_deck(vdd), paused=True)
     closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
     if len(closes) != 1:
         raise BenchError(f"the controller never closed the loop; see {folder / 'closed_loop.log'}")

@@ -36,15 +36,17 @@ xnref dac dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u
 xndn sn dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xcdac dac vss cap_cmim w=26u l=26u
 
-* up source, 0.8 of the dn current fixed plus a trim part set by the op-amp
+* up source, 0.7 of the dn current fixed plus a trim part set by the op-amp
 * The 3/1 um units are wide so that the source still holds its current with about 0.25 V across it,
-* which is what is left at slow with vout at 0.85 V. The trim part is a quarter of the fixed part,
-* enough to absorb corner and mismatch errors. The gate capacitor does the same job as the one on dac.
+* which is what is left at slow with vout at 0.85 V. The fixed part was 0.8 with a trim of a quarter
+* of it, but at fast, code 0 and 0.30 V the fixed part alone reached the dn current (the dump switch
+* holds sp near 0.6 V), so the op-amp hit its rail and up and dn parted by 3.9%. The gate capacitor
+* does the same job as the one on dac.
 xnup bpf dac vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpbpf bpf bpf vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=5 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xcbpf bpf vdd cap_cmim w=26u l=26u
-xpupf sp bpf vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=8 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xpupt sp bpt vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=2 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xpupf sp bpf vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=7 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xpupt sp bpt vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * switch drivers
 * Every switch has its own gate of the same kind, the dump ones with en tied on, so the edges of a

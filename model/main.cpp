@@ -335,7 +335,9 @@ int main(int argc, char** argv)
 {
     try {
         Command command = parse(argc, argv);
-        LoopParameters parameters = read_parameters(command.parameters);
+        bool needs_noise = command.name == "analyse" || command.name == "jitter";
+        LoopParameters parameters =
+            read_parameters(command.parameters, needs_noise ? NoiseKeys::required : NoiseKeys::optional);
         if (command.name == "analyse")
             return analyse(command, parameters);
         if (command.name == "calibrate")

@@ -128,6 +128,8 @@ public:
 
     std::string where(int line) const { return path_ + ":" + std::to_string(line); }
 
+    bool has(const std::string& key) const { return entries_.count(key) != 0; }
+
     void check_all_used() const
     {
         for (const auto& [key, entry] : entries_)
@@ -204,7 +206,7 @@ double LoopParameters::pump_dn(int code, double vout) const
     return interpolate(pump_vout, pump_dn_table.at(code), vout);
 }
 
-LoopParameters read_parameters(const std::string& path)
+LoopParameters read_parameters(const std::string& path, NoiseKeys noise)
 {
     Reader reader(path);
     LoopParameters p;
@@ -248,6 +250,12 @@ LoopParameters read_parameters(const std::string& path)
         throw ParameterError(reader.where(reader.line("preset.high_v"))
                              + ": key 'preset.high_v', the taps must rise from low to mid to high");
 
+    // the loop bench's files carry no noise, which only analyse and jitter read
+    p.has_noise = noise == NoiseKeys::required || reader.has("noise.ring_f0_hz");
+    if (!p.has_noise) {
+        reader.check_all_used();
+        return p;
+    }
     p.ring_noise_carrier = reader.positive("noise.ring_f0_hz");
     p.ring_white_dbc = reader.scalar("noise.ring_l_white_dbc");
     p.ring_flicker_corner = reader.scalar("noise.ring_flicker_corner_hz");

@@ -49,6 +49,7 @@ struct LoopParameters {
     double pump_white_noise = 0;
     double pump_flicker_corner = 0;
     double resistor_noise = 0;
+    bool has_noise = false;
 
     double ring_frequency(int band, double vctrl) const;
     double ring_gain(int band, double vctrl) const;
@@ -57,8 +58,11 @@ struct LoopParameters {
     double reference_period() const { return 1.0 / reference_frequency; }
 };
 
-// Throws ParameterError naming the file, the line and the key.
-LoopParameters read_parameters(const std::string& path);
+enum class NoiseKeys { required, optional };
+
+// Throws ParameterError naming the file, the line and the key. With NoiseKeys::optional a file may
+// leave out every noise key, but not some of them.
+LoopParameters read_parameters(const std::string& path, NoiseKeys noise = NoiseKeys::required);
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 

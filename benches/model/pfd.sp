@@ -1,0 +1,36 @@
+* PFD driving the pump, with the pump's bias cell
+
+vvdd vdd 0 {vdd}
+xbias vdd 0 0 iref_pump iref_amp iref_ring bias
+xload_ring iref_ring iref_ring vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* ref and fb through 100 ohm (sources vref and vfb, written with the run)
+rref ref_src ref 100
+rfb fb_src fb 100
+
+* static controls through 1 kohm
+vhigh high_drive 0 {vdd}
+vlow low_drive 0 0
+ren high_drive en 1k
+rcode2 low_drive code2 1k
+rcode1 high_drive code1 1k
+rcode0 high_drive code0 1k
+
+xpfd vdd 0 ref fb en up upb dn dnb pwin pfd
+xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp out pump
+
+* the loop filter's C2 and C1 on out, R between them
+vout_level out_level 0 {vout}
+rout_level out_level out 100k
+xlpf out vz 0 lpf
+.ic v(out)={vout} v(vz)={vout}
+
+* pwin goes to the controller's synchroniser, about one flip-flop input and its wire
+cpwin pwin 0 5f
+
+* wire loads between cells, as estimated in bowra_top
+cw_fb fb 0 10f
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f

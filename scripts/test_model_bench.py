@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the model bench's parsing and fitting (python3 -m unittest scripts/test_model_bench.py)."""
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench  # noqa: E402
+from spice import BenchError, read_wrdata  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "modelbench"
+
+
+def edges_from_phase(phase, stop, step=1e-12):
+    """Times where a phase in cycles passes each whole number, by bisection on a fine scan."""
+    edges = []
+    time = 0.0
+    last = phase(0.0)
+    while time < stop:
+        following = phase(time + step)
+        if math.floor(following) > math.floor(last):
+            low, high, target = time, time + step, math.floor(following)
+            for _ in range(40):
+                middle = (low + high) / 2
+                low, high = (middle, high) if phase(middle) < target else (low, middle)
+            edges.append((low + high) / 2)
+        time, last = time + step, following
+    return edges
+
+
+def lagged_step_phase(f0, f1, step_time, tau):
+    def phase(time):
+        if time < step_time:
+            return 0.3 + f0 * time
+        elapsed = time - step_time
+        return 0.3 + f0 * step_time + f1 * elapsed - (f1 - f0) * tau * (1 - math.exp(-elapsed / tau))
+    return phase
+
+
+class Edges(unittest.TestCase):
+    def test_sine_rising_and_falling(self):
+        data = read_wrdata(CASES / "wrdata_clock_1ghz.txt", ["v(ring_out)", "v(vctrl)"])
+        rising = bench.crossings(data["time"], data["v(ring_out)"], 0.6, +1)
+        falling = bench.crossings(data["time"], data["v(ring_out)"], 0.6, -1)
+        self.assertEqual(len(rising), 10)
+        self.assertAlmostEqual(rising[0], 0.1e-9, delta=2e-12)
+        self.assertAlmostEqual(falling[0], 0.6e-9, delta=2e-12)
+        frequency, origin = bench.line_fit(rising)
+        self.assertAlmostEqual(frequency, 1e9, delta=1e6)
+        self.assertAlmostEqual(origin, 0.1e-9, delta=2e-12)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(BenchError):
+            bench.line_fit([1e-9, 2e-9])
+
+    def test_divider_delay_and_counts(self):
+        clock = [index * 1e-9 for index in range(60)]
+        fb = [clock[index] + 0.3e-9 for index in (5, 15, 25, 35)]
+        self.assertAlmostEqual(bench.divider_delay(clock, fb), 0.3e-9, delta=1e-15)
+        self.assertEqual(bench.counts_between(clock, fb), [10, 10, 10])
+        wandering = [fb[0], fb[1] + 0.05e-9, fb[2], fb[3]]
+        with self.assertRaises(BenchError):
+            bench.divider_delay(clock, wandering)
+
+    def test_every_ratio_must_count(self):
+        clock = [index * 1e-9 for index in range(200)]
+        segments, fb, start = [], [], 0.0
+        for ratio in (6, 7, 8):
+            release = start + 3.3e-9
+            stop = release + (3 * ratio + 4) * 1e-9
+            segments.append((ratio, start, release, stop))
+            first = math.ceil(release / 1e-9) + 2
+            fb += [(first + k * ratio) * 1e-9 + 0.3e-9 for k in range(3)]
+            start = stop
+        self.assertTrue(bench.segments_count_right(clock, fb, segments))
+        slipped = fb[:4] + [fb[4] + 1e-9] + fb[5:]
+        self.assertFalse(bench.segments_count_right(clock, slipped, segments))
+        self.assertFalse(bench.segments_count_right(clock, fb[:7], segments))
+
+    def test_overlap_of_up_and_dn(self):
+        width = bench.overlap([1.00e-9], [1.30e-9], [1.02e-9], [1.31e-9], 0.5e-9)
+        self.assertAlmostEqual(width, 0.28e-9, delta=1e-15)
+        with self.assertRaises(BenchError):
+            bench.overlap([1.0e-9], [1.1e-9], [1.2e-9], [1.3e-9], 0.5e-9)
+
+
+class Lag(unittest.TestCase):
+    def check(self, f0, f1):
+        tau, step_time = 1.5e-9, 20.3e-9
+        edges = edges_from_phase(lagged_step_phase(f0, f1, step_time, tau), 50e-9)
+        found = bench.lag_fit(edges, step_time, (5e-9, step_time - 0.3e-9), (step_time + 15e-9, 49e-9))
+        self.assertAlmostEqual(found, tau, delta=0.02 * tau)
+
+    def test_step_up(self):
+        self.check(1.00e9, 1.05e9)
+
+    def test_step_down(self):
+        self.check(1.05e9, 1.00e9)
+
+    def test_no_edges_after_the_step_fail(self):
+        edges = [index * 1e-9 for index in range(20)]
+        with self.assertRaises(BenchError):
+            bench.lag_fit(edges, 20.5e-9, (5e-9, 19e-9), (35e-9, 49e-9))
+
+    def test_no_frequency_step_fails(self):
+        edges = [index * 1e-9 for index in range(50)]
+        with self.assertRaises(BenchError):
+            bench.lag_fit(edges, 20.5e-9, (5e-9, 20e-9), (35e-9, 49e-9))
+
+
+class Ramp(unittest.TestCase):
+    """A ring whose frequency is 0.4 GHz + 0.5 GHz/V of vctrl, seen through a 1.5 ns lag."""
+
+    def ramp_run(self, vdd=1.2, tau=1.5e-9):
+        plan = bench.ramp_plan(vdd)
+        times, levels = plan
+        step = 5e-12
+        grid_time = [index * step for index in range(int(times[-1] / step) + 1)]
+        vctrl = [bench.interpolate(time, times, levels) for time in grid_time]
+        lagged, phase, edges, state, cycles = [], 0.0, [], vctrl[0], 0.0
+        for index, time in enumerate(grid_time):
+            state += (vctrl[index] - state) * step / tau
+            frequency = 0.4e9 + 0.5e9 * state
+            following = cycles + frequency * step
+            if math.floor(following) > math.floor(cycles):
+                edges.append(time + (math.floor(following) - cycles) / frequency)
+            cycles = following
+        return edges, grid_time, vctrl, plan
+
+    def test_linear_ring(self):
+        edges, time, vctrl, plan = self.ramp_run()
+        grid = bench.table_grid(1.2, 13)
+        table = bench.ramp_table(edges, time, vctrl, plan, grid)
+        for level, frequency in zip(grid, table):
+            self.assertAlmostEqual(frequency / (0.4e9 + 0.5e9 * level), 1, delta=0.005)
+
+    def test_grid_beyond_the_ramp_fails(self):
+        edges, time, vctrl, plan = self.ramp_run()
+        with self.assertRaises(BenchError):
+            bench.ramp_table(edges, time, vctrl, plan, bench.table_grid(1.3, 13))
+
+
+class Choices(unittest.TestCase):
+    grid = [0.0, 0.3, 0.6, 0.9, 1.2]
+    fast = [0.80e9, 0.90e9, 1.05e9, 1.20e9, 1.30e9]
+    slow = [0.70e9, 0.80e9, 0.95e9, 1.10e9, 1.20e9]
+
+    def test_lock_point_keeps_the_slowest_band_that_reaches(self):
+        for table in ({0: self.fast, 1: self.slow}, {1: self.slow, 0: self.fast}):
+            band, vctrl = bench.lock_point(table, self.grid, 1.2, 1.0e9)
+            self.assertEqual(band, 0)
+            self.assertAlmostEqual(vctrl, 0.6 - 0.3 / 3, delta=1e-9)
+            band, vctrl = bench.lock_point(table, self.grid, 1.2, 0.9e9)
+            self.assertEqual(band, 1)
+            self.assertAlmostEqual(vctrl, 0.5, delta=1e-9)
+
+    def test_lock_point_out_of_range_fails(self):
+        with self.assertRaises(BenchError):
+            bench.lock_point({0: self.fast}, self.grid, 1.2, 1.4e9)
+
+    def test_worst_magnitude_keeps_sign(self):
+        self.assertEqual(bench.worst_magnitude([1e-9, -3e-9, 2e-9]), -3e-9)
+        self.assertEqual(bench.worst_magnitude([2e-9, -3e-9, 1e-9][::-1]), -3e-9)
+        with self.assertRaises(BenchError):
+            bench.worst_magnitude([])
+
+    def test_bisection_finds_each_limit(self):
+        limits = {"a": 0.61e-9, "b": 0.23e-9}
+        found = bench.bisect_limits(lambda step, trials: {key: trials[key] <= limits[key] for key in trials},
+                                    {"a": (0.0, 1.6e-9), "b": (0.0, 1.6e-9)}, 10)
+        for key, (passing, failing) in found.items():
+            self.assertLessEqual(passing, limits[key])
+            self.assertGreater(failing, limits[key])
+            self.assertLess(failing - passing, 1.6e-9 / 2 ** 9)
+
+    def test_geometric_bisection(self):
+        found = bench.bisect_limits(lambda step, trials: {key: trials[key] <= 2.3e9 for key in trials},
+                                    {6: (1e9, 5e9)}, 8, geometric=True)
+        passing, failing = found[6]
+        self.assertLessEqual(passing, 2.3e9)
+        self.assertGreater(failing, 2.3e9)
+        self.assertLess(failing / passing, 1.01)
+
+
+class Pump(unittest.TestCase):
+    def pulses(self, up, dn, leak):
+        time = [0.0, bench.PUMP_UP_AT, bench.PUMP_UP_AT + 0.1e-9, bench.PUMP_UP_AT + bench.PUMP_PULSE,
+                bench.PUMP_UP_AT + bench.PUMP_PULSE + 0.1e-9, bench.PUMP_DN_AT, bench.PUMP_DN_AT + 0.1e-9,
+                bench.PUMP_DN_AT + bench.PUMP_PULSE, bench.PUMP_DN_AT + bench.PUMP_PULSE + 0.1e-9, bench.PUMP_STOP]
+        current = [leak, leak, up, up, leak, leak, -dn, -dn, leak, leak]
+        return time, current
+
+    def test_known_currents(self):
+        up, dn, leak = bench.pump_currents(*self.pulses(48e-6, 47e-6, -2e-9))
+        self.assertAlmostEqual(up, 48e-6, delta=1e-12)
+        self.assertAlmostEqual(dn, 47e-6, delta=1e-12)
+        self.assertAlmostEqual(leak, -2e-9, delta=1e-15)
+
+    def test_reversed_pump_fails(self):
+        with self.assertRaises(BenchError):
+            bench.pump_currents(*self.pulses(-48e-6, -47e-6, 0.0))
+
+    def test_average_of_a_ramp(self):
+        self.assertAlmostEqual(bench.average([0, 1, 2], [0, 1, 2], 0.5, 1.5), 1.0, delta=1e-12)
+        with self.assertRaises(BenchError):
+            bench.average([0, 1, 2], [0, 1, 2], 0.5, 2.5)
+
+
+class Noise(unittest.TestCase):
+    def test_white_and_corner(self):
+        frequency = [10 ** (3 + index / 10) for index in range(51)]
+        density = [4e-23 * (1 + 2e5 / f) for f in frequency]
+        white, corner = bench.fit_white_flicker(frequency, density)
+        self.assertAlmostEqual(white / 4e-23, 1, delta=1e-6)
+        self.assertAlmostEqual(corner / 2e5, 1, delta=1e-6)
+
+    def test_nan_density_fails(self):
+        frequency = [10 ** (3 + index / 10) for index in range(51)]
+        density = [4e-23] * 50 + [math.nan]
+        with self.assertRaises(BenchError):
+            bench.fit_white_flicker(frequency, density)
+
+
+class Files(unittest.TestCase):
+    def test_parameter_text(self):
+        text = bench.parameter_text({"corner": "tt", "vdd_v": 1.2, "ring.vctrl_v": [0.0, 0.6, 1.2],
+                                     "pump.leak_a": -5.5e-10}, "test")
+        self.assertEqual(text, "# test\ncorner = tt\nvdd_v = 1.2\nring.vctrl_v = 0 0.6 1.2\npump.leak_a = -5.5e-10\n")
+
+    def test_bad_values_are_refused(self):
+        for value in (math.nan, [], [1.0, math.inf], "two words", None):
+            with self.assertRaises(BenchError):
+                bench.parameter_text({"lpf.r_ohm": value}, "test")
+
+    def test_table_lengths(self):
+        parameters = {"ring.vctrl_v": [0, 1], "pump.vout_v": [0.3, 0.8], "ring.band0.f_hz": [1, 2],
+                      "ring.band1.f_hz": [1, 2, 3], "pump.code0.up_a": [1, 2], "pump.code0.dn_a": [1, 2]}
+        with self.assertRaises(BenchError):
+            bench.check_table(parameters, bands=2, codes=1)
+        parameters["ring.band1.f_hz"] = [1, 2]
+        bench.check_table(parameters, bands=2, codes=1)
+
+    def test_model_figures(self):
+        figures = bench.parse_figures((CASES / "model_figures.txt").read_text())
+        self.assertEqual(figures["lock_time_us"], 3.87)
+        self.assertEqual(len(figures), 7)
+
+    def test_bad_model_output_fails(self):
+        for name in ("model_figures_garbled.txt", "model_figures_nan.txt", "model_figures_missing.txt"):
+            with self.subTest(name=name), self.assertRaises(BenchError):
+                bench.parse_figures((CASES / name).read_text())
+        with self.assertRaises(BenchError):
+            bench.parse_figures("jitter_ps = 1\njitter_ps = 2\n", required=())
+
+    def test_bad_wrdata_fails(self):
+        for name in ("wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt", "wrdata_no_names.txt",
+                     "missing.txt"):
+            with self.subTest(name=name), self.assertRaises(BenchError):
+                read_wrdata(CASES / name, ["v(ring_out)"])
+        with self.assertRaises(BenchError):
+            read_wrdata(CASES / "wrdata_clock_1ghz.txt", ["v(fb)"])
+
+
+if __name__ == "__main__":
+    unittest.main()
