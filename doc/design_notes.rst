@@ -53,6 +53,21 @@ Lost first fb edge after a hold
 Count errors for the lock detector
    A forced phase offset large enough to move the controller's window count made the model loop unstable, because the offset acts as a delay at the PFD. The model has a hook that adds or removes fb pulses at the controller's pin alone, 0.5 ns wide and only where fb is low. 1 ns pulses 2 ns apart ran into fb's high half, so +2 counted as +1.
 
+Model bench
+-----------
+
+Ring table cost
+   A staircase run with the real dividers, the PFD and the 200 fF output load cost about 17 ms a time step, and one band took over 10 minutes (model bench, tt). Each band is now one ramp up and one down, averaged, with the dividers' clock buffers as the load, and the real dividers stay in the lag and delay run. The 16 bands of the quiet ring cost 425 s of CPU at tt.
+
+Static lines drift in the table runs
+   With bypass low from the operating point, the quiet ring started about 5% off and drifted for hundreds of ns while its static lines settled through their filter. The table runs hold bypass high. The lag run holds it high for 20 ns and then low, as the loop does at the close, which moved the N = 10 lock point from 0.493 to 0.548 V (model bench, tt, schematic).
+
+Pump noise with both sources on
+   With both switches on in a static state the dump node floats and the op-amp runs to a rail. The dump node is held at its level with both switches off, which gives 6.4 pA/rtHz at code 7 (model bench, tt, schematic).
+
+fbdiv speed deck
+   The reset waveform had no low point before each new segment, so reset ramped slowly through every segment but the last and the divider miscounted at every frequency down to 1.0 GHz. With the fix the model bench reads 3.01 GHz over N = 6 to 10 at tt.
+
 Behavioural loop
 ----------------
 
@@ -165,11 +180,20 @@ Bench numerical error
 Bias gates kicked by the switches
    Switching edges kicked the current-source gates, which took 1 to 4 ns to recover. 1 pF cap_cmim decoupling was added on both.
 
-Up and down mismatch still above 2%
-   The pfd_cp bench reads 4.3 to 5.8% over the pump window against the planned 2%. At DC the currents match by construction (the dump node holds within 3 mV of out), and most of the figure comes from out moving 10 to 15 mV on C2 during the 1 ns test pulses. This is listed in signoff/pending until the measurement or the pump is mended.
+Pump currents read from one-sided pulses
+   The first pfd_cp bench read up and dn from 1 ns pulses into the filter, so out moved 10 to 15 mV on C2 during the reading and the 4.3 to 5.8% it reported was the filter's (R13). Even with the output held, a 1.5 ns up-only pulse drifted by about 9% within 1 ns, because the dump node droops and the mirror gates are kicked. The bench now turns up and dn on together in a second pump held through 50 ohm, so the dump node keeps its balanced voltage and the output carries exactly up - dn, at 0.30 to 0.85 V and codes 0, 3 and 7. The worst is 0.15% at tt, 0.86% at slow and 0.16% at fast (pfd_cp bench, schematic).
 
-Code currents read from pulses
-   The pfd_cp bench reads 16.2 uA at code 0 and 45.0 uA at code 7 at tt from 1 ns pulses, a ratio of 2.8, while the supply current between codes gives about 48 uA at code 7. The loop trims with the pulsed currents, so the model must take them from this bench. The pfd_cp runs also take 45 to 80 s each on a loaded machine, over the minute planned for the 20 mismatch samples, because of their 25 ps time step.
+Op-amp at its rail at fast, code 0, 0.30 V
+   With the new reading, up and dn parted by 3.9% and the static phase error was 55 ps at fast. The fixed part of the up source alone reached the dn current, because the up dump switch holds its source node near 0.6 V at low output voltage, so the op-amp had nothing left to trim. With the fixed part at 0.7 of dn and a trim of 3 units, the results are 0.16% and 12.3 ps at fast (pfd_cp bench, schematic).
+
+Charge readings rounded to 0.1 fC
+   The pump's leakage through the charge meter's 1 Tohm parked the meter node far from zero in the operating point, so the 1 ps dead-zone charge read zero and dead_zone_ps read 1 at slow. An ``.ic`` holding the node at zero fixed it (0 at slow).
+
+Reset delay by RC out of reach (R15)
+   An rppd and cap_cmim RC spreads from 0.80 to 1.25 of its tt value between fast and slow, and gate delays from 0.72 to 1.43, while 150 to 250 ps allows a spread of 1.67. That leaves about 50 ps of gate delay in the loop at tt, and this flip-flop's fastest reset loop is about 220 ps. Three attempts in hand runs (schematic, q rising to q falling, fast, tt and slow): an RC into a P-heavy NAND driving the reset, 410, 531 and 694 ps; an RC into a small sense gate with two buffers, 411, 548 and 741 ps; the loop started from the slave's inner node through a NOR, RC, sense inverter and driver, 400, 530 and 713 ps, and with the RC cut to its smallest, 188, 257 and 370 ps. The gates alone exceed 250 ps at slow, so the PFD keeps its gate-only reset (218, 311 and 159 ps at tt, slow and fast, pfd_cp bench, schematic) until a flip-flop whose reset acts through one device is drawn. The miss is listed.
+
+pfd_cp bench cost
+   Each of the 36 operating points is one transient, and most of the time goes into the four input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone, for 258 to 289 s of CPU a corner.
 
 Dividers
 --------
@@ -185,6 +209,21 @@ Shared tap
 
 Counter resetting onto its own cycle
    With every stage on the count cycle after reset, the retimed fb gave either the exact first edge or a two-cycle pulse, not both. The count is taken two stages past the loop, whose reset state is off the cycle.
+
+Restart not retimed
+   rst cleared every counter stage directly, so a release near a ring edge could leave some stages on the old edge and the first count a cycle late (R16). Two flip-flops on the divider's own clock now retime it, and the counter leaves reset while its internal clock is high, so every stage first counts on the same edge. The first fb edge comes N + 3 ring cycles after rst falls at all eight release phases, at N = 6 and 10 (fbdiv bench, tt, slow and fast, and the slow-cold and fast-hot crossings, schematic).
+
+Reset recovery ahead of the ring edge
+   The first synchroniser was released through its reset input, and a TSPC stage then needs about 110 ps to precharge. At tt a release up to 100 to 120 ps ahead of a ring edge was taken a cycle late, so at N = 6 the phase 62 ps ahead of the edge counted 10 instead of 9. The first flip-flop now samples rst as data through three inverters. Phase sweeps in 15 to 20 ps steps put the decision 1 to 22 ps after the ring edge at tt, 21 to 36 ps after at slow, and between 10 ps before and 5 ps after at fast (copies of the fbdiv bench, N = 6, 1 GHz, schematic).
+
+Operating point after alterparam
+   With alterparam and reset between runs, every operating point in the fbdiv bench fell back to source stepping, which cost about 15 s a run and failed once. The bench now alters its sources in place.
+
+Edge count read from a mean
+   Counting crossings as mean times length gave 2.9999 for 3, so the bench's known-answer check failed. Counts are now rounded.
+
+Synchroniser load in the fbdiv bench
+   signoff drops a deck's own includes, so the kit's flip-flop cannot be placed on fb. The bench copies the CLK inverter of sg13g2_dfrbp_1 (0.74/1.12 um) with 3 fF for its inner clock net.
 
 Output chain overcompensated
    The first chain gave 48.5% duty at tt and 47.6% at slow, because the TSPC output rises about 20 ps later than it falls. Resized P/N ratios give 50.0 to 50.2% (outdiv bench, schematic).
