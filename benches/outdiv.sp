@@ -23,7 +23,11 @@ vband1 band1_drive 0 pwl(0 0 25n 0 25.1n {vdd} 37n {vdd} 37.1n 0)
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 pwl(0 0 25n 0 25.1n {vdd})
 rband0 band0_drive band0 1k
-xring vdd 0 vctrl band2 band1 band0 iref_ring 0 clk ring
+* band3, pd low and bypass high (static filter shorted), each through 1 kohm
+rband3 band3 0 1k
+rpd_ring pd_ring 0 1k
+rbypass bypass vdd 1k
+xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd_ring bypass clk ring
 .ic v(xring.n1)=0 v(xring.n2)={vdd}
 
 * feedback divider at N = 10, as in the loop

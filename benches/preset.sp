@@ -14,7 +14,7 @@ rbypass bypass_drive bypass 1k
 xdut vdd_preset 0 sel1 sel0 bypass vctrl vz preset
 xfilter vctrl vz 0 lpf
 
-* the rest of vctrl as in calibration: pump disabled, ring running in band 7, its slowest
+* the rest of vctrl as in calibration: pump disabled, ring running in band 15, its slowest
 vlow low_drive 0 0
 vhigh high_drive 0 {vdd}
 rpd low_drive pd 1k
@@ -26,12 +26,13 @@ ren low_drive en 1k
 rcode2 low_drive code2 1k
 rcode1 low_drive code1 1k
 rcode0 low_drive code0 1k
+rband3 high_drive band3 1k
 rband2 high_drive band2 1k
 rband1 high_drive band1 1k
 rband0 high_drive band0 1k
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl pump
-xring vdd 0 vctrl band2 band1 band0 iref_ring pd ring_out ring
+xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 
 * routing between the cells, as estimated in bowra_top
 cw_vctrl vctrl 0 15f

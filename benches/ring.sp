@@ -4,7 +4,7 @@ vvdd vdd 0 {vdd}
 vring vdd vdd_ring 0
 
 * bias cell and its other users
-xbias vdd 0 0 iref_pump iref_amp iref_ring bias
+xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
@@ -13,6 +13,8 @@ vctl ctl 0 pwl(0 0 1n 0)
 rctl ctl vctrl 100
 
 * band code
+vband3 band3_drive 0 0
+rband3 band3_drive band3 1k
 vband2 band2_drive 0 0
 rband2 band2_drive band2 1k
 vband1 band1_drive 0 0
@@ -20,7 +22,13 @@ rband1 band1_drive band1 1k
 vband0 band0_drive 0 0
 rband0 band0_drive band0 1k
 
-xdut vdd_ring 0 vctrl band2 band1 band0 iref_ring 0 out ring
+* power-down and bypass, held low in the sweeps and stepped in the start-up run
+vpd pd_drive 0 pwl(0 0 1n 0)
+rpd pd_drive pd 1k
+vbypass bypass_drive 0 pwl(0 0 1n 0)
+rbypass bypass_drive bypass 1k
+
+xdut vdd_ring 0 vctrl band3 band2 band1 band0 iref_ring pd bypass out ring
 
 * clock inputs of fbdiv and outdiv
 * Copies of the two dividers' clock buffers stand in for them, because the whole
@@ -54,7 +62,7 @@ let npoints = floor(vsup / 0.01 + 0.5) + 1
 let last = npoints - 1
 let grid = vector(npoints) * 0.01
 let grid[last] = vsup
-let table = vector(8 * npoints) * 0
+let table = vector(16 * npoints) * 0
 let guess = vector(npoints) * 0
 let tgrid = vector(npoints) * 0
 let f_up = vector(npoints) * 0
@@ -63,6 +71,10 @@ let f_down = vector(npoints) * 0
 let v_down = vector(npoints) * 0
 let f_band = vector(npoints) * 0
 let f_previous = vector(npoints) * 0
+let rate_up = vector(npoints) * 0
+let rate_down = vector(npoints) * 0
+let lag_band = vector(16) * 0
+let lag_sum = vector(2) * 0
 let hold = vector(2) * 0
 let state = vector(4) * 0
 let band = 0
@@ -87,6 +99,7 @@ let step_per_period = 0.025
 let spread = 1.6
 
 * start-up guess of the period in band 0, from runs held at 0 V and at vdd
+alter vband3 dc=0
 alter vband2 dc=0
 alter vband1 dc=0
 alter vband0 dc=0
@@ -124,13 +137,16 @@ end
 let rising = (grid - 0.2) * (grid gt 0.2) / (vsup - 0.2)
 let guess = 1.15 / (hold[0] + (hold[1] - hold[0]) * rising)
 
-while band < 8
-  let bit2 = floor(band / 4)
-  let bit1 = floor(band / 2) - 2 * bit2
+while band < 16
+  let bit3 = floor(band / 8)
+  let bit2 = floor(band / 4) - 2 * bit3
+  let bit1 = floor(band / 2) - 2 * floor(band / 4)
   let bit0 = band - 2 * floor(band / 2)
+  let level3 = bit3 * vsup
   let level2 = bit2 * vsup
   let level1 = bit1 * vsup
   let level0 = bit0 * vsup
+  alter vband3 dc=$&level3
   alter vband2 dc=$&level2
   alter vband1 dc=$&level1
   alter vband0 dc=$&level0
@@ -171,6 +187,11 @@ while band < 8
         let t_step = guess[kk] * 0.01 / step_per_period
         if vk < 0.2
           let t_step = t_step / 2
+        end
+        if direction eq 0
+          let rate_up[kk] = 0.01 / t_step
+        else
+          let rate_down[kk] = 0.01 / t_step
         end
         let t_now = t_now + t_step
       end
@@ -256,12 +277,24 @@ while band < 8
     if k < 27
       let f_band[k] = down_k
     end
+    let lag_here = 0
+    if k ge 35
+      if k le 80
+        let lag_here = (down_k - up_k) / (rate_up[k] + rate_down[k])
+      end
+    end
+    let lag_sum[0] = lag_sum[0] + lag_here
     let fk = f_band[k] / 1e9
     let vk = grid[k]
     let table[band * npoints + k] = fk
     echo $&band $&vk $&fk >> ring_tuning.txt
     let k = k + 1
   end
+
+  * lag over W: the ramps' frequency difference over twice the local Kvco times the rate
+  let kvco_w = (f_band[81] - f_band[34]) / 0.47
+  let lag_band[band] = lag_sum[0] / 46 / kvco_w
+  let lag_sum[0] = 0
 
   * the next band is slower by about the ratio just seen at mid-window
   if band > 0
@@ -279,7 +312,20 @@ end
 * differences around each 10 mV grid point.
 let w_low = 35
 let w_high = 80
-let f_low_ghz = table[7 * npoints + w_low]
+
+* taps are ratiometric to vdd, so they fall between grid points
+let scale = vsup / 1.2
+let x_mid = 57.5 * scale
+let x_trim_low = 40 * scale
+let x_trim_high = 75 * scale
+let i_mid = floor(x_mid)
+let i_trim_low = floor(x_trim_low)
+let i_trim_high = floor(x_trim_high)
+let a_mid = x_mid - i_mid
+let a_trim_low = x_trim_low - i_trim_low
+let a_trim_high = x_trim_high - i_trim_high
+let f_mid_band = vector(16) * 0
+let f_low_ghz = table[15 * npoints + w_low]
 let f_high_ghz = table[w_high]
 let f_band0_top_ghz = table[last]
 let overlap_min_pct = 1e3
@@ -290,12 +336,15 @@ let kvco_over_f_min = 1e3
 let kvco_over_f_max = 0
 let best = 1e3
 let band = 0
-while band < 8
+while band < 16
   let base = band * npoints
   let curve = table[base, base + last]
-  let f_mid = (curve[57] + curve[58]) / 2
+  let f_mid = curve[i_mid] * (1 - a_mid) + curve[i_mid + 1] * a_mid
+  let f_mid_band[band] = f_mid
   let kvco_mean = (curve[w_high] - curve[w_low]) / 0.45
-  let kvco_trim = (curve[75] - curve[40]) / 0.35
+  let f_trim_low = curve[i_trim_low] * (1 - a_trim_low) + curve[i_trim_low + 1] * a_trim_low
+  let f_trim_high = curve[i_trim_high] * (1 - a_trim_high) + curve[i_trim_high + 1] * a_trim_high
+  let kvco_trim = (f_trim_high - f_trim_low) / (0.35 * scale)
   let kvco = (curve[w_low+2,w_high+2] + curve[w_low+3,w_high+3] - curve[w_low-2,w_high-2] - curve[w_low-3,w_high-3]) / 0.1
   let dev = 100 * vecmax(abs(kvco / kvco_mean - 1))
   let trim_dev = 100 * vecmax(abs(kvco / kvco_trim - 1))
@@ -307,9 +356,9 @@ while band < 8
   * The adjacent pair is this band (faster) and the next (slower). Its overlap is
   * how far the slower band at 0.80 V reaches past the faster band at 0.35 V. Its
   * margin asks each band to reach 3% past the other's mid-window frequency.
-  if band < 7
+  if band < 15
     let next_curve = table[base + npoints, base + npoints + last]
-    let next_mid = (next_curve[57] + next_curve[58]) / 2
+    let next_mid = next_curve[i_mid] * (1 - a_mid) + next_curve[i_mid + 1] * a_mid
     let overlap = 100 * (next_curve[w_high] - curve[w_low]) / curve[w_low]
     let reach_up = 100 * (next_curve[w_high] / f_mid - 1) - 3
     let reach_down = 100 * (1 - curve[w_low] / next_mid) - 3
@@ -331,12 +380,15 @@ while band < 8
 end
 
 * power at that lock point, over whole periods
-let bit2 = floor(power_band / 4)
-let bit1 = floor(power_band / 2) - 2 * bit2
+let bit3 = floor(power_band / 8)
+let bit2 = floor(power_band / 4) - 2 * bit3
+let bit1 = floor(power_band / 2) - 2 * floor(power_band / 4)
 let bit0 = power_band - 2 * floor(power_band / 2)
+let level3 = bit3 * vsup
 let level2 = bit2 * vsup
 let level1 = bit1 * vsup
 let level0 = bit0 * vsup
+alter vband3 dc=$&level3
 alter vband2 dc=$&level2
 alter vband1 dc=$&level1
 alter vband0 dc=$&level0
@@ -367,10 +419,61 @@ if state[0] > 0
   let sweep_ok = 0
 end
 
+* start-up in band 0 at the mid tap: pd falls at 5 ns with bypass high, bypass falls at 370 ns
+alter vband3 dc=0
+alter vband2 dc=0
+alter vband1 dc=0
+alter vband0 dc=0
+let vhold = 0.575 * scale
+alter @vctl[pwl] = [ 0 $&vhold 1 $&vhold ]
+alter @vpd[pwl] = [ 0 $&vsup 5n $&vsup 5.1n 0 ]
+alter @vbypass[pwl] = [ 0 $&vsup 370n $&vsup 370.1n 0 ]
+let t_max = 0.025e-9 / f_mid_band[0]
+tran $&t_max 400n 0 $&t_max
+let n = length(time)
+let nm = n - 2
+let t0 = time[0,nm]
+let t1 = time[1,n-1]
+let v0 = v(out)[0,nm]
+let v1 = v(out)[1,n-1]
+let edge = (v0 lt vth) and (v1 ge vth)
+let crossing = t0 + (vth - v0) * (t1 - t0) / (v1 - v0 + (v1 eq v0))
+let window = vector(6)
+let window[0] = 205n
+let window[1] = 225n
+let window[2] = 335n
+let window[3] = 365n
+let window[4] = 372n
+let window[5] = 400n
+let j = 0
+while j < 3
+  let inside = edge * (crossing gt window[2 * j]) * (crossing lt window[2 * j + 1])
+  let count = floor(mean(inside) * length(inside) + 0.5)
+  let first = vecmin(crossing * inside + 1 * (1 - inside))
+  let final = vecmax(crossing * inside)
+  if count < 5
+    let state[0] = 1
+  else
+    let state[j + 1] = (count - 1) / (final - first)
+  end
+  let j = j + 1
+end
+setplot const
+let startup_error_pct = 100 * abs(state[1] / state[2] - 1)
+let bypass_step_pct = 100 * (state[3] / state[2] - 1)
+if state[0] > 0
+  let sweep_ok = 0
+end
+
+let f_band0_mid_ghz = f_mid_band[0]
+let f_band15_mid_ghz = f_mid_band[15]
+let lag_ns = vecmax(lag_band) * 1e9
+
 if sweep_ok > 0.5
+  print f_band0_mid_ghz f_band15_mid_ghz lag_ns startup_error_pct bypass_step_pct
   print f_low_ghz f_high_ghz overlap_min_pct kvco_dev_max_pct kvco_trim_dev_max_pct neighbour_margin_min_pct f_band0_top_ghz kvco_over_f_min kvco_over_f_max ring_power_mw
 else
-  echo ring sweep failed: a window held fewer than two periods
+  echo ring sweep failed: a window held too few periods
 end
 .endc
 .end

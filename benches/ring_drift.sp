@@ -11,6 +11,8 @@ vctl ctl 0 0.575
 rctl ctl vctrl 100
 
 * band 3
+vband3 band3_drive 0 0
+rband3 band3_drive band3 1k
 vband2 band2_drive 0 0
 rband2 band2_drive band2 1k
 vband1 band1_drive 0 {vdd}
@@ -18,7 +20,9 @@ rband1 band1_drive band1 1k
 vband0 band0_drive 0 {vdd}
 rband0 band0_drive band0 1k
 
-xdut vdd 0 vctrl band2 band1 band0 iref_ring 0 out ring
+vbypass bypass_drive 0 0
+rbypass bypass_drive bypass 1k
+xdut vdd 0 vctrl band3 band2 band1 band0 iref_ring 0 bypass out ring
 
 * both dividers running, fbdiv at N = 10, outdiv into the converter's 200 fF
 vn3 n3 0 {vdd}

@@ -16,6 +16,7 @@ ren en_drive en 1k
 rcode2 code_drive code2 1k
 rcode1 code_drive code1 1k
 rcode0 code_drive code0 1k
+rband3 low_drive band3 1k
 rband2 low_drive band2 1k
 rband1 low_drive band1 1k
 rband0 low_drive band0 1k
@@ -25,7 +26,7 @@ rbypass low_drive bypass 1k
 
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl pump
-xring vdd 0 vctrl band2 band1 band0 iref_ring pd ring_out ring
+xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 xfilter vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset
 
@@ -40,7 +41,7 @@ vprobe vctrl 0 dc 0.575 ac 1
 vprobe_filter vctrl_filter 0 dc 0.575 ac 1
 xfilter_alone vctrl_filter vz_filter 0 lpf
 vprobe_c2 c2_alone 0 dc 0.575 ac 1
-xc2_alone c2_alone 0 cap_cmim w=20.07u l=20.07u
+xc2_alone c2_alone 0 cap_cmim w=19.18u l=19.18u
 
 .control
 set num_threads=1

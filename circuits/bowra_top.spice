@@ -1,5 +1,5 @@
 * bowra_top: the analog core of BOWRA, placing the leaf cells
-.subckt bowra_top vdd vss ref pd band2 band1 band0 code2 code1 code0 n3 n2 n1 n0
+.subckt bowra_top vdd vss ref pd band3 band2 band1 band0 code2 code1 code0 n3 n2 n1 n0
 + sel1 sel0 bypass pfd_en pump_en div_rst out_en clk_out fb pwin vctrl
 
 * bias
@@ -14,7 +14,7 @@ xlpf vctrl vz vss lpf
 xpreset vdd vss sel1 sel0 bypass vctrl vz preset
 
 * oscillator
-xring vdd vss vctrl band2 band1 band0 iref_ring pd ring_out ring
+xring vdd vss vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 
 * dividers
 xfbdiv vdd vss ring_out n3 n2 n1 n0 div_rst fb fbdiv

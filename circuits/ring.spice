@@ -1,61 +1,105 @@
-* ring: current-starved three-stage VCO with a 3-bit band bank and one buffered tap
-.subckt ring vdd vss vctrl band2 band1 band0 iref_ring pd out
+* ring: current-starved three-stage VCO with a 4-bit band bank, quiet bias and one buffered tap
+.subckt ring vdd vss vctrl band3 band2 band1 band0 iref_ring pd bypass out
 
-* power-down inverter
+* control inverters
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xbyp bypassb bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xbyn bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * reference diode for the bias cell's 20 uA sink
 xmref iref_ring iref_ring vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
-* floor current, Vgs/R
-* M1c runs at 5 uA and its Vgs is held across R1c, so the floor falls by about 60%
-* from -40 C to 125 C. That cancels the rise of the V-to-I (its Vgs falls) and of
-* the starve mirrors with temperature, which with a floor copied from the bias
-* cell's PTAT reference moved band 3 by 66% over the range.
-xmcb cb iref_ring vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmcbsw cy pd cb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm1c cy cx vss vss sg13_lv_nmos w=48u l=0.5u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
-xm2c pdc cy cx vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xr1c cx crb vss rppd w=1u l=32u b=0
-xrcsw crb pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-* 24 uA at 25 C, copied three times into the starve bias
-xm3c pdc pdc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xm4c nsum pdc vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u
-xm3coff pdc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* static reference
+* The loop holds the gate of xmz at 0.8 vsn, so xrs carries (|Vgs| - 0.2 vdd) / (0.8 rs).
+* Taking 0.2 vdd off the gate drive raises the current at ss and at low vdd, where the stages
+* are slow, and lowers it at ff and high vdd. xmz is biased by a 1:17 copy of the pass current
+* (xmfz), and xmzs from the bias cell starts the loop.
+xmtc tb iref_ring vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmtb tb tb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xrs vdd vsn vss rppd w=2u l=7.3u b=0
+xrk1 vsn vg vss rppd w=0.5u l=40u b=0
+xrk2 vg vss vss rppd w=0.5u l=160u b=0
+xmz cy vg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xmzs cy tb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmfz dz cy vsn vdd sg13_lv_pmos w=12u l=0.26u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xdz dz dz vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmzf cy dz vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* pass device, wide so it stays saturated with 0.2 V across it at 1.14 V
+xmf nstat_raw cy vsn vdd sg13_lv_pmos w=200u l=0.26u ng=50 as=30.16p ad=29p ps=223.1u pd=214.5u
+xmfoff cy pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xccy cy vss cap_cmim w=6u l=6u
 
-* V-to-I, a flipped follower
-* M1 carries a fixed 5 uA, so vctrl - Vgs1 sits across R1 and the current is linear
-* from about 0.25 V. In weak inversion the 0.5 um length gives the lowest Vgs1 (lower
-* than 0.26 or 1 um), and 48 um keeps the load on vctrl near 50 fF.
-xmib ib iref_ring vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmibsw vd1 pd ib vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* start-up kick
+* xmzs alone needs about 0.5 us to pull the pass gate down at -40 C. xmk3 pulls it down
+* until the static diode conducts, then xmk2 holds the kick node low.
+xmk1 kick pd vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xmk2 kick nstat_raw vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmk3 cy kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmkoff kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* static lines
+* 0.5 um diodes, then 208 kohm and 1.35 pF on each line (about 0.5 us with the stage gates).
+* The bypass gates short the filter while bypass is high. Each is a transmission gate so the
+* charge of its two halves cancels when bypass falls, and wide enough to settle the lines
+* within 200 ns at ss and -40 C.
+xdsn nstat_raw nstat_raw vss vss sg13_lv_nmos w=25.1u l=0.5u ng=7 as=4.159p ad=4.159p ps=31.01u pd=31.01u
+xmsc pstat_raw nstat_raw vss vss sg13_lv_nmos w=25.1u l=0.5u ng=7 as=4.159p ad=4.159p ps=31.01u pd=31.01u
+xdsp pstat_raw pstat_raw vdd vdd sg13_lv_pmos w=75.4u l=0.5u ng=19 as=11.51p ad=11.51p ps=85.17u pd=85.17u
+xrfp pstat_raw pstat vss rppd w=0.5u l=400u b=0
+xrfn nstat_raw nstat vss rppd w=0.5u l=400u b=0
+xcfp pstat vdd cap_cmim w=30u l=30u
+xcfn nstat vss cap_cmim w=30u l=30u
+xbspp pstat bypassb pstat_raw vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xbspn pstat bypass pstat_raw vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xbsnn nstat bypass nstat_raw vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xbsnp nstat bypassb nstat_raw vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xsoffp pstat_raw pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsoffp2 pstat pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsoffn nstat_raw pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsoffn2 nstat pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* V-to-I, flipped follower
+* xm1 carries 10 uA in weak inversion, so vctrl - Vgs1 sits across xrt and the tuning current
+* is linear from about 0.3 V at ss and -40 C. The tuning mirrors are 0.26 um: at 0.5 um their
+* gates put 2.4 ns (tt) to 3.6 ns (slow) between vctrl and frequency.
+xmib ib iref_ring vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmibsw vd1 pd ib vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm1 vd1 vctrl vs vss sg13_lv_nmos w=48u l=0.5u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
-* M2 feeds R1 and M3 copies it twice into the starve bias. They are wide so that M1
-* keeps 0.1 V of drain headroom at vctrl = 0.8 V at 1.14 V and 125 C.
-xm2 vs vd1 vdd vdd sg13_lv_pmos w=40u l=0.26u ng=10 as=6.96p ad=5.8p ps=51.48u pd=42.9u
-xm3 nsum vd1 vdd vdd sg13_lv_pmos w=80u l=0.26u ng=20 as=12.76p ad=11.6p ps=94.38u pd=85.8u
-* about 8.5 kohm with its switch
-xr1 vs rb vss rppd w=1u l=32u b=0
-* The power-down switch sits under R1. In M1's drain, with its gate at vdd, it ran
-* out of overdrive and flattened the tuning above about 0.75 V at the slow corner.
-xrsw rb pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xm2 vs vd1 vdd vdd sg13_lv_pmos w=33u l=0.26u ng=9 as=5.317p ad=5.317p ps=39.57u pd=39.57u
+xm3 ntune vd1 vdd vdd sg13_lv_pmos w=65.9u l=0.26u ng=17 as=10.12p ad=10.12p ps=75u pd=75u
+xrt vs vss vss rppd w=2u l=25.5u b=0
 xm1off vd1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* starve bias
-* Minimum length on the bias diodes and the starve devices keeps their gate load
-* small, so a step on vctrl reaches the ring in about 1 ns. With 0.26 um starve
-* devices and 0.5 um diodes it took about 4 ns, a pole too close to the loop.
-xmnd nsum nsum vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmnp pbias nsum vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmpd pbias pbias vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-xnoff nsum pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpoff pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* replica follower
+* A quarter-size copy of the V-to-I at vc (0.42 vdd) carries Vgs1 of the same corner and
+* temperature. Its current is taken off the static line, so the stages see
+* static + (vctrl - vc) / rt and Vgs1 drops out. Without it the tuning current at the mid tap
+* rose by half from -40 to 125 C. The copy sits before the filter, so its noise is filtered.
+xrc1 vdd vc vss rppd w=0.5u l=140u b=0
+xrc2 vc vcb vss rppd w=0.5u l=100u b=0
+xrcsw vcb pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmibr ibr iref_ring vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmibrsw vd1r pd ibr vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm1r vd1r vc vsr vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xm2r vsr vd1r vdd vdd sg13_lv_pmos w=8.25u l=0.26u ng=3 as=1.595p ad=1.595p ps=12.16u pd=12.16u
+xm3r dr vd1r vdd vdd sg13_lv_pmos w=8.25u l=0.26u ng=3 as=1.595p ad=1.595p ps=12.16u pd=12.16u
+xrtr vsr vss vss rppd w=0.5u l=25.5u b=0
+xm1roff vd1r pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdr dr dr vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xsr nstat_raw dr vss vss sg13_lv_nmos w=9.6u l=0.5u ng=3 as=1.856p ad=1.856p ps=13.96u pd=13.96u
+
+* tuning lines, unfiltered because only this path must follow vctrl within 1.5 ns
+xdtn ntune ntune vss vss sg13_lv_nmos w=9.7u l=0.26u ng=3 as=1.875p ad=1.875p ps=14.09u pd=14.09u
+xmtcopy ptune ntune vss vss sg13_lv_nmos w=9.7u l=0.26u ng=3 as=1.875p ad=1.875p ps=14.09u pd=14.09u
+xdtp ptune ptune vdd vdd sg13_lv_pmos w=33u l=0.26u ng=9 as=5.317p ad=5.317p ps=39.57u pd=39.57u
+xtoffn ntune pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xtoffp ptune pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * stages
-xs1 n3 n1 vdd vss nsum pbias band2 band1 band0 pd ring_stage
-xs2 n1 n2 vdd vss nsum pbias band2 band1 band0 pd ring_stage
-xs3 n2 n3 vdd vss nsum pbias band2 band1 band0 pd ring_stage
+xs1 n3 n1 vdd vss nstat ntune pstat ptune band3 band2 band1 band0 pd ring_stage
+xs2 n1 n2 vdd vss nstat ntune pstat ptune band3 band2 band1 band0 pd ring_stage
+xs3 n2 n3 vdd vss nstat ntune pstat ptune band3 band2 band1 band0 pd ring_stage
 
 * output buffer
 * sized for fbdiv and outdiv clock inputs and about 20 fF of wire
@@ -64,37 +108,36 @@ xmbp2 out b1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u 
 xmbn2 out b1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 cw_b1 b1 vss 1f
 cw_out out vss 5f
+
+* wire loads of the bias lines
+cw_pstat pstat vss 5f
+cw_nstat nstat vss 5f
+cw_ptune ptune vss 5f
+cw_ntune ntune vss 5f
 .ends
 
-* starved inverter with its band bank
-* PMOS fingers stay at 4 um or less. The kit's PMOS model loses current above about
-* 15 um a finger (a 40 um single finger gives a quarter of a 20 um one).
-.subckt ring_stage a y vdd vss nbias pbias band2 band1 band0 pd
+.subckt ring_stage a y vdd vss nstat ntune pstat ptune band3 band2 band1 band0 pd
 
-* starve devices, 8 times the bias diodes
-xmps ps pbias vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u
-xmns ns nbias vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-
-* inverter
-* Wide, so the starve devices rather than the inverter set the edge current.
-* Narrower inverters compress the tuning at 1.14 V and 125 C.
-xmpi y a ps vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u
-xmni y a ns vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u
-
+* starve devices, static and tuning parts, four times their bias diodes
+xmpss ps pstat vdd vdd sg13_lv_pmos w=301.6u l=0.5u ng=76 as=44.88p ad=43.73p ps=332.2u pd=323.6u
+xmpst ps ptune vdd vdd sg13_lv_pmos w=132u l=0.26u ng=33 as=19.72p ad=19.72p ps=145.9u pd=145.9u
+xmnss ns nstat vss vss sg13_lv_nmos w=100.4u l=0.5u ng=26 as=15.68p ad=14.56p ps=116.2u pd=107.9u
+xmnst ns ntune vss vss sg13_lv_nmos w=38.8u l=0.26u ng=10 as=6.751p ad=5.626p ps=50.04u pd=41.7u
+* inverter, wide so the starve devices set the edge current at ss and 1.14 V
+xmpi y a ps vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=15.08p ad=13.92p ps=111.5u pd=103u
+xmni y a ns vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
 * power-down hold, on every stage for equal load
 xmhold y pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* band bank
-* 38 fF fixed and a 25 fF unit, about 10% of the node a unit, so adjacent bands
-* overlap widely while eight units still cover the corner spread
-xcf y vss cap_cmim w=5u l=5u
-xc0 y c0 cap_cmim w=4.1u l=4.1u
-xc1 y c1 cap_cmim w=4.1u l=4.1u m=2
-xc2 y c2 cap_cmim w=4.1u l=4.1u m=4
+* band bank, 103 fF fixed and a 30 fF unit
+xcf y vss cap_cmim w=8.3u l=8.3u
+xc0 y c0 cap_cmim w=4.5u l=4.5u
+xc1 y c1 cap_cmim w=4.5u l=4.5u m=2
+xc2 y c2 cap_cmim w=4.5u l=4.5u m=4
+xc3 y c3 cap_cmim w=4.5u l=4.5u m=8
 xsw0 c0 band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xsw1 c1 band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xsw2 c2 band2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-
+xsw3 c3 band3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
 * same load as the output tap
 xload y yb vdd vss ring_inv
 cw_yb yb vss 1f

@@ -39,7 +39,7 @@ constexpr double window_low = 0.35;
 constexpr double window_high = 0.80;
 
 // filter R that the RTL's code table is derived for (its FILTER_R_OHM)
-constexpr double filter_r_nominal = 8000;
+constexpr double filter_r_nominal = 8620;
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 

@@ -5,7 +5,7 @@
 // difference. It closes the loop, declares lock from pwin and fb window counts, and restarts the sequence
 // on a DIV write or, with auto_recal, on loss of lock.
 module bowra_ctrl #(
-  parameter int FILTER_R_OHM = 8000,
+  parameter int FILTER_R_OHM = 8620,
   parameter int BANDWIDTH_HZ = 4240000,
   parameter int REF_HZ = 100000000
 ) (

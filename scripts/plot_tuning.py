@@ -36,7 +36,7 @@ def main():
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_title(sys.argv[3], fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=4)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

@@ -18,16 +18,20 @@ F_REF = 100e6
 # operating points, divide ratio and figure prefix
 POINTS = ((10, ""), (6, "f600"))
 WINDOW = (0.35, 0.80)
+BANDS = 16
 TAPS_AT_1V2 = (0.40, 0.575, 0.75)
 KVCO_STEP = 0.025
 
 # charge kicks into n1
 KICKS = 32
 CYCLES_PER_KICK = 5
-KICK_FRACTION = 0.01
+# Each kick carries 0.5% of q_max, so the 32 kicks of the 2x run move the edges by under T/8.
+KICK_FRACTION = 0.005
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
 CHECK_CURRENT = 2e-6
+# tuning line of the starve devices, shared by all three stages
+CHECK_NODE = "ntune"
 STEPS_PER_CYCLE = 200
 SETTLE = 12e-9
 
@@ -75,7 +79,7 @@ def ngspice(folder, name, text):
 
 # Two simulations at a time at most, because the machine's cores are shared.
 def in_pairs(jobs):
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JITTER_JOBS", "2"))) as pool:
         return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
@@ -90,26 +94,34 @@ def head(title, vdd):
     ])
 
 
-def bits(value):
-    return [(value >> bit) & 1 for bit in (2, 1, 0)]
+def bits(value, width=3):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
 def ring_bench(vdd, band, vctrl_source, holds=False):
-    """Bias cell, ring and the clock inputs of fbdiv and outdiv on its tap."""
-    band2, band1, band0 = (bit * vdd for bit in bits(band))
+    """Bias cell, ring and the clock inputs of fbdiv and outdiv on its tap.
+
+    Transients run with bypass high. The kicks also couple into the filtered static lines, which
+    hold that charge for about 0.5 us, so with the filter in the kicked run drifts away from the
+    quiet one. The frozen .noise points keep bypass low, so the filter is in the noise."""
+    band3, band2, band1, band0 = (bit * vdd for bit in bits(band, 4))
     lines = [
         "vvdd vdd 0 {vdd}",
         "xbias vdd 0 0 iref_pump iref_amp iref_ring bias",
         "xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
         "xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
         vctrl_source,
+        f"vband3 band3_drive 0 {band3}",
+        "rband3 band3_drive band3 1k",
         f"vband2 band2_drive 0 {band2}",
         "rband2 band2_drive band2 1k",
         f"vband1 band1_drive 0 {band1}",
         "rband1 band1_drive band1 1k",
         f"vband0 band0_drive 0 {band0}",
         "rband0 band0_drive band0 1k",
-        "xdut vdd 0 vctrl band2 band1 band0 iref_ring 0 out ring",
+        f"vbypass bypass_drive 0 {0 if holds else vdd}",
+        "rbypass bypass_drive bypass 1k",
+        "xdut vdd 0 vctrl band3 band2 band1 band0 iref_ring 0 bypass out ring",
         "",
         "* clock buffers of fbdiv and outdiv on the tap",
         "xfb1p fb1 out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u",
@@ -168,8 +180,8 @@ def lock_point(folder, vdd, target, tag):
     levels = [WINDOW[0], *taps, WINDOW[1]]
     curves = {}
     # Near the top of the range the fast bands are tried first, near the bottom the slow ones.
-    order = list(range(8)) if target > 0.8e9 else list(range(7, -1, -1))
-    for first in range(0, 8, 2):
+    order = list(range(BANDS)) if target > 0.8e9 else list(range(BANDS - 1, -1, -1))
+    for first in range(0, BANDS, 2):
         pair = order[first:first + 2]
         results = in_pairs([lambda b=b: staircase(folder, vdd, b, levels, f"{tag}band{b}", target) for b in pair])
         curves.update(zip(pair, results))
@@ -231,12 +243,6 @@ def node_capacitance(folder, vdd, band, vlock, tag):
     raise BenchError("node_cap.log holds no capacitance")
 
 
-def kvco_at(folder, vdd, band, vlock, target, tag):
-    levels = [vlock - KVCO_STEP, vlock + KVCO_STEP]
-    low, high = staircase(folder, vdd, band, levels, f"{tag}kvco", target)
-    return (high - low) / (2 * KVCO_STEP)
-
-
 # frozen operating points of the cycle and their .noise
 def frozen_noise(folder, vdd, band, vlock, states, tag):
     source = f"vctl vctrl 0 dc {vlock:.5f} ac 1"
@@ -263,7 +269,7 @@ def frozen_noise(folder, vdd, band, vlock, states, tag):
             "destroy all",
         ]
     control += [".endc", ".end"]
-    check = "icheck 0 xdut.nsum dc 0 ac 0\n"
+    check = f"icheck 0 xdut.{CHECK_NODE} dc 0 ac 0\n"
     text = head("ring frozen noise", vdd) + ring_bench(vdd, band, source, holds=True) + check + "\n".join(control) + "\n"
     log = ngspice(folder, f"{tag}frozen", text)
     currents, transfers = {}, {}
@@ -372,20 +378,30 @@ def filter_values(folder, vdd):
     return values["r_filter"], values["c1_filter"], values["c2_filter"]
 
 
-def operating_point(folder, vdd, kelvin, divide, tag, lpf):
-    target = divide * F_REF
-    prefix = f"{tag}_" if tag else ""
+def ring_noise(folder, vdd, band, vctrl, prefix=""):
+    """Ring phase noise at one band and control voltage, from the ISF and .noise.
 
-    # lock point
-    band, vlock = lock_point(folder, vdd, target, prefix)
+    Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, as every deck here does, and runs about a dozen
+    short ngspice jobs in folder (at most two at a time). Returns the
+    figures as a dict (all estimates on the schematic): f_ghz, kvco_ghz_per_v, the 1/f2 level
+    at 1 MHz at the ring's own frequency and scaled to a 1 GHz carrier, the total at 1 MHz,
+    the flicker corner, the ISF figures, and the spectra under "spectrum" (offset_hz,
+    white and flicker, each an array of L(f) in 1/Hz)."""
+    folder = Path(folder)
+    if not (folder / ".spiceinit").exists():
+        spiceinit(folder)
 
-    # quiet run, node capacitance and Kvco
+    # Kvco first, which also gives the frequency that sets the time steps below
+    low, high = staircase(folder, vdd, band, [vctrl - KVCO_STEP, vctrl + KVCO_STEP], f"{prefix}kvco", 1e9)
+    kvco = (high - low) / (2 * KVCO_STEP)
+    target = (low + high) / 2
+
+    # quiet run and node capacitance
     tstop = SETTLE + (KICKS * CYCLES_PER_KICK + 3) / target
-    quiet, kvco = in_pairs([
-        lambda: isf_run(folder, vdd, band, vlock, target, tstop, [], 0, f"{prefix}quiet"),
-        lambda: kvco_at(folder, vdd, band, vlock, target, prefix),
+    quiet, c_node = in_pairs([
+        lambda: isf_run(folder, vdd, band, vctrl, target, tstop, [], 0, f"{prefix}quiet"),
+        lambda: node_capacitance(folder, vdd, band, vctrl, prefix),
     ])
-    c_node = node_capacitance(folder, vdd, band, vlock, prefix)
     q_max = c_node * vdd
 
     time, (n1, n2, n3, out) = quiet
@@ -402,8 +418,8 @@ def operating_point(folder, vdd, kelvin, divide, tag, lpf):
     charge = KICK_FRACTION * q_max
 
     single, double = in_pairs([
-        lambda: isf_run(folder, vdd, band, vlock, target, tstop, starts, charge, f"{prefix}kick1"),
-        lambda: isf_run(folder, vdd, band, vlock, target, tstop, starts, 2 * charge, f"{prefix}kick2"),
+        lambda: isf_run(folder, vdd, band, vctrl, target, tstop, starts, charge, f"{prefix}kick1"),
+        lambda: isf_run(folder, vdd, band, vctrl, target, tstop, starts, 2 * charge, f"{prefix}kick2"),
     ])
     reference = estimate.crossings(time, n1, vdd / 2)
     results = []
@@ -421,19 +437,18 @@ def operating_point(folder, vdd, kelvin, divide, tag, lpf):
         for row in zip(phases, gamma, phases_double, gamma_double):
             handle.write(" ".join(f"{value:.5g}" for value in row) + "\n")
 
-    # frozen points at the kick phases of one quiet cycle, pump at the lock voltage
+    # frozen points at the kick phases of one quiet cycle
     base = anchors[len(anchors) // 2]
     states = [[float(np.interp(base + phase * cycle, time, wave)) for wave in (n1, n2, n3)] for phase in phases]
-    (currents, transfers, frozen), (pump_frequency, pump_table) = in_pairs([
-        lambda: frozen_noise(folder, vdd, band, vlock, states, prefix),
-        lambda: pump_noise(folder, vdd, vlock, prefix),
-    ])
 
     # The ISF and the frozen transfers must predict the frequency step that a small dc current
-    # into the starve bias gives, because the shared bias noise is counted through them.
+    # into the tuning line gives, because the shared bias noise is counted through them.
     check_stop = 22e-9
-    check_time, check_waves = isf_run(folder, vdd, band, vlock, target, check_stop, [], 0, f"{prefix}check",
-                                      f"icheck 0 xdut.nsum dc {CHECK_CURRENT}\n")
+    (currents, transfers, frozen), (check_time, check_waves) = in_pairs([
+        lambda: frozen_noise(folder, vdd, band, vctrl, states, prefix),
+        lambda: isf_run(folder, vdd, band, vctrl, target, check_stop, [], 0, f"{prefix}check",
+                        f"icheck 0 xdut.{CHECK_NODE} dc {CHECK_CURRENT}\n"),
+    ])
     frequencies = []
     for trace_time, trace in ((check_time, check_waves[0]), (time, n1)):
         edges = estimate.crossings(trace_time, trace, vdd / 2, +1)
@@ -450,6 +465,38 @@ def operating_point(folder, vdd, kelvin, divide, tag, lpf):
         handle.write("device share_of_ring_noise_at_1mhz\n")
         for path, part in sorted(by_device.items(), key=lambda item: -item[1][at])[:25]:
             handle.write(f"{path} {part[at] / ring_free[at]:.4f}\n")
+    level = 10 * math.log10(float(np.interp(6.0, np.log10(frequency), white)))
+    return {
+        "f_ghz": f_ring / 1e9,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "node_cap_ff": c_node * 1e15,
+        "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))),
+        "gamma_dc": float(np.mean(gamma)),
+        "isf_linearity_pct": linearity,
+        "isf_check_pct": isf_check,
+        "ring_pn_1mhz_dbc": level,
+        # the 1/f2 level scales with the carrier squared
+        "ring_pn_1mhz_1ghz_dbc": level + 20 * math.log10(1e9 / f_ring),
+        "ring_pn_total_1mhz_dbc": 10 * math.log10(float(np.interp(6.0, np.log10(frequency), ring_free))),
+        "flicker_corner_mhz": estimate.flicker_corner(frequency, white, flicker) / 1e6,
+        "spectrum": {"offset_hz": frequency, "white": white, "flicker": flicker},
+    }
+
+
+def operating_point(folder, vdd, kelvin, divide, tag, lpf):
+    target = divide * F_REF
+    prefix = f"{tag}_" if tag else ""
+
+    # lock point, ring noise there and the pump at the lock voltage
+    band, vlock = lock_point(folder, vdd, target, prefix)
+    ring, (pump_frequency, pump_table) = in_pairs([
+        lambda: ring_noise(folder, vdd, band, vlock, prefix),
+        lambda: pump_noise(folder, vdd, vlock, prefix),
+    ])
+    f_ring = ring["f_ghz"] * 1e9
+    kvco = ring["kvco_ghz_per_v"] * 1e9
+    frequency = ring["spectrum"]["offset_hz"]
+    ring_free = ring["spectrum"]["white"] + ring["spectrum"]["flicker"]
 
     # pump noise at 1 MHz
     at = np.argmin(abs(pump_frequency - 1e6))
@@ -493,14 +540,9 @@ def operating_point(folder, vdd, kelvin, divide, tag, lpf):
         "lock_vctrl_v": vlock,
         "lock_freq_ghz": f_ring / 1e9,
         "kvco_ghz_per_v": kvco / 1e9,
-        "node_cap_ff": c_node * 1e15,
-        "gamma_rms": float(np.sqrt(np.mean(gamma ** 2))),
-        "gamma_dc": float(np.mean(gamma)),
-        "isf_linearity_pct": linearity,
-        "isf_check_pct": isf_check,
-        "ring_pn_1mhz_dbc": 10 * math.log10(float(np.interp(6.0, np.log10(frequency), white))),
-        "ring_pn_total_1mhz_dbc": 10 * math.log10(float(np.interp(6.0, np.log10(frequency), ring_free))),
-        "flicker_corner_mhz": estimate.flicker_corner(frequency, white, flicker) / 1e6,
+        **{name: ring[name] for name in ("node_cap_ff", "gamma_rms", "gamma_dc", "isf_linearity_pct", "isf_check_pct",
+                                         "ring_pn_1mhz_dbc", "ring_pn_1mhz_1ghz_dbc", "ring_pn_total_1mhz_dbc",
+                                         "flicker_corner_mhz")},
         "pump_noise_pa_rthz": pump_density[3] * 1e12,
         "pump_noise_code0_pa_rthz": pump_density[0] * 1e12,
         "pump_code3_ua": icp_levels[3] * 1e6,
