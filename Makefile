@@ -7,7 +7,7 @@ CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
 
-.PHONY: setup build unit test signoff loop model logic loop-behavioural plots clean
+.PHONY: setup build unit test signoff loop model jitter logic loop-behavioural plots clean
 
 # Debian packages the project uses, installed once, and the chip tools it needs
 setup:
@@ -46,6 +46,14 @@ loop: build
 # the loop model with every block measured at one corner
 model: build
 	signoff sim signoff/bowra.toml model --corner $(CORNER)
+
+# jitter by source from the model at tt and slow, codes 0 and 7, recorded in doc/jitter_budget.rst
+jitter: build
+	signoff sim signoff/bowra.toml model --corner tt,slow -j 1
+	@for corner in tt slow; do for code in 0 7; do \
+		echo "model jitter at $$corner, code $$code (estimate from device noise)"; \
+		$(BUILD)/model/bowra-model jitter build/signoff/bowra.sim.model/spec/model/$$corner/model_parameters.txt --force-code $$code || exit 1; \
+	done; done
 
 # the controller's self-checking bench and reset test
 logic: build
