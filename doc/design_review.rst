@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
+The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. The first transistor loop and revision 2 of the plan were reviewed the same way (R11 to R23). Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
 
 Findings of the first review
 ----------------------------
@@ -19,37 +19,37 @@ Findings of the first review
      - The fb count was sampled on the rising edge of ref_clk, which in lock meets fb within the static phase error, so counts read 0, 2 or 1 at random and a count-only lock flag rose with 0.28 ns of error left.
      - Blocks lock time and the logic bench
      - Synchroniser on the falling edge of ref_clk, counts judged within one, lock also needs 32 cycles of pwin (PFD window of about 0.6 ns).
-     - Controller bench around the model with forced static phase errors. Not built yet (controller and model pending). The PFD's pwin window is measured by the pfd_cp bench (pwin_window_ps).
+     - Logic bench around the model (hand-written corner files): static phase error forced to -20, -5, 0, 5 and 20 ps with 5 ps rms of jitter over 10^4 locked cycles, no lock_lost; 3 missed pwin cycles hold lock and 4 drop it; window counts one off hold lock and two off drop it. The pwin window is 1.30, 1.59 and 1.03 ns full width at tt, slow and fast (pfd_cp bench, schematic), wider than the plan's 0.6 ns, and the model takes it from the model bench.
    * - R2
      - A 3-step binary search never counts band 000, so cal_fail judged at mid flags good rings and passes bad ones.
      - Blocks the logic bench
      - cal_fail is decided after the trim by extrapolating the two trim counts to the ends of W.
-     - Controller bench cases at slow, N = 10 and fast, N = 6. Not built yet.
+     - Logic bench: at slow, N = 10, band 0 reaching 1.01 GHz locks and 0.95 GHz sets cal_fail with the loop never closed; at fast, N = 6, the slowest band starting at 0.59 GHz locks and at 0.62 GHz sets cal_fail (model, hand-written corner files).
    * - R3
      - Free-running trim counts err by up to two counts, so the gain erred by 10 to 18%, and the bandwidth spread was added instead of multiplied.
      - Blocks the bandwidth rows
      - fbdiv restarts at every window, trim taps at 0.40 and 0.75 V, geometric pump ladder, spread budgeted as a product.
-     - fbdiv bench: the first fb edge comes exactly N cycles after the restart at tt, slow and fast (first_edge_ok = 1, schematic). div_rst is not retimed in the ring domain yet (listed). Model runs over fb start phases are not built yet.
+     - fbdiv bench: rst is retimed and the first fb edge comes N + 3 ring cycles after it falls at every release phase (R16). Logic bench: the two trim counts one high and one low, in both orders, move the code by at most one step in the right direction. Model bench: bandwidth over every N, 16 fb start phases and every band the search can choose (see README).
    * - R4
      - An NMOS degenerated V-to-I is dead in the lower part of W, so the trim sees part of the true gain.
      - Blocks the bandwidth rows
      - Ring tuning linear over W with no dead region.
-     - Ring bench, every band and corner (row ring_kvco_spread): 7.8%, 9.1% and 5.6% at tt, slow and fast against 25% (schematic). At the slow and cold crossing (run by hand) the V-to-I turns on only at 0.37 V and the figure is 93%, listed in signoff/pending.
+     - Ring bench, every band and corner, now also at -40 and 125 C (row ring_kvco_spread). The first ring met it at the three corners (7.8, 9.1 and 5.6%). The redesigned ring, whose V-to-I subtracts a replica follower, reads 24 to 94% (schematic), worst in bands 0 to 2 at the low end of W and at -40 C. Listed.
    * - R5
      - At slow with 0.15 to 0.2 pF of parasitics on vctrl and 1.5 ns of loop delay, phase margin fell to 48 degrees.
      - Blocks the phase margin row at slow
      - C2 is the total on vctrl (0.75 pF, at most 0.2 pF parasitic), margin stated per corner.
-     - vctrl_cap bench (rows vctrl_parasitic and vctrl_total): 0.143, 0.142 and 0.145 pF of parasitics at tt, slow and fast, 0.75, 0.81 and 0.69 pF in all (schematic). The jitter bench's linear loop gives 62.6 and 54.4 degrees at slow for 3 and 6 MHz. Model margin runs and the transistor step at slow are not built yet.
+     - vctrl_cap bench (rows vctrl_parasitic and vctrl_total): 0.143, 0.142 and 0.145 pF of parasitics at tt, slow and fast, 0.75, 0.81 and 0.69 pF in all (schematic). The jitter bench's linear loop gives 62.6 and 54.4 degrees at slow for 3 and 6 MHz. The model bench now gives the least margin over every N, start phase and band at each corner from the measured C2, lag and delays (see README), and the loop bench compares the transistor step with the model at slow.
    * - R6
      - The jitter budget used a single-pole shortcut and nominal Kvco, and came to 7.2 to 8.2 ps at the worst corner.
      - Erodes the jitter row
      - The ring must reach -93 dBc/Hz at 1 MHz from 1 GHz with its flicker corner under 1 MHz.
-     - First estimate in jitter_budget.rst (make jitter, schematic): the ring is at -83 dBc/Hz at 1 MHz from 1 GHz at slow with a 2.7 MHz flicker corner, 10 dB above the budget, and gives about 18 ps at 3 MHz. The finding holds and the ring does not meet its share yet (listed). The model's noisy run is not built yet.
+     - The first estimate (jitter bench, schematic) put the first ring at -83 dBc/Hz at 1 MHz from 1 GHz at slow, 10 dB above the budget. The redesigned ring is no quieter at 1 MHz (R11). The model gives jitter by source at every corner in the model bench, and ``make jitter`` with the code forced to 0 and 7 at tt and slow (jitter_budget.rst). Listed.
    * - R7
      - The lock-time sum left out a band step, the synchroniser latency and the return to mid.
      - Erodes lock time margin
      - Waits of 3 cycles, every term budgeted (452 cycles).
-     - Model lock time at slow. Not built yet.
+     - Model bench lock_time_us over every N at each corner, from reset release to lock with the phase error settled (see README). The logic bench's lock cases lock in 386 to 394 reference cycles on the hand-written corner files (model).
    * - R8
      - The preset ladder settled with a 53 to 200 ns time constant at slow and cold, shrinking the trim span.
      - Breaks the trim at slow and cold
@@ -59,12 +59,12 @@ Findings of the first review
      - A DIV write near the reload could load 0 or 15, and kept the old band and code.
      - Breaks the fixed sampling phase
      - Shadow register and full restart with fbdiv held in reset.
-     - Controller bench. Not built yet.
+     - Logic bench: lock at N = 7, then DIV writes of 8, 9 and 8. No fb period lies outside 6 to 10 ring cycles (0 of 1274), each relock takes 388 cycles, and clk_out sits 2099.8 ps after ref at N = 8 both times, as straight after reset (model).
    * - R10
      - Gating clk_out with out_en cut runt pulses, and a separate release of outdiv gave 0 or 180 degrees.
      - Breaks the 50% clock and the fixed phase
      - outdiv's en is loaded by a ring-domain flip-flop at the fb terminal count.
-     - outdiv bench: the first pulse after en is 100.3%, 100.1% and 100.3% of a half period at tt, slow and fast (schematic). The loop run toggling out_en in lock is not built yet.
+     - outdiv bench: the first pulse after en is 100.3%, 100.1% and 100.3% of a half period at tt, slow and fast (schematic). The loop bench now lets the controller raise out_en in the transistor loop and reads clk_out's first pulse (rows loop_first_pulse_low and loop_first_pulse_high, see README). Setting and clearing out_en in lock on transistors is not run.
 
 Cases of the second reading
 ---------------------------
@@ -93,3 +93,94 @@ Cases of the second reading
      - Blocks the bandwidth rows
      - Local Kvco within 10% of the mean between the trim points, over all of W.
      - Ring bench (row ring_kvco_trim_spread): 8.0%, 9.1% and 5.9% at tt, slow and fast (schematic). At the slow and cold crossing it is far off (listed). Model bandwidth over W is not built yet.
+
+Findings of the review of the first transistor loop
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R11
+     - The ring's 1/f2 phase noise was -83.4 dBc/Hz at 1 MHz from 1 GHz at slow with a 2.7 MHz flicker corner, 10 dB above the budget, 86% of it from the shared bias path.
+     - Blocks row 5
+     - Split starve bias: a static part from a long-channel, RC-filtered line set by a voltage across rppd, and a tuning part from the V-to-I. Filter scaled with Kvco/f.
+     - Model bench rows ring_phase_noise and ring_flicker_corner at every corner. The redesigned ring reads -82.2 dBc/Hz at tt and -82.8 at slow with a 0.46 MHz flicker corner (ring noise function, schematic, estimate), so the flicker corner is fixed and the 1/f2 level is not. The static filter resistor and the follower's unfiltered bias now dominate. Listed.
+   * - R12
+     - At slow no band reached 1.0 GHz at the mid tap, and the loop pulled in 15% and had not settled after 1000 ns.
+     - Blocks settling and hold at slow
+     - Band 0 at the mid tap at 1.03 GHz or more everywhere, with a 4-bit bank.
+     - Ring bench row ring_band0_mid at every corner and at -40 and 125 C: 1.183 GHz at slow, 1.024 GHz at slow and -40 C (listed, 0.6% short). Loop bench settles at slow (see README).
+   * - R13
+     - The pfd_cp bench read pump currents from 1 ns pulses into the filter, and static phase error at code 3 alone.
+     - Hides pump mismatch
+     - Output held by a bench source, currents read once settled, static phase error at codes 0, 3 and 7.
+     - pfd_cp rows pump_match and static_phase_error: 0.15, 0.86 and 0.16% and 12.4, 16.6 and 12.3 ps at tt, slow and fast (schematic). The new reading found the pump's op-amp at its rail at fast, code 0, 0.30 V, which is mended.
+   * - R14
+     - The dead zone was a 0 or 30 ps flag.
+     - Hides a dead zone
+     - Charge against skew at 1, 2, 5 and 10 ps either way at both ends of the window.
+     - pfd_cp row pfd_dead_zone: 0 ps at tt, slow and fast (schematic).
+   * - R15
+     - The PFD's reset was the gate delay of its own loop, 313 ps at slow.
+     - Lengthens the blind zone at slow
+     - An rppd and cap_cmim RC in the reset path.
+     - Not fixed. The gates of the present flip-flop alone take over 250 ps at slow, and an RC only adds to them (three attempts in design_notes.rst). pfd_cp rows pfd_reset_low and pfd_reset_high: 217 to 219, 309 to 313 and 159 to 160 ps at tt, slow and fast (schematic). Listed.
+   * - R16
+     - fbdiv's rst was not retimed, so a trim window could lose a count.
+     - Erodes the bandwidth rows
+     - Two ring-domain flip-flops retime rst inside fbdiv.
+     - fbdiv bench (rows fbdiv_restart and fbdiv_restart_cycles): the first fb edge comes 13 ring cycles after rst falls at N = 10 (9 at N = 6) at all eight release phases, at tt, slow and fast and at two crossings (schematic). The model takes the same retiming.
+   * - R17
+     - The loop bench took band and code from a Python copy of the search and trim and drove the enables from bench sources.
+     - Blocks the lock-on-transistors rows
+     - The Verilated controller calibrates the model at the corner, and the controller's RTL runs in the transistor loop through d_cosim.
+     - Loop bench at every corner, rows loop_lock_flag, loop_lock_kept, loop_first_pulse_low and loop_first_pulse_high (see README). The Python copy is removed.
+   * - R18
+     - The transistor loop cost 1765 to 1993 s of CPU a corner.
+     - Puts CI's time limit at risk
+     - The loop starts within one band step of the target and saves only what it measures. CI's wall time is recorded.
+     - cpu_s of the loop bench (row loop_cpu_time, listed, the whole run is kept) and CI's wall time in the README.
+
+Findings of the review of revision 2
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R19
+     - The filtered static bias line would still be settling during the band search.
+     - Breaks the band search
+     - A switch across the static line's filter, closed while bypass is high.
+     - Ring bench rows ring_startup and ring_bypass_step at every corner and at -40 and 125 C. A start-up deck (schematic) gave 0.003 to 0.24% at 200 ns and a bypass step of 0.067 to 0.151%, over the 0.1% at slow and -40 C (listed).
+   * - R20
+     - A static current from the beta multiplier doubles from -40 to 125 C.
+     - Blocks row 1 at the crossings
+     - The static current is set across rppd, and the spread at a given band and vctrl is at most 1.5.
+     - Ring bench rows ring_band0_mid and ring_band15_mid, held in windows of ratio 1.5, at every corner and at -40 and 125 C. The spread came to 1.38 for band 15 and 1.47 for band 0 (ring bench, schematic).
+   * - R21
+     - Closed from mid, the model's ring table error at mid swamped the step comparison.
+     - Blocks model_agreement on table accuracy
+     - The model starts from the transistors' own open-loop fb period and first offset.
+     - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it (see README).
+   * - R22
+     - Nothing bounded band 15 at mid, so at fast the loop pulled in three band steps.
+     - Erodes lock time
+     - Band 15 at the mid tap at 0.62 GHz or less everywhere, and the 10% local-Kvco rule over all of W.
+     - Ring bench rows ring_band15_mid (0.423 to 0.566 GHz, schematic) and ring_kvco_trim_spread (25 to 77%, listed). Model lock time at fast (see README).
+   * - R23
+     - A Kvco/f of 0.35 per volt would leave too few trim counts.
+     - Blocks row 6 under 0.37 per volt
+     - Kvco/f between 0.6 and 1.8 per volt, R at most 9.25 kohm.
+     - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.649 to 1.318 per volt (schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.
