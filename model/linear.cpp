@@ -112,44 +112,54 @@ double integrated_jitter(const std::function<double(double)>& phase_psd, double 
 
 // Ring noise through the error transfer, R and pump noise through their own transfers, and the
 // reference floor through the closed loop, each as a one-sided phase PSD at the ring.
-JitterEstimate estimate_jitter(const LinearLoop& loop, const LoopParameters& p, double carrier)
+NoiseSources noise_sources(const LinearLoop& loop, const LoopParameters& p, double carrier)
 {
-    auto closed = [&](double f) { return 1.0 / (1.0 + loop.open_loop_gain(f)); };
+    auto closed = [loop](double f) { return 1.0 / (1.0 + loop.open_loop_gain(f)); };
 
+    NoiseSources sources;
     double ring_scale = std::pow(carrier / p.ring_noise_carrier, 2);
     double ring_white = std::pow(10.0, p.ring_white_dbc / 10) * 1e12 * ring_scale;
-    auto ring = [&](double f) {
-        double ssb = ring_white / (f * f) * (1 + p.ring_flicker_corner / f);
+    double ring_corner = p.ring_flicker_corner;
+    sources.ring = [=](double f) {
+        double ssb = ring_white / (f * f) * (1 + ring_corner / f);
         return 2 * ssb * std::norm(closed(f));
     };
 
-    auto resistor = [&](double f) {
+    double resistor_noise = p.resistor_noise;
+    sources.resistor = [=](double f) {
         std::complex<double> s(0, 2 * pi * f);
         std::complex<double> divider = loop.c1 / (loop.c1 + loop.c2 + s * loop.resistance * loop.c1 * loop.c2);
         std::complex<double> to_phase = 2 * pi * loop.kvco / s / (1.0 + s * loop.lag);
-        return p.resistor_noise * std::norm(divider * to_phase * closed(f));
+        return resistor_noise * std::norm(divider * to_phase * closed(f));
     };
 
     // Both sources reach vctrl only while the PFD overlaps them, for the reset width of each cycle.
     // The white part scales with that duty and the flicker part, seen as the mean current, with its square.
     double duty = std::min(1.0, p.reset_width * p.reference_frequency);
-    auto pump = [&](double f) {
-        double current_noise = p.pump_white_noise * (duty + duty * duty * p.pump_flicker_corner / f);
+    double pump_white = p.pump_white_noise;
+    double pump_corner = p.pump_flicker_corner;
+    sources.pump = [=](double f) {
+        double current_noise = pump_white * (duty + duty * duty * pump_corner / f);
         std::complex<double> g = loop.open_loop_gain(f);
         return current_noise * std::norm(2 * pi * loop.divide / loop.pump_current * g / (1.0 + g));
     };
 
     double reference_psd = 2 * std::pow(10.0, reference_floor_dbc / 10);
-    auto reference = [&](double f) {
+    sources.reference = [=](double f) {
         std::complex<double> g = loop.open_loop_gain(f);
         return reference_psd * loop.divide * loop.divide * std::norm(g / (1.0 + g));
     };
+    return sources;
+}
 
+JitterEstimate estimate_jitter(const LinearLoop& loop, const LoopParameters& p, double carrier)
+{
+    NoiseSources sources = noise_sources(loop, p, carrier);
     JitterEstimate estimate;
-    estimate.ring = integrated_jitter(ring, carrier, offset_low, offset_high);
-    estimate.resistor = integrated_jitter(resistor, carrier, offset_low, offset_high);
-    estimate.pump = integrated_jitter(pump, carrier, offset_low, offset_high);
-    estimate.reference = integrated_jitter(reference, carrier, offset_low, offset_high);
+    estimate.ring = integrated_jitter(sources.ring, carrier, offset_low, offset_high);
+    estimate.resistor = integrated_jitter(sources.resistor, carrier, offset_low, offset_high);
+    estimate.pump = integrated_jitter(sources.pump, carrier, offset_low, offset_high);
+    estimate.reference = integrated_jitter(sources.reference, carrier, offset_low, offset_high);
     estimate.total = std::sqrt(estimate.ring * estimate.ring + estimate.resistor * estimate.resistor
                                + estimate.pump * estimate.pump + estimate.reference * estimate.reference);
     return estimate;

@@ -51,6 +51,15 @@ struct JitterEstimate {
     double total = 0;
 };
 
+// One-sided phase PSD of each source at the ring's output, rad^2/Hz against offset
+struct NoiseSources {
+    std::function<double(double)> ring;
+    std::function<double(double)> resistor;
+    std::function<double(double)> pump;
+    std::function<double(double)> reference;
+};
+
+NoiseSources noise_sources(const LinearLoop& loop, const LoopParameters& parameters, double carrier);
 JitterEstimate estimate_jitter(const LinearLoop& loop, const LoopParameters& parameters, double carrier);
 
 }  // namespace bowra

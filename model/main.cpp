@@ -31,7 +31,8 @@ Jitter figures are estimates from device noise, never measurements.
   step       --n N --band B --code C --fb-period T --offset X --edges K: the phase
              error at K reference edges from the close, one 'edge = index time_s error_s'
              line each, with the ring seeded to fb period T and first offset X
-  jitter     --force-code C [--n N]: jitter by source with the code forced
+  jitter     --force-code C [--n N] [--spectrum FILE]: jitter by source with the code
+             forced, and with --spectrum each source's phase noise at the ring
 )";
 
 struct UsageError : std::runtime_error {
@@ -302,6 +303,25 @@ int step(const Command& command, const LoopParameters& p)
 
 // jitter
 
+// single-sideband phase noise of each source at the ring, dBc/Hz, 20 points a decade
+void write_spectrum(const std::string& path, const NoiseSources& sources)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error(path + ": cannot write");
+    auto dbc = [](double psd) { return 10 * std::log10(psd / 2); };
+    std::fprintf(file, "# phase noise by source at the ring, an estimate from device noise (model)\n");
+    std::fprintf(file, "offset_hz ring_dbc r_dbc pump_dbc ref_dbc total_dbc\n");
+    for (double decade = std::log10(offset_low); decade <= std::log10(offset_high) + 1e-9; decade += 0.05) {
+        double f = std::pow(10.0, decade);
+        double ring = sources.ring(f), resistor = sources.resistor(f), pump = sources.pump(f);
+        double reference = sources.reference(f);
+        std::fprintf(file, "%.6e %.3f %.3f %.3f %.3f %.3f\n", f, dbc(ring), dbc(resistor), dbc(pump), dbc(reference),
+                     dbc(ring + resistor + pump + reference));
+    }
+    std::fclose(file);
+}
+
 int jitter(const Command& command, const LoopParameters& p)
 {
     RunSettings settings;
@@ -326,6 +346,8 @@ int jitter(const Command& command, const LoopParameters& p)
     print("jitter_r_ps", estimate.resistor * 1e12);
     print("jitter_pump_ps", estimate.pump * 1e12);
     print("jitter_ref_ps", estimate.reference * 1e12);
+    if (command.has("--spectrum"))
+        write_spectrum(command.options.at("--spectrum"), noise_sources(loop, p, target));
     return run.locked ? 0 : 1;
 }
 

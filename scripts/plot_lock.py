@@ -35,7 +35,16 @@ def main():
     top.plot([t * 1e9 for t in time], vctrl, linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.set_title(sys.argv[3], fontsize=9)
-    bottom.plot([t * 1e9 for t in edge], [e * 1e12 for e in error], marker=".", markersize=2, linewidth=0.6)
+    bottom.plot([t * 1e9 for t in edge], [e * 1e12 for e in error], marker=".", markersize=2, linewidth=0.6,
+                label="transistors")
+    # the model's step, paired with the transistors' edges by index
+    model = folder / "model_phase_error.txt"
+    if model.exists():
+        _, predicted = columns(model, ["time", "phase_error"])
+        count = min(len(edge), len(predicted))
+        bottom.plot([t * 1e9 for t in edge[:count]], [e * 1e12 for e in predicted[:count]], linewidth=0.8,
+                    label="model")
+        bottom.legend(fontsize=8)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.axhline(0, color="0.6", linewidth=0.5)

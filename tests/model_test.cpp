@@ -421,3 +421,18 @@ TEST(EventModel, ControllerFbPulsesReachOnlyTheController)
     EXPECT_FALSE(lock_after_pulses(2));
     EXPECT_FALSE(lock_after_pulses(-2));
 }
+
+// In band the loop passes the reference's floor up by N, so the reference's phase noise at the
+// ring sits at -140 dBc/Hz + 20 log10(10) = -120 dBc/Hz at 10 kHz; far out the loop rejects it.
+TEST(Jitter, ReferenceSourceInBandAndOut)
+{
+    LoopParameters p = typical();
+    LinearLoop loop = linear_loop(p, 6, 3, lock_vctrl(p, 6, 1e9), 10);
+    NoiseSources sources = noise_sources(loop, p, 1e9);
+    double in_band = 10 * std::log10(sources.reference(1e4) / 2);
+    EXPECT_NEAR(in_band, -120.0, 0.05);
+    EXPECT_LT(10 * std::log10(sources.reference(50e6) / 2), -135.0);
+
+    JitterEstimate estimate = estimate_jitter(loop, p, 1e9);
+    EXPECT_NEAR(integrated_jitter(sources.ring, 1e9, offset_low, offset_high), estimate.ring, 1e-18);
+}
