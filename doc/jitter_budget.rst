@@ -25,33 +25,90 @@ Reference
 Results
 -------
 
-No figure of jitter by source from the model stands on this page yet. The model bench needs the ring's phase noise for its parameter file, and the ring noise function failed on the redesigned ring in every run of the model bench at tt (schematic, band 3 near 0.5 V). Its kicked and quiet transients drifted apart by up to 0.2 ns, so their edges no longer paired up. The quiet ring's period was still moving by 2% over its first 40 cycles, because its static bias lines start from the operating point with bypass low and settle with the 280 ns filter. A ring run of the model bench at the same point settled within 20 ns with bypass held high and moved by 0.3% over the next 120 ns with bypass low. The model bench itself does not write a parameter file without the ring noise, so ``bowra-model jitter`` was not run at tt or slow with --force-code 0 and 7. Until it is, the last estimate is the one from the jitter bench on the first-cut ring (18.6 ps at tt with a 3 MHz bandwidth, schematic), which the ring redesign replaces.
+The figures below come from the model bench in the CI run of this revision (``make test``), on the schematic at each corner, and from ``bowra-model jitter`` run by hand on the parameter files that run wrote. Every one is an estimate from device noise.
 
-The table below gives the other noise inputs, from the same model bench run at tt on the schematic.
-
-.. list-table::
+.. list-table:: Jitter by source at the controller's own choice, 10 kHz to 50 MHz (model bench, CI run)
    :header-rows: 1
-   :widths: 60 20
+   :widths: 30 14 14 14
 
-   * - Input (model bench, tt, schematic, estimate)
-     - Value
-   * - Pump white noise, code 7, both sources on (pA/√Hz)
-     - 6.4
-   * - Pump white noise, code 0 (pA/√Hz)
-     - 3.7
-   * - Pump flicker corner, code 7 (MHz)
-     - 17
-   * - PFD reset width, which sets the pump's duty in lock (ps)
-     - 221
-   * - Filter R (kohm)
-     - 7.99
-   * - Its thermal noise, 4kTR at 25 C (nV/√Hz)
-     - 11.5
+   * - ps rms
+     - tt
+     - slow
+     - fast
+   * - Total, worst N
+     - 15.1
+     - 14.5
+     - 16.7
+   * - Ring
+     - 15.0
+     - 14.3
+     - 16.6
+   * - Filter R
+     - 1.35
+     - 1.48
+     - 1.51
+   * - PFD and pump
+     - 1.18
+     - 1.44
+     - 1.05
+   * - Reference
+     - 0.64
+     - 0.62
+     - 0.70
+   * - Ring 1/f2 level at 1 MHz from 1 GHz (dBc/Hz)
+     - -82.1
+     - -82.8
+     - -80.7
+   * - Ring flicker corner (MHz)
+     - 0.46
+     - 0.46
+     - 0.56
 
-Comparison with the budget
---------------------------
+The ring's share is about three times the plan's 5.1 ps, because its 1/f2 level sits 10 to 12 dB above the -93 dBc/Hz that the budget needs. The filter resistor and the pump sit well inside their shares of 2.8 and 2.5 ps. Row 5 is therefore missed by the ring alone, and it stays listed. The ring designer's breakdown at the N = 10 lock point puts 26 to 35% of the ring's noise in the static line's filter resistor, whose thermal noise is not filtered enough at 1 MHz, about 30% in the bias cell's mirrors, which reach the tuning path through the follower's unfiltered bias, and about 20% in the tuning mirrors (ring noise function, tt and slow, schematic). A larger filter capacitor on the static line, an RC on the follower's bias and longer tuning mirrors are the next steps. Longer tuning mirrors cost control lag, which is already over its 1.5 ns row.
 
-The pump's white noise at code 7 is 6.4 pA/√Hz, and it reaches the filter for 221 ps of every 10 ns. Its fitted flicker corner is high (17 MHz), because the output noise keeps falling above 10 MHz where the gate capacitors of the mirrors filter it, so the fit reads part of that slope as flicker. The model counts the flicker part with the duty squared, so it weighs little. Whether the ring, the resistor and the pump stay inside the plan's shares of 5.1, 2.8 and 2.5 ps waits for the model run, because each share depends on the ring's gain at the lock point and on the code that the trim chooses, and the ring's share on its phase noise.
+With the pump code forced (finding R6), the loop runs at N = 10 in the band that the search picks, and the model gives the following (``bowra-model jitter PARAMS --force-code C`` on the CI run's parameter files, model).
+
+.. list-table:: Jitter by source with the code forced, N = 10 (model)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Corner and code
+     - Bandwidth (MHz)
+     - Margin (deg)
+     - Total (ps)
+     - Ring (ps)
+     - R, pump (ps)
+   * - tt, code 0
+     - 2.34
+     - 59.8
+     - 18.5
+     - 18.3
+     - 1.62, 1.57
+   * - tt, code 7
+     - 6.06
+     - 54.8
+     - 12.1
+     - 12.0
+     - 1.07, 0.85
+   * - slow, code 0
+     - 1.83
+     - 60.5
+     - 19.7
+     - 19.4
+     - 1.86, 2.10
+   * - slow, code 7
+     - 4.75
+     - 57.8
+     - 12.5
+     - 12.4
+     - 1.20, 1.10
+
+A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, code 3 is plotted in doc/plots/phase_noise_tt.png (model).
+
+Pump noise
+----------
+
+The pump's white noise at code 7 is 6.4 pA/rtHz at tt (3.7 at code 0), and it reaches the filter for the 221 ps reset width of every 10 ns (model bench, tt, schematic). Its fitted flicker corner is high, because the output noise keeps falling above 10 MHz where the mirrors' gate capacitors filter it, so the fit reads part of that slope as flicker. The model counts the flicker part with the duty squared, so it weighs little.
 
 What is not estimated
 ---------------------
@@ -64,4 +121,4 @@ What is not estimated
 Rerunning
 ---------
 
-``make jitter`` runs the model bench at tt and slow, then ``bowra-model jitter PARAMS --force-code 0`` and ``--force-code 7`` on each corner's parameter file, which the bench leaves as model_parameters.txt in its folder under build/signoff/bowra.sim.model/spec/model/. The figures above were copied from that output.
+``make jitter`` runs the model bench at tt and slow, then ``bowra-model jitter PARAMS --force-code 0`` and ``--force-code 7`` on each corner's parameter file, which the bench leaves as model_parameters.txt in its folder under build/signoff/bowra.sim.model/spec/model/. The code-forced figures above were copied from that output, on the parameter files of the CI run.
