@@ -38,6 +38,12 @@ Library name from vlnggen
 Bus writes in the loop deck
    The loop deck's register master wrote BAND and CODE in the first two cycles after reset release, before the controller's first sequencer version took writes, and the loop ran in band 0 with code 0. The master now waits four cycles.
 
+Close with fb 2.5 to 3 ns late
+   The controller restarts fbdiv on the reference edge of the close, and the retimed divider's first edge comes N + 3 ring cycles later, so the transistor loop starts with fb 2.65, 2.45 and 3.03 ns late at tt, slow and fast (loop bench in CI). It settles within 20 ps in 710, 760 and 490 ns, but at slow the tail still moves by 20.9 ps p-p over the last 300 ns of the run, over the 20 ps hold row. Listed.
+
+Model step against the transistors
+   Seeded with the transistors' own open-loop fb period and first offset, the model's step differs by 26.4, 20.4 and 39.2% rms from the transistors' (loop bench in CI). The model's undershoot is deeper than the transistors' (doc/plots/lock_slow.png). Listed until the cause is found.
+
 Loop model
 ----------
 
@@ -149,6 +155,30 @@ Ring bench run time
 
 Open at the slow and cold crossing
    At ss, 1.14 V and -40 C the V-to-I turns on only at about 0.37 V, inside W, and local Kvco varies by 93% there (ring bench run by hand). Coverage still holds (0.361 to 1.039 GHz). This is not fixed and is listed in signoff/pending.
+
+Split bias for noise (second attempt at the ring's noise)
+   The first ring's noise came 86% from its shared bias. Each starve position is now split into a static 0.5 um device fed from a filtered line (208 kohm rppd and 1.35 pF cap_cmim, bypassed while bypass is high) and a 0.26 um tuning device fed from the V-to-I. The flicker corner fell from 2.7 to 0.46 MHz, but the 1/f2 level did not move (-82.1 dBc/Hz at 1 MHz from 1 GHz at tt, -82.8 at slow, model bench in CI, estimate). The static line's filter resistor now gives 26 to 35% of the noise, its thermal noise not filtered enough at 1 MHz, and the bias cell's mirrors reach the tuning path through the follower's unfiltered 10 uA bias (about 30%). The next attempt is a larger filter capacitor, an RC on the follower's bias and longer tuning mirrors, which cost control lag. Listed.
+
+Starved ring in partial swing at ff
+   With 0.5 um tuning starve devices, band 0 at fast ran at 2.2 to 3.2 GHz with its frequency falling as vctrl rose, because the large starve drains held charge on the stage source nodes. 0.26 um tuning devices fixed it (hand runs, fast, schematic).
+
+Tuning offset followed temperature
+   The follower's Vgs moved the mid-tap tuning current by 48% from -40 to 125 C. A quarter-size replica follower at 0.42 vdd is subtracted before the filter (hand runs, tt at -40 and 125 C, schematic). The subtraction bends the tuning near the low end of W, which is where the local Kvco rules are now missed (ring bench in CI, 27 to 33% at the corners against 25%), a regression against the first ring (7.8 to 9.1%). Listed.
+
+Static current still moves with temperature
+   The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. Listed as a regression.
+
+Static loop start-up
+   A 1.25 uA start-up sink needed about 0.5 us to pull the static loop's pass gate down, and the start-up error at slow and -40 C was 66%. A kick transistor that turns off once the static diode conducts brings it to 0.24% (ring bench in CI, slow at -40 C).
+
+Bypass gates weak at ss and -40 C
+   1/2 um bypass gates left the filtered line settling for 300 ns. At 3/6 um the step when bypass falls is 0.056 to 0.098% at the three corners and 0.126 to 0.131% at -40 C (ring bench in CI), still over 0.1% there. Listed.
+
+Ring bench stalls at fast and 125 C
+   signoff's run of the ring bench at fast and 125 C swept band 0 and then made no progress in band 1 for the rest of its 50 minutes (CI run). The ring rows are therefore judged at the three corners only in CI, and the temperature extremes are listed with the figures of the points that did finish.
+
+Kicks pushed edges past T/8
+   With kicks of 1% of q_max the ring noise function's kicked runs lost their edge pairing. Kicks are now 0.5%, and the noise runs hold bypass high so the static lines settle before the kicks (model bench in CI, every corner).
 
 PFD and pump
 ------------

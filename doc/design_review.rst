@@ -163,7 +163,7 @@ Findings of the review of revision 2
      - The filtered static bias line would still be settling during the band search.
      - Breaks the band search
      - A switch across the static line's filter, closed while bypass is high.
-     - Ring bench rows ring_startup and ring_bypass_step at every corner and at -40 and 125 C. A start-up deck (schematic) gave 0.003 to 0.24% at 200 ns and a bypass step of 0.067 to 0.151%, over the 0.1% at slow and -40 C (listed).
+     - Ring bench rows ring_startup and ring_bypass_step: 0.005, 0.007 and 0.004% at 200 ns and steps of 0.098, 0.071 and 0.056% at tt, slow and fast (CI run, schematic). At -40 C the steps are 0.131% (tt) and 0.126% (slow), over 0.1%. The temperature extremes are listed, because the ring bench stalls at fast and 125 C.
    * - R20
      - A static current from the beta multiplier doubles from -40 to 125 C.
      - Blocks row 1 at the crossings

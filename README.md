@@ -1,67 +1,75 @@
 # BOWRA
 
-BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by N = 6 to 10 in a banded three-stage current-starved ring (0.6 to 1.0 GHz), and divides the ring by two for the converter clock (300 to 500 MHz, 50% duty, into 200 fF). A SystemVerilog controller will pick the ring band, measure the ring gain and trim the pump current before it closes the loop. Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, one subcircuit a file in `circuits/`. It runs from 1.2 V ±5% over -40 to 125 C.
+BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by N = 6 to 10 in a banded three-stage current-starved ring (0.6 to 1.0 GHz), and divides the ring by two for the converter clock (300 to 500 MHz, 50% duty, into 200 fF). A SystemVerilog controller picks the ring band, measures the ring gain and trims the pump current before it closes the loop, so the bandwidth holds in every band and corner. Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, one subcircuit a file in `circuits/`. It runs from 1.2 V ±5% over -40 to 125 C.
 
 ```
- ref 100 MHz ─► PFD ─up/dn─► PUMP ─► vctrl ─┬─ LPF (R, C1, C2)       bias ─► pump, op-amp, ring floor
+ ref 100 MHz ─► PFD ─up/dn─► PUMP ─► vctrl ─┬─ LPF (R, C1, C2)       bias ─► pump, op-amp
                 ▲   └─ pwin  ▲ code         ├─ PRESET (ladder, switches, on only while calibrating)
                 │ fb         │              ▼
-                │            │         RING (3 stages, band bank) ─► OUTDIV (/2, enable, buffer) ─► clk_out
-                └── FBDIV (N = 6..10, restartable) ◄──┘                        ▲ fb (enable timing)
- CTRL (SystemVerilog, ref_clk): sequencer, band search, gain trim, lock detect, registers (not built yet)
+                │            │         RING (3 stages, 4-bit band bank, split bias) ─► OUTDIV (/2, enable, buffer) ─► clk_out
+                └── FBDIV (N = 6..10, restartable, rst retimed) ◄──┘                        ▲ fb (enable timing)
+ CTRL (rtl/bowra_ctrl.sv, ref_clk): sequencer, band search, gain trim, lock detect, registers
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the CI run of `make test`, which runs `signoff run signoff/bowra.toml` whole, unless another run is named. The loop bench runs the whole transistor loop at N = 10 from the preset band, code and mid-tap vctrl with a 1 ns phase error, after vdd ramps from zero. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic (no block is drawn yet) and comes from the CI run of `make test` on this revision, which runs `signoff run signoff/bowra.toml` whole, unless another run is named. Jitter figures are estimates from device noise. The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated), and then runs the whole transistor loop with the same RTL inside ngspice through d_cosim, from a vdd ramp and reset release, with the band and code that the model chose forced through the register bus. The controller closes the loop from the mid tap, raises lock and sets out_en. signoff/pending gives the reason for every miss.
 
-| Row of the specification | Limit | tt | slow | fast | Bench | Status |
+| Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| 1. Lowest frequency, slowest band at 0.35 V | at most 0.6 GHz | 0.442 | 0.352 | 0.542 | ring | met |
-| 1. Highest frequency, fastest band at 0.80 V | at least 1.0 GHz | 1.325 | 1.107 | 1.573 | ring | met |
-| 1. Least overlap of adjacent bands | at least 3% | 58.7 | 57.2 | 63.0 | ring | met |
-| 2. Static phase error, untrimmed | at most 50 ps (stretch 25) | 7.6 | 6.2 | 7.0 | pfd_cp | met, stretch met |
-| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 19.4 | | | pfd_cp | met, stretch met |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -54.2 | -60.8 | -54.5 | loop | met, stretch met |
-| 4. Duty into 200 fF, 300 to 500 MHz | 48 to 52% | 50.04 to 50.10 | 50.00 to 50.04 | 50.09 to 50.33 | outdiv | met |
-| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.68 to 50.65 | | | outdiv | met |
-| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | estimate 18.6 at 3 MHz bandwidth | estimate 18.7 | | jitter (make jitter) | open, model not built |
-| 6. Bandwidth and phase margin after trim | 3 to 6 MHz, 50 degrees | | | | model | open, model not built |
-| 7. Lock time from reset release | at most 5 us | | | | model | open, model not built |
-| 8. Power at 1.0 GHz in lock, without the controller | at most 12 mW at tt | 2.58 | 2.34 | 3.41 | loop | met |
-| Loop settles from the preset and a 1 ns error | at most 2000 ns | 593 | not settled in 1000 ns | 153 | loop | met at tt and fast |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 13.8 | 178.6 | 8.1 | loop | met at tt and fast |
-| Model against the transistor loop | at most 20% | | | | loop | open, model not built |
-| Divider headroom | at least 1.1 | 1.96 | 1.73 | at least 1.60 | fbdiv, ring | open as a model row, own rows met |
-| Controller bench, reset test, flow | | | | | logic, flow | open, not built |
+| 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.411 | 0.367 | 0.370 | ring, schematic | met |
+| 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.630 | 1.359 | 1.751 | ring, schematic | met |
+| 1. Least overlap of adjacent bands | at least 3% | 29.0 | 23.2 | 49.2 | ring, schematic | met |
+| 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 12.3 | 16.6 | 12.2 | pfd_cp, schematic | met, stretch met |
+| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 23.7 | | | pfd_cp, schematic | met, stretch met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -54.5 | -51.6 | -60.1 | loop, schematic | met, stretch met |
+| 4. Duty into 200 fF | 48 to 52% | 50.06 to 50.12 | 49.88 to 50.00 | 50.11 to 50.28 | outdiv, schematic | met |
+| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.46 to 50.64 | | | outdiv, schematic | met |
+| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 15.1 | 14.5 | 16.7 | model, estimate | missed (ring 15.0 ps of it) |
+| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 3.46 to 4.74 | 3.32 to 4.09 | 3.75 to 4.29 | model | met |
+| 6. Phase margin | at least 50 degrees | 58.5 | 59.8 | 58.9 | model | met |
+| 7. Lock time from reset release, worst N | at most 5 us | 4.19 | 4.44 | 3.95 | model | met |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 4.51 | 3.73 | 5.12 | loop, schematic | met |
+| Loop settles within 20 ps from the close | at most 2000 ns | 710 | 760 | 490 | loop, schematic | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 4.7 | 20.9 | 4.3 | loop, schematic | missed at slow |
+| Model against the transistors on the step from the close | at most 20% | 26.4 | 20.4 | 39.2 | loop, model and schematic | missed |
+| Divider headroom | at least 1.1 | 1.76 | 1.55 | 2.15 | model (from the fbdiv and ring measurements) | met |
+| Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
+| Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
+| Routing and slack of the controller's flow | | | | | flow | not built |
 
-At tt the loop chose band 0 and code 3 (25.6 uA), locked at vctrl = 0.536 V with a static offset of -10.3 ps (fb leads ref), and the run cost 1874 s of CPU. The lock transient is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_tt.png`. At slow, 1.0 GHz needs band 0 at 0.695 V, so the loop starts 15% slow from the mid tap. Its error was still 38 ps and falling at the end of the run.
+At tt the controller chose band 3 and code 3 on the model, the loop closed 296 ns after reset release with fb 2.65 ns late (the retimed fbdiv restarts N + 3 ring cycles after the close), settled at vctrl = 0.543 V with a static offset of -8.8 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose at any corner, and clk_out's first pulse after out_en was 100.4, 100.2 and 100.5% of a half period at tt, slow and fast. The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png`.
 
-The project's own rows hold the plan's rules and the findings of its review (`doc/design_review.rst`). They are met at every corner, except two PFD and pump rules: up and down match within 4.3 to 4.8% against 2%, and the reset width is 313 ps at slow against 250 ps. The jitter estimate (`doc/jitter_budget.rst`, `make jitter`) finds the ring about 10 dB noisier than its budget, so row 5 cannot be met with this ring.
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed (3.05, 2.10 and 4.25 GHz) and its restart 13 ring cycles after rst at eight release phases, the ring's Kvco/f (0.65 to 1.32 per volt), band 15 at the mid tap and the ring's start-up with bypass high, and the loop's lock flag, lock_lost and first pulse. Missed, and listed with their figures: the ring's 1/f2 phase noise (-82.1, -82.8 and -80.7 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco rules, its control lag, band 0 at the mid tap at slow and -40 C (1.024 GHz), its bypass step at -40 C, its drift over temperature, the PFD's reset width at slow (309 to 313 ps against 250) and the loop bench's CPU time (4121, 3422 and 4501 s against 1800). The ring rows were also run at -40 and 125 C within each corner, but the ring bench's sweep stalls at fast and 125 C, so CI judges them at the three corners only and the extremes are listed with the figures of the points that finished (band 0 at mid 1.024 GHz at slow and -40 C, the bypass step 0.13% at -40 C). The ring's Kvco rules and drift were met by the first ring and are lost by the split-bias redesign, which bought the flicker corner (0.46 MHz, from 2.7) and band 0's reach at slow but not the 1/f2 level.
+
+`.ci/run` prints the wall time of each stage and of the whole run. The run above took 7091 s (118 minutes) on 8 cores: 3 minutes of build and unit tests, about 96 minutes of benches, whose longest chain is the three transistor loops (about 76 minutes each from their start, block measurements included), and 21 minutes of faults. That is too close to CI's 120-minute limit, so two parts of it are left out of CI from this revision on and listed: the ring rows at -40 and 125 C, whose run at fast and 125 C stalled for its whole 50 minutes, and the pump's fault, which that run caught. The plan's 60 minutes is not met.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with the chip tools of this workplace (ngspice, signoff and the ihp-sg13g2 PDK under `PDK_ROOT`). Each installs the Debian packages it needs (cmake, g++, GoogleTest, matplotlib) and builds the measurement code from source.
+Two commands do all the set-up on a fresh machine with the chip tools of this workplace (ngspice, Verilator, Icarus Verilog, signoff and the ihp-sg13g2 PDK under `PDK_ROOT`). Each installs the Debian packages it needs (cmake, g++, GoogleTest, matplotlib) and builds the measurement code, the loop model, the Verilated controller and the logic bench from source.
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the whole transistor loop at tt (`signoff sim signoff/bowra.toml loop --corner tt`, about 30 minutes) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner. |
-| `make test` | The test command: the measurement code's unit tests, the behavioural loop's measurement check, then `signoff run` whole on every configuration in `signoff/`, and the list of what is not met yet. CI runs it through `.ci/run`. |
+| `make loop` | The main job: the whole transistor loop at tt with the controller's RTL in ngspice (`signoff sim signoff/bowra.toml loop --corner tt`, about an hour on a loaded machine) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner. |
+| `make test` | The test command: the build, the unit tests (measurement code, loop model, model bench parsing, jitter analysis), then `signoff run` whole on every configuration in `signoff/`, and the list of what is not met yet. It prints the wall time of each stage. CI runs it through `.ci/run`. |
 
-Other targets: `make loop-behavioural` (the loop on behavioural blocks, bench only), `make plots` (tuning curves), `make jitter` (the first jitter estimate, run by hand and recorded in `doc/jitter_budget.rst`).
+Other targets: `make model` (the model bench at one corner), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches in `benches/` at the typical, slow and fast corners and in fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/bowra.limits.toml` (a locked copy, included by `signoff/bowra.toml`, which adds the cells, benches and the project's own rows). Only a run whose last line reads SIGNOFF PASS is signed off. Until then, `signoff/pending` lists every row that is missed and every part not built yet, each with its reason, and a run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches in `benches/` and `logic/` at the typical, slow and fast corners and in fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/bowra.limits.toml` (a locked copy, included by `signoff/bowra.toml`, which adds the cells, benches, faults and the project's own rows). Only a run whose last line reads SIGNOFF PASS is signed off. Until then, `signoff/pending` lists every row that is missed and every part not built yet, each with its reason, and a run ends SIGNOFF OPEN. The locked limits of the drawn PFD and pump (`signoff/pfd_pump.limits.toml`) are copied already and get their configuration once the block is drawn.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | the leaf cells (bias, pfd, pump, lpf, preset, ring, fbdiv, outdiv) and `bowra_top.spice`, which places them |
-| `benches/` | ngspice decks for each block, the closed-loop bench (`loop.py` with `loop/`), the jitter estimate (`jitter/`) and the behavioural loop (`behavioural/`, never part of the IP) |
-| `meas/` | the C++ measurement library and its command `bowra-measure` (period, duty, phase error, spur) |
-| `tests/` | the measurement code's unit tests (GoogleTest, run by ctest), with their inputs in `tests/cases/` |
+| `rtl/` | the controller, `bowra_ctrl.sv` |
+| `model/` | the event-driven loop model around the Verilated controller and its command `bowra-model` |
+| `logic/` | the controller's self-checking bench around the model and its Icarus reset test |
+| `benches/` | ngspice decks for each block, the model bench (`model.py` with `model/`), the loop bench (`loop.py` with `loop/`, the controller's d_cosim wrapper included), the ring noise estimate (`jitter/`) and the behavioural loop (`behavioural/`, never part of the IP) |
+| `meas/` | the C++ measurement library and its command `bowra-measure` (period, duty, phase error, spur, first pulse, step error) |
+| `tests/` | unit tests (GoogleTest, run by ctest), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, jitter budget and plots |
-| `scripts/` | set-up and plot scripts |
+| `scripts/` | set-up, stage timing and plot scripts |
