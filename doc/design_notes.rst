@@ -6,7 +6,10 @@ Each entry is a failure met while building BOWRA, with its cause and its fix. Th
 Transistor loop bench
 ---------------------
 
-The loop bench (benches/loop.py) first makes the controller's choice from short ring runs at the corner: the binary band search at the mid tap and the gain trim from the two trim taps, which sets the pump code for 4.24 MHz. It then runs the whole transistor loop once. vdd ramps from zero in 50 ns, the preset holds vctrl at mid with bypass until 200 ns, and fbdiv restarts there. Two fb edges give the open-loop fb period, ref is moved to lead the third edge by 1 ns, and the PFD and pump wake 3 ns before that ref edge. In CI at tt the loop chose band 0 and code 3, settled within 20 ps in 593 ns, and held 13.8 ps p-p over the last 300 ns. Most of that time is the pull-in from the mid tap, which starts the ring about 4% fast at tt and 15% slow at slow.
+The loop bench (benches/loop.py) measures every block at the corner with the model bench's code, lets the controller's RTL calibrate the loop model at N = 10, and runs the whole transistor loop once with the same RTL inside ngspice through d_cosim. vdd ramps from zero in 50 ns, reset is released at 65 ns, a small register master forces the band and code that the model chose, and the controller closes the loop from the mid tap about 296 ns later. The bench stops ngspice at the close to note its time and runs 1100 ns past it. The first loop bench (before the controller existed) took band and code from a Python copy of the search and trim and stepped the phase by 1 ns; the entries below up to the slow corner are from that bench.
+
+CI near its time limit
+   The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) wait behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring's temperature points, whose run at fast and 125 C stalled, and the pump's fault are left out of CI and listed. Shorter loop runs need a controller that closes with a smaller phase error.
 
 Ring probe during bias start-up
    The first probes ramped vdd and read the ring within 25 ns, while the bias was still starting (51 ns at tt, 91 ns at slow), so band 3 seemed to tune from 0.60 to 1.39 GHz between the trim taps. The probes now start from the operating point, with the ring kicked by an initial condition on two stage nodes.
