@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import jitter_estimate as estimate  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+from spice import BenchError, env, ngspice  # noqa: E402
 
 F_REF = 100e6
 # operating points, divide ratio and figure prefix
@@ -45,36 +48,9 @@ BANDWIDTHS = (3e6, 6e6)
 NOISE_GRID = "dec 10 1e3 1e8 1"
 
 
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
+# The ascii raw files are read back by name, so this bench's decks write those instead of wrdata.
 def spiceinit(folder):
-    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set filetype=ascii"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    failed = ("simulation(s) aborted" in body or "Error:" in body or "doAnalyses" in body
-              or "Timestep too small" in body)
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    return body
+    spice.spiceinit(folder, extra=("set filetype=ascii",))
 
 
 # Two simulations at a time at most, because the machine's cores are shared.
