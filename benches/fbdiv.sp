@@ -73,9 +73,9 @@ save v(known_clk) v(known_rst) v(known_fb) v(stuck_clk) v(stuck_rst) v(stuck_fb)
 let vsup = @vvdd[dc]
 let vth = vsup / 2
 
-* The first fb edge comes N + latency cycles after rst falls: two synchroniser
-* edges and the counter's own first edge.
-let latency = 3
+* The first fb edge comes N cycles after rst falls. The preset stages make up
+* for the two synchroniser edges and the output retime.
+let latency = 0
 
 * speed grid, with the count test at 1.65 GHz
 let fgrid = vector(80) * 0.05e9 + 1.0e9

@@ -55,6 +55,19 @@ PUMP_STOP = 9e-9
 PUMP_READ = (0.8e-9, 1.8e-9)
 PUMP_LEAK_READ = (1.0e-9, 1.9e-9)
 
+# pump trim: one long up pulse, then the dump node's way back
+TRIM_STOP = 60e-9
+TRIM_STEP = 20e-12
+TRIM_FIT_FROM = 1e-9
+TRIM_LAGS = [0.05e-9 * 1.1 ** index for index in range(64)]
+TRIM_FIT_LIMIT = 0.03
+
+# preset release at the close: vctrl before it and once R has shared the charge
+RELEASE_AT = 5e-9
+RELEASE_BEFORE = (3e-9, 4.5e-9)
+RELEASE_AFTER = (RELEASE_AT + 5e-9, RELEASE_AT + 10e-9)
+RELEASE_STEP = 20e-12
+
 # pwin window and fbdiv speed, by bisection
 PWIN_STEPS = 8
 PWIN_LIMIT = 1.6e-9
@@ -371,6 +384,106 @@ def pump_table(corner, codes=range(CODES), levels=None):
     return levels, up, dn, leak
 
 
+def resample(time, wave, start, stop, step):
+    grid = [start + index * step for index in range(int((stop - start) / step) + 1)]
+    return grid, [interpolate(at, time, wave) for at in grid]
+
+
+def running_integral(values, step):
+    total, out = 0.0, [0.0]
+    for first, second in zip(values, values[1:]):
+        total += (first + second) / 2 * step
+        out.append(total)
+    return out
+
+
+def first_order_lag(values, tau, step):
+    decay = math.exp(-step / tau)
+    state, out = 0.0, []
+    for value in values:
+        state = value + (state - value) * decay
+        out.append(state)
+    return out
+
+
+def least_squares(columns, target):
+    """Coefficients c minimising |sum c_k columns[k] - target|, by the normal equations."""
+    size = len(columns)
+    matrix = [[sum(a * b for a, b in zip(columns[i], columns[j])) for j in range(size)] for i in range(size)]
+    vector = [sum(a * b for a, b in zip(columns[i], target)) for i in range(size)]
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda row: abs(matrix[row][pivot]))
+        if matrix[best][pivot] == 0:
+            raise BenchError("the trim fit is singular")
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        vector[pivot], vector[best] = vector[best], vector[pivot]
+        for row in range(pivot + 1, size):
+            share = matrix[row][pivot] / matrix[pivot][pivot]
+            matrix[row] = [a - share * b for a, b in zip(matrix[row], matrix[pivot])]
+            vector[row] -= share * vector[pivot]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][col] * solution[col] for col in range(row + 1, size))
+        solution[row] = (vector[row] - known) / matrix[row][row]
+    return solution
+
+
+def fit_trim(time, current, dump, vout, start=TRIM_FIT_FROM, step=TRIM_STEP, lags=TRIM_LAGS):
+    """Dump capacitance C, gains P (A/V) and I (A/V/s) and lag tau of the pump's trim loop, from one
+    pulse with out held: C d' = -i_out - lag(P d + I int d), with d the dump node from its rest level.
+    The integrated form is linear in 1/C, P/C and I/C, so each tau of the grid is a least-squares fit."""
+    grid, d = resample(time, dump, start, time[-1], step)
+    _, out = resample(time, current, start, time[-1], step)
+    rest = d[0]
+    d = [value - rest for value in d]
+    peak = max(abs(value) for value in d)
+    if peak < 1e-3:
+        raise BenchError(f"the dump node moves by {peak * 1e3:.2f} mV, too little for a trim fit")
+    charge = running_integral(out, step)
+    area = running_integral(d, step)
+
+    best = None
+    for tau in lags:
+        first = running_integral(first_order_lag(d, tau, step), step)
+        second = running_integral(first_order_lag(area, tau, step), step)
+        columns = [[-value for value in charge], [-value for value in first], [-value for value in second]]
+        coefficients = least_squares(columns, d)
+        fitted = [sum(c * column[index] for c, column in zip(coefficients, columns)) for index in range(len(d))]
+        residual = math.sqrt(sum((a - b) ** 2 for a, b in zip(fitted, d)) / len(d))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+
+    residual, tau, (inverse_c, p_over_c, i_over_c) = best
+    if inverse_c <= 0 or p_over_c <= 0 or i_over_c < 0:
+        raise BenchError(f"the trim fit gives C^-1 {inverse_c:.3g}, P/C {p_over_c:.3g} and I/C {i_over_c:.3g}, "
+                         "which are not a trim loop")
+    if tau in (lags[0], lags[-1]):
+        raise BenchError(f"the trim fit's lag {tau * 1e9:.3f} ns lies at the end of its grid")
+    if residual > TRIM_FIT_LIMIT * peak:
+        raise BenchError(f"the trim fit misses by {residual * 1e3:.2f} mV rms on a {peak * 1e3:.1f} mV answer")
+    capacitance = 1 / inverse_c
+    return capacitance, p_over_c * capacitance, i_over_c * capacitance, tau
+
+
+def pump_trim(corner, code, vout):
+    """The trim loop at one code, from one long up pulse with out held at vout."""
+    name = f"pump_trim{code}"
+    params = dict(zip(("code2", "code1", "code0"), bits(code, 3)))
+    params.update(t_up=PUMP_UP_AT, t_dn=1.0, width=PUMP_PULSE, vout=vout)
+    lines = [f".param {key}={value:.6g}" for key, value in params.items()]
+    saves = ["i(vhold)", "v(xpump.x)"]
+    control = [".control", "option method=trap", f"save {' '.join(saves)}",
+               f"tran {TRIM_STEP:.4g} {TRIM_STOP:.4g} 0 {TRIM_STEP:.4g}", f"wrdata {name}.txt {' '.join(saves)}",
+               ".endc", ".end"]
+    text = deck_head(f"pump trim {code}", corner.vdd) + "\n".join(lines) + "\n" + (DECKS / "pump.sp").read_text() + "\n".join(control) + "\n"
+    ngspice(corner.folder, name, text)
+    data = read_wrdata(corner.folder / f"{name}.txt", saves)
+    try:
+        return fit_trim(data["time"], data["i(vhold)"], data["v(xpump.x)"], vout)
+    except BenchError as error:
+        raise BenchError(f"pump trim, code {code}: {error}") from None
+
+
 def pump_dump_level(corner, code, vout):
     """The dump node's level with both switches off, where the op-amp settles between pulses."""
     params = dict(zip(("code2", "code1", "code0"), bits(code, 3)))
@@ -657,6 +770,29 @@ def preset_taps(corner):
     return taps
 
 
+def preset_release(corner):
+    """Step of vctrl when the preset lets go at the close: sel from mid to off, bypass low and the
+    pump enabled on one edge, as the controller does it, with the pump idle."""
+    name = "preset_release"
+    vdd = corner.vdd
+    edge = [(0.0, 0.0), (RELEASE_AT, 0.0), (RELEASE_AT + 100e-12, vdd)]
+    fall = [(time, vdd - level) for time, level in edge]
+    control = [".control", "option method=trap", "save v(vctrl)",
+               f"tran {RELEASE_STEP:.4g} {RELEASE_AFTER[1] + 1e-9:.4g} 0 {RELEASE_STEP:.4g}", f"wrdata {name}.txt v(vctrl)"]
+    text = vctrl_deck(corner, name, control, sel=1, bypass=1, probe=False)
+    for old, new in ((f"ven en_drive 0 {{en * vdd}}", f"ven en_drive 0 {pwl(edge)}"),
+                     (f"vsel0 sel0_drive 0 {{sel0 * vdd}}", f"vsel0 sel0_drive 0 {pwl(fall)}"),
+                     (f"vbypass bypass_drive 0 {{bypass * vdd}}", f"vbypass bypass_drive 0 {pwl(fall)}")):
+        if old not in text:
+            raise BenchError(f"the vctrl deck has no line '{old}' to drive the release")
+        text = text.replace(old, new)
+    ngspice(corner.folder, name, text)
+    data = read_wrdata(corner.folder / f"{name}.txt", ["v(vctrl)"])
+    before = average(data["time"], data["v(vctrl)"], *RELEASE_BEFORE)
+    after = average(data["time"], data["v(vctrl)"], *RELEASE_AFTER)
+    return after - before
+
+
 # ring noise, from the jitter bench's ISF and .noise code
 
 def load_jitter_bench():
@@ -786,6 +922,8 @@ def measure(corner, noise=True):
         "noise": lambda: ring_noise(corner, band, vlock),
         "lock": lambda: ring_lock_runs(corner, table, grid),
         "pump": lambda: pump_table(corner),
+        "trim": lambda: [pump_trim(corner, code, vmid) for code in range(CODES)],
+        "release": lambda: preset_release(corner),
         "pump_noise": lambda: [pump_noise(corner, code, vmid) for code in (0, CODES - 1)],
         "reset": lambda: pfd_reset_width(corner, vmid),
         "window": lambda: pwin_window(corner, vmid),
@@ -807,6 +945,9 @@ def measure(corner, noise=True):
     parameters["pump.vout_v"] = levels
     parameters.update({f"pump.code{code}.up_a": up[code] for code in range(CODES)})
     parameters.update({f"pump.code{code}.dn_a": dn[code] for code in range(CODES)})
+    for code, (dump_c, proportional, integral, trim_lag) in enumerate(results["trim"]):
+        parameters.update({f"pump.code{code}.dump_f": dump_c, f"pump.code{code}.trim_a_per_v": proportional,
+                           f"pump.code{code}.trim_a_per_v_s": integral, f"pump.code{code}.trim_lag_s": trim_lag})
     parameters.update({
         "pump.leak_a": leak,
         "pfd.reset_width_s": results["reset"],
@@ -819,6 +960,7 @@ def measure(corner, noise=True):
         "preset.low_v": results["taps"]["low"],
         "preset.mid_v": results["taps"]["mid"],
         "preset.high_v": results["taps"]["high"],
+        "preset.release_step_v": results["release"],
     })
     own = {
         "lock_band_n10": points[10][0],
@@ -835,6 +977,9 @@ def measure(corner, noise=True):
         "pump_code0_ua": up[0][levels.index(min(levels, key=lambda level: abs(level - vmid)))] * 1e6,
         "pump_code7_ua": up[CODES - 1][levels.index(min(levels, key=lambda level: abs(level - vmid)))] * 1e6,
         "pump_leak_na": leak * 1e9,
+        "preset_release_mv": results["release"] * 1e3,
+        "pump_trim_code0_ua_per_v": results["trim"][0][1] * 1e6,
+        "pump_trim_code7_ua_per_v": results["trim"][CODES - 1][1] * 1e6,
     }
     if not noise:
         check_table(parameters)

@@ -61,18 +61,20 @@ cw_tapk tapk vss 1.5f
 cw_tapodd tapodd vss 1.5f
 
 * counter
-xff1 tapk tapodd clki rstc qb1 q1 vdd vss fbdiv_tspc_and
-xff2 q1 clki rstc qb2 q2 vdd vss fbdiv_tspc
-xff3 q2 clki rstc qb3 q3 vdd vss fbdiv_tspc
+* The first three stages are set, not cleared, by rst. That starts the count
+* three cycles on and makes up for the two synchroniser edges and the output
+* retime, so the first fb edge is the Nth ring edge after rst falls.
+xff1 tapk tapodd clki rstc qb1 q1 vdd vss fbdiv_tspc_and_set
+xff2 q1 clki rstc qb2 q2 vdd vss fbdiv_tspc_set
+xff3 q2 clki rstc qb3 q3 vdd vss fbdiv_tspc_set
 xff4 q3 clki rstc qb4 q4 vdd vss fbdiv_tspc
 xff5 q4 clki rstc qb5 q5 vdd vss fbdiv_tspc
 xff6 q5 clki rstc qb6 q6 vdd vss fbdiv_tspc
 xff7 q6 clki rstc qb7 q7 vdd vss fbdiv_tspc
 
 * terminal count tap
-* fb is q(k+2) and qb(k), two stages past the loop. Reset clears those two
-* stages as well, which holds back the first pulse until N cycles after the
-* first clk edge and makes every pulse two cycles wide. The taps are taken
+* fb is q(k+2) and qb(k), two stages past the loop, which makes every pulse
+* two cycles wide. The taps are taken
 * apart from the loop's own to keep load off qb(k).
 xtapc3 qb5 tapcountb t3 t3b vdd vss fbdiv_pass
 xtapc4 qb6 tapcountb t4 t4b vdd vss fbdiv_pass
@@ -136,6 +138,42 @@ xm8 y x c vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3
 xm9 c clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 xm10 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * output stage, sized as in fbdiv_tspc
+xm11 qb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm12 qb y e vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm13 e clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm14 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xm15 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
+.ends
+
+* TSPC flip-flop set by rst
+* rst pulls x low, so y stays high and qb falls at the next clk high. The
+* 0.5 um pull-down beats the two series PMOS and keeps the critical node light.
+.subckt fbdiv_tspc_set d clk rst qb q vdd vss
+xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm4 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm5 y clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm6 y x b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm7 b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm9 qb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm10 qb y c vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm11 c clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm12 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xm13 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
+.ends
+
+* the AND-input flip-flop set by rst, as fbdiv_tspc_set
+.subckt fbdiv_tspc_and_set a b clk rst qb q vdd vss
+xm1 u a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm2 u b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 x clk u vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm4 x a v vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+xm5 v b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+xm6 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm7 y clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm8 y x c vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm9 c clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 xm11 qb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm12 qb y e vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 xm13 e clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u

@@ -233,7 +233,7 @@ double ring_scale_for(const LoopParameters& p, int band, double volts_at_nominal
 }
 
 // fb counts of a trim window, before rounding down. The window closes on the falling edge 64.5 reference
-// cycles after fbdiv's release. fb's first edge comes N + 2 to N + 3 ring cycles after the release, an
+// cycles after fbdiv's release. fb's first edge comes N - 1 to N ring cycles after the release, an
 // offset that is the same in both windows to within one ring cycle and so left out here.
 double trim_counts(const LoopParameters& p, unsigned band, double vctrl, unsigned divide)
 {

@@ -8,6 +8,7 @@
 
 #include "Vbowra_ctrl.h"
 #include "filter.h"
+#include "trim.h"
 #include "verilated.h"
 
 namespace bowra {
@@ -56,6 +57,7 @@ struct Loop::State {
     double control = 0;  // vctrl after the ring's control lag
     double ring_phase = 0;
     double current = 0;
+    TrimState trim;
 
     // reference clock
     double reference_start = 0;
@@ -177,8 +179,23 @@ struct Loop::State {
 
     double ring_frequency() const { return frequency_at(control); }
 
-    // Advances filter, lag and ring phase by one step from the saved start.
-    void step(const FilterState& start_filter, double start_control, double start_phase, double h)
+    int pump_code() const { return int(std::min<unsigned>(pins.code, code_count - 1)); }
+
+    bool trim_active() const { return p.has_close_dynamics && pins.pump_en; }
+
+    TrimState trim_after(const TrimState& start, double vctrl, double vctrl_change, double h) const
+    {
+        if (!trim_active())
+            return TrimState{};
+        int code = pump_code();
+        TrimLoop loop{p.pump_dump_capacitance[code], p.pump_trim_proportional[code], p.pump_trim_integral[code],
+                      p.pump_trim_lag[code]};
+        return advance(loop, start, up, dn, p.pump_up(code, vctrl), p.pump_dn(code, vctrl), vctrl_change, h);
+    }
+
+    // Advances filter, lag, ring phase and the pump's trim by one step from the saved start.
+    void step(const FilterState& start_filter, double start_control, double start_phase, const TrimState& start_trim,
+              double h)
     {
         FilterState middle = filter_after(start_filter, h / 2);
         FilterState end = filter_after(start_filter, h);
@@ -204,6 +221,7 @@ struct Loop::State {
             ring_phase = start_phase + h / 6 * (f1 + 2 * f2 + 2 * f3 + f4);
         }
         filter = end;
+        trim = trim_after(start_trim, start_filter.vctrl, end.vctrl - start_filter.vctrl, h);
     }
 
     double next_ring_event() const
@@ -222,11 +240,14 @@ struct Loop::State {
             FilterState start_filter = filter;
             double start_control = control;
             double start_phase = ring_phase;
+            TrimState start_trim = trim;
             double target = next_ring_event();
 
-            step(start_filter, start_control, start_phase, h);
+            step(start_filter, start_control, start_phase, start_trim, h);
             if (ring_phase < target) {
                 time += h;
+                if (trim_active())
+                    update_current();
                 continue;
             }
 
@@ -236,7 +257,7 @@ struct Loop::State {
             for (int iteration = 0; iteration < 60; ++iteration) {
                 trial = low + (target - phase_low) / (phase_high - phase_low) * (high - low);
                 trial = std::clamp(trial, low, high);
-                step(start_filter, start_control, start_phase, trial);
+                step(start_filter, start_control, start_phase, start_trim, trial);
                 double miss = ring_phase - target;
                 if (std::abs(miss) < crossing_tolerance)
                     break;
@@ -250,6 +271,8 @@ struct Loop::State {
             }
             ring_phase = target;
             time += trial;
+            if (trim_active())
+                update_current();
             return true;
         }
         return false;
@@ -259,9 +282,9 @@ struct Loop::State {
     {
         double value = p.pump_leak;
         if (pins.pump_en) {
-            int code = int(std::min<unsigned>(pins.code, code_count - 1));
+            int code = pump_code();
             if (up)
-                value += p.pump_up(code, filter.vctrl);
+                value += p.pump_up(code, filter.vctrl) + trim.extra;
             if (dn)
                 value -= p.pump_dn(code, filter.vctrl);
         }
@@ -338,17 +361,26 @@ struct Loop::State {
             if (seed_armed && next.sel == 0 && next.pfd_en)
                 apply_seed();
         }
+
+        // The trim starts from rest when the pump is enabled. The release step comes after the seed,
+        // which holds for the ring at the preset's own level, and the dump node does not follow it.
+        if (!next.pump_en)
+            trim = TrimState{};
+        if (previous.sel != 0 && previous.bypass && next.sel == 0 && !next.bypass && p.has_close_dynamics) {
+            filter.vctrl = std::clamp(filter.vctrl + p.preset_release_step, 0.0, p.vdd);
+            filter.vz += p.preset_release_step;
+            if (trim_active())
+                trim.dump -= p.preset_release_step;
+        }
         update_current();
     }
 
-    // fbdiv retimes rst with two flip-flops on the ring clock, so its first fb edge comes two cycles later
-    // than a bare counter's (fbdiv bench, row fbdiv_restart_cycles: N + 3 ring edges after rst falls)
-    static constexpr unsigned divider_retime_cycles = 2;
-
+    // fbdiv presets its first three counter stages, which makes up for the two flip-flops that retime rst and
+    // the one that retimes fb, so its first fb edge is the Nth ring edge after rst falls (row fbdiv_restart_cycles)
     void restart_divider()
     {
         divider_n = std::max(1u, pins.n);
-        next_terminal = std::floor(ring_phase) + 1 + divider_retime_cycles + divider_n;
+        next_terminal = std::floor(ring_phase) + divider_n;
         fb_fall_pending = false;
         have_last_terminal = false;
     }

@@ -30,7 +30,8 @@ Jitter figures are estimates from device noise, never measurements.
   calibrate  --n N: band, code, gain, cal_fail and trim_sat chosen by the controller
   step       --n N --band B --code C --fb-period T --offset X --edges K: the phase
              error at K reference edges from the close, one 'edge = index time_s error_s'
-             line each, with the ring seeded to fb period T and first offset X
+             line each, with the ring seeded to fb period T and the seed's offset searched
+             until the first edge carries X
   jitter     --force-code C [--n N] [--spectrum FILE]: jitter by source with the code
              forced, and with --spectrum each source's phase noise at the ring
 )";
@@ -258,19 +259,15 @@ int calibrate(const Command& command, const LoopParameters& p)
 
 // step
 
-int step(const Command& command, const LoopParameters& p)
-{
-    int divide = command.integer("--n", 6, 10);
-    int band = command.integer("--band", 0, band_count - 1);
-    int code = command.integer("--code", 0, code_count - 1);
-    double fb_period = command.number("--fb-period");
-    double offset = command.number("--offset");
-    int edges = command.integer("--edges", 1, 100000);
-    if (!(fb_period > 0))
-        throw UsageError("--fb-period must be positive");
-    if (std::abs(offset) >= p.reference_period())
-        throw UsageError("--offset must lie within one reference period");
+struct StepRun {
+    double close = 0;
+    unsigned band = 0;
+    unsigned code = 0;
+    std::vector<PhaseErrorSample> errors;
+};
 
+StepRun run_step(const LoopParameters& p, int divide, int band, int code, double fb_period, double offset, int edges)
+{
     Loop loop(p, 1);
     loop.set_reset(true);
     loop.run_for(reset_hold);
@@ -286,18 +283,59 @@ int step(const Command& command, const LoopParameters& p)
 
     if (!loop.run_until([](const Loop& l) { return l.outputs().pfd_en; }, 10e-6))
         throw std::runtime_error("the controller did not close the loop within 10 us");
-    double close = loop.time();
+    StepRun run;
+    run.close = loop.time();
     loop.clear_logs();
     double span = edges * p.reference_period() * 1.5 + 100e-9;
     if (!loop.run_until([&](const Loop& l) { return l.phase_errors().size() >= size_t(edges); }, span))
         throw std::runtime_error("fewer than " + std::to_string(edges) + " PFD cycles after the close");
+    run.band = loop.band();
+    run.code = loop.code();
+    run.errors = loop.phase_errors();
+    return run;
+}
 
-    const auto& errors = loop.phase_errors();
+// The first pump pulse and the release step move the ring before fb's first edge, so the seed's
+// offset is searched (secant) until the first edge carries the transistors' own first offset.
+int step(const Command& command, const LoopParameters& p)
+{
+    int divide = command.integer("--n", 6, 10);
+    int band = command.integer("--band", 0, band_count - 1);
+    int code = command.integer("--code", 0, code_count - 1);
+    double fb_period = command.number("--fb-period");
+    double offset = command.number("--offset");
+    int edges = command.integer("--edges", 1, 100000);
+    if (!(fb_period > 0))
+        throw UsageError("--fb-period must be positive");
+    if (std::abs(offset) >= p.reference_period())
+        throw UsageError("--offset must lie within one reference period");
+
+    const double tolerance = 0.01e-12;
+    const int attempts = 8;
+    double seed = offset;
+    StepRun run = run_step(p, divide, band, code, fb_period, seed, edges);
+    double miss = run.errors.front().error - offset;
+    double slope = 1;
+    for (int attempt = 1; attempt < attempts && std::abs(miss) > tolerance; ++attempt) {
+        double next = seed - miss / slope;
+        StepRun trial = run_step(p, divide, band, code, fb_period, next, edges);
+        double next_miss = trial.errors.front().error - offset;
+        double secant = (next_miss - miss) / (next - seed);
+        if (std::isfinite(secant) && secant > 0.2)
+            slope = secant;
+        seed = next;
+        miss = next_miss;
+        run = std::move(trial);
+    }
+    if (std::abs(miss) > tolerance)
+        throw std::runtime_error("the seeded first offset still misses by " + std::to_string(miss * 1e12) + " ps");
+
     for (int i = 0; i < edges; ++i)
-        std::printf("edge = %d %.6e %.6e\n", i, errors[size_t(i)].time - close, errors[size_t(i)].error);
-    print("close_s", close);
-    print("band", loop.band());
-    print("code", loop.code());
+        std::printf("edge = %d %.6e %.6e\n", i, run.errors[size_t(i)].time - run.close, run.errors[size_t(i)].error);
+    print("close_s", run.close);
+    print("band", run.band);
+    print("code", run.code);
+    print("seed_offset_s", seed);
     return 0;
 }
 
@@ -359,7 +397,8 @@ int main(int argc, char** argv)
         Command command = parse(argc, argv);
         bool needs_noise = command.name == "analyse" || command.name == "jitter";
         LoopParameters parameters =
-            read_parameters(command.parameters, needs_noise ? NoiseKeys::required : NoiseKeys::optional);
+            read_parameters(command.parameters, needs_noise ? NoiseKeys::required : NoiseKeys::optional,
+                            CloseKeys::required);
         if (command.name == "analyse")
             return analyse(command, parameters);
         if (command.name == "calibrate")

@@ -206,7 +206,7 @@ double LoopParameters::pump_dn(int code, double vout) const
     return interpolate(pump_vout, pump_dn_table.at(code), vout);
 }
 
-LoopParameters read_parameters(const std::string& path, NoiseKeys noise)
+LoopParameters read_parameters(const std::string& path, NoiseKeys noise, CloseKeys close)
 {
     Reader reader(path);
     LoopParameters p;
@@ -249,6 +249,22 @@ LoopParameters read_parameters(const std::string& path, NoiseKeys noise)
     if (!(p.preset_low < p.preset_mid && p.preset_mid < p.preset_high))
         throw ParameterError(reader.where(reader.line("preset.high_v"))
                              + ": key 'preset.high_v', the taps must rise from low to mid to high");
+
+    // hand-written corner files may leave out the pump trim and the release step as a group
+    p.has_close_dynamics = close == CloseKeys::required || reader.has("preset.release_step_v");
+    if (p.has_close_dynamics) {
+        p.preset_release_step = reader.scalar("preset.release_step_v");
+        for (int code = 0; code < code_count; ++code) {
+            std::string stem = "pump.code" + std::to_string(code);
+            p.pump_dump_capacitance[code] = reader.positive(stem + ".dump_f");
+            p.pump_trim_proportional[code] = reader.positive(stem + ".trim_a_per_v");
+            p.pump_trim_integral[code] = reader.scalar(stem + ".trim_a_per_v_s");
+            if (p.pump_trim_integral[code] < 0)
+                throw ParameterError(reader.where(reader.line(stem + ".trim_a_per_v_s")) + ": key '" + stem
+                                     + ".trim_a_per_v_s' is negative");
+            p.pump_trim_lag[code] = reader.positive(stem + ".trim_lag_s");
+        }
+    }
 
     // the loop bench's files carry no noise, which only analyse and jitter read
     p.has_noise = noise == NoiseKeys::required || reader.has("noise.ring_f0_hz");

@@ -30,6 +30,17 @@ struct LoopParameters {
     std::array<std::vector<double>, code_count> pump_dn_table;
     double pump_leak = 0;
 
+    // The op-amp that trims the up source answers charge on the dump node through a proportional and
+    // integral gain with a lag, so a long pulse leaves the next ones stronger or weaker.
+    std::array<double, code_count> pump_dump_capacitance{};
+    std::array<double, code_count> pump_trim_proportional{};
+    std::array<double, code_count> pump_trim_integral{};
+    std::array<double, code_count> pump_trim_lag{};
+
+    // vctrl and vz move together by this when the preset lets go at the close
+    double preset_release_step = 0;
+    bool has_close_dynamics = false;
+
     double reset_width = 0;
     double pwin_window = 0;
     double divider_delay = 0;
@@ -59,10 +70,13 @@ struct LoopParameters {
 };
 
 enum class NoiseKeys { required, optional };
+enum class CloseKeys { required, optional };
 
 // Throws ParameterError naming the file, the line and the key. With NoiseKeys::optional a file may
-// leave out every noise key, but not some of them.
-LoopParameters read_parameters(const std::string& path, NoiseKeys noise = NoiseKeys::required);
+// leave out every noise key, but not some of them, and the same holds for the pump trim and preset
+// release keys with CloseKeys::optional.
+LoopParameters read_parameters(const std::string& path, NoiseKeys noise = NoiseKeys::required,
+                               CloseKeys close = CloseKeys::optional);
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 

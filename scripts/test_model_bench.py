@@ -264,5 +264,47 @@ class Files(unittest.TestCase):
             read_wrdata(CASES / "wrdata_clock_1ghz.txt", ["v(fb)"])
 
 
+class Trim(unittest.TestCase):
+    """A dump node answering one up pulse through the fitted equation, with known C, P, I and lag."""
+
+    @staticmethod
+    def pulse_answer(capacitance, proportional, integral, lag, current=26e-6, width=2e-9, stop=60e-9, step=5e-12):
+        time, out, dump = [], [], []
+        level = area = extra = 0.0
+        for index in range(int(stop / step) + 1):
+            now = index * step
+            on = 2e-9 <= now < 2e-9 + width
+            leaving = current + extra if on else 0.0
+            time.append(now)
+            out.append(leaving)
+            dump.append(0.575 + level)
+            level += step * ((0.0 if on else extra) - (current if on else 0.0)) / capacitance
+            area += step * level
+            drive = -(proportional * level + integral * area)
+            extra = drive + (extra - drive) * math.exp(-step / lag)
+        return time, out, dump
+
+    def test_known_loop(self):
+        capacitance, proportional, integral, lag = bench.fit_trim(*self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9), 0.575)
+        self.assertAlmostEqual(capacitance / 1.9e-12, 1, delta=0.02)
+        self.assertAlmostEqual(proportional / 176e-6, 1, delta=0.05)
+        self.assertAlmostEqual(integral / 1925, 1, delta=0.05)
+        self.assertAlmostEqual(lag / 4.85e-9, 1, delta=0.1)
+
+    def test_twice_the_capacitance(self):
+        capacitance, *_ = bench.fit_trim(*self.pulse_answer(3.8e-12, 176e-6, 1925, 4.85e-9), 0.575)
+        self.assertAlmostEqual(capacitance / 3.8e-12, 1, delta=0.02)
+
+    def test_still_dump_node_fails(self):
+        time, out, dump = self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9)
+        with self.assertRaises(BenchError):
+            bench.fit_trim(time, out, [0.575] * len(dump), 0.575)
+
+    def test_dump_node_rising_on_an_up_pulse_fails(self):
+        time, out, dump = self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9)
+        with self.assertRaises(BenchError):
+            bench.fit_trim(time, out, [2 * 0.575 - value for value in dump], 0.575)
+
+
 if __name__ == "__main__":
     unittest.main()

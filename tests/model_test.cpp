@@ -8,6 +8,7 @@
 #include "linear.h"
 #include "loop.h"
 #include "parameters.h"
+#include "trim.h"
 
 using namespace bowra;
 
@@ -260,6 +261,104 @@ TEST(Parameters, RefusesShortList)
         << message;
 }
 
+TEST(Parameters, ReadsCloseKeys)
+{
+    LoopParameters p = typical();
+    EXPECT_TRUE(p.has_close_dynamics);
+    EXPECT_DOUBLE_EQ(p.pump_trim_proportional[3], 176.2e-6);
+    EXPECT_DOUBLE_EQ(p.pump_trim_integral[0], 1347);
+    EXPECT_DOUBLE_EQ(p.pump_trim_lag[5], 5.34e-9);
+    EXPECT_DOUBLE_EQ(p.pump_dump_capacitance[7], 1.874e-12);
+    EXPECT_DOUBLE_EQ(p.preset_release_step, -0.0111);
+}
+
+TEST(Parameters, CloseKeysAsAGroup)
+{
+    LoopParameters p = read_parameters(cases + "params_no_close.txt");
+    EXPECT_FALSE(p.has_close_dynamics);
+    try {
+        read_parameters(cases + "params_no_close.txt", NoiseKeys::required, CloseKeys::required);
+        ADD_FAILURE() << "a file without the close keys was read as complete";
+    } catch (const ParameterError& error) {
+        EXPECT_NE(std::string(error.what()).find("missing key 'preset.release_step_v'"), std::string::npos)
+            << error.what();
+    }
+    std::string message = refusal("params_part_close.txt");
+    EXPECT_NE(message.find("missing key 'pump.code3.trim_lag_s'"), std::string::npos) << message;
+}
+
+TEST(Parameters, RefusesGarbledTrim)
+{
+    std::string message = refusal("params_garbled_trim.txt");
+    EXPECT_NE(message.find("params_garbled_trim.txt:82: key 'pump.code5.trim_a_per_v', '22O.1e-6' is not a number"),
+              std::string::npos)
+        << message;
+    message = refusal("params_negative_lag.txt");
+    EXPECT_NE(message.find("params_negative_lag.txt:88: key 'pump.code6.trim_lag_s' must be positive"),
+              std::string::npos)
+        << message;
+}
+
+// pump trim loop
+
+namespace {
+
+TrimState hold(const TrimLoop& loop, TrimState state, bool up, bool dn, double current, double duration)
+{
+    const double h = 10e-12;
+    for (int i = 0; i < int(std::lround(duration / h)); ++i)
+        state = advance(loop, state, up, dn, current, current, 0, h);
+    return state;
+}
+
+}  // namespace
+
+TEST(Trim, PulsesMoveTheDumpNode)
+{
+    // 26 uA up for 2 ns with no gain: the dump node falls by I t / C = 26 mV on 2 pF, and a dn
+    // pulse as long gives it back
+    TrimLoop loop{2e-12, 0, 0, 5e-9};
+    TrimState state = hold(loop, {}, true, false, 26e-6, 2e-9);
+    EXPECT_NEAR(state.dump, -26e-3, 1e-9);
+    EXPECT_DOUBLE_EQ(state.extra, 0);
+    state = hold(loop, state, false, true, 26e-6, 2e-9);
+    EXPECT_NEAR(state.dump, 0, 1e-9);
+}
+
+TEST(Trim, GainsAndLag)
+{
+    // The dump node held 10 mV low (1 F, so the trim cannot move it). 100 uA/V through a 5 ns lag
+    // gives 1 uA (1 - 1/e) = 0.632 uA after 5 ns, more up current. 2000 A/V/s alone with a 1 ps lag
+    // ramps at 20 uA/us, 0.2 uA after 10 ns.
+    TrimState low{-10e-3, 0, 0};
+    TrimState proportional = hold(TrimLoop{1.0, 100e-6, 0, 5e-9}, low, false, false, 0, 5e-9);
+    EXPECT_NEAR(proportional.extra, 1e-6 * (1 - std::exp(-1.0)), 1e-10);
+    TrimState integral = hold(TrimLoop{1.0, 0, 2000, 1e-12}, low, false, false, 0, 10e-9);
+    EXPECT_NEAR(integral.extra, 0.2e-6, 1e-10);
+}
+
+TEST(Trim, OutMovesAgainstTheDumpNode)
+{
+    TrimLoop loop{2e-12, 0, 0, 5e-9};
+    TrimState state = advance(loop, {}, false, false, 26e-6, 26e-6, 5e-3, 10e-12);
+    EXPECT_NEAR(state.dump, -5e-3, 1e-12);
+}
+
+TEST(Trim, PulseAnswerAtTypical)
+{
+    // The pump bench at tt, code 3 (schematic): 2 ns at 26.6 uA with out held at 0.575 V takes the
+    // dump node to -26.8 mV 0.5 ns after the pulse and -11.6 mV 11 ns after it. The fitted loop
+    // must give both within 1.5 mV.
+    LoopParameters p = typical();
+    TrimLoop loop{p.pump_dump_capacitance[3], p.pump_trim_proportional[3], p.pump_trim_integral[3], p.pump_trim_lag[3]};
+    TrimState state = hold(loop, {}, true, false, 26.6e-6, 2e-9);
+    state = hold(loop, state, false, false, 26.6e-6, 0.5e-9);
+    EXPECT_NEAR(state.dump, -26.8e-3, 1.5e-3);
+    state = hold(loop, state, false, false, 26.6e-6, 10.5e-9);
+    EXPECT_NEAR(state.dump, -11.6e-3, 1.5e-3);
+    EXPECT_GT(state.extra, 0);
+}
+
 // event model against the linear loop
 
 namespace {
@@ -319,9 +418,12 @@ std::vector<double> linear_step(const LoopParameters& p, double offset, int edge
 
 }  // namespace
 
+// The seed alone, without the release step and the trim acting before the first fb edge
 TEST(EventModel, FirstErrorIsTheSeededOffset)
 {
-    StepRun run = event_step(typical(), 300e-12, 3);
+    LoopParameters p = typical();
+    p.has_close_dynamics = false;
+    StepRun run = event_step(p, 300e-12, 3);
     ASSERT_GE(run.errors.size(), 3u);
     EXPECT_NEAR(run.errors[0].error, 300e-12, 5e-12);
     EXPECT_NEAR(run.errors[0].time - run.close, 10e-9, 1e-12);
@@ -333,6 +435,7 @@ TEST(EventModel, StepFollowsLinearLoop)
     // at typical).
     const int edges = 80;
     LoopParameters p = typical();
+    p.has_close_dynamics = false;
     StepRun run = event_step(p, 200e-12, edges);
     std::vector<double> linear = linear_step(p, 200e-12, edges);
     ASSERT_EQ(run.errors.size(), size_t(edges));
@@ -351,6 +454,36 @@ TEST(EventModel, StepFollowsLinearLoop)
     EXPECT_LT(least, -1e-12);
 }
 
+namespace {
+
+FilterState at_close(const LoopParameters& p)
+{
+    Loop loop(p, 1);
+    loop.set_reset(true);
+    loop.run_for(2e-9);
+    loop.set_reset(false);
+    loop.run_for(30e-9);
+    loop.write(Register::band, 7);
+    loop.write(Register::code, 5);
+    loop.write(Register::ctrl, ctrl_bits::enable | ctrl_bits::force_band | ctrl_bits::force_code);
+    EXPECT_TRUE(loop.run_until([](const Loop& l) { return l.outputs().pfd_en; }, 5e-6));
+    return FilterState{loop.vctrl(), loop.vz()};
+}
+
+}  // namespace
+
+TEST(EventModel, PresetReleaseStepsBothNodes)
+{
+    LoopParameters p = typical();
+    FilterState down = at_close(p);
+    EXPECT_NEAR(down.vctrl, p.preset_mid - 0.0111, 1e-9);
+    EXPECT_NEAR(down.vz, p.preset_mid - 0.0111, 1e-9);
+    p.preset_release_step = 0.0042;
+    FilterState up = at_close(p);
+    EXPECT_NEAR(up.vctrl, p.preset_mid + 0.0042, 1e-9);
+    EXPECT_NEAR(up.vz, p.preset_mid + 0.0042, 1e-9);
+}
+
 TEST(EventModel, LocksAtTypicalAndCountsTenCycles)
 {
     LoopParameters p = typical();
@@ -359,7 +492,7 @@ TEST(EventModel, LocksAtTypicalAndCountsTenCycles)
     loop.run_for(2e-9);
     loop.set_reset(false);
     ASSERT_TRUE(loop.run_until([](const Loop& l) { return l.lock(); }, 6e-6));
-    EXPECT_EQ(loop.code(), 4u);
+    EXPECT_EQ(loop.code(), 5u);
     double now = loop.time();
     EXPECT_EQ(loop.status() & (status_bits::lock | status_bits::cal_fail), status_bits::lock);
     EXPECT_EQ(loop.time(), now);

@@ -7,14 +7,23 @@ The model is an event-driven simulator of the BOWRA loop built around the contro
 | Block | How it is modelled |
 |---|---|
 | Filter | C2 on vctrl, R to vz, C1 from vz. For a constant current the total charge grows linearly and vctrl - vz relaxes with R C1 C2 / (C1 + C2), so each interval is exact. vctrl is clamped to the rails. |
-| Preset | While sel is not 0, vctrl sits at the tap (preset.low_v, mid_v or high_v). With bypass high, vz follows. Otherwise C1 charges through R. With sel at 0 and bypass high, R is shorted. |
+| Preset | While sel is not 0, vctrl sits at the tap (preset.low_v, mid_v or high_v). With bypass high, vz follows. Otherwise C1 charges through R. With sel at 0 and bypass high, R is shorted. When sel and bypass both fall at the close, vctrl and vz move together by preset.release_step_v, the charge that the preset's switches leave on the filter as they open. |
 | Ring | Frequency from ring.bandB.f_hz at the band and the lagged control, which follows vctrl with the first-order time constant ring.lag_s. A band switch or a scale hook acts at once. |
-| fbdiv | Counts ring cycles. Its first fb edge comes N + 2 ring cycles after the first ring edge that follows the fall of div_rst (two cycles for the cell's retiming of rst). fb is held low while div_rst is high, and an fb edge still inside the divider delay when div_rst rises is dropped, as the cell's reset clears its output at once, and fb is high for N/2 cycles. n is loaded at every terminal count. fb leaves div.delay_s after the ring edge. |
-| PFD and pump | Tristate. Both outputs clear pfd.reset_width_s after the later edge, so up and dn overlap by the reset width. Currents come from the tables at the present vctrl and code, and pump.leak_a always flows. pfd_en low clears the PFD, and pump_en low leaves only the leak. |
+| fbdiv | Counts ring cycles. Its first fb edge is the Nth ring edge after div_rst falls, because the cell presets its counter to make up for the flip-flops that retime rst and fb. fb is held low while div_rst is high, and an fb edge still inside the divider delay when div_rst rises is dropped, as the cell's reset clears its output at once, and fb is high for N/2 cycles. n is loaded at every terminal count. fb leaves div.delay_s after the ring edge. |
+| PFD and pump | Tristate. Both outputs clear pfd.reset_width_s after the later edge, so up and dn overlap by the reset width. Currents come from the tables at the present vctrl and code, plus the trim's extra up current (below), and pump.leak_a always flows. pfd_en low clears the PFD, and pump_en low leaves only the leak. |
 | pwin | High when the last PFD cycle's error lay within half of pfd.pwin_window_s, and low once pfd_en falls. |
 | outdiv | Loads out_en at an fb terminal count and then rises on every second ring edge from there. |
 
-We checked the event model against the classic impulse model of a charge-pump loop (charge Icp e on C2 at each edge, the filter and lag solved between). After a 200 ps step at typical the two phase error sequences agree within 0.5% rms.
+The pump's op-amp holds its dump node at out by trimming the up source, and it does so slowly (a zero near 2 MHz). While up is on, the dump node loses the up current, and while dn is on it gains the dn current, so a long pulse pulls it away from out and the trim then changes the up current of the next pulses. At tt a 2.6 ns up pulse takes the dump node 35 mV low, and the next two up pulses carry 43% and 57% more charge than the table's current gives (the pump alone driven with the transistor loop's own pulses after its close, schematic). The model carries this as a small loop per code:
+
+```
+C d' = extra (1 - up) - I_up up + I_dn dn - C vctrl'
+lag extra' = -(P d + I integral of d) - extra
+```
+
+where d is the dump node against out, C is pump.codeK.dump_f, P is pump.codeK.trim_a_per_v, I is pump.codeK.trim_a_per_v_s and lag is pump.codeK.trim_lag_s. The model bench fits them to one 2 ns up pulse with out held (within 3% rms of the dump node's answer). The trim starts from rest whenever the pump is enabled, and it is updated every ring step of at most 50 ps.
+
+We checked the event model against the classic impulse model of a charge-pump loop (charge Icp e on C2 at each edge, the filter and lag solved between). After a 200 ps step at typical, without the trim and the release step, the two phase error sequences agree within 0.5% rms.
 
 ## Linear loop and noise
 
@@ -43,7 +52,7 @@ Every command reads the parameter file first and stops with a message naming the
 |---|---|
 | `bowra-model analyse PARAMS [--phases K] [--list FILE]` | Figures below. `--list` writes one line a run. |
 | `bowra-model calibrate PARAMS --n N` | band, code, gain, cal_fail, trim_sat, closed |
-| `bowra-model step PARAMS --n N --band B --code C --fb-period T --offset X --edges K` | `edge = index time_s error_s` for K PFD cycles from the close, then close_s, band, code |
+| `bowra-model step PARAMS --n N --band B --code C --fb-period T --offset X --edges K` | `edge = index time_s error_s` for K PFD cycles from the close, then close_s, band, code, seed_offset_s |
 | `bowra-model jitter PARAMS --force-code C [--n N]` | band, code, locked, bandwidth_mhz, phase_margin_deg and jitter by source |
 
 `analyse` releases reset, writes N (6 to 10) and runs the controller's whole sequence at 16 ring start phases a ratio. Bands next to a chosen one whose mid-tap count over 32 cycles lies within 1.5 counts of 32 are also run, with the band forced and the trim run in it, because a search count one off could choose them. Each run goes on until lock has held for 1.5 us.
@@ -60,11 +69,11 @@ Every command reads the parameter file first and stops with a message naming the
 | lock_failures, cal_fail_runs, trim_sat_runs, runs, neighbour_runs | Run counts |
 | sim_span_us, cpu_s | Simulated time and CPU time of all runs |
 
-In the `step` command the ring is seeded at the close so that its open-loop fb period at the preset vctrl is T, and fb's first edge comes X after the first reference edge that follows the close. band and code are forced through the registers.
+In the `step` command the ring is seeded at the close so that its open-loop fb period at the preset vctrl is T, and band and code are forced through the registers. The release step and the first pump pulse move the ring before fb's first edge, so the seed's own offset is searched by secant until the first PFD cycle carries X within 0.01 ps (seed_offset_s prints the seed used, 2.56 ns for X = 2.65 ns at tt).
 
 ## Parameter file
 
-Text with one `name = value` a line, `#` comments, SI units and space-separated lists. The keys are those of the loop model parameter file in the project's shared interfaces (corner, vdd_v, temp_c, fref_hz, ring.*, pump.*, pfd.*, div.*, lpf.*, preset.*, noise.*). Lists share their grid's length, grids ascend, and currents and frequencies are positive. tests/cases/model/params_tt.txt is written by hand from the first cut's figures and serves the tests and the logic bench until the model bench writes measured files.
+Text with one `name = value` a line, `#` comments, SI units and space-separated lists. The keys are those of the loop model parameter file in the project's shared interfaces (corner, vdd_v, temp_c, fref_hz, ring.*, pump.*, pfd.*, div.*, lpf.*, preset.*, noise.*). Lists share their grid's length, grids ascend, and currents and frequencies are positive. The pump trim keys (pump.codeK.dump_f, trim_a_per_v, trim_a_per_v_s and trim_lag_s for every code) and preset.release_step_v form one group. Every `bowra-model` command needs the group, while the library reads a file without it (the logic bench's hand-written corner files) as a loop with no trim and no release step, but never a file with part of it. tests/cases/model/params_tt.txt is written by hand from the first cut's figures and serves the tests and the logic bench until the model bench writes measured files.
 
 ## Library
 
