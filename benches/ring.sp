@@ -92,21 +92,25 @@ let power_point = 57
 echo band vctrl_v f_ghz > ring_tuning.txt
 
 * Each band is swept as a ramp up and a ramp down, each moving 25 mV a ring period
-* (50 mV below 0.2 V, where only the floor current runs the ring). The V-to-I and
+* (100 mV below 0.27 V, well under W). The V-to-I and
 * the starve mirrors lag vctrl by about 1 ns, which shifts the two ramps in opposite
 * directions, so their mean is the static curve.
 let step_per_period = 0.025
+let up_start = 32
 let spread = 1.6
 
 * start-up guess of the period in band 0, from runs held at 0 V and at vdd
+* The run at 0 V is 40 ns long because at fast and 125 C the ring runs near 0.17 GHz there,
+* and a 14 ns run held too few edges, so the guess fell back to 0.5 GHz.
 alter vband3 dc=0
 alter vband2 dc=0
 alter vband1 dc=0
 alter vband0 dc=0
 while level < 2
   let vhold = level * vsup
+  let t_hold = 40n - 26n * level
   alter @vctl[pwl] = [ 0 $&vhold 1 $&vhold ]
-  tran 20p 14n
+  tran 20p $&t_hold
   let n = length(time)
   let nm = n - 2
   let t0 = time[0,nm]
@@ -156,12 +160,14 @@ while band < 16
 
     * ramp timing
     * Five periods are held at the start, where the ring starts from its initial
-    * condition, and three at the end. Each grid step then takes 0.4 period (0.2
-    * below 0.2 V). The up ramp starts at 0.27 V because from below the V-to-I
-    * turn-on (0.19 to 0.25 V at the corners) its gate node takes tens of ns to slew
-    * back, which would smear the low end of the window. The grid below 0.27 V comes
-    * from the down ramp alone.
-    let start = 27 * (1 - direction)
+    * condition, and three at the end. Each grid step then takes 0.4 period (0.1 below
+    * 0.27 V, so that no window of a point read for W reaches the faster part). The up
+    * ramp starts at 0.32 V because from below the V-to-I turn-on (0.24 V at tt, 0.29 V
+    * at tt and -40 C) its gate node takes tens of ns to slew back, which put a false
+    * bump near 0.4 V into every band at -40 C when the ramp started at 0.27 V. The grid
+    * below 0.32 V comes from the down ramp alone, and the local Kvco over W reads no
+    * point below it.
+    let start = up_start * (1 - direction)
     let hold_start = 5 * guess[start]
     let hold_end = 3 * guess[last]
     let v_first = grid[start]
@@ -185,8 +191,8 @@ while band < 16
       if kk ge start
         set points = ( $points $&t_now $&vk )
         let t_step = guess[kk] * 0.01 / step_per_period
-        if vk < 0.2
-          let t_step = t_step / 2
+        if kk < up_start - 5
+          let t_step = t_step / 4
         end
         if direction eq 0
           let rate_up[kk] = 0.01 / t_step
@@ -252,8 +258,10 @@ while band < 16
 
     * the down ramp is timed from the up ramp just measured
     if direction eq 0
-      if vecmin(f_up[27,last]) > 0
-        let guess = 1.1 / (f_up + (f_up eq 0) / guess)
+      if vecmin(f_up[up_start,last]) > 0
+        let f_floor = 0.05 * vecmax(f_up)
+        let f_timing = f_up * (f_up gt f_floor) + (f_up le f_floor) / guess
+        let guess = 1.1 / f_timing
       end
     end
     let direction = direction + 1
@@ -263,8 +271,8 @@ while band < 16
   let k = 0
   while k < npoints
     let below = max(k - 1, 0)
-    if k ge 27
-      let below = max(k - 1, 27)
+    if k ge up_start
+      let below = max(k - 1, up_start)
     end
     let above = min(k + 1, last)
     let rise = v_up[above] - v_up[below]
@@ -274,7 +282,7 @@ while band < 16
     let slope = (rise gt 1e-3) * (f_down[above] - f_down[below]) / (rise + (rise le 1e-3))
     let down_k = f_down[k] + slope * (grid[k] - v_down[k])
     let f_band[k] = (up_k + down_k) / 2
-    if k < 27
+    if k < up_start
       let f_band[k] = down_k
     end
     let lag_here = 0
@@ -301,7 +309,13 @@ while band < 16
     let band_ratio = 1.05 * f_previous[57] / f_band[57]
   end
   let f_previous = f_band * 1
-  let guess = band_ratio / (f_band + (f_band eq 0))
+
+  * The next band's timing is taken from this band with its frequencies held above a twentieth
+  * of the band's highest. A point near 0 V that read zero once gave the next band a ramp
+  * many seconds long, and the run at fast and 125 C never ended.
+  let f_floor = 0.05 * vecmax(f_band)
+  let f_timing = f_band * (f_band gt f_floor) + f_floor * (f_band le f_floor)
+  let guess = band_ratio / f_timing
   let band = band + 1
 end
 if state[0] > 0

@@ -40,6 +40,9 @@ cload clk_out 0 200f
 .control
 set num_threads=1
 option method=trap
+* The operating point with the .ic on the ring failed at fast and -40 C (gmin and source
+* stepping both gave up). 1 Tohm shunts on every node let it converge and load nothing.
+option rshunt=1e12
 save v(out)
 
 * Vectors made in the constants plot outlive each tran, so results go there by index.

@@ -26,9 +26,10 @@ xmpd1 vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.5
 xmpd2 vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmpd3 vg pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* amplifier and ring references, 2x and 4x the core
+* amplifier and ring references, 2x and 8x the core
+* The ring's 40 uA charges its follower bias filter within the start-up window.
 xmamp iref_amp vn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmring iref_ring vn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmring iref_ring vn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * vdd/5 divider, five equal 40 kohm units drawing 6 uA
 * The header is wide so its on-resistance moves the ratio by under 0.3%.

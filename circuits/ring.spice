@@ -7,8 +7,8 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 xbyp bypassb bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xbyn bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* reference diode for the bias cell's 20 uA sink
-xmref iref_ring iref_ring vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* reference diode for the bias cell's 40 uA sink
+xmref iref_ring iref_ring vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.16p ps=13.16u pd=8.58u
 
 * static reference
 * The loop holds the gate of xmz at 0.8 vsn, so xrs carries (|Vgs| - 0.2 vdd) / (0.8 rs).
@@ -17,7 +17,7 @@ xmref iref_ring iref_ring vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p 
 * (xmfz), and xmzs from the bias cell starts the loop.
 xmtc tb iref_ring vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmtb tb tb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xrs vdd vsn vss rppd w=2u l=7.3u b=0
+xrs vdd vsn vss rppd w=2u l=6.6u b=0
 xrk1 vsn vg vss rppd w=0.5u l=40u b=0
 xrk2 vg vss vss rppd w=0.5u l=160u b=0
 xmz cy vg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
@@ -42,7 +42,8 @@ xmkoff kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1
 * 0.5 um diodes, then 208 kohm and 1.35 pF on each line (about 0.5 us with the stage gates).
 * The bypass gates short the filter while bypass is high. Each is a transmission gate so the
 * charge of its two halves cancels when bypass falls, and wide enough to settle the lines
-* within 200 ns at ss and -40 C.
+* within 200 ns at ss and -40 C. The P line sits near 0.5 V there, where both halves are
+* weak, so its gate is twice the N line's.
 xdsn nstat_raw nstat_raw vss vss sg13_lv_nmos w=25.1u l=0.5u ng=7 as=4.159p ad=4.159p ps=31.01u pd=31.01u
 xmsc pstat_raw nstat_raw vss vss sg13_lv_nmos w=25.1u l=0.5u ng=7 as=4.159p ad=4.159p ps=31.01u pd=31.01u
 xdsp pstat_raw pstat_raw vdd vdd sg13_lv_pmos w=75.4u l=0.5u ng=19 as=11.51p ad=11.51p ps=85.17u pd=85.17u
@@ -50,8 +51,8 @@ xrfp pstat_raw pstat vss rppd w=0.5u l=400u b=0
 xrfn nstat_raw nstat vss rppd w=0.5u l=400u b=0
 xcfp pstat vdd cap_cmim w=30u l=30u
 xcfn nstat vss cap_cmim w=30u l=30u
-xbspp pstat bypassb pstat_raw vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
-xbspn pstat bypass pstat_raw vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xbspp pstat bypassb pstat_raw vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
+xbspn pstat bypass pstat_raw vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 xbsnn nstat bypass nstat_raw vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xbsnp nstat bypassb nstat_raw vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 xsoffp pstat_raw pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -59,16 +60,27 @@ xsoffp2 pstat pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 xsoffn nstat_raw pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsoffn2 nstat pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
+* follower bias filter
+* The bias cell's mirrors reached the tuning current through the follower's Vgs, about a
+* quarter of the ring's noise. Their gate line gets 208 kohm and 1.35 pF (0.57 MHz), shorted
+* while bypass is high like the static lines. With 2.4 pF on a 20 uA reference the line slewed
+* for about 100 ns after pd fell and the start-up error at slow was 0.64%.
+xrfb iref_ring iquiet vss rppd w=0.5u l=400u b=0
+xcfb iquiet vdd cap_cmim w=30u l=30u
+xbsfp iquiet bypassb iref_ring vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xbsfn iquiet bypass iref_ring vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
 * V-to-I, flipped follower
-* xm1 carries 10 uA in weak inversion, so vctrl - Vgs1 sits across xrt and the tuning current
-* is linear from about 0.3 V at ss and -40 C. The tuning mirrors are 0.26 um: at 0.5 um their
-* gates put 2.4 ns (tt) to 3.6 ns (slow) between vctrl and frequency.
-xmib ib iref_ring vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* xm1 carries 10 uA in weak inversion, so vctrl - Vgs1 sits across xrt. xm2 and xm3 are wide
+* so that xm1 keeps 0.12 V of drain headroom at 0.8 V at 1.14 V and 125 C, where narrower ones
+* flattened the top of W. A wider xm1 would turn on lower at ss and -40 C (0.33 V), but 96 um
+* put 0.2 pF on vctrl.
+xmib ib iquiet vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmibsw vd1 pd ib vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm1 vd1 vctrl vs vss sg13_lv_nmos w=48u l=0.5u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
-xm2 vs vd1 vdd vdd sg13_lv_pmos w=33u l=0.26u ng=9 as=5.317p ad=5.317p ps=39.57u pd=39.57u
-xm3 ntune vd1 vdd vdd sg13_lv_pmos w=65.9u l=0.26u ng=17 as=10.12p ad=10.12p ps=75u pd=75u
-xrt vs vss vss rppd w=2u l=25.5u b=0
+xm2 vs vd1 vdd vdd sg13_lv_pmos w=49.5u l=0.26u ng=13 as=7.54p ad=7.54p ps=56.1u pd=56.1u
+xm3 ntune vd1 vdd vdd sg13_lv_pmos w=99u l=0.26u ng=25 as=14.79p ad=14.5p ps=109.5u pd=107.3u
+xrt vs vss vss rppd w=2u l=22u b=0
 xm1off vd1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * replica follower
@@ -79,20 +91,22 @@ xm1off vd1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u
 xrc1 vdd vc vss rppd w=0.5u l=140u b=0
 xrc2 vc vcb vss rppd w=0.5u l=100u b=0
 xrcsw vcb pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmibr ibr iref_ring vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmibr ibr iquiet vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmibrsw vd1r pd ibr vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm1r vd1r vc vsr vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
-xm2r vsr vd1r vdd vdd sg13_lv_pmos w=8.25u l=0.26u ng=3 as=1.595p ad=1.595p ps=12.16u pd=12.16u
-xm3r dr vd1r vdd vdd sg13_lv_pmos w=8.25u l=0.26u ng=3 as=1.595p ad=1.595p ps=12.16u pd=12.16u
-xrtr vsr vss vss rppd w=0.5u l=25.5u b=0
+xm2r vsr vd1r vdd vdd sg13_lv_pmos w=12.4u l=0.26u ng=4 as=2.175p ad=2.175p ps=16.4u pd=16.4u
+xm3r dr vd1r vdd vdd sg13_lv_pmos w=12.4u l=0.26u ng=4 as=2.175p ad=2.175p ps=16.4u pd=16.4u
+xrtr vsr vss vss rppd w=0.5u l=22u b=0
 xm1roff vd1r pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdr dr dr vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 xsr nstat_raw dr vss vss sg13_lv_nmos w=9.6u l=0.5u ng=3 as=1.856p ad=1.856p ps=13.96u pd=13.96u
 
 * tuning lines, unfiltered because only this path must follow vctrl within 1.5 ns
-xdtn ntune ntune vss vss sg13_lv_nmos w=9.7u l=0.26u ng=3 as=1.875p ad=1.875p ps=14.09u pd=14.09u
-xmtcopy ptune ntune vss vss sg13_lv_nmos w=9.7u l=0.26u ng=3 as=1.875p ad=1.875p ps=14.09u pd=14.09u
-xdtp ptune ptune vdd vdd sg13_lv_pmos w=33u l=0.26u ng=9 as=5.317p ad=5.317p ps=39.57u pd=39.57u
+* The P diode carries the stages' own current (unit ratio), because at 1:4 its gates added
+* 0.8 ns at slow. Diodes and tuning starve devices are 0.13 um, see ring_stage.
+xdtn ntune ntune vss vss sg13_lv_nmos w=9.7u l=0.13u ng=3 as=1.875p ad=1.875p ps=14.09u pd=14.09u
+xmtcopy ptune ntune vss vss sg13_lv_nmos w=38.8u l=0.13u ng=10 as=6.751p ad=5.626p ps=50.04u pd=41.7u
+xdtp ptune ptune vdd vdd sg13_lv_pmos w=132u l=0.13u ng=33 as=19.72p ad=19.72p ps=145.9u pd=145.9u
 xtoffn ntune pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xtoffp ptune pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
@@ -114,15 +128,19 @@ cw_pstat pstat vss 5f
 cw_nstat nstat vss 5f
 cw_ptune ptune vss 5f
 cw_ntune ntune vss 5f
+cw_iquiet iquiet vss 3f
 .ends
 
 .subckt ring_stage a y vdd vss nstat ntune pstat ptune band3 band2 band1 band0 pd
 
-* starve devices, static and tuning parts, four times their bias diodes
+* starve devices
+* Static parts are four times their diodes, the N tuning part four times and the P tuning part
+* once. The tuning parts are 0.13 um so they stay saturated at the top of W: at 0.26 um they
+* left saturation as the tuning current rose and local Kvco fell by a third across W.
 xmpss ps pstat vdd vdd sg13_lv_pmos w=301.6u l=0.5u ng=76 as=44.88p ad=43.73p ps=332.2u pd=323.6u
-xmpst ps ptune vdd vdd sg13_lv_pmos w=132u l=0.26u ng=33 as=19.72p ad=19.72p ps=145.9u pd=145.9u
+xmpst ps ptune vdd vdd sg13_lv_pmos w=132u l=0.13u ng=33 as=19.72p ad=19.72p ps=145.9u pd=145.9u
 xmnss ns nstat vss vss sg13_lv_nmos w=100.4u l=0.5u ng=26 as=15.68p ad=14.56p ps=116.2u pd=107.9u
-xmnst ns ntune vss vss sg13_lv_nmos w=38.8u l=0.26u ng=10 as=6.751p ad=5.626p ps=50.04u pd=41.7u
+xmnst ns ntune vss vss sg13_lv_nmos w=38.8u l=0.13u ng=10 as=6.751p ad=5.626p ps=50.04u pd=41.7u
 * inverter, wide so the starve devices set the edge current at ss and 1.14 V
 xmpi y a ps vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=15.08p ad=13.92p ps=111.5u pd=103u
 xmni y a ns vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
