@@ -75,12 +75,17 @@ xbsfn iquiet bypass iref_ring vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.2
 * so that xm1 keeps 0.12 V of drain headroom at 0.8 V at 1.14 V and 125 C, where narrower ones
 * flattened the top of W. A wider xm1 would turn on lower at ss and -40 C (0.33 V), but 96 um
 * put 0.2 pF on vctrl.
+* xmbl sinks 15 uA from vs, more than xm1 carries, so xm2 stays on below W. Without it the
+* follower switched off under about 0.3 V at ff and -40 C and came back slowly on the way up,
+* which cost a quarter of the local Kvco at the bottom of W. The replica sinks a quarter as
+* much, so the offset cancels on the static line.
 xmib ib iquiet vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmibsw vd1 pd ib vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm1 vd1 vctrl vs vss sg13_lv_nmos w=48u l=0.5u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u
 xm2 vs vd1 vdd vdd sg13_lv_pmos w=49.5u l=0.26u ng=13 as=7.54p ad=7.54p ps=56.1u pd=56.1u
 xm3 ntune vd1 vdd vdd sg13_lv_pmos w=99u l=0.26u ng=25 as=14.79p ad=14.5p ps=109.5u pd=107.3u
 xrt vs vss vss rppd w=2u l=22u b=0
+xmbl vs tb vss vss sg13_lv_nmos w=6u l=1u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xm1off vd1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * replica follower
@@ -97,6 +102,7 @@ xm1r vd1r vc vsr vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.32p ad=2.32p ps=17.16u 
 xm2r vsr vd1r vdd vdd sg13_lv_pmos w=12.4u l=0.26u ng=4 as=2.175p ad=2.175p ps=16.4u pd=16.4u
 xm3r dr vd1r vdd vdd sg13_lv_pmos w=12.4u l=0.26u ng=4 as=2.175p ad=2.175p ps=16.4u pd=16.4u
 xrtr vsr vss vss rppd w=0.5u l=22u b=0
+xmblr vsr tb vss vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 xm1roff vd1r pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdr dr dr vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 xsr nstat_raw dr vss vss sg13_lv_nmos w=9.6u l=0.5u ng=3 as=1.856p ad=1.856p ps=13.96u pd=13.96u

@@ -42,10 +42,10 @@ Bus writes in the loop deck
    The loop deck's register master wrote BAND and CODE in the first two cycles after reset release, before the controller's first sequencer version took writes, and the loop ran in band 0 with code 0. The master now waits four cycles.
 
 Close with fb 2.5 to 3 ns late
-   The controller restarts fbdiv on the reference edge of the close, and the retimed divider's first edge comes N + 3 ring cycles later, so the transistor loop starts with fb 2.65, 2.45 and 3.03 ns late at tt, slow and fast (loop bench in CI). It settles within 20 ps in 710, 760 and 490 ns, but at slow the tail still moves by 20.9 ps p-p over the last 300 ns of the run, over the 20 ps hold row. Listed.
+   The controller restarts fbdiv on the reference edge of the close, and the retimed divider's first edge came N + 3 ring cycles later, so the transistor loop started with fb 2.65, 2.45 and 3.03 ns late at tt, slow and fast (loop bench in CI). At slow the tail still moved by 20.9 ps p-p over the last 300 ns of the run, over the 20 ps hold row. fbdiv now sets its first three counter stages on reset instead of clearing them, which starts the count three cycles on, so the first fb edge is the Nth ring edge after rst falls. The loop at slow then closes with fb 448 ps early, settles within 20 ps in 700 ns and holds 11.2 ps p-p (loop bench, slow, schematic, run by hand before the ring's second pass).
 
 Model step against the transistors
-   Seeded with the transistors' own open-loop fb period and first offset, the model's step differs by 26.4, 20.4 and 39.2% rms from the transistors' (loop bench in CI). The model's undershoot is deeper than the transistors' (doc/plots/lock_slow.png). Listed until the cause is found.
+   Seeded with the transistors' own open-loop fb period and first offset, the model's step differed by 26.4, 20.4 and 39.2% rms at tt, slow and fast (loop bench in CI), and its undershoot was deeper (-1290 against -958 ps at tt). The model was missing two effects. When the preset lets go at the close, vctrl and vz drop together by 11.1, 8.7 and 15.4 mV (loop bench waves), which takes about 1% off the ring before the first pump pulse. The pump's op-amp also trims the up source slowly. After the first 2.6 ns up pulse the dump node sits 35 mV low, and the next two up pulses carry 43% and 57% more charge than the table gives (the pump alone driven with the loop's pulses at tt, schematic). The model bench now measures the release step (-11.1, -9.1 and -15.3 mV) and fits the trim loop to one 2 ns pulse at every code, and the model carries both. The step command also searches the seed's offset until the first edge carries the transistors' first offset. Against the transistor sequences of that CI run the step now differs by 2.1, 5.6 and 4.3% (meas step-error, model against schematic). The release step alone gave 11.8, 10.3 and 11.6%. Against the hand-run loop at slow with the preset fbdiv it differs by 7.1%, where the model without the two effects gave 31.7%.
 
 Loop model
 ----------
@@ -166,10 +166,10 @@ Starved ring in partial swing at ff
    With 0.5 um tuning starve devices, band 0 at fast ran at 2.2 to 3.2 GHz with its frequency falling as vctrl rose, because the large starve drains held charge on the stage source nodes. 0.26 um tuning devices fixed it (hand runs, fast, schematic).
 
 Tuning offset followed temperature
-   The follower's Vgs moved the mid-tap tuning current by 48% from -40 to 125 C. A quarter-size replica follower at 0.42 vdd is subtracted before the filter (hand runs, tt at -40 and 125 C, schematic). The subtraction bends the tuning near the low end of W, which is where the local Kvco rules are now missed (ring bench in CI, 27 to 33% at the corners against 25%), a regression against the first ring (7.8 to 9.1%). Listed.
+   The follower's Vgs moved the mid-tap tuning current by 48% from -40 to 125 C. A quarter-size replica follower at 0.42 vdd is subtracted before the filter (hand runs, tt at -40 and 125 C, schematic). The local Kvco rules were then missed (ring bench in CI, 27 to 33% at the corners against 25%, a regression against the first ring's 7.8 to 9.1%), at first put down to the subtraction. See Tuning bent by the tuning starve devices.
 
 Static current still moves with temperature
-   The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. Listed as a regression.
+   The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. An operating-point probe reads the static current falling by 28% from -40 to 125 C at ss and by 63% at ff, while the stages at a fixed current run 20% faster hot at ss and 7% at ff, so they need about those falls. The subtraction's remainder is smallest at ff, and the xrk1/xrk2 ratio moves both corners the same way: 36/164 um gave -17, -156 and +146 mV and 44/156 um +60, -114 and +182 mV at tt, slow and fast (ring_drift, schematic). The ratio is unchanged, and the ring with the follower bleed needs +34, -128 and +130 mV. A reference of another form, or stages more purely starved at ss and 1.14 V, is the next step. Listed as a regression.
 
 Static loop start-up
    A 1.25 uA start-up sink needed about 0.5 us to pull the static loop's pass gate down, and the start-up error at slow and -40 C was 66%. A kick transistor that turns off once the static diode conducts brings it to 0.24% (ring bench in CI, slow at -40 C).
@@ -178,7 +178,28 @@ Bypass gates weak at ss and -40 C
    1/2 um bypass gates left the filtered line settling for 300 ns. At 3/6 um the step when bypass falls is 0.056 to 0.098% at the three corners and 0.126 to 0.131% at -40 C (ring bench in CI), still over 0.1% there. Listed.
 
 Ring bench stalls at fast and 125 C
-   signoff's run of the ring bench at fast and 125 C swept band 0 and then made no progress in band 1 for the rest of its 50 minutes (CI run). The ring rows are therefore judged at the three corners only in CI, and the temperature extremes are listed with the figures of the points that did finish.
+   signoff's run of the ring bench at fast and 125 C swept band 0 and then made no progress in band 1 for the rest of its 50 minutes (CI run). The ring runs near 0.17 GHz at 0 V there, so the 14 ns first guess at 0 V held fewer than two edges, the guess fell back to 0.5 GHz, the 0.03 V point in band 0 read zero, and the next band got a ramp about a second long. The first guess now runs 40 ns and the ramp timing has a floor of a twentieth of each band's highest frequency. The run finishes in 459 s (ring bench, fast at 125 C, schematic), and the ring rows are judged at -40 and 125 C within each corner again.
+
+False Kvco bump at -40 C
+   The up ramp started below the V-to-I's turn-on, so the follower's gate node was still slewing as the ramp entered W. It now starts at 0.32 V (ring bench, tt at -40 C, schematic).
+
+Tuning bent by the tuning starve devices
+   Local Kvco fell by a third across W, which was first put down to the replica subtraction. Hand runs with an ideal static current showed the same bend, and the cause was the 0.26 um tuning starve devices dropping out of saturation as the tuning current rose. They are now 0.13 um, with the P tuning diode at unit ratio, and the spread is 11.0 and 17.1% at tt and slow (was 29.3 and 27.4) with the lag at 1.21 and 1.39 ns (was 1.46 and 1.72, ring bench, schematic). At fast and at -40 C the spread is still over 25%, because the low end of W sits just above the V-to-I's turn-on (0.245 to 0.335 V), where the follower recovers slowly, and at slow and -40 C only 8.7 uA of tuning current flows at 0.35 V. A follower of 96 um gave 10.5% at fast but put 0.200 pF on vctrl, over the 0.185 pF row. Listed.
+
+Follower out of headroom at 1.14 V and 125 C
+   xm1 had 0.07 V of drain headroom at 0.8 V and Kvco/f fell to 0.57. Wider xm2 and xm3 give 0.12 V, and Kvco/f is 0.657 at slow (ring bench, schematic).
+
+Follower bias filter and start-up
+   The follower's 10 uA bias now comes through its own filter (208 kohm, 1.35 pF, shorted while bypass is high), so the bias cell's noise no longer reaches the tuning path (about 30% of the noise before, 5% now). With 2.4 pF on a 20 uA reference the start-up error was 0.64% at slow. The ring reference is now 40 uA with 1.35 pF, which gives 0.02%. At slow and -40 C, 0.74% came from the weak P bypass gate, and doubling it gives 0.12% (ring bench, schematic).
+
+Follower switched off below W
+   At fast, local Kvco at the bottom of W was 27.6% under the band's mean. Below about 0.3 V, xm1's 10 uA exceeded what xrt drew, so xm2 switched off and vd1 rose to vdd, and on the way up vd1 had to slew back onto the large xm2 and xm3 gates. A 15 uA sink (xmbl) on vs now keeps xm2 conducting, and the replica sinks a quarter as much, so the offset cancels on the static line. The spread is 18.6, 18.9 and 12.8% at tt, slow and fast, and the lag 1.04, 1.20 and 0.92 ns (ring bench, schematic). A wider xm1 was tried first. At 72 um it gave 25.1% at fast but 29.3% at tt, because of the added drain capacitance on vd1, and at 80 um C2 as the filter sees it reached 0.790 pF against 0.788 (vctrl_cap, slow). A 20 uA follower bias moved the turn-on up (43% at fast), and 5 uA slowed the tuning (lag 1.48 ns at tt).
+
+ring_drift operating point at fast
+   The operating point with the .ic on the ring failed at ff and -40 C, first with the split-bias ring and again with a wider follower. 1 Tohm shunts on every node and gmin at 10 pS let it converge. On the split-bias ring the result is the same with and without the gmin change (170.72 mV, ring_drift, fast, schematic).
+
+Quiet ring, third attempt
+   With the follower's bias filtered and the tuning devices at 0.13 um, the 1/f2 level is -84.7 dBc/Hz at 1 MHz from 1 GHz at tt and -84.9 at slow, against -93, with flicker corners of 0.60 and 0.52 MHz (ring noise function, schematic, estimate). The N static line's filter resistor now gives 40%, xm2 and xdtn 12% each. A capacitor four times larger on that line (5.4 pF, about 3600 um2 a line) broke start-up at slow and -40 C, where the bypass gates are weak near 0.5 V, and a resistor four times longer let the stage gate leakage shift the line by millivolts. The next step is a larger N-line capacitor with a stronger, matched N bypass gate. The three attempts (first ring -83.4 at slow, split bias -82.1 at tt, this pass) are listed with the jitter row.
 
 Kicks pushed edges past T/8
    With kicks of 1% of q_max the ring noise function's kicked runs lost their edge pairing. Kicks are now 0.5%, and the noise runs hold bypass high so the static lines settle before the kicks (model bench in CI, every corner).
@@ -244,7 +265,7 @@ Counter resetting onto its own cycle
    With every stage on the count cycle after reset, the retimed fb gave either the exact first edge or a two-cycle pulse, not both. The count is taken two stages past the loop, whose reset state is off the cycle.
 
 Restart not retimed
-   rst cleared every counter stage directly, so a release near a ring edge could leave some stages on the old edge and the first count a cycle late (R16). Two flip-flops on the divider's own clock now retime it, and the counter leaves reset while its internal clock is high, so every stage first counts on the same edge. The first fb edge comes N + 3 ring cycles after rst falls at all eight release phases, at N = 6 and 10 (fbdiv bench, tt, slow and fast, and the slow-cold and fast-hot crossings, schematic).
+   rst cleared every counter stage directly, so a release near a ring edge could leave some stages on the old edge and the first count a cycle late (R16). Two flip-flops on the divider's own clock now retime it, and the counter leaves reset while its internal clock is high, so every stage first counts on the same edge. The first fb edge came N + 3 ring cycles after rst falls at all eight release phases, at N = 6 and 10 (fbdiv bench, tt, slow and fast, and the slow-cold and fast-hot crossings, schematic). The first three counter stages are now set by reset, which brings it to N cycles (fbdiv bench, slow, schematic), see Close with fb 2.5 to 3 ns late.
 
 Reset recovery ahead of the ring edge
    The first synchroniser was released through its reset input, and a TSPC stage then needs about 110 ps to precharge. At tt a release up to 100 to 120 ps ahead of a ring edge was taken a cycle late, so at N = 6 the phase 62 ps ahead of the edge counted 10 instead of 9. The first flip-flop now samples rst as data through three inverters. Phase sweeps in 15 to 20 ps steps put the decision 1 to 22 ps after the ring edge at tt, 21 to 36 ps after at slow, and between 10 ps before and 5 ps after at fast (copies of the fbdiv bench, N = 6, 1 GHz, schematic).

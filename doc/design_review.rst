@@ -29,7 +29,7 @@ Findings of the first review
      - Free-running trim counts err by up to two counts, so the gain erred by 10 to 18%, and the bandwidth spread was added instead of multiplied.
      - Blocks the bandwidth rows
      - fbdiv restarts at every window, trim taps at 0.40 and 0.75 V, geometric pump ladder, spread budgeted as a product.
-     - fbdiv bench: rst is retimed and the first fb edge comes N + 3 ring cycles after it falls at every release phase (R16). Logic bench: the two trim counts one high and one low, in both orders, move the code by at most one step in the right direction. Model bench: bandwidth over every N, 16 fb start phases and every band the search can choose (see README).
+     - fbdiv bench: rst is retimed, three counter stages are set by it, and the first fb edge comes N ring cycles after it falls at every release phase (R16). Logic bench: the two trim counts one high and one low, in both orders, move the code by at most one step in the right direction. Model bench: bandwidth over every N, 16 fb start phases and every band the search can choose (see README).
    * - R4
      - An NMOS degenerated V-to-I is dead in the lower part of W, so the trim sees part of the true gain.
      - Blocks the bandwidth rows
@@ -134,8 +134,8 @@ Findings of the review of the first transistor loop
    * - R16
      - fbdiv's rst was not retimed, so a trim window could lose a count.
      - Erodes the bandwidth rows
-     - Two ring-domain flip-flops retime rst inside fbdiv.
-     - fbdiv bench (rows fbdiv_restart and fbdiv_restart_cycles): the first fb edge comes 13 ring cycles after rst falls at N = 10 (9 at N = 6) at all eight release phases, at tt, slow and fast and at two crossings (schematic). The model takes the same retiming.
+     - Two ring-domain flip-flops retime rst inside fbdiv, and three counter stages are set by reset to make up for the retiming.
+     - fbdiv bench (rows fbdiv_restart and fbdiv_restart_cycles): the first fb edge comes 10 ring cycles after rst falls at N = 10 (6 at N = 6) at all eight release phases (slow, schematic, by hand; 13 and 9 before the preset at tt, slow and fast and at two crossings). The model takes the same count.
    * - R17
      - The loop bench took band and code from a Python copy of the search and trim and drove the enables from bench sources.
      - Blocks the lock-on-transistors rows
@@ -172,7 +172,7 @@ Findings of the review of revision 2
    * - R21
      - Closed from mid, the model's ring table error at mid swamped the step comparison.
      - Blocks model_agreement on table accuracy
-     - The model starts from the transistors' own open-loop fb period and first offset.
+     - The model starts from the transistors' own open-loop fb period and first offset, and carries the preset's release step and the pump's trim loop.
      - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it (see README).
    * - R22
      - Nothing bounded band 15 at mid, so at fast the loop pulled in three band steps.
