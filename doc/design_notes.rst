@@ -9,7 +9,7 @@ Transistor loop bench
 The loop bench (benches/loop.py) measures every block at the corner with the model bench's code, lets the controller's RTL calibrate the loop model at N = 10, and runs the whole transistor loop once with the same RTL inside ngspice through d_cosim. vdd ramps from zero in 50 ns, reset is released at 65 ns, a small register master forces the band and code that the model chose, and the controller closes the loop from the mid tap about 296 ns later. The bench stops ngspice at the close to note its time and runs 1100 ns past it. The first loop bench (before the controller existed) took band and code from a Python copy of the search and trim and stepped the phase by 1 ns; the entries below up to the slow corner are from that bench.
 
 CI near its time limit
-   The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) wait behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring's temperature points, whose run at fast and 125 C stalled, and the pump's fault are left out of CI and listed. Shorter loop runs need a controller that closes with a smaller phase error.
+   The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) waited behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring bench's stall at fast and 125 C is mended and the ring's temperature points are back in CI. With fbdiv's first edge N cycles after the restart the loops settle sooner, but they still run 1100 ns past the close so that the hold window follows the settling, and the run with the ring's nine conditions took 5691 s (CI run of this revision). The pump's fault stays out of CI for time and is listed.
 
 Ring probe during bias start-up
    The first probes ramped vdd and read the ring within 25 ns, while the bias was still starting (51 ns at tt, 91 ns at slow), so band 3 seemed to tune from 0.60 to 1.39 GHz between the trim taps. The probes now start from the operating point, with the ring kicked by an initial condition on two stage nodes.
@@ -46,6 +46,9 @@ Close with fb 2.5 to 3 ns late
 
 Model step against the transistors
    Seeded with the transistors' own open-loop fb period and first offset, the model's step differed by 26.4, 20.4 and 39.2% rms at tt, slow and fast (loop bench in CI), and its undershoot was deeper (-1290 against -958 ps at tt). The model was missing two effects. When the preset lets go at the close, vctrl and vz drop together by 11.1, 8.7 and 15.4 mV (loop bench waves), which takes about 1% off the ring before the first pump pulse. The pump's op-amp also trims the up source slowly. After the first 2.6 ns up pulse the dump node sits 35 mV low, and the next two up pulses carry 43% and 57% more charge than the table gives (the pump alone driven with the loop's pulses at tt, schematic). The model bench now measures the release step (-11.1, -9.1 and -15.3 mV) and fits the trim loop to one 2 ns pulse at every code, and the model carries both. The step command also searches the seed's offset until the first edge carries the transistors' first offset. Against the transistor sequences of that CI run the step now differs by 2.1, 5.6 and 4.3% (meas step-error, model against schematic). The release step alone gave 11.8, 10.3 and 11.6%. Against the hand-run loop at slow with the preset fbdiv it differs by 7.1%, where the model without the two effects gave 31.7%.
+
+Model step at slow after the fbdiv preset
+   With fbdiv's first edge N cycles after its restart, the loop closes with fb only 103 to 223 ps early, and most of the step that follows comes from the preset's release step (-9.1 mV at slow) and not from the close offset. The transistors' error then swings to +262 ps at slow and the model's to +302 ps, and the model's tail stays about 40 ps high for 300 ns, so the step differs by 28.3% at slow, 33.3% at fast and 20.00% at tt (loop bench in CI, model against schematic). One effect the model leaves out is the ring speeding up as the static lines start to filter when bypass falls (+0.11% just after the close at slow in the earlier run's waves), which would cut the swing. The model bench does not measure that step yet. Listed.
 
 Loop model
 ----------

@@ -163,12 +163,12 @@ Findings of the review of revision 2
      - The filtered static bias line would still be settling during the band search.
      - Breaks the band search
      - A switch across the static line's filter, closed while bypass is high.
-     - Ring bench rows ring_startup and ring_bypass_step: 0.005, 0.007 and 0.004% at 200 ns and steps of 0.098, 0.071 and 0.056% at tt, slow and fast (CI run, schematic). At -40 C the steps are 0.131% (tt) and 0.126% (slow), over 0.1%. The temperature extremes are listed, because the ring bench stalls at fast and 125 C.
+     - Ring bench rows ring_startup and ring_bypass_step at every corner and at -40 and 125 C: the start-up error is 0.003 to 0.094% at 200 ns, and the step when bypass falls is -0.020 to 0.081% except at fast and 125 C, where it is -0.113%, over 0.1% and listed (CI run, schematic).
    * - R20
      - A static current from the beta multiplier doubles from -40 to 125 C.
      - Blocks row 1 at the crossings
      - The static current is set across rppd, and the spread at a given band and vctrl is at most 1.5.
-     - Ring bench rows ring_band0_mid and ring_band15_mid, held in windows of ratio 1.5, at every corner and at -40 and 125 C. The spread came to 1.38 for band 15 and 1.47 for band 0 (ring bench, schematic).
+     - Ring bench rows ring_band0_mid and ring_band15_mid, held in windows of ratio 1.5, at every corner and at -40 and 125 C. Band 0 at mid spans 1.099 to 1.509 GHz (1.37) and band 15 0.446 to 0.618 GHz (1.39, CI run, schematic).
    * - R21
      - Closed from mid, the model's ring table error at mid swamped the step comparison.
      - Blocks model_agreement on table accuracy
@@ -178,9 +178,9 @@ Findings of the review of revision 2
      - Nothing bounded band 15 at mid, so at fast the loop pulled in three band steps.
      - Erodes lock time
      - Band 15 at the mid tap at 0.62 GHz or less everywhere, and the 10% local-Kvco rule over all of W.
-     - Ring bench rows ring_band15_mid (0.423 to 0.566 GHz, schematic) and ring_kvco_trim_spread (25 to 77%, listed). Model lock time at fast (see README).
+     - Ring bench rows ring_band15_mid (0.446 to 0.618 GHz) and ring_kvco_trim_spread (8.7 to 57.9%, listed, CI run, schematic). Model lock time at fast (see README).
    * - R23
      - A Kvco/f of 0.35 per volt would leave too few trim counts.
      - Blocks row 6 under 0.37 per volt
      - Kvco/f between 0.6 and 1.8 per volt, R at most 9.25 kohm.
-     - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.649 to 1.318 per volt (schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.
+     - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.670 to 1.420 per volt (CI run, schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.

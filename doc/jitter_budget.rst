@@ -36,35 +36,35 @@ The figures below come from the model bench in the CI run of this revision (``ma
      - slow
      - fast
    * - Total, worst N
-     - 15.1
-     - 14.5
-     - 16.7
+     - 11.6
+     - 11.9
+     - 12.3
    * - Ring
-     - 15.0
-     - 14.3
-     - 16.6
+     - 11.4
+     - 11.7
+     - 12.1
    * - Filter R
-     - 1.35
-     - 1.48
-     - 1.51
+     - 1.41
+     - 1.39
+     - 1.36
    * - PFD and pump
-     - 1.18
-     - 1.44
-     - 1.05
+     - 1.22
+     - 1.32
+     - 0.93
    * - Reference
-     - 0.64
-     - 0.62
-     - 0.70
+     - 0.66
+     - 0.67
+     - 0.73
    * - Ring 1/f2 level at 1 MHz from 1 GHz (dBc/Hz)
-     - -82.1
-     - -82.8
-     - -80.7
+     - -84.5
+     - -84.2
+     - -83.3
    * - Ring flicker corner (MHz)
-     - 0.46
-     - 0.46
-     - 0.56
+     - 0.74
+     - 0.69
+     - 0.87
 
-The ring's share is about three times the plan's 5.1 ps, because its 1/f2 level sits 10 to 12 dB above the -93 dBc/Hz that the budget needs. The filter resistor and the pump sit well inside their shares of 2.8 and 2.5 ps. Row 5 is therefore missed by the ring alone, and it stays listed. The ring designer's breakdown at the N = 10 lock point puts 26 to 35% of the ring's noise in the static line's filter resistor, whose thermal noise is not filtered enough at 1 MHz, about 30% in the bias cell's mirrors, which reach the tuning path through the follower's unfiltered bias, and about 20% in the tuning mirrors (ring noise function, tt and slow, schematic). A larger filter capacitor on the static line, an RC on the follower's bias and longer tuning mirrors are the next steps. Longer tuning mirrors cost control lag, which is already over its 1.5 ns row.
+The ring's share is a little over twice the plan's 5.1 ps, because its 1/f2 level sits 9 to 10 dB above the -93 dBc/Hz that the budget needs. The filter resistor and the pump sit well inside their shares of 2.8 and 2.5 ps. Row 5 is therefore missed by the ring alone, and it stays listed. The ring noise function's breakdown at the N = 10 lock point (tt, schematic, before the follower bleed) puts 40% of the ring's noise in the N static line's filter resistor, whose corner near 0.6 MHz hardly filters at 1 MHz, and 12% each in the follower's xm2 and the N tuning diode. Filtering the follower's bias took the bias cell's share from about 30% to 5%. The three attempts at the ring's noise are in doc/design_notes.rst (Ring).
 
 With the pump code forced (finding R6), the loop runs at N = 10 in the band that the search picks, and the model gives the following (``bowra-model jitter PARAMS --force-code C`` on the CI run's parameter files, model).
 
@@ -79,31 +79,31 @@ With the pump code forced (finding R6), the loop runs at N = 10 in the band that
      - Ring (ps)
      - R, pump (ps)
    * - tt, code 0
-     - 2.34
-     - 59.8
-     - 18.5
-     - 18.3
-     - 1.62, 1.57
+     - 2.33
+     - 60.0
+     - 14.8
+     - 14.7
+     - 1.61, 1.56
    * - tt, code 7
-     - 6.06
-     - 54.8
-     - 12.1
-     - 12.0
-     - 1.07, 0.85
+     - 6.03
+     - 55.5
+     - 9.46
+     - 9.32
+     - 1.06, 0.84
    * - slow, code 0
-     - 1.83
-     - 60.5
-     - 19.7
-     - 19.4
-     - 1.86, 2.10
+     - 1.86
+     - 60.8
+     - 17.4
+     - 17.2
+     - 1.85, 2.07
    * - slow, code 7
-     - 4.75
-     - 57.8
-     - 12.5
-     - 12.4
+     - 4.81
+     - 58.2
+     - 10.8
+     - 10.7
      - 1.20, 1.10
 
-A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, code 3 is plotted in doc/plots/phase_noise_tt.png (model).
+A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, with the code the controller picks there (4), is plotted in doc/plots/phase_noise_tt.png (model, on the CI run's parameter file).
 
 Pump noise
 ----------

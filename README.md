@@ -17,32 +17,32 @@ Every figure below is from the schematic (no block is drawn yet) and comes from 
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.411 | 0.367 | 0.370 | ring, schematic | met |
-| 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.630 | 1.359 | 1.751 | ring, schematic | met |
-| 1. Least overlap of adjacent bands | at least 3% | 29.0 | 23.2 | 49.2 | ring, schematic | met |
+| 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.452 | 0.393 | 0.415 | ring, schematic | met |
+| 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.693 | 1.413 | 1.792 | ring, schematic | met |
+| 1. Least overlap of adjacent bands | at least 3% | 28.2 | 24.6 | 49.5 | ring, schematic | met |
 | 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 12.3 | 16.6 | 12.2 | pfd_cp, schematic | met, stretch met |
 | 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 23.7 | | | pfd_cp, schematic | met, stretch met |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -54.5 | -51.6 | -60.1 | loop, schematic | met, stretch met |
-| 4. Duty into 200 fF | 48 to 52% | 50.06 to 50.12 | 49.88 to 50.00 | 50.11 to 50.28 | outdiv, schematic | met |
-| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.46 to 50.64 | | | outdiv, schematic | met |
-| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 15.1 | 14.5 | 16.7 | model, estimate | missed (ring 15.0 ps of it) |
-| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 3.46 to 4.74 | 3.32 to 4.09 | 3.75 to 4.29 | model | met |
-| 6. Phase margin | at least 50 degrees | 58.5 | 59.8 | 58.9 | model | met |
-| 7. Lock time from reset release, worst N | at most 5 us | 4.19 | 4.44 | 3.95 | model | met |
-| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 4.51 | 3.73 | 5.12 | loop, schematic | met |
-| Loop settles within 20 ps from the close | at most 2000 ns | 710 | 760 | 490 | loop, schematic | met |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 4.7 | 20.9 | 4.3 | loop, schematic | missed at slow |
-| Model against the transistors on the step from the close | at most 20% | 26.4 | 20.4 | 39.2 | loop, model and schematic | missed |
-| Divider headroom | at least 1.1 | 1.76 | 1.55 | 2.15 | model (from the fbdiv and ring measurements) | met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -57.7 | -53.1 | -60.0 | loop, schematic | met, stretch met |
+| 4. Duty into 200 fF | 48 to 52% | 50.07 to 50.13 | 49.89 to 50.02 | 50.12 to 50.42 | outdiv, schematic | met |
+| 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.37 to 50.84 | | | outdiv, schematic | met |
+| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.6 | 11.9 | 12.3 | model, estimate | missed (ring 11.4 ps of it) |
+| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 3.75 to 4.27 | 3.74 to 4.21 | 4.22 to 4.66 | model | met |
+| 6. Phase margin | at least 50 degrees | 60.0 | 60.0 | 58.9 | model | met |
+| 7. Lock time from reset release, worst N | at most 5 us | 4.05 | 4.20 | 3.88 | model | met |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.87 | 4.97 | 6.69 | loop, schematic | met |
+| Loop settles within 20 ps from the close | at most 2000 ns | 340 | 590 | 310 | loop, schematic | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.8 | 4.3 | 1.7 | loop, schematic | met |
+| Model against the transistors on the step from the close | at most 20% | 20.00 | 28.3 | 33.3 | loop, model and schematic | missed at slow and fast |
+| Divider headroom | at least 1.1 | 1.89 | 1.61 | 2.01 | model (from the fbdiv and ring measurements) | met |
 | Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
 | Routing and slack of the controller's flow | | | | | flow | not built |
 
-At tt the controller chose band 3 and code 3 on the model, the loop closed 296 ns after reset release with fb 2.65 ns late (the retimed fbdiv restarts N + 3 ring cycles after the close), settled at vctrl = 0.543 V with a static offset of -8.8 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose at any corner, and clk_out's first pulse after out_en was 100.4, 100.2 and 100.5% of a half period at tt, slow and fast. The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png`.
+At tt the controller chose band 4 and code 4 on the model, the loop closed 296 ns after reset release with fb 223 ps early (fbdiv's first edge comes N ring cycles after its restart), settled at vctrl = 0.564 V with a static offset of 0.7 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose at any corner, and clk_out's first pulse after out_en was 100.3, 100.1 and 100.5% of a half period at tt, slow and fast. The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png`.
 
-The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed (3.05, 2.10 and 4.25 GHz) and its restart 13 ring cycles after rst at eight release phases, the ring's Kvco/f (0.65 to 1.32 per volt), band 15 at the mid tap and the ring's start-up with bypass high, and the loop's lock flag, lock_lost and first pulse. Missed, and listed with their figures: the ring's 1/f2 phase noise (-82.1, -82.8 and -80.7 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco rules, its control lag, band 0 at the mid tap at slow and -40 C (1.024 GHz), its bypass step at -40 C, its drift over temperature, the PFD's reset width at slow (309 to 313 ps against 250) and the loop bench's CPU time (4121, 3422 and 4501 s against 1800). The ring rows were also run at -40 and 125 C within each corner, but the ring bench's sweep stalls at fast and 125 C, so CI judges them at the three corners only and the extremes are listed with the figures of the points that finished (band 0 at mid 1.024 GHz at slow and -40 C, the bypass step 0.13% at -40 C). The ring's Kvco rules and drift were met by the first ring and are lost by the split-bias redesign, which bought the flicker corner (0.46 MHz, from 2.7) and band 0's reach at slow but not the 1/f2 level.
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, and the loop's lock flag, lock_lost and first pulse. The ring rows are judged at each corner and at -40 and 125 C within it. Met there: the ring's Kvco/f (0.67 to 1.42 per volt), band 0 and band 15 at the mid tap, the neighbour reach, the start-up with bypass high and the flicker corner (0.74, 0.69 and 0.87 MHz at tt, slow and fast, model bench, estimate). Missed, and listed with their figures: the ring's 1/f2 phase noise (-84.5, -84.2 and -83.3 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (68% against 25%, met at the other conditions), the 10% rule between the trim taps (8.7 to 57.9%), its control lag at slow and -40 C (1.66 ns), its bypass step at fast and 125 C (-0.113%), its drift over temperature (+34, -128 and +130 mV against 100), the PFD's reset width at slow (309 to 313 ps against 250), the loop bench's CPU time (3762, 3162 and 4264 s against 1800) and the model's step at slow and fast (28.3 and 33.3% against 20). The trim-tap rule and the drift were met by the first ring and are lost by the quiet-bias redesign, which bought the flicker corner, band 0's reach at slow and 2.5 dB of the 1/f2 level.
 
-`.ci/run` prints the wall time of each stage and of the whole run. The run above took 7091 s (118 minutes) on 8 cores: 3 minutes of build and unit tests, about 96 minutes of benches, whose longest chain is the three transistor loops (about 76 minutes each from their start, block measurements included), and 21 minutes of faults. That is too close to CI's 120-minute limit, so two parts of it are left out of CI from this revision on and listed: the ring rows at -40 and 125 C, whose run at fast and 125 C stalled for its whole 50 minutes, and the pump's fault, which that run caught. The plan's 60 minutes is not met.
+`.ci/run` prints the wall time of each stage and of the whole run. The run above took 5691 s (95 minutes) on 8 cores. Its longest chain is the three transistor loops, which start about 18 minutes in, behind the ring's nine conditions and the pfd_cp samples, and take about an hour each with their block measurements, and the two faults run after every bench. The plan's 60 minutes is not met, and the pump's fault stays out of CI for time (listed).
 
 ## Using it
 
