@@ -29,6 +29,12 @@ std::string refusal(const std::string& file)
     return "";
 }
 
+void expect_refused(const std::string& file, const std::string& text)
+{
+    std::string message = refusal(file);
+    EXPECT_NE(message.find(text), std::string::npos) << message;
+}
+
 // Fine RK4 of the filter's two node equations, independent of the closed form
 FilterState integrate_filter(const Filter& filter, FilterState state, double current, double duration)
 {
@@ -237,28 +243,22 @@ TEST(Parameters, ReadsTypicalFile)
 
 TEST(Parameters, RefusesMissingFile)
 {
-    EXPECT_NE(refusal("no_such_params.txt").find("no_such_params.txt: cannot open parameter file"), std::string::npos);
+    expect_refused("no_such_params.txt", "no_such_params.txt: cannot open parameter file");
 }
 
 TEST(Parameters, RefusesGarbledNumber)
 {
-    std::string message = refusal("params_garbled.txt");
-    EXPECT_NE(message.find("params_garbled.txt:53: key 'lpf.c1_f', '24e-1x2' is not a number"), std::string::npos)
-        << message;
+    expect_refused("params_garbled.txt", "params_garbled.txt:53: key 'lpf.c1_f', '24e-1x2' is not a number");
 }
 
 TEST(Parameters, RefusesMissingKey)
 {
-    std::string message = refusal("params_missing_key.txt");
-    EXPECT_NE(message.find("missing key 'lpf.c1_f'"), std::string::npos) << message;
+    expect_refused("params_missing_key.txt", "missing key 'lpf.c1_f'");
 }
 
 TEST(Parameters, RefusesShortList)
 {
-    std::string message = refusal("params_short_list.txt");
-    EXPECT_NE(message.find("params_short_list.txt:12: key 'ring.band3.f_hz' holds 24 numbers, its grid holds 25"),
-              std::string::npos)
-        << message;
+    expect_refused("params_short_list.txt", "params_short_list.txt:12: key 'ring.band3.f_hz' holds 24 numbers, its grid holds 25");
 }
 
 TEST(Parameters, ReadsCloseKeys)
@@ -283,20 +283,13 @@ TEST(Parameters, CloseKeysAsAGroup)
         EXPECT_NE(std::string(error.what()).find("missing key 'preset.release_step_v'"), std::string::npos)
             << error.what();
     }
-    std::string message = refusal("params_part_close.txt");
-    EXPECT_NE(message.find("missing key 'pump.code3.trim_lag_s'"), std::string::npos) << message;
+    expect_refused("params_part_close.txt", "missing key 'pump.code3.trim_lag_s'");
 }
 
 TEST(Parameters, RefusesGarbledTrim)
 {
-    std::string message = refusal("params_garbled_trim.txt");
-    EXPECT_NE(message.find("params_garbled_trim.txt:82: key 'pump.code5.trim_a_per_v', '22O.1e-6' is not a number"),
-              std::string::npos)
-        << message;
-    message = refusal("params_negative_lag.txt");
-    EXPECT_NE(message.find("params_negative_lag.txt:88: key 'pump.code6.trim_lag_s' must be positive"),
-              std::string::npos)
-        << message;
+    expect_refused("params_garbled_trim.txt", "params_garbled_trim.txt:82: key 'pump.code5.trim_a_per_v', '22O.1e-6' is not a number");
+    expect_refused("params_negative_lag.txt", "params_negative_lag.txt:88: key 'pump.code6.trim_lag_s' must be positive");
 }
 
 // pump trim loop
