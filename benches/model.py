@@ -65,8 +65,15 @@ TRIM_FIT_LIMIT = 0.03
 # preset release at the close: vctrl before it and once R has shared the charge
 RELEASE_AT = 5e-9
 RELEASE_BEFORE = (3e-9, 4.5e-9)
-RELEASE_AFTER = (RELEASE_AT + 5e-9, RELEASE_AT + 10e-9)
+RELEASE_AFTER = (RELEASE_AT + 30e-9, RELEASE_AT + 40e-9)
 RELEASE_STEP = 20e-12
+RELEASE_EDGE = 60e-12
+RELEASE_PINS = ("en", "sel0", "bypass")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# PFD widths, with fb skewed against ref by a different amount in each cycle
+PFD_SKEWS = (0.0, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12, 250e-12, -250e-12, 500e-12, -500e-12)
+PFD_WIDTH_STEP = 5e-12
 
 # pwin window and fbdiv speed, by bisection
 PWIN_STEPS = 8
@@ -587,6 +594,51 @@ def pfd_reset_width(corner, vout):
     return overlap(*edges, after)
 
 
+def pulse_widths(time, up, dn, level, skews, start=2e-9, period=1 / F_REF):
+    """Widths of up and dn in every reference cycle, cycle k with fb skewed by skews[k] (positive when
+    fb is late), as (skews, up widths, dn widths) in ascending skew. The output that rises first must
+    be the one the skew says leads."""
+    rises = {name: crossings(time, wave, level, +1) for name, wave in (("up", up), ("dn", dn))}
+    falls = {name: crossings(time, wave, level, -1) for name, wave in (("up", up), ("dn", dn))}
+    found = {}
+    for index, skew in enumerate(skews):
+        low = start + index * period - period / 4
+        widths = {}
+        for name in ("up", "dn"):
+            rise = [edge for edge in rises[name] if low <= edge < low + period]
+            if not rise:
+                raise BenchError(f"{name} never rose in the cycle with fb skewed by {skew * 1e12:.0f} ps")
+            fall = [edge for edge in falls[name] if rise[0] < edge < low + period]
+            if not fall:
+                raise BenchError(f"{name} never fell in the cycle with fb skewed by {skew * 1e12:.0f} ps")
+            widths[name] = (rise[0], fall[0] - rise[0])
+        lead = widths["dn"][0] - widths["up"][0]
+        if skew != 0 and (lead > 0) != (skew > 0):
+            raise BenchError(f"with fb skewed by {skew * 1e12:.0f} ps, {'dn' if lead < 0 else 'up'} rose first")
+        found.setdefault(skew, []).append((widths["up"][1], widths["dn"][1]))
+    ordered = sorted(found)
+    return (ordered, [sum(up for up, _ in found[skew]) / len(found[skew]) for skew in ordered],
+            [sum(dn for _, dn in found[skew]) / len(found[skew]) for skew in ordered])
+
+
+def pfd_widths(corner, vout):
+    """up and dn widths against fb's skew, the PFD driving the pump and the filter as in the loop."""
+    name = "pfd_widths"
+    # The reset loop starts from a mid-rail operating point with en high, so the first cycle is dropped.
+    ngspice(corner.folder, name, pfd_deck(corner, name, [0.0] + list(PFD_SKEWS), PFD_WIDTH_STEP, vout))
+    data = read_wrdata(corner.folder / f"{name}.txt", ["v(up)", "v(dn)"])
+    return pulse_widths(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2, PFD_SKEWS,
+                        start=2e-9 + 1 / F_REF)
+
+
+def pfd_stretch(skews, up, dn, skew):
+    """How much more the width difference of up and dn exceeds a skew, averaged over both signs."""
+    if skew not in skews or -skew not in skews:
+        raise BenchError(f"no widths at {skew * 1e12:.0f} ps of skew either way")
+    late, early = skews.index(skew), skews.index(-skew)
+    return ((up[late] - dn[late]) + (dn[early] - up[early])) / 2 - skew
+
+
 def pwin_high(corner, name, skew, vout):
     """pwin just before the third ref edge, after a second cycle with fb late by skew."""
     period = 1 / F_REF
@@ -699,13 +751,14 @@ def divider_f_max(corner, low=DIVIDER_RANGE[0], high=DIVIDER_RANGE[1], steps=DIV
 
 # filter, load on vctrl and preset taps
 
-def vctrl_deck(corner, name, control, en=0, code=0, sel=0, bypass=0, probe=True):
+def vctrl_deck(corner, name, control, en=0, code=0, sel=0, bypass=0, probe=True, includes=()):
     params = dict(en=en, code=code, sel1=sel >> 1, sel0=sel & 1, bypass=bypass, vprobe_level=TAP_MID * corner.vdd)
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     body = (DECKS / "vctrl.sp").read_text()
     if not probe:
         body = body.replace("vlevel probe_level 0", "rlevel probe_level 0 1e12 noisy=0 $")
-    return deck_head(f"vctrl {name}", corner.vdd) + "\n".join(lines) + "\n" + body + "\n".join(control + [".endc", ".end"]) + "\n"
+    head = deck_head(f"vctrl {name}", corner.vdd, *includes)
+    return head + "\n".join(lines) + "\n" + body + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
 def echoed(log, names):
@@ -771,21 +824,27 @@ def preset_taps(corner):
 
 
 def preset_release(corner):
-    """Step of vctrl when the preset lets go at the close: sel from mid to off, bypass low and the
-    pump enabled on one edge, as the controller does it, with the pump idle."""
+    """Step of vctrl and vz when the preset lets go at the close: sel from mid to off, bypass low and
+    the pump enabled on one edge, with the pump idle.
+
+    The pins are driven by kit buffers as the controller drives them in the loop. Through 1 kohm the
+    switches left vz 0.9 mV higher at tt. vctrl first stays above vz and relaxes through R, so it is
+    read once R has shared the charge."""
     name = "preset_release"
     vdd = corner.vdd
-    edge = [(0.0, 0.0), (RELEASE_AT, 0.0), (RELEASE_AT + 100e-12, vdd)]
+    edge = [(0.0, 0.0), (RELEASE_AT, 0.0), (RELEASE_AT + RELEASE_EDGE, vdd)]
     fall = [(time, vdd - level) for time, level in edge]
     control = [".control", "option method=trap", "save v(vctrl)",
                f"tran {RELEASE_STEP:.4g} {RELEASE_AFTER[1] + 1e-9:.4g} 0 {RELEASE_STEP:.4g}", f"wrdata {name}.txt v(vctrl)"]
-    text = vctrl_deck(corner, name, control, sel=1, bypass=1, probe=False)
-    for old, new in ((f"ven en_drive 0 {{en * vdd}}", f"ven en_drive 0 {pwl(edge)}"),
-                     (f"vsel0 sel0_drive 0 {{sel0 * vdd}}", f"vsel0 sel0_drive 0 {pwl(fall)}"),
-                     (f"vbypass bypass_drive 0 {{bypass * vdd}}", f"vbypass bypass_drive 0 {pwl(fall)}")):
-        if old not in text:
-            raise BenchError(f"the vctrl deck has no line '{old}' to drive the release")
-        text = text.replace(old, new)
+    text = vctrl_deck(corner, name, control, sel=1, bypass=1, probe=False, includes=(Path(env("PDK_ROOT")) / STDCELLS,))
+    for pin in RELEASE_PINS:
+        source = f"v{pin} {pin}_drive 0 {{{pin} * vdd}}"
+        resistor = f"r{pin} {pin}_drive {pin} 1k"
+        if source not in text or resistor not in text:
+            raise BenchError(f"the vctrl deck has no lines '{source}' and '{resistor}' to drive the release")
+        levels = edge if pin == "en" else fall
+        text = text.replace(source, f"v{pin} {pin}_logic 0 {pwl(levels)}")
+        text = text.replace(resistor, f"xdrv_{pin} {pin} {pin}_logic vdd 0 sg13g2_buf_1\ncw_{pin} {pin} 0 10f")
     ngspice(corner.folder, name, text)
     data = read_wrdata(corner.folder / f"{name}.txt", ["v(vctrl)"])
     before = average(data["time"], data["v(vctrl)"], *RELEASE_BEFORE)
@@ -926,6 +985,7 @@ def measure(corner, noise=True):
         "release": lambda: preset_release(corner),
         "pump_noise": lambda: [pump_noise(corner, code, vmid) for code in (0, CODES - 1)],
         "reset": lambda: pfd_reset_width(corner, vmid),
+        "widths": lambda: pfd_widths(corner, vmid),
         "window": lambda: pwin_window(corner, vmid),
         "divider": lambda: divider_f_max(corner),
         "filter": lambda: filter_and_load(corner),
@@ -961,6 +1021,9 @@ def measure(corner, noise=True):
         "preset.mid_v": results["taps"]["mid"],
         "preset.high_v": results["taps"]["high"],
         "preset.release_step_v": results["release"],
+        "pfd.skew_s": results["widths"][0],
+        "pfd.up_width_s": results["widths"][1],
+        "pfd.dn_width_s": results["widths"][2],
     })
     own = {
         "lock_band_n10": points[10][0],
@@ -978,6 +1041,7 @@ def measure(corner, noise=True):
         "pump_code7_ua": up[CODES - 1][levels.index(min(levels, key=lambda level: abs(level - vmid)))] * 1e6,
         "pump_leak_na": leak * 1e9,
         "preset_release_mv": results["release"] * 1e3,
+        "pfd_lead_stretch_ps": pfd_stretch(*results["widths"], 100e-12) * 1e12,
         "pump_trim_code0_ua_per_v": results["trim"][0][1] * 1e6,
         "pump_trim_code7_ua_per_v": results["trim"][CODES - 1][1] * 1e6,
     }

@@ -10,15 +10,20 @@ xup_ff ref_ck ref_ckm rst rstb up_q vdd vss pfd_flop
 xdn_ff fb_ck fb_ckm rst rstb dn_q vdd vss pfd_flop
 
 * reset path, en low holds both flip-flops reset
-* The reset delay is the gate delay of this loop alone (about 220 ps at tt), so the gates are sized for
-* it and no delay line is added. rst drives four NOR inputs and needs the 4 um NAND.
-xboth up_q dn_q both_n vdd vss pfd_nand2 w=3u
-xrst both_n en rst vdd vss pfd_nand2 w=4u
+* The reset delay is the gate delay of this loop alone (about 240 ps at tt), so no delay line is added.
+* xboth is small because it loads q. rst drives four NOR inputs, two of them 2.5 um, hence the 6 um NAND.
+xboth up_q dn_q both_n vdd vss pfd_nand2 w=2u
+xrst both_n en rst vdd vss pfd_nand2 w=6u
 xrstb rst rstb vdd vss pfd_inv wn=1u wp=2u
 
 * complementary outputs to the pump switches
-xup_out up_q up upb vdd vss pfd_outbuf
-xdn_out dn_q dn dnb vdd vss pfd_outbuf
+* A pulse that ends before q and the buffer behind it have settled comes out short, so the lagging
+* output lost up to 40 ps against the leading one and the gain near lock was 1.4. The 3/6 um inverter
+* keeps the buffer's load off q. The buffer then runs on q inverted, so its out and outb ports swap.
+xup_inv up_q up_qn vdd vss pfd_inv wn=3u wp=6u
+xdn_inv dn_q dn_qn vdd vss pfd_inv wn=3u wp=6u
+xup_out up_qn upb up vdd vss pfd_outbuf
+xdn_out dn_qn dnb dn vdd vss pfd_outbuf
 
 * phase window
 * Each sampler takes its own output one window after its own input edge, and pwin is high when both
@@ -67,7 +72,8 @@ cw_ck ck vss 1f
 
 * resettable flip-flop with D tied high, static master and slave
 * Both latches take rb as well as r, so a short self-timed reset pulse always clears them. Minimum
-* length throughout, PMOS as wide as the series NMOS. The output NOR is 1.5 um for a fast reset edge.
+* length throughout, PMOS as wide as the series NMOS. The output NOR is 2.5 um, so q is fully high
+* before a reset that follows soon after its own clock edge.
 .subckt pfd_flop ck ckm r rb q vdd vss
 * master, mb = not(rb and (m or ckm)), m = nor(r, mb)
 xm1n1 mb rb m1a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
@@ -86,7 +92,7 @@ xs1p1 qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 xs1p2 s1b q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
 xs1p3 qb ck s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
 xs1p4 qb m s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs2 r qb q vdd vss pfd_nor2 w=1.5u
+xs2 r qb q vdd vss pfd_nor2 w=2.5u
 .ends pfd_flop
 
 * q to up and upb

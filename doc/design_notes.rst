@@ -11,6 +11,9 @@ The loop bench (benches/loop.py) measures every block at the corner with the mod
 CI near its time limit
    The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) waited behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring bench's stall at fast and 125 C is mended and the ring's temperature points are back in CI. With fbdiv's first edge N cycles after the restart the loops settle sooner, but they still run 1100 ns past the close so that the hold window follows the settling, and the run with the ring's nine conditions took 5691 s (CI run of this revision). The pump's fault stays out of CI for time and is listed.
 
+Where the loop's CPU goes
+   The first 250 ns of the fast loop, run alone with ngspice's accounting (``rusage all``), took 506 s for 14300 accepted and 3815 rejected time points at 4.6 Newton iterations a point, and 91% of it went into loading about 830 PSP devices (6.9 ms an iteration). Dropping the 25 ps step limit changed nothing, because the ring's edges set the step, and Gear integration took 30% longer with more rejected points. The loop's cost is the device count times the ring's edges, so the whole run is kept and the CPU row stays listed.
+
 Ring probe during bias start-up
    The first probes ramped vdd and read the ring within 25 ns, while the bias was still starting (51 ns at tt, 91 ns at slow), so band 3 seemed to tune from 0.60 to 1.39 GHz between the trim taps. The probes now start from the operating point, with the ring kicked by an initial condition on two stage nodes.
 
@@ -49,6 +52,15 @@ Model step against the transistors
 
 Model step at slow after the fbdiv preset
    With fbdiv's first edge N cycles after its restart, the loop closes with fb only 103 to 223 ps early, and most of the step that follows comes from the preset's release step (-9.1 mV at slow) and not from the close offset. The transistors' error then swings to +262 ps at slow and the model's to +302 ps, and the model's tail stays about 40 ps high for 300 ns, so the step differs by 28.3% at slow, 33.3% at fast and 20.00% at tt (loop bench in CI, model against schematic). One effect the model leaves out is the ring speeding up as the static lines start to filter when bypass falls (+0.11% just after the close at slow in the earlier run's waves), which would cut the swing. The model bench does not measure that step yet. Listed.
+
+PFD widths in the model
+   Decomposing that run's step showed that the ring and the seed were right: the ring table with its lag, driven by the transistors' own vctrl, predicts each fb period within 0.07%. The pump side was not. The vz estimated from the transistors' vctrl rose 1.37 times (slow) and 1.34 times (fast) what the pump's table current times the phase errors gives, and the model's own vz only 1.05 times. The extra charge comes from the PFD. Its lagging output's pulse shrinks from about 224 to 195 ps as the skew grows, while the leading one grows by a little more than the skew, so up - dn exceeds the skew by about half the skew near lock and by 37, 49 and 26 ps at tt, slow and fast beyond 250 ps (PFD driving the pump and the filter, schematic). The model bench now measures both widths at eleven skews from -500 to 500 ps, and the model clears each output after its own width. On the same transistor sequences that alone gave 20.4, 2.6 and 19.2% (model against schematic).
+
+Release step read too early
+   The rest was the release step. The bench drove sel, bypass and en through 1 kohm, where the controller drives them through kit buffers, and read vctrl 5 to 10 ns after the release, before R had shared the charge between C1 and C2. Through kit buffers and read 30 to 40 ns after the release, the step is -12.07, -9.67 and -16.12 mV at tt, slow and fast, and the model's step differs by 9.8, 6.4 and 8.4% from the transistor sequences of the CI run at a5af5fa (offline replay, model against schematic).
+
+PFD gain near lock
+   The same widths mean that the first PFD's gain near lock was about 1.44, so the real loop ran about 1.4 times wider than the linear loop said (5.27 to 5.93 MHz and 54.3 degrees at slow once the gain is counted, against 3.74 to 4.21 MHz and 60.0 degrees, bowra-model analyse on the model bench's slow parameters). The reset NAND fires sooner when one input is already high, but that one reset clears both flip-flops, so it cancels in up - dn. The cause was the lagging flip-flop being reset before its q and the output buffer behind it had settled. At 500 ps of skew the lagging q had reached only 1.03 V when rst crossed half the supply, against 1.20 V on the leading side, and its output fell about 30 ps sooner (PFD with pump and filter, tt, schematic). A 3/6 um inverter now keeps the output buffer's load off q, the slave's output NOR is 2.5 um, xboth is 2 um and xrst 6 um. The gain near lock is 1.05 at tt, slow and fast, every skew from 20 to 500 ps either way is within 7% once the 2 ps offset at zero skew is taken out, and the excess beyond 250 ps is 5 to 9 ps. Twelve sizings were tried at tt; the ones that kept the old reset width stayed at a gain of 1.11 or more. The cost is 17 ps more reset width at tt (237 ps) and 23 ps at slow (336 ps, still listed), and the static phase error fell to 3.8, 11.2 and 5.3 ps (pfd_cp bench, schematic). The linear loop now multiplies the pump current by the PFD's gain near lock, taken from the measured widths.
 
 Loop model
 ----------
@@ -172,7 +184,13 @@ Tuning offset followed temperature
    The follower's Vgs moved the mid-tap tuning current by 48% from -40 to 125 C. A quarter-size replica follower at 0.42 vdd is subtracted before the filter (hand runs, tt at -40 and 125 C, schematic). The local Kvco rules were then missed (ring bench in CI, 27 to 33% at the corners against 25%, a regression against the first ring's 7.8 to 9.1%), at first put down to the subtraction. See Tuning bent by the tuning starve devices.
 
 Static current still moves with temperature
-   The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. An operating-point probe reads the static current falling by 28% from -40 to 125 C at ss and by 63% at ff, while the stages at a fixed current run 20% faster hot at ss and 7% at ff, so they need about those falls. The subtraction's remainder is smallest at ff, and the xrk1/xrk2 ratio moves both corners the same way: 36/164 um gave -17, -156 and +146 mV and 44/156 um +60, -114 and +182 mV at tt, slow and fast (ring_drift, schematic). The ratio is unchanged, and the ring with the follower bleed needs +34, -128 and +130 mV. A reference of another form, or stages more purely starved at ss and 1.14 V, is the next step. Listed as a regression.
+   The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. An operating-point probe reads the static current falling by 28% from -40 to 125 C at ss and by 63% at ff, while the stages at a fixed current run 20% faster hot at ss and 7% at ff, so they need about those falls. The subtraction's remainder is smallest at ff, and the xrk1/xrk2 ratio moves both corners the same way: 36/164 um gave -17, -156 and +146 mV and 44/156 um +60, -114 and +182 mV at tt, slow and fast (ring_drift, schematic). The ratio is unchanged, and the ring with the follower bleed needs +34, -128 and +130 mV. A reference of another form, or stages more purely starved at ss and 1.14 V, was the next step.
+
+Static reference biased from the bias cell
+   Runs with the static current forced showed that the stages need 0.86, 0.79 and 0.94 of their -40 C current at 125 C to hold band 3 at tt, ss and ff, while the self-biased reference gave 0.83, 0.90 and 0.74. Every self-biased variant swept (xmz's size, the subtraction, rsil in series) lost more current at ff than at ss. xmz is now biased at about 10 uA from the bias cell's ring reference, whose current rises with temperature, so its Vgs barely moves, and the fall with temperature comes from an rsil part of the resistor (xrsil, about +3100 ppm/K) in series with rppd. ring_drift reads +23.9, -50.2 and +50.7 mV at tt, slow and fast, where the self-biased reference needed +33.6, -128.3 and +130.1 (ring_drift bench, schematic). Three sizes were tried. A 4 um xmz with more rsil drifted least (+16.7, -9.6 and +4.3 mV), but the static current then followed the bias cell's start-up so closely that the ring was 0.36% off 200 ns after pd fell at slow and -40 C (6 um: 0.28%). The 12 um xmz follows the bias cell at 0.26 to 0.43 of its relative change, and the start-up error there is 0.20% (ring bench, schematic). The price is 0.7 dB of 1/f2 noise at tt from the bias cell's devices (-83.8 against -84.5 dBc/Hz, ring noise function at a 1 GHz lock, schematic, estimate). Filtering xmzs's gate or biasing xmtc from the filtered line broke start-up at slow and -40 C (37.7% and 0.43%).
+
+Bypass step at ff and 125 C
+   The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines take every corner and temperature to -0.035 to -0.066% (ring bench, schematic).
 
 Static loop start-up
    A 1.25 uA start-up sink needed about 0.5 us to pull the static loop's pass gate down, and the start-up error at slow and -40 C was 66%. A kick transistor that turns off once the static diode conducts brings it to 0.24% (ring bench in CI, slow at -40 C).
@@ -200,6 +218,7 @@ Follower switched off below W
 
 ring_drift operating point at fast
    The operating point with the .ic on the ring failed at ff and -40 C, first with the split-bias ring and again with a wider follower. 1 Tohm shunts on every node and gmin at 10 pS let it converge. On the split-bias ring the result is the same with and without the gmin change (170.72 mV, ring_drift, fast, schematic).
+   With the static reference biased from the bias cell the same shunts and gmin made every stepping method fail at fast and -40 C, and the default settings converge, so the bench no longer sets them. tt reads the same either way (23.9 mV, ring_drift, schematic).
 
 Quiet ring, third attempt
    With the follower's bias filtered and the tuning devices at 0.13 um, the 1/f2 level is -84.7 dBc/Hz at 1 MHz from 1 GHz at tt and -84.9 at slow, against -93, with flicker corners of 0.60 and 0.52 MHz (ring noise function, schematic, estimate). The N static line's filter resistor now gives 40%, xm2 and xdtn 12% each. A capacitor four times larger on that line (5.4 pF, about 3600 um2 a line) broke start-up at slow and -40 C, where the bypass gates are weak near 0.5 V, and a resistor four times longer let the stage gate leakage shift the line by millivolts. The next step is a larger N-line capacitor with a stronger, matched N bypass gate. The three attempts (first ring -83.4 at slow, split bias -82.1 at tt, this pass) are listed with the jitter row.

@@ -28,7 +28,7 @@ std::complex<double> LinearLoop::impedance(double frequency) const
 std::complex<double> LinearLoop::open_loop_gain(double frequency) const
 {
     std::complex<double> s(0, 2 * pi * frequency);
-    return pump_current * kvco * impedance(frequency) / (divide * s) * std::exp(-s * loop_delay())
+    return detector_gain * pump_current * kvco * impedance(frequency) / (divide * s) * std::exp(-s * loop_delay())
            / (1.0 + s * lag);
 }
 
@@ -84,6 +84,7 @@ LinearLoop linear_loop(const LoopParameters& p, int band, int code, double vctrl
     LinearLoop loop;
     loop.kvco = p.ring_gain(band, vctrl) * band_scale;
     loop.pump_current = (p.pump_up(code, vctrl) + p.pump_dn(code, vctrl)) / 2;
+    loop.detector_gain = p.pfd_gain();
     loop.resistance = p.resistance;
     loop.c1 = p.c1;
     loop.c2 = p.c2;
@@ -141,7 +142,8 @@ NoiseSources noise_sources(const LinearLoop& loop, const LoopParameters& p, doub
     sources.pump = [=](double f) {
         double current_noise = pump_white * (duty + duty * duty * pump_corner / f);
         std::complex<double> g = loop.open_loop_gain(f);
-        return current_noise * std::norm(2 * pi * loop.divide / loop.pump_current * g / (1.0 + g));
+        return current_noise
+               * std::norm(2 * pi * loop.divide / (loop.detector_gain * loop.pump_current) * g / (1.0 + g));
     };
 
     double reference_psd = 2 * std::pow(10.0, reference_floor_dbc / 10);

@@ -11,6 +11,7 @@ namespace bowra {
 struct LinearLoop {
     double kvco = 0;           // Hz/V, local at the lock point
     double pump_current = 0;   // A
+    double detector_gain = 1;  // the PFD's width difference per unit of skew near lock
     double resistance = 0;
     double c1 = 0;
     double c2 = 0;             // total on vctrl

@@ -15,7 +15,7 @@ namespace bowra {
 
 namespace {
 
-enum class EventType { fb_rise, fb_fall, pfd_fb, pfd_reset, extra_try, extra_fall };
+enum class EventType { fb_rise, fb_fall, pfd_fb, pfd_reset, pfd_up_clear, pfd_dn_clear, extra_try, extra_fall };
 
 struct Event {
     double time;
@@ -449,7 +449,7 @@ struct Loop::State {
                 up = true;
                 up_time = time;
                 if (dn)
-                    schedule(time + p.reset_width, EventType::pfd_reset, pfd_generation);
+                    arm_reset();
             }
             update_current();
             if (outdiv_enabled) {
@@ -506,7 +506,7 @@ struct Loop::State {
                 dn = true;
                 dn_time = time;
                 if (up)
-                    schedule(time + p.reset_width, EventType::pfd_reset, pfd_generation);
+                    arm_reset();
                 update_current();
             }
             break;
@@ -514,15 +514,45 @@ struct Loop::State {
             if (event.generation != pfd_generation || !(up && dn))
                 break;
             up = dn = false;
+            finish_cycle();
+            update_current();
+            break;
+        case EventType::pfd_up_clear:
+        case EventType::pfd_dn_clear:
+            if (event.generation != pfd_generation)
+                break;
             {
-                double error = dn_time - up_time;
-                phase_errors.push_back(PhaseErrorSample{up_time, error});
-                pwin = std::abs(error) <= p.pwin_window / 2;
+                bool& output = event.type == EventType::pfd_up_clear ? up : dn;
+                if (!output)
+                    break;
+                output = false;
             }
-            ctrl->pwin = pwin;
+            if (!up && !dn)
+                finish_cycle();
             update_current();
             break;
         }
+    }
+
+    // With both outputs set, the reset clears each after the PFD's own width for this skew, or both
+    // after the reset width when no widths were measured.
+    void arm_reset()
+    {
+        if (!p.has_close_dynamics || p.pfd_skew.empty()) {
+            schedule(time + p.reset_width, EventType::pfd_reset, pfd_generation);
+            return;
+        }
+        double skew = dn_time - up_time;
+        schedule(time + p.pfd_up_clear(skew), EventType::pfd_up_clear, pfd_generation);
+        schedule(time + p.pfd_dn_clear(skew), EventType::pfd_dn_clear, pfd_generation);
+    }
+
+    void finish_cycle()
+    {
+        double error = dn_time - up_time;
+        phase_errors.push_back(PhaseErrorSample{up_time, error});
+        pwin = std::abs(error) <= p.pwin_window / 2;
+        ctrl->pwin = pwin;
     }
 
     // An extra pulse is placed only where fb is low long enough, so that it never merges with a

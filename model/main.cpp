@@ -31,7 +31,8 @@ Jitter figures are estimates from device noise, never measurements.
   step       --n N --band B --code C --fb-period T --offset X --edges K: the phase
              error at K reference edges from the close, one 'edge = index time_s error_s'
              line each, with the ring seeded to fb period T and the seed's offset searched
-             until the first edge carries X
+             until the first edge carries X; --trace FILE writes vctrl, vz, the ring
+             frequency and the pump current from the close every --trace-step (0.1 ns)
   jitter     --force-code C [--n N] [--spectrum FILE]: jitter by source with the code
              forced, and with --spectrum each source's phase noise at the ring
 )";
@@ -218,6 +219,7 @@ int analyse(const Command& command, const LoopParameters& p)
     print("bandwidth_min_mhz", bandwidth_min / 1e6);
     print("bandwidth_max_mhz", bandwidth_max / 1e6);
     print("phase_margin_min_deg", margin_min);
+    print("pfd_gain", p.pfd_gain());
     // A run that never locked counts as the whole timeout.
     print("lock_time_us", lock_failures ? RunSettings{}.timeout * 1e6 : lock_worst * 1e6);
     print("lock_time_worst_n", lock_failures ? failed_n : lock_worst_n);
@@ -266,7 +268,17 @@ struct StepRun {
     std::vector<PhaseErrorSample> errors;
 };
 
-StepRun run_step(const LoopParameters& p, int divide, int band, int code, double fb_period, double offset, int edges)
+// the plant after the close, one line a sample
+struct TraceSample {
+    double time;
+    double vctrl;
+    double vz;
+    double ring_frequency;
+    double pump_current;
+};
+
+StepRun run_step(const LoopParameters& p, int divide, int band, int code, double fb_period, double offset, int edges,
+                 std::vector<TraceSample>* trace = nullptr, double trace_step = 0)
 {
     Loop loop(p, 1);
     loop.set_reset(true);
@@ -287,7 +299,17 @@ StepRun run_step(const LoopParameters& p, int divide, int band, int code, double
     run.close = loop.time();
     loop.clear_logs();
     double span = edges * p.reference_period() * 1.5 + 100e-9;
-    if (!loop.run_until([&](const Loop& l) { return l.phase_errors().size() >= size_t(edges); }, span))
+    auto enough = [&](const Loop& l) { return l.phase_errors().size() >= size_t(edges); };
+    if (trace) {
+        while (!enough(loop) && loop.time() < run.close + span) {
+            trace->push_back(TraceSample{loop.time() - run.close, loop.vctrl(), loop.vz(), loop.ring_frequency(),
+                                         loop.pump_current()});
+            loop.run_for(trace_step);
+        }
+    } else {
+        loop.run_until(enough, span);
+    }
+    if (!enough(loop))
         throw std::runtime_error("fewer than " + std::to_string(edges) + " PFD cycles after the close");
     run.band = loop.band();
     run.code = loop.code();
@@ -329,6 +351,23 @@ int step(const Command& command, const LoopParameters& p)
     }
     if (std::abs(miss) > tolerance)
         throw std::runtime_error("the seeded first offset still misses by " + std::to_string(miss * 1e12) + " ps");
+
+    // the same run again, sampled
+    if (command.has("--trace")) {
+        double trace_step = command.has("--trace-step") ? command.number("--trace-step") : 0.1e-9;
+        if (!(trace_step > 0 && trace_step <= p.reference_period()))
+            throw UsageError("--trace-step must be positive and at most one reference period");
+        std::vector<TraceSample> trace;
+        run_step(p, divide, band, code, fb_period, seed, edges, &trace, trace_step);
+        std::FILE* file = std::fopen(command.options.at("--trace").c_str(), "w");
+        if (!file)
+            throw std::runtime_error(command.options.at("--trace") + ": cannot write");
+        std::fprintf(file, "time vctrl vz ring_frequency pump_current\n");
+        for (const TraceSample& sample : trace)
+            std::fprintf(file, "%.6e %.6e %.6e %.8e %.6e\n", sample.time, sample.vctrl, sample.vz,
+                         sample.ring_frequency, sample.pump_current);
+        std::fclose(file);
+    }
 
     for (int i = 0; i < edges; ++i)
         std::printf("edge = %d %.6e %.6e\n", i, run.errors[size_t(i)].time - run.close, run.errors[size_t(i)].error);

@@ -206,6 +206,31 @@ double LoopParameters::pump_dn(int code, double vout) const
     return interpolate(pump_vout, pump_dn_table.at(code), vout);
 }
 
+// Beyond the measured skews the lagging output's width holds and the leading one's grows with the skew.
+double LoopParameters::pfd_up_clear(double skew) const
+{
+    double at = std::clamp(skew, pfd_skew.front(), pfd_skew.back());
+    return interpolate(pfd_skew, pfd_up_width, at) - std::max(at, 0.0);
+}
+
+double LoopParameters::pfd_dn_clear(double skew) const
+{
+    double at = std::clamp(skew, pfd_skew.front(), pfd_skew.back());
+    return interpolate(pfd_skew, pfd_dn_width, at) - std::max(-at, 0.0);
+}
+
+double LoopParameters::pfd_gain() const
+{
+    if (pfd_skew.empty())
+        return 1.0;
+    auto late = std::upper_bound(pfd_skew.begin(), pfd_skew.end(), 0.0);
+    auto early = std::lower_bound(pfd_skew.begin(), pfd_skew.end(), 0.0) - 1;
+    std::size_t plus = late - pfd_skew.begin(), minus = early - pfd_skew.begin();
+    double difference_late = pfd_up_width[plus] - pfd_dn_width[plus];
+    double difference_early = pfd_up_width[minus] - pfd_dn_width[minus];
+    return (difference_late - difference_early) / (pfd_skew[plus] - pfd_skew[minus]);
+}
+
 LoopParameters read_parameters(const std::string& path, NoiseKeys noise, CloseKeys close)
 {
     Reader reader(path);
@@ -263,6 +288,22 @@ LoopParameters read_parameters(const std::string& path, NoiseKeys noise, CloseKe
                 throw ParameterError(reader.where(reader.line(stem + ".trim_a_per_v_s")) + ": key '" + stem
                                      + ".trim_a_per_v_s' is negative");
             p.pump_trim_lag[code] = reader.positive(stem + ".trim_lag_s");
+        }
+
+        p.pfd_skew = reader.grid("pfd.skew_s");
+        if (!(p.pfd_skew.front() < 0 && p.pfd_skew.back() > 0))
+            throw ParameterError(reader.where(reader.line("pfd.skew_s"))
+                                 + ": key 'pfd.skew_s' must hold skews of both signs");
+        p.pfd_up_width = reader.positive_list("pfd.up_width_s", p.pfd_skew.size());
+        p.pfd_dn_width = reader.positive_list("pfd.dn_width_s", p.pfd_skew.size());
+        for (const char* key : {"pfd.up_width_s", "pfd.dn_width_s"}) {
+            bool up = std::string(key) == "pfd.up_width_s";
+            for (size_t i = 0; i < p.pfd_skew.size(); ++i) {
+                double clear = up ? p.pfd_up_clear(p.pfd_skew[i]) : p.pfd_dn_clear(p.pfd_skew[i]);
+                if (!(clear > 0))
+                    throw ParameterError(reader.where(reader.line(key)) + ": key '" + key
+                                         + "' ends a pulse before the later input edge");
+            }
         }
     }
 

@@ -39,6 +39,12 @@ struct LoopParameters {
 
     // vctrl and vz move together by this when the preset lets go at the close
     double preset_release_step = 0;
+
+    // The PFD's up and dn widths against the skew of fb behind ref. The leading output stays on
+    // longer than the skew says, so the pump's charge grows faster than the skew near lock.
+    std::vector<double> pfd_skew;
+    std::vector<double> pfd_up_width;
+    std::vector<double> pfd_dn_width;
     bool has_close_dynamics = false;
 
     double reset_width = 0;
@@ -66,6 +72,11 @@ struct LoopParameters {
     double ring_gain(int band, double vctrl) const;
     double pump_up(int code, double vout) const;
     double pump_dn(int code, double vout) const;
+    // from the later of the two input edges to the fall of up or dn, for a skew of fb behind ref
+    double pfd_up_clear(double skew) const;
+    double pfd_dn_clear(double skew) const;
+    // slope of up - dn width against skew across the two grid skews nearest zero, 1 without a table
+    double pfd_gain() const;
     double reference_period() const { return 1.0 / reference_frequency; }
 };
 

@@ -306,5 +306,63 @@ class Trim(unittest.TestCase):
             bench.fit_trim(time, out, [2 * 0.575 - value for value in dump], 0.575)
 
 
+class PfdWidths(unittest.TestCase):
+    """up and dn as trapezoids with 10 ps edges, cycle k at 2 ns + k 10 ns, fb skewed by skews[k]."""
+
+    def waves(self, skews, stretch):
+        points = {"up": [(0.0, 0.0)], "dn": [(0.0, 0.0)]}
+        for index, skew in enumerate(skews):
+            ref = 2e-9 + index * 1e-8
+            fb = ref + skew
+            clear = max(ref, fb) + 200e-12
+            rises = {"up": ref, "dn": fb}
+            falls = {"up": clear + (stretch if skew > 0 else 0.0), "dn": clear + (stretch if skew < 0 else 0.0)}
+            for name in ("up", "dn"):
+                points[name] += [(rises[name], 0.0), (rises[name] + 10e-12, 1.2),
+                                 (falls[name], 1.2), (falls[name] + 10e-12, 0.0)]
+        time = [index * 5e-12 for index in range(int((2e-9 + len(skews) * 1e-8) / 5e-12))]
+        return time, {name: [bench.interpolate(at, *zip(*pts)) if pts[0][0] <= at <= pts[-1][0] else 0.0
+                             for at in time] for name, pts in points.items()}
+
+    def test_leading_output_stretched(self):
+        skews = (0.0, 100e-12, -100e-12, 300e-12, -300e-12)
+        time, waves = self.waves(skews, 40e-12)
+        found, up, dn = bench.pulse_widths(time, waves["up"], waves["dn"], 0.6, skews)
+        self.assertEqual(found, sorted(skews))
+        expected_up = {-300e-12: 200e-12, -100e-12: 200e-12, 0.0: 200e-12, 100e-12: 340e-12, 300e-12: 540e-12}
+        expected_dn = {-300e-12: 540e-12, -100e-12: 340e-12, 0.0: 200e-12, 100e-12: 200e-12, 300e-12: 200e-12}
+        for skew, width in zip(found, up):
+            self.assertAlmostEqual(width, expected_up[skew], delta=0.5e-12)
+        for skew, width in zip(found, dn):
+            self.assertAlmostEqual(width, expected_dn[skew], delta=0.5e-12)
+        self.assertAlmostEqual(bench.pfd_stretch(found, up, dn, 100e-12), 40e-12, delta=0.5e-12)
+
+    def test_unequal_stretch_both_orders(self):
+        skews = (100e-12, -100e-12)
+        time, waves = self.waves(skews, 40e-12)
+        found, up, dn = bench.pulse_widths(time, waves["up"], waves["dn"], 0.6, skews)
+        # a 10 ps longer up pulse at +100 ps raises the mean stretch by 5 ps, either side given first
+        up_late = [up[0], up[1] + 10e-12]
+        self.assertAlmostEqual(bench.pfd_stretch(found, up_late, dn, 100e-12), 45e-12, delta=0.5e-12)
+        reversed_found, reversed_up, reversed_dn = found[::-1], up_late[::-1], dn[::-1]
+        self.assertAlmostEqual(bench.pfd_stretch(reversed_found, reversed_up, reversed_dn, 100e-12), 45e-12, delta=0.5e-12)
+
+    def test_swapped_outputs_fail(self):
+        skews = (0.0, 100e-12)
+        time, waves = self.waves(skews, 0.0)
+        with self.assertRaises(BenchError):
+            bench.pulse_widths(time, waves["dn"], waves["up"], 0.6, skews)
+
+    def test_missing_pulse_fails(self):
+        skews = (0.0, 100e-12, -100e-12)
+        time, waves = self.waves(skews, 0.0)
+        flat = [0.0 if at > 21e-9 else value for at, value in zip(time, waves["dn"])]
+        with self.assertRaises(BenchError):
+            bench.pulse_widths(time, waves["up"], flat, 0.6, skews)
+
+    def test_one_sided_stretch_fails(self):
+        with self.assertRaises(BenchError):
+            bench.pfd_stretch([0.0, 100e-12], [200e-12, 300e-12], [200e-12, 200e-12], 100e-12)
+
 if __name__ == "__main__":
     unittest.main()

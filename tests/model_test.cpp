@@ -270,6 +270,55 @@ TEST(Parameters, ReadsCloseKeys)
     EXPECT_DOUBLE_EQ(p.pump_trim_lag[5], 5.34e-9);
     EXPECT_DOUBLE_EQ(p.pump_dump_capacitance[7], 1.874e-12);
     EXPECT_DOUBLE_EQ(p.preset_release_step, -0.0111);
+    ASSERT_EQ(p.pfd_skew.size(), 11u);
+    EXPECT_DOUBLE_EQ(p.pfd_up_width[10], 735.8e-12);
+    EXPECT_DOUBLE_EQ(p.pfd_dn_width[0], 728.1e-12);
+}
+
+// Clear times run from the later input edge: the leading output's width less the skew
+TEST(Parameters, PfdClearTimes)
+{
+    LoopParameters p = typical();
+    EXPECT_NEAR(p.pfd_up_clear(100e-12), 232.9e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_dn_clear(100e-12), 199.5e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_up_clear(-100e-12), 198.6e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_dn_clear(-100e-12), 226.7e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_up_clear(75e-12), (278.1e-12 + 332.9e-12) / 2 - 75e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_up_clear(0), 225.7e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_dn_clear(0), 223.4e-12, 1e-16);
+
+    // beyond the grid the leading side keeps its last stretch and the lagging side its last width
+    EXPECT_NEAR(p.pfd_up_clear(1e-9), 235.8e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_dn_clear(1e-9), 195.7e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_dn_clear(-1e-9), 228.1e-12, 1e-16);
+    EXPECT_NEAR(p.pfd_up_clear(-1e-9), 193.6e-12, 1e-16);
+}
+
+TEST(Parameters, PfdGainNearLock)
+{
+    // (242.9 - 211.6) ps at +20 ps and (211.7 - 238.2) ps at -20 ps
+    EXPECT_NEAR(typical().pfd_gain(), (31.3 + 26.5) / 40, 1e-9);
+    EXPECT_DOUBLE_EQ(read_parameters(cases + "params_no_close.txt").pfd_gain(), 1.0);
+}
+
+TEST(LinearLoop, DetectorGainScalesTheLoop)
+{
+    LoopParameters p = typical();
+    LinearLoop loop = linear_loop(p, 4, 4, 0.55, 10);
+    EXPECT_NEAR(loop.detector_gain, 1.445, 1e-9);
+    LinearLoop plain = loop;
+    plain.detector_gain = 1;
+    EXPECT_NEAR(std::abs(loop.open_loop_gain(4e6)) / std::abs(plain.open_loop_gain(4e6)), 1.445, 1e-9);
+    EXPECT_GT(loop.crossover(), 1.2 * plain.crossover());
+}
+
+TEST(Parameters, RefusesGarbledPfdWidths)
+{
+    expect_refused("params_garbled_pfd.txt", "params_garbled_pfd.txt:98: key 'pfd.dn_width_s', '195.2e-1x2' is not a number");
+    expect_refused("params_part_pfd.txt", "missing key 'pfd.up_width_s'");
+    expect_refused("params_pfd_one_sign.txt", "params_pfd_one_sign.txt:96: key 'pfd.skew_s' must hold skews of both signs");
+    expect_refused("params_pfd_short_pulse.txt",
+                   "params_pfd_short_pulse.txt:97: key 'pfd.up_width_s' ends a pulse before the later input edge");
 }
 
 TEST(Parameters, CloseKeysAsAGroup)
@@ -445,6 +494,74 @@ TEST(EventModel, StepFollowsLinearLoop)
     for (const auto& sample : run.errors)
         least = std::min(least, sample.error);
     EXPECT_LT(least, -1e-12);
+}
+
+namespace {
+
+// PFD widths with no stretch: both outputs clear one reset width after the later edge
+void plain_widths(LoopParameters& p)
+{
+    for (size_t i = 0; i < p.pfd_skew.size(); ++i) {
+        p.pfd_up_width[i] = p.reset_width + std::max(p.pfd_skew[i], 0.0);
+        p.pfd_dn_width[i] = p.reset_width + std::max(-p.pfd_skew[i], 0.0);
+    }
+}
+
+double filter_charge(const LoopParameters& p, const Loop& loop) { return p.c1 * loop.vz() + p.c2 * loop.vctrl(); }
+
+double charge_after_first_cycle(const LoopParameters& p, double offset)
+{
+    Loop loop(p, 1);
+    loop.set_reset(true);
+    loop.run_for(2e-9);
+    loop.set_reset(false);
+    loop.run_for(30e-9);
+    loop.write(Register::band, 7);
+    loop.write(Register::code, 5);
+    loop.write(Register::ctrl, ctrl_bits::enable | ctrl_bits::force_band | ctrl_bits::force_code);
+    loop.seed_close(10e-9, offset);
+    EXPECT_TRUE(loop.run_until([](const Loop& l) { return l.outputs().pfd_en; }, 5e-6));
+    double before = filter_charge(p, loop);
+    EXPECT_TRUE(loop.run_until([](const Loop& l) { return !l.phase_errors().empty(); }, 20e-9));
+    return filter_charge(p, loop) - before;
+}
+
+}  // namespace
+
+TEST(EventModel, PlainPfdWidthsMatchTheResetWidth)
+{
+    LoopParameters table = typical();
+    plain_widths(table);
+    LoopParameters plain = table;
+    plain.pfd_skew.clear();
+    StepRun a = event_step(table, 300e-12, 20);
+    StepRun b = event_step(plain, 300e-12, 20);
+    ASSERT_EQ(a.errors.size(), b.errors.size());
+    for (size_t i = 0; i < a.errors.size(); ++i)
+        EXPECT_NEAR(a.errors[i].error, b.errors[i].error, 1e-15) << i;
+}
+
+// A leading output stretched by 40 ps carries the leading pump's current for 40 ps longer, up when
+// fb is late and dn when it is early. Without the release step the trim starts at rest, so it adds
+// nothing to the up current of the first pulse.
+TEST(EventModel, PfdStretchAddsLeadingCharge)
+{
+    const double stretch = 40e-12;
+    for (double offset : {300e-12, -300e-12}) {
+        LoopParameters p = typical();
+        p.preset_release_step = 0;
+        plain_widths(p);
+        double plain = charge_after_first_cycle(p, offset);
+        for (size_t i = 0; i < p.pfd_skew.size(); ++i) {
+            if (p.pfd_skew[i] > 0)
+                p.pfd_up_width[i] += stretch;
+            if (p.pfd_skew[i] < 0)
+                p.pfd_dn_width[i] += stretch;
+        }
+        double stretched = charge_after_first_cycle(p, offset);
+        double expected = offset > 0 ? p.pump_up(5, p.preset_mid) * stretch : -p.pump_dn(5, p.preset_mid) * stretch;
+        EXPECT_NEAR(stretched - plain, expected, 0.01 * std::abs(expected)) << offset;
+    }
 }
 
 namespace {
