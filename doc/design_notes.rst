@@ -187,10 +187,13 @@ Static current still moves with temperature
    The static current is set by a Vgs less 0.2 vdd across rppd, which brought the process spread from 1.77 to about 1.2, but band 3 at the mid tap still moves by +11% at slow and -28% at fast from -40 to 125 C, so the ring_drift row reads -138 and +213 mV against 100 mV (ring_drift bench in CI, schematic), where the first ring needed at most 33 mV. An operating-point probe reads the static current falling by 28% from -40 to 125 C at ss and by 63% at ff, while the stages at a fixed current run 20% faster hot at ss and 7% at ff, so they need about those falls. The subtraction's remainder is smallest at ff, and the xrk1/xrk2 ratio moves both corners the same way: 36/164 um gave -17, -156 and +146 mV and 44/156 um +60, -114 and +182 mV at tt, slow and fast (ring_drift, schematic). The ratio is unchanged, and the ring with the follower bleed needs +34, -128 and +130 mV. A reference of another form, or stages more purely starved at ss and 1.14 V, was the next step.
 
 Static reference biased from the bias cell
-   Runs with the static current forced showed that the stages need 0.86, 0.79 and 0.94 of their -40 C current at 125 C to hold band 3 at tt, ss and ff, while the self-biased reference gave 0.83, 0.90 and 0.74. Every self-biased variant swept (xmz's size, the subtraction, rsil in series) lost more current at ff than at ss. xmz is now biased at about 10 uA from the bias cell's ring reference, whose current rises with temperature, so its Vgs barely moves, and the fall with temperature comes from an rsil part of the resistor (xrsil, about +3100 ppm/K) in series with rppd. ring_drift reads +23.9, -50.2 and +50.7 mV at tt, slow and fast, where the self-biased reference needed +33.6, -128.3 and +130.1 (ring_drift bench, schematic). Three sizes were tried. A 4 um xmz with more rsil drifted least (+16.7, -9.6 and +4.3 mV), but the static current then followed the bias cell's start-up so closely that the ring was 0.36% off 200 ns after pd fell at slow and -40 C (6 um: 0.28%). The 12 um xmz follows the bias cell at 0.26 to 0.43 of its relative change, and the start-up error there is 0.20% (ring bench, schematic). The price is 0.7 dB of 1/f2 noise at tt from the bias cell's devices (-83.8 against -84.5 dBc/Hz, ring noise function at a 1 GHz lock, schematic, estimate). Filtering xmzs's gate or biasing xmtc from the filtered line broke start-up at slow and -40 C (37.7% and 0.43%).
+   Runs with the static current forced showed that the stages need 0.86, 0.79 and 0.94 of their -40 C current at 125 C to hold band 3 at tt, ss and ff, while the self-biased reference gave 0.83, 0.90 and 0.74. Every self-biased variant swept (xmz's size, the subtraction, rsil in series) lost more current at ff than at ss. The candidate biases xmz at about 10 uA from the bias cell's ring reference, whose current rises with temperature, so its Vgs barely moves, and the fall with temperature comes from an rsil part of the resistor (xrsil, about +3100 ppm/K) in series with rppd. With it ring_drift reads +23.9, -50.2 and +50.7 mV at tt, slow and fast, where the self-biased reference needed +33.6, -128.3 and +130.1 (ring_drift bench, schematic). Three sizes were tried. A 4 um xmz with more rsil drifted least (+16.7, -9.6 and +4.3 mV), but the static current then followed the bias cell's start-up so closely that the ring was 0.36% off 200 ns after pd fell at slow and -40 C (6 um: 0.28%). The 12 um xmz follows the bias cell at 0.26 to 0.43 of its relative change, and the start-up error there is 0.20% (ring bench, schematic). The price is 0.7 dB of 1/f2 noise at tt from the bias cell's devices (-83.8 against -84.5 dBc/Hz, ring noise function at a 1 GHz lock, schematic, estimate). Filtering xmzs's gate or biasing xmtc from the filtered line broke start-up at slow and -40 C (37.7% and 0.43%).
+
+Operating point of the step decks at fast
+   The ring with that reference and the buffered PFD passed every block measurement at tt and slow in CI (commit fa5fccc), but at fast and -40 C the model and loop benches' lag and delay decks (step_n10: ring, fbdiv, outdiv and the PFD held reset, vdd applied at once) found no operating point. gmin and source stepping failed, and ngspice's transient operating point crawled for over 40 minutes until the model bench's time-out. The same deck converged in seconds with the old ring and the new PFD, and with the new ring and the old PFD, and raising the iteration limits or lowering gmin did not help (hand runs, fast, schematic). The operating point of these decks is fragile anyway (step_n6 and several fbdiv decks at slow needed the transient operating point before), so the repair is for them to start from a supply ramp as the loop deck does. Until then the tree keeps the self-biased reference, and the drift and bypass-step repair waits (listed).
 
 Bypass step at ff and 125 C
-   The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines take every corner and temperature to -0.035 to -0.066% (ring bench, schematic).
+   The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines took every corner and temperature to -0.035 to -0.066% in the candidate ring of the entry above (ring bench, schematic). They are held back with it.
 
 Static loop start-up
    A 1.25 uA start-up sink needed about 0.5 us to pull the static loop's pass gate down, and the start-up error at slow and -40 C was 66%. A kick transistor that turns off once the static diode conducts brings it to 0.24% (ring bench in CI, slow at -40 C).
@@ -218,7 +221,7 @@ Follower switched off below W
 
 ring_drift operating point at fast
    The operating point with the .ic on the ring failed at ff and -40 C, first with the split-bias ring and again with a wider follower. 1 Tohm shunts on every node and gmin at 10 pS let it converge. On the split-bias ring the result is the same with and without the gmin change (170.72 mV, ring_drift, fast, schematic).
-   With the static reference biased from the bias cell the same shunts and gmin made every stepping method fail at fast and -40 C, and the default settings converge, so the bench no longer sets them. tt reads the same either way (23.9 mV, ring_drift, schematic).
+   With the static reference biased from the bias cell the same shunts and gmin made every stepping method fail at fast and -40 C, and the default settings converge. tt reads the same either way (23.9 mV, ring_drift, schematic).
 
 Quiet ring, third attempt
    With the follower's bias filtered and the tuning devices at 0.13 um, the 1/f2 level is -84.7 dBc/Hz at 1 MHz from 1 GHz at tt and -84.9 at slow, against -93, with flicker corners of 0.60 and 0.52 MHz (ring noise function, schematic, estimate). The N static line's filter resistor now gives 40%, xm2 and xdtn 12% each. A capacitor four times larger on that line (5.4 pF, about 3600 um2 a line) broke start-up at slow and -40 C, where the bypass gates are weak near 0.5 V, and a resistor four times longer let the stage gate leakage shift the line by millivolts. The next step is a larger N-line capacitor with a stronger, matched N bypass gate. The three attempts (first ring -83.4 at slow, split bias -82.1 at tt, this pass) are listed with the jitter row.
