@@ -39,6 +39,10 @@ MIN_RAMP_PERIODS = 12
 
 # control lag: a vctrl step up and back down at the lock point
 LAG_STEP = 0.05
+# The lag decks ramp the supply from zero, so their operating point is trivial, and step once the
+# bias and the ring have settled with bypass high.
+STEP_RAMP = 50e-9
+STEP_START = 300e-9
 LAG_BEFORE = 32e-9
 LAG_HOLD = 20e-9
 LAG_SETTLED = 12e-9
@@ -158,10 +162,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
 
-def ring_deck(corner, title, band, vctrl_points, tstop, tmax, saves, ratio=10, body="ring.sp"):
+def ring_deck(corner, title, band, vctrl_points, tstop, tmax, saves, ratio=10, body="ring.sp", start=0.0):
     params = dict(zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
     params.update(zip(("n3", "n2", "n1", "n0"), bits(ratio, 4)))
-    params["t_bypass"] = BYPASS_TIME
+    params["t_bypass"] = start + BYPASS_TIME
+    params["t_ramp"] = STEP_RAMP
     lines = [f".param {name}={value}" for name, value in params.items()]
     lines.append(f"vctl ctl 0 {pwl(vctrl_points)}")
     control = [
@@ -280,14 +285,15 @@ def ring_step_run(corner, band, ratio, vlock, tag=""):
     f_guess = ratio * F_REF
     up = vlock + LAG_STEP / 2
     down = vlock - LAG_STEP / 2
-    first_step, second_step = LAG_BEFORE, LAG_BEFORE + LAG_HOLD
+    first_step, second_step = STEP_START + LAG_BEFORE, STEP_START + LAG_BEFORE + LAG_HOLD
     tstop = second_step + LAG_HOLD
     points = [(0.0, down), (first_step, down), (first_step + 0.1e-9, up), (second_step, up),
               (second_step + 0.1e-9, down), (tstop, down)]
     name = f"{tag}step_n{ratio}"
     saves = ["v(ring_out)", "v(vctrl)", "v(fb)"]
     tmax = 1 / (f_guess * STEPS_PER_CYCLE)
-    ngspice(corner.folder, name, ring_deck(corner, name, band, points, tstop, tmax, saves, ratio, "ring_loaded.sp"))
+    ngspice(corner.folder, name, ring_deck(corner, name, band, points, tstop, tmax, saves, ratio, "ring_loaded.sp",
+                                           start=STEP_START))
     data = read_wrdata(corner.folder / f"{name}.txt", saves)
     middle = corner.vdd / 2
     edges = crossings(data["time"], data["v(ring_out)"], middle)
@@ -296,11 +302,12 @@ def ring_step_run(corner, band, ratio, vlock, tag=""):
     if len(step_up) != 1 or len(step_down) != 1:
         raise BenchError(f"{name}: vctrl crossed its lock level {len(step_up)} and {len(step_down)} times")
     lags = [
-        lag_fit(edges, step_up[0], (LAG_SETTLE, step_up[0] - 0.3e-9), (step_up[0] + LAG_SETTLED, second_step - 0.3e-9)),
+        lag_fit(edges, step_up[0], (STEP_START + LAG_SETTLE, step_up[0] - 0.3e-9),
+                (step_up[0] + LAG_SETTLED, second_step - 0.3e-9)),
         lag_fit(edges, step_down[0], (step_up[0] + LAG_SETTLED, second_step - 0.3e-9),
                 (step_down[0] + LAG_SETTLED, tstop - 0.3e-9)),
     ]
-    fb_edges = [edge for edge in crossings(data["time"], data["v(fb)"], middle) if edge > LAG_SETTLE]
+    fb_edges = [edge for edge in crossings(data["time"], data["v(fb)"], middle) if edge > STEP_START + LAG_SETTLE]
     delay = divider_delay(edges, fb_edges)
     return lags, delay
 

@@ -190,7 +190,7 @@ Static reference biased from the bias cell
    Runs with the static current forced showed that the stages need 0.86, 0.79 and 0.94 of their -40 C current at 125 C to hold band 3 at tt, ss and ff, while the self-biased reference gave 0.83, 0.90 and 0.74. Every self-biased variant swept (xmz's size, the subtraction, rsil in series) lost more current at ff than at ss. The candidate biases xmz at about 10 uA from the bias cell's ring reference, whose current rises with temperature, so its Vgs barely moves, and the fall with temperature comes from an rsil part of the resistor (xrsil, about +3100 ppm/K) in series with rppd. With it ring_drift reads +23.9, -50.2 and +50.7 mV at tt, slow and fast, where the self-biased reference needed +33.6, -128.3 and +130.1 (ring_drift bench, schematic). Three sizes were tried. A 4 um xmz with more rsil drifted least (+16.7, -9.6 and +4.3 mV), but the static current then followed the bias cell's start-up so closely that the ring was 0.36% off 200 ns after pd fell at slow and -40 C (6 um: 0.28%). The 12 um xmz follows the bias cell at 0.26 to 0.43 of its relative change, and the start-up error there is 0.20% (ring bench, schematic). The price is 0.7 dB of 1/f2 noise at tt from the bias cell's devices (-83.8 against -84.5 dBc/Hz, ring noise function at a 1 GHz lock, schematic, estimate). Filtering xmzs's gate or biasing xmtc from the filtered line broke start-up at slow and -40 C (37.7% and 0.43%).
 
 Operating point of the step decks at fast
-   The ring with that reference and the buffered PFD passed every block measurement at tt and slow in CI (commit fa5fccc), but at fast and -40 C the model and loop benches' lag and delay decks (step_n10: ring, fbdiv, outdiv and the PFD held reset, vdd applied at once) found no operating point. gmin and source stepping failed, and ngspice's transient operating point crawled for over 40 minutes until the model bench's time-out. The same deck converged in seconds with the old ring and the new PFD, and with the new ring and the old PFD, and raising the iteration limits or lowering gmin did not help (hand runs, fast, schematic). The operating point of these decks is fragile anyway (step_n6 and several fbdiv decks at slow needed the transient operating point before), so the repair is for them to start from a supply ramp as the loop deck does. Until then the tree keeps the self-biased reference, and the drift and bypass-step repair waits (listed).
+   The ring with that reference and the buffered PFD passed every block measurement at tt and slow in CI (commit fa5fccc), but at fast and -40 C the model and loop benches' lag and delay decks (step_n10: ring, fbdiv, outdiv and the PFD held reset, vdd applied at once) found no operating point. gmin and source stepping failed, and ngspice's transient operating point crawled for over 40 minutes until the model bench's time-out. The same deck converged in seconds with the old ring and the new PFD, and with the new ring and the old PFD, and raising the iteration limits or lowering gmin did not help (hand runs, fast, schematic). The operating point of these decks is fragile anyway (step_n6 and several fbdiv decks at slow needed the transient operating point before), so the repair is for them to start from a supply ramp as the loop deck does. With the self-biased reference back and the buffered PFD, step_n6 at fast crawled in the same way in the next CI run (commit 4de69e9). The lag decks now ramp vdd from zero in 50 ns, so their operating point is all zero, and step vctrl 300 ns later, once the bias and the ring have settled with bypass high. At tt and fast, N = 6 and 10, all four converge at once, and they read a lag of 1.084 ns and a divider delay of 315.5 ps at tt where the decks with vdd applied at once read 1.078 ns and 315.8 ps (hand runs of the bench's step function, schematic). The ring with the drift repair has not been run in the closed loop yet, so it stays out until it has (listed).
 
 Bypass step at ff and 125 C
    The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines took every corner and temperature to -0.035 to -0.066% in the candidate ring of the entry above (ring bench, schematic). They are held back with it.

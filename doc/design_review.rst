@@ -120,7 +120,7 @@ Findings of the review of the first transistor loop
      - The pfd_cp bench read pump currents from 1 ns pulses into the filter, and static phase error at code 3 alone.
      - Hides pump mismatch
      - Output held by a bench source, currents read once settled, static phase error at codes 0, 3 and 7.
-     - pfd_cp rows pump_match and static_phase_error: 0.15, 0.86 and 0.16% and 12.4, 16.6 and 12.3 ps at tt, slow and fast (schematic). The new reading found the pump's op-amp at its rail at fast, code 0, 0.30 V, which is mended.
+     - pfd_cp rows pump_match and static_phase_error: 0.15, 0.86 and 0.16% and 3.8, 11.2 and 5.3 ps at tt, slow and fast (schematic, with the PFD's buffered output stage). The new reading found the pump's op-amp at its rail at fast, code 0, 0.30 V, which is mended.
    * - R14
      - The dead zone was a 0 or 30 ps flag.
      - Hides a dead zone
@@ -130,7 +130,7 @@ Findings of the review of the first transistor loop
      - The PFD's reset was the gate delay of its own loop, 313 ps at slow.
      - Lengthens the blind zone at slow
      - An rppd and cap_cmim RC in the reset path.
-     - Not fixed. The gates of the present flip-flop alone take over 250 ps at slow, and an RC only adds to them (three attempts in design_notes.rst). pfd_cp rows pfd_reset_low and pfd_reset_high: 217 to 219, 309 to 313 and 159 to 160 ps at tt, slow and fast (schematic). Listed.
+     - Not fixed. The gates of the present flip-flop alone take over 250 ps at slow, and an RC only adds to them (three attempts in design_notes.rst). The output stage that brought the PFD's gain near lock to 1.05 added about 20 ps. pfd_cp rows pfd_reset_low and pfd_reset_high: 235 to 237, 332 to 336 and 171 to 173 ps at tt, slow and fast (schematic). Listed.
    * - R16
      - fbdiv's rst was not retimed, so a trim window could lose a count.
      - Erodes the bandwidth rows

@@ -1,6 +1,9 @@
 * ring with its bias cell, driving fbdiv, outdiv and the PFD's fb input as in bowra_top
 
-vvdd vdd 0 {vdd}
+* The supply ramps from zero. With vdd applied at once the operating point of the ring, the
+* dividers and the PFD held reset was found only by ngspice's transient operating point, which
+* at fast could run for most of an hour.
+vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 xbias vdd 0 0 iref_pump iref_amp iref_ring bias
 xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -46,4 +49,3 @@ cw_ring_out ring_out 0 12f
 cw_fb fb 0 10f
 
 * The ring starts from an unbalanced state.
-.ic v(xring.n1)=0 v(xring.n2)={vdd}
