@@ -25,9 +25,9 @@ Reference
 Results
 -------
 
-The figures below come from the model bench in the CI run of this revision (``make test``), on the schematic at each corner, and from ``bowra-model jitter`` run by hand on the parameter files that run wrote. Every one is an estimate from device noise.
+The figures below come from the model bench on the schematic, at tt and slow in the CI run of commit 4de69e9 (``make test``) and at fast from ``signoff sim signoff/bowra.toml model --corner fast`` on commit 66fec91, because the fast model bench of that CI run stalled in its lag deck. The code-forced figures come from ``bowra-model jitter`` run by hand on the CI run's parameter files. Every one is an estimate from device noise.
 
-.. list-table:: Jitter by source at the controller's own choice, 10 kHz to 50 MHz (model bench, CI run)
+.. list-table:: Jitter by source at the controller's own choice, 10 kHz to 50 MHz (model bench)
    :header-rows: 1
    :widths: 30 14 14 14
 
@@ -36,25 +36,25 @@ The figures below come from the model bench in the CI run of this revision (``ma
      - slow
      - fast
    * - Total, worst N
+     - 11.3
      - 11.6
-     - 11.9
-     - 12.3
+     - 12.0
    * - Ring
+     - 11.1
      - 11.4
-     - 11.7
-     - 12.1
+     - 11.9
    * - Filter R
-     - 1.41
      - 1.39
-     - 1.36
+     - 1.37
+     - 1.34
    * - PFD and pump
-     - 1.22
-     - 1.32
-     - 0.93
+     - 1.25
+     - 1.34
+     - 0.94
    * - Reference
-     - 0.66
-     - 0.67
-     - 0.73
+     - 0.68
+     - 0.69
+     - 0.76
    * - Ring 1/f2 level at 1 MHz from 1 GHz (dBc/Hz)
      - -84.5
      - -84.2
@@ -79,36 +79,36 @@ With the pump code forced (finding R6), the loop runs at N = 10 in the band that
      - Ring (ps)
      - R, pump (ps)
    * - tt, code 0
-     - 2.33
-     - 60.0
-     - 14.8
-     - 14.7
-     - 1.61, 1.56
+     - 2.44
+     - 60.3
+     - 14.5
+     - 14.3
+     - 1.57, 1.59
    * - tt, code 7
-     - 6.03
-     - 55.5
-     - 9.46
-     - 9.32
-     - 1.06, 0.84
+     - 6.32
+     - 54.6
+     - 9.31
+     - 9.17
+     - 1.04, 0.86
    * - slow, code 0
-     - 1.86
-     - 60.8
-     - 17.4
-     - 17.2
-     - 1.85, 2.07
+     - 1.95
+     - 61.2
+     - 17.0
+     - 16.8
+     - 1.81, 2.11
    * - slow, code 7
-     - 4.81
-     - 58.2
-     - 10.8
-     - 10.7
-     - 1.20, 1.10
+     - 5.03
+     - 57.5
+     - 10.6
+     - 10.5
+     - 1.18, 1.12
 
-A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, with the code the controller picks there (4), is plotted in doc/plots/phase_noise_tt.png (model, on the CI run's parameter file).
+A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, with the band and code the controller picks there (4 and 4, 10.97 ps), is plotted in doc/plots/phase_noise_tt.png (model, on the CI run's parameter file).
 
 Pump noise
 ----------
 
-The pump's white noise at code 7 is 6.4 pA/rtHz at tt (3.7 at code 0), and it reaches the filter for the 221 ps reset width of every 10 ns (model bench, tt, schematic). Its fitted flicker corner is high, because the output noise keeps falling above 10 MHz where the mirrors' gate capacitors filter it, so the fit reads part of that slope as flicker. The model counts the flicker part with the duty squared, so it weighs little.
+The pump's white noise at code 7 is 6.4 pA/rtHz at tt (3.7 at code 0), and it reaches the filter for the 236 ps reset width of every 10 ns (pfd_cp and model benches, tt, schematic). Its fitted flicker corner is high, because the output noise keeps falling above 10 MHz where the mirrors' gate capacitors filter it, so the fit reads part of that slope as flicker. The model counts the flicker part with the duty squared, so it weighs little.
 
 What is not estimated
 ---------------------
