@@ -173,7 +173,7 @@ Findings of the review of revision 2
      - Closed from mid, the model's ring table error at mid swamped the step comparison.
      - Blocks model_agreement on table accuracy
      - The model starts from the transistors' own open-loop fb period and first offset, and carries the preset's release step and the pump's trim loop.
-     - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it. Comparing the two showed that the PFD's widths, not the ring table, set the rest of the difference: the lagging output's pulse was cut short, so the first PFD's gain near lock was 1.44. With the PFD's output stage buffered (gain 1.05), the widths in the model and the release step driven through kit buffers, the step differs by 10.9% at slow (loop bench in the CI run of 4de69e9, model and schematic), where it was 28.3%. The fast loop has not run with the buffered PFD yet.
+     - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it. Comparing the two showed that the PFD's widths, not the ring table, set the rest of the difference: the lagging output's pulse was cut short, so the first PFD's gain near lock was 1.44. With the PFD's output stage buffered (gain 1.05), the widths in the model and the release step driven through kit buffers, the step differs by 16.4% at tt and 10.9% at slow (loop bench in the CI run of 4de69e9, model and schematic), where it was 20.0 and 28.3%. The fast loop has not run with the buffered PFD yet.
    * - R22
      - Nothing bounded band 15 at mid, so at fast the loop pulled in three band steps.
      - Erodes lock time

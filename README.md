@@ -22,25 +22,25 @@ Every figure below is from the schematic (no block is drawn yet). Unless another
 | 1. Least overlap of adjacent bands | at least 3% | 28.2 | 24.6 | 49.5 | ring, schematic | met |
 | 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 3.8 | 11.2 | 5.3 | pfd_cp, schematic | met, stretch met |
 | 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 20.1 | | | pfd_cp, schematic | met, stretch met |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | TTSPUR | -53.2 | not run | loop, schematic | met at slow, stretch met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -56.5 | -53.2 | not run | loop, schematic | met at tt and slow, stretch met |
 | 4. Duty into 200 fF | 48 to 52% | 50.07 to 50.13 | 49.89 to 50.02 | 50.12 to 50.42 | outdiv, schematic | met |
 | 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.37 to 50.84 | | | outdiv, schematic | met |
 | 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.3 | 11.6 | 12.0 | model, estimate | missed (ring 11.1 ps of it) |
 | 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 3.93 to 4.48 | 3.91 to 4.41 | 4.43 to 4.91 | model | met |
 | 6. Phase margin | at least 50 degrees | 59.6 | 59.5 | 58.5 | model | met |
 | 7. Lock time from reset release, worst N | at most 5 us | 4.04 | 4.19 | 3.88 | model | met |
-| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | TTPOWER | 4.99 | not run | loop, schematic | TTPOWERSTATUS |
-| Loop settles within 20 ps from the close | at most 2000 ns | TTSETTLE | 640 | not run | loop, schematic | met at slow |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | TTHOLD | 8.6 | not run | loop, schematic | met at slow |
-| Model against the transistors on the step from the close | at most 20% | TTSTEP | 10.9 | not run | loop, model and schematic | met at slow |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.89 | 4.99 | not run | loop, schematic | met |
+| Loop settles within 20 ps from the close | at most 2000 ns | 470 | 640 | not run | loop, schematic | met at tt and slow |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 2.3 | 8.6 | not run | loop, schematic | met at tt and slow |
+| Model against the transistors on the step from the close | at most 20% | 16.4 | 10.9 | not run | loop, model and schematic | met at tt and slow |
 | Divider headroom | at least 1.1 | 1.89 | 1.61 | 2.01 | model (from the fbdiv and ring measurements) | met |
 | Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
 | Routing and slack of the controller's flow | | | | | flow | not built |
 
-At slow the controller chose band 2 and code 6 on the model, the loop closed 296 ns after reset release with fb 175 ps early, settled at vctrl = 0.549 V with a static offset of -14.5 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose, and clk_out's first pulse after out_en was 100.1% of a half period. TTPARA The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one from the earlier run in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png`. With the old PFD the CI run at a5af5fa settled in 340, 590 and 310 ns and held 1.8, 4.3 and 1.7 ps at tt, slow and fast, and the model's step missed by 20.0, 28.3 and 33.3%.
+At slow the controller chose band 2 and code 6 on the model, the loop closed 296 ns after reset release with fb 175 ps early, settled at vctrl = 0.549 V with a static offset of -14.5 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose, and clk_out's first pulse after out_en was 100.1% of a half period. At tt it chose band 4 and code 4, the loop closed with fb 226 ps early and settled at 0.564 V with a static offset of -9.5 ps, lock rose 936 ns after reset release, lock_lost never rose, and the first pulse was 100.4% of a half period. The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png`. With the old PFD the CI run at a5af5fa settled in 340, 590 and 310 ns and held 1.8, 4.3 and 1.7 ps at tt, slow and fast, and the model's step missed by 20.0, 28.3 and 33.3%.
 
-The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, and the loop's lock flag, lock_lost and first pulse. The ring rows are judged at each corner and at -40 and 125 C within it. Met there: the ring's Kvco/f (0.67 to 1.42 per volt), band 0 and band 15 at the mid tap, the neighbour reach, the start-up with bypass high and the flicker corner (0.74, 0.69 and 0.87 MHz at tt, slow and fast, model bench, estimate). Missed, and listed with their figures: the ring's 1/f2 phase noise (-84.5, -84.2 and -83.3 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (68% against 25%, met at the other conditions), the 10% rule between the trim taps (8.7 to 57.9%), its control lag at slow and -40 C (1.66 ns), its bypass step at fast and 125 C (-0.113%), its drift over temperature (+34, -128 and +130 mV against 100), the PFD's reset width at slow (332 to 336 ps against 250) and the loop bench's CPU time. The trim-tap rule and the drift were met by the first ring and are lost by the quiet-bias redesign, which bought the flicker corner, band 0's reach at slow and 2.5 dB of the 1/f2 level. A static reference biased from the bias cell with an rsil part brings the drift to +24, -50 and +51 mV and, with half-size dummies on the bypass gates, the bypass step inside 0.1% at every condition (ring_drift and ring benches, schematic), for 0.7 dB more 1/f2 noise at tt. It has not run in the closed loop yet, so it is not in the tree.
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, and the loop's lock flag, lock_lost and first pulse (at fast only with the first PFD, in the CI run at a5af5fa). The ring rows are judged at each corner and at -40 and 125 C within it. Met there: the ring's Kvco/f (0.67 to 1.42 per volt), band 0 and band 15 at the mid tap, the neighbour reach, the start-up with bypass high and the flicker corner (0.74, 0.69 and 0.87 MHz at tt, slow and fast, model bench, estimate). Missed, and listed with their figures: the ring's 1/f2 phase noise (-84.5, -84.2 and -83.3 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (68% against 25%, met at the other conditions), the 10% rule between the trim taps (8.7 to 57.9%), its control lag at slow and -40 C (1.66 ns), its bypass step at fast and 125 C (-0.113%), its drift over temperature (+34, -128 and +130 mV against 100), the PFD's reset width at slow (332 to 336 ps against 250) and the loop bench's CPU time. The trim-tap rule and the drift were met by the first ring and are lost by the quiet-bias redesign, which bought the flicker corner, band 0's reach at slow and 2.5 dB of the 1/f2 level. A static reference biased from the bias cell with an rsil part brings the drift to +24, -50 and +51 mV and, with half-size dummies on the bypass gates, the bypass step inside 0.1% at every condition (ring_drift and ring benches, schematic), for 0.7 dB more 1/f2 noise at tt. It has not run in the closed loop yet, so it is not in the tree.
 
 The model's step exposed the PFD's gain. Its lagging output was reset before its own q and output buffer had settled, so up and dn differed by about 1.44 times the skew near lock, and the loop ran about 1.4 times wider than designed. A buffer between q and the output stage brings the gain near lock to 1.05 at tt, slow and fast (model bench, pfd_gain), at the cost of about 20 ps of reset width. The model bench now measures both output widths at eleven skews, the model clears each output after its own width, and the linear loop counts the PFD's gain.
 
