@@ -410,9 +410,9 @@ struct StepRun {
     double close = 0;
 };
 
-StepRun event_step(const LoopParameters& p, double offset, int edges)
+// band 7 and code 5 forced, run until the controller closes the loop with the seeded offset
+void close_forced(Loop& loop, double offset)
 {
-    Loop loop(p, 1);
     loop.set_reset(true);
     loop.run_for(2e-9);
     loop.set_reset(false);
@@ -422,6 +422,12 @@ StepRun event_step(const LoopParameters& p, double offset, int edges)
     loop.write(Register::ctrl, ctrl_bits::enable | ctrl_bits::force_band | ctrl_bits::force_code);
     loop.seed_close(10e-9, offset);
     EXPECT_TRUE(loop.run_until([](const Loop& l) { return l.outputs().pfd_en; }, 5e-6));
+}
+
+StepRun event_step(const LoopParameters& p, double offset, int edges)
+{
+    Loop loop(p, 1);
+    close_forced(loop, offset);
     StepRun run;
     run.close = loop.time();
     loop.clear_logs();
@@ -512,15 +518,7 @@ double filter_charge(const LoopParameters& p, const Loop& loop) { return p.c1 * 
 double charge_after_first_cycle(const LoopParameters& p, double offset)
 {
     Loop loop(p, 1);
-    loop.set_reset(true);
-    loop.run_for(2e-9);
-    loop.set_reset(false);
-    loop.run_for(30e-9);
-    loop.write(Register::band, 7);
-    loop.write(Register::code, 5);
-    loop.write(Register::ctrl, ctrl_bits::enable | ctrl_bits::force_band | ctrl_bits::force_code);
-    loop.seed_close(10e-9, offset);
-    EXPECT_TRUE(loop.run_until([](const Loop& l) { return l.outputs().pfd_en; }, 5e-6));
+    close_forced(loop, offset);
     double before = filter_charge(p, loop);
     EXPECT_TRUE(loop.run_until([](const Loop& l) { return !l.phase_errors().empty(); }, 20e-9));
     return filter_charge(p, loop) - before;
