@@ -48,4 +48,3 @@ cw_vctrl vctrl 0 15f
 cw_ring_out ring_out 0 12f
 cw_fb fb 0 10f
 
-* The ring starts from an unbalanced state.
