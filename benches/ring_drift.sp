@@ -40,12 +40,9 @@ cload clk_out 0 200f
 .control
 set num_threads=1
 option method=trap
-* The operating point with the .ic on the ring failed at fast and -40 C (gmin and source
-* stepping both gave up). 1 Tohm shunts on every node let it converge and load nothing.
-* A wider follower tried there failed again, and gmin at 10 pS (ten times the default)
-* brings it back. That is 10 pA per volt on each junction, far below any bias current here.
-option rshunt=1e12
-option gmin=1e-11
+* No rshunt or raised gmin here. The earlier ring needed both for its operating point at fast
+* and -40 C, and with the static reference biased from the bias cell they make every stepping
+* method fail there, while the default settings converge.
 save v(out)
 
 * Vectors made in the constants plot outlive each tran, so results go there by index.

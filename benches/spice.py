@@ -42,8 +42,15 @@ class Slots:
                 self.condition.notify_all()
 
 
-# The machine's cores are shared, so at most two simulations run at once, whatever the threads.
-LIMIT = Slots(2)
+# The machine's cores are shared with the sign-off's other benches, so at most four simulations of
+# a bench run at once, whatever the threads. Four, not one, because the loop bench measures every
+# block before its long transistor run can start, and in sign-off that wait lies on CI's longest path.
+LIMIT = Slots(4)
+
+# Scheduling niceness of every simulation this process starts. The model bench raises it, so that
+# when the sign-off's benches share the cores its measurements yield to the transistor loops, which
+# are the longest runs; the figures do not depend on it.
+NICE = 0
 
 # ngspice carries on after these, so the log is searched for them
 FAILURES = ("simulation(s) aborted", "Error:", "doAnalyses", "Timestep too small")
@@ -78,7 +85,8 @@ def ngspice(folder, name, text, priority=0, paused=False):
     deck.write_text(text)
     log = folder / f"{name}.log"
     with LIMIT.held(priority), open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     with open(folder / "cpu_seconds.txt", "a") as record:

@@ -11,28 +11,29 @@ xbyn bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p
 xmref iref_ring iref_ring vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.16p ps=13.16u pd=8.58u
 
 * static reference
-* The loop holds the gate of xmz at 0.8 vsn, so xrs carries (|Vgs| - 0.2 vdd) / (0.8 rs).
-* Taking 0.2 vdd off the gate drive raises the current at ss and at low vdd, where the stages
-* are slow, and lowers it at ff and high vdd. xmz is biased by a 1:17 copy of the pass current
-* (xmfz), and xmzs from the bias cell starts the loop.
+* The loop holds xmz at the 10 uA of xmzs and its gate at 0.8 vsn, so xrs and xrsil carry
+* (|Vgs| - 0.2 vdd) / 0.8. Taking 0.2 vdd off the gate drive raises the current at ss and low
+* vdd, where the stages are slow, and lowers it at ff and high vdd. xmzs copies the bias cell's
+* rising current, so |Vgs| falls only a little hot, and the rsil part (+3100 ppm/K) brings the
+* current down by 15 to 20% from -40 to 125 C, which is what the stages need.
+* Note that the static current follows the bias cell's ring reference at about a third of its
+* relative change, so the bias cell's settling shows in the start-up error.
 xmtc tb iref_ring vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmtb tb tb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xrs vdd vsn vss rppd w=2u l=6.6u b=0
+xrs vdd vsm vss rppd w=2u l=4.8u b=0
+xrsil vsm vsn vss rsil w=2u l=52u b=0
 xrk1 vsn vg vss rppd w=0.5u l=40u b=0
 xrk2 vg vss vss rppd w=0.5u l=160u b=0
 xmz cy vg vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
-xmzs cy tb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmfz dz cy vsn vdd sg13_lv_pmos w=12u l=0.26u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u
-xdz dz dz vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmzf cy dz vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmzs cy tb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * pass device, wide so it stays saturated with 0.2 V across it at 1.14 V
 xmf nstat_raw cy vsn vdd sg13_lv_pmos w=200u l=0.26u ng=50 as=30.16p ad=29p ps=223.1u pd=214.5u
 xmfoff cy pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xccy cy vss cap_cmim w=6u l=6u
 
 * start-up kick
-* xmzs alone needs about 0.5 us to pull the pass gate down at -40 C. xmk3 pulls it down
-* until the static diode conducts, then xmk2 holds the kick node low.
+* xmk3 pulls the pass gate down until the static diode conducts, then xmk2 holds the kick
+* node low.
 xmk1 kick pd vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xmk2 kick nstat_raw vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmk3 cy kick vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -55,6 +56,12 @@ xbspp pstat bypassb pstat_raw vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.32p ad=2.
 xbspn pstat bypass pstat_raw vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 xbsnn nstat bypass nstat_raw vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xbsnp nstat bypassb nstat_raw vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+* Half-size dummies on the filter side, gated the other way, take up the channel charge
+* that each half leaves there when bypass falls (the halves alone left -0.11% at ff, 125 C).
+xdpp pstat bypass pstat vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xdpn pstat bypassb pstat vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xdnn nstat bypassb nstat vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xdnp nstat bypass nstat vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xsoffp pstat_raw pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsoffp2 pstat pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsoffn nstat_raw pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -69,6 +76,8 @@ xrfb iref_ring iquiet vss rppd w=0.5u l=400u b=0
 xcfb iquiet vdd cap_cmim w=30u l=30u
 xbsfp iquiet bypassb iref_ring vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xbsfn iquiet bypass iref_ring vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdfp iquiet bypass iquiet vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xdfn iquiet bypassb iquiet vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * V-to-I, flipped follower
 * xm1 carries 10 uA in weak inversion, so vctrl - Vgs1 sits across xrt. xm2 and xm3 are wide

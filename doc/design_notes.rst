@@ -11,6 +11,9 @@ The loop bench (benches/loop.py) measures every block at the corner with the mod
 CI near its time limit
    The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) waited behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring bench's stall at fast and 125 C is mended and the ring's temperature points are back in CI. With fbdiv's first edge N cycles after the restart the loops settle sooner, but they still run 1100 ns past the close so that the hold window follows the settling, and the run with the ring's nine conditions took 5691 s (CI run of this revision). The pump's fault stays out of CI for time and is listed.
 
+CI over its time limit
+   The CI run of commit d89f4f2 (the buffered PFD and the ramped lag decks) did not finish within CI's 7200 s. Three things lengthened its longest path, which runs through the transistor loop at tt: the loop waits about 13 minutes behind the ring and pfd_cp runs, which the locked rows put first; each loop and model bench ran up to two simulations of its own in its one of signoff's eight places, so while the model benches ran, 11 to 14 simulations shared 8 cores and the three long loop transients got well under a core each; and the circuit fault runs the model bench at every corner only after every bench has ended. The measurements in the model bench now run at niceness 10, so they take only the cores that the loops and the deck benches leave; a bench may run four simulations at once instead of two, and the ring table runs in four chains instead of two, which shortens the loop bench's block measurements before its transient and the model bench's run in the fault; none of this changes a figure beyond the table's time step. The README gives the wall time of the first CI run with these changes.
+
 Where the loop's CPU goes
    The first 250 ns of the fast loop, run alone with ngspice's accounting (``rusage all``), took 506 s for 14300 accepted and 3815 rejected time points at 4.6 Newton iterations a point, and 91% of it went into loading about 830 PSP devices (6.9 ms an iteration). Dropping the 25 ps step limit changed nothing, because the ring's edges set the step, and Gear integration took 30% longer with more rejected points. The loop's cost is the device count times the ring's edges, so the whole run is kept and the CPU row stays listed.
 
@@ -190,10 +193,10 @@ Static reference biased from the bias cell
    Runs with the static current forced showed that the stages need 0.86, 0.79 and 0.94 of their -40 C current at 125 C to hold band 3 at tt, ss and ff, while the self-biased reference gave 0.83, 0.90 and 0.74. Every self-biased variant swept (xmz's size, the subtraction, rsil in series) lost more current at ff than at ss. The candidate biases xmz at about 10 uA from the bias cell's ring reference, whose current rises with temperature, so its Vgs barely moves, and the fall with temperature comes from an rsil part of the resistor (xrsil, about +3100 ppm/K) in series with rppd. With it ring_drift reads +23.9, -50.2 and +50.7 mV at tt, slow and fast, where the self-biased reference needed +33.6, -128.3 and +130.1 (ring_drift bench, schematic). Three sizes were tried. A 4 um xmz with more rsil drifted least (+16.7, -9.6 and +4.3 mV), but the static current then followed the bias cell's start-up so closely that the ring was 0.36% off 200 ns after pd fell at slow and -40 C (6 um: 0.28%). The 12 um xmz follows the bias cell at 0.26 to 0.43 of its relative change, and the start-up error there is 0.20% (ring bench, schematic). The price is 0.7 dB of 1/f2 noise at tt from the bias cell's devices (-83.8 against -84.5 dBc/Hz, ring noise function at a 1 GHz lock, schematic, estimate). Filtering xmzs's gate or biasing xmtc from the filtered line broke start-up at slow and -40 C (37.7% and 0.43%).
 
 Operating point of the step decks at fast
-   The ring with that reference and the buffered PFD passed every block measurement at tt and slow in CI (commit fa5fccc), but at fast and -40 C the model and loop benches' lag and delay decks (step_n10: ring, fbdiv, outdiv and the PFD held reset, vdd applied at once) found no operating point. gmin and source stepping failed, and ngspice's transient operating point crawled for over 40 minutes until the model bench's time-out. The same deck converged in seconds with the old ring and the new PFD, and with the new ring and the old PFD, and raising the iteration limits or lowering gmin did not help (hand runs, fast, schematic). The operating point of these decks is fragile anyway (step_n6 and several fbdiv decks at slow needed the transient operating point before), so the repair is for them to start from a supply ramp as the loop deck does. With the self-biased reference back and the buffered PFD, step_n6 at fast crawled in the same way in the next CI run (commit 4de69e9). The lag decks now ramp vdd from zero in 50 ns, so their operating point is all zero, and step vctrl 300 ns later, once the bias and the ring have settled with bypass high. At tt and fast, N = 6 and 10, all four converge at once, and they read a lag of 1.084 ns and a divider delay of 315.5 ps at tt where the decks with vdd applied at once read 1.078 ns and 315.8 ps (hand runs of the bench's step function, schematic). The ring with the drift repair has not been run in the closed loop yet, so it stays out until it has (listed).
+   The ring with that reference and the buffered PFD passed every block measurement at tt and slow in CI (commit fa5fccc), but at fast and -40 C the model and loop benches' lag and delay decks (step_n10: ring, fbdiv, outdiv and the PFD held reset, vdd applied at once) found no operating point. gmin and source stepping failed, and ngspice's transient operating point crawled for over 40 minutes until the model bench's time-out. The same deck converged in seconds with the old ring and the new PFD, and with the new ring and the old PFD, and raising the iteration limits or lowering gmin did not help (hand runs, fast, schematic). The operating point of these decks is fragile anyway (step_n6 and several fbdiv decks at slow needed the transient operating point before), so the repair is for them to start from a supply ramp as the loop deck does. With the self-biased reference back and the buffered PFD, step_n6 at fast crawled in the same way in the next CI run (commit 4de69e9). The lag decks now ramp vdd from zero in 50 ns, so their operating point is all zero, and step vctrl 300 ns later, once the bias and the ring have settled with bypass high. At tt and fast, N = 6 and 10, all four converge at once, and they read a lag of 1.084 ns and a divider delay of 315.5 ps at tt where the decks with vdd applied at once read 1.078 ns and 315.8 ps (hand runs of the bench's step function, schematic). The step later moved from 300 to 150 ns after the ramp began, because the N = 10 deck had become the longest run in the model and loop benches' block measurements (355 to 397 s of CPU); at 150 ns the lag reads 1.064, 1.194 and 0.890 ns at tt, slow and fast against 1.053, 1.220 and 0.892 ns with the 300 ns start, and the divider delay 315.0, 437.0 and 238.3 ps against 315.6, 437.3 and 237.0 ps, at 255 to 267 s of CPU (hand runs of the bench's step function on the loop bench's netlists of the drift-repaired ring, schematic). With the ramped decks the drift-repaired ring then ran the loop bench whole at tt, slow and fast (every block measurement, then the transistor loop), and it is now the ring in the tree.
 
 Bypass step at ff and 125 C
-   The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines took every corner and temperature to -0.035 to -0.066% in the candidate ring of the entry above (ring bench, schematic). They are held back with it.
+   The two halves of each bypass gate did not cancel when bypass fell, and the ring stepped by -0.113% at fast and 125 C. Half-size dummies gated the other way on the filter side of the three filtered lines took every corner and temperature to -0.035 to -0.066% in the candidate ring of the entry above (ring bench, schematic). They came into the tree with it.
 
 Static loop start-up
    A 1.25 uA start-up sink needed about 0.5 us to pull the static loop's pass gate down, and the start-up error at slow and -40 C was 66%. A kick transistor that turns off once the static diode conducts brings it to 0.24% (ring bench in CI, slow at -40 C).

@@ -19,8 +19,10 @@ struct TrimState {
 };
 
 // One explicit step of h with up and dn held. The dump node carries both idle currents, so it loses
-// the up current while up is on and gains the dn current while dn is on. It does not follow out, so
-// a move of out counts against it.
+// the up current while up is on and gains the dn current while dn is on. While up is off, the up
+// source is steered into the dump node, and only the current that the trim has added to it since
+// the enable is left unbalanced there, so that extra flows in. The dump node does not follow out,
+// so a move of out counts against it.
 TrimState advance(const TrimLoop& loop, const TrimState& start, bool up, bool dn, double up_current,
                   double dn_current, double out_change, double h);
 

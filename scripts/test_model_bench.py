@@ -285,25 +285,25 @@ class Trim(unittest.TestCase):
         return time, out, dump
 
     def test_known_loop(self):
-        capacitance, proportional, integral, lag = bench.fit_trim(*self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9), 0.575)
+        capacitance, proportional, integral, lag = bench.fit_trim(*self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9))
         self.assertAlmostEqual(capacitance / 1.9e-12, 1, delta=0.02)
         self.assertAlmostEqual(proportional / 176e-6, 1, delta=0.05)
         self.assertAlmostEqual(integral / 1925, 1, delta=0.05)
         self.assertAlmostEqual(lag / 4.85e-9, 1, delta=0.1)
 
     def test_twice_the_capacitance(self):
-        capacitance, *_ = bench.fit_trim(*self.pulse_answer(3.8e-12, 176e-6, 1925, 4.85e-9), 0.575)
+        capacitance, *_ = bench.fit_trim(*self.pulse_answer(3.8e-12, 176e-6, 1925, 4.85e-9))
         self.assertAlmostEqual(capacitance / 3.8e-12, 1, delta=0.02)
 
     def test_still_dump_node_fails(self):
         time, out, dump = self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9)
         with self.assertRaises(BenchError):
-            bench.fit_trim(time, out, [0.575] * len(dump), 0.575)
+            bench.fit_trim(time, out, [0.575] * len(dump))
 
     def test_dump_node_rising_on_an_up_pulse_fails(self):
         time, out, dump = self.pulse_answer(1.9e-12, 176e-6, 1925, 4.85e-9)
         with self.assertRaises(BenchError):
-            bench.fit_trim(time, out, [2 * 0.575 - value for value in dump], 0.575)
+            bench.fit_trim(time, out, [2 * 0.575 - value for value in dump])
 
 
 class PfdWidths(unittest.TestCase):

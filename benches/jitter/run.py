@@ -2,9 +2,7 @@
 """First BOWRA jitter estimate at one corner (signoff command bench, run by make jitter)."""
 
 import math
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +13,7 @@ import jitter_estimate as estimate  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
-from spice import BenchError, env, ngspice  # noqa: E402
+from spice import BenchError, env, in_pairs, ngspice  # noqa: E402
 
 F_REF = 100e6
 # operating points, divide ratio and figure prefix
@@ -51,12 +49,6 @@ NOISE_GRID = "dec 10 1e3 1e8 1"
 # The ascii raw files are read back by name, so this bench's decks write those instead of wrdata.
 def spiceinit(folder):
     spice.spiceinit(folder, extra=("set filetype=ascii",))
-
-
-# Two simulations at a time at most, because the machine's cores are shared.
-def in_pairs(jobs):
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("JITTER_JOBS", "2"))) as pool:
-        return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
 def head(title, vdd):
@@ -358,7 +350,7 @@ def ring_noise(folder, vdd, band, vctrl, prefix=""):
     """Ring phase noise at one band and control voltage, from the ISF and .noise.
 
     Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, as every deck here does, and runs about a dozen
-    short ngspice jobs in folder (at most two at a time). Returns the
+    short ngspice jobs in folder (at most four at a time). Returns the
     figures as a dict (all estimates on the schematic): f_ghz, kvco_ghz_per_v, the 1/f2 level
     at 1 MHz at the ring's own frequency and scaled to a 1 GHz carrier, the total at 1 MHz,
     the flicker corner, the ISF figures, and the spectra under "spectrum" (offset_hz,
