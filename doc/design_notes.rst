@@ -15,7 +15,7 @@ CI over its time limit
    The CI run of commit d89f4f2 (the buffered PFD and the ramped lag decks) did not finish within CI's 7200 s. Three things lengthened its longest path, which runs through the transistor loop at tt: the loop waits about 13 minutes behind the ring and pfd_cp runs, which the locked rows put first; each loop and model bench ran up to two simulations of its own in its one of signoff's eight places, so while the model benches ran, 11 to 14 simulations shared 8 cores and the three long loop transients got well under a core each; and the circuit fault runs the model bench at every corner only after every bench has ended. The measurements in the model bench now run at niceness 10, so they take only the cores that the loops and the deck benches leave; a bench may run four simulations at once instead of two, and the ring table runs in four chains instead of two, which shortens the loop bench's block measurements before its transient and the model bench's run in the fault; none of this changes a figure beyond the table's time step. The README gives the wall time of the first CI run with these changes.
 
 Where the loop's CPU goes
-   The first 250 ns of the fast loop, run alone with ngspice's accounting (``rusage all``), took 506 s for 14300 accepted and 3815 rejected time points at 4.6 Newton iterations a point, and 91% of it went into loading about 830 PSP devices (6.9 ms an iteration). Dropping the 25 ps step limit changed nothing, because the ring's edges set the step, and Gear integration took 30% longer with more rejected points. The loop's cost is the device count times the ring's edges, so the whole run is kept and the CPU row stays listed.
+   The first 250 ns of the fast loop, run alone with ngspice's accounting (``rusage all``), took 506 s for 14300 accepted and 3815 rejected time points at 4.6 Newton iterations a point, and 91% of it went into loading about 830 PSP devices (6.9 ms an iteration). Dropping the 25 ps step limit changed nothing, because the ring's edges set the step, and Gear integration took 30% longer with more rejected points. The loop's cost is the device count times the ring's edges, so the whole run is kept and the CPU row stays listed. A looser reltol (2e-3 against the default 1e-3) cut the closed loop's CPU at tt by 23% (2495 against 3236 s), but the run was no longer the same loop: fb met the close 390 ps away from where the default put it, and 1100 ns later the phase error had not settled, holding 42.8 ps p-p about -84 ps where the default run settled at 420 ns and held 3.6 ps about -19 ps (hand runs of the loop bench's tt deck with the drift-repaired ring, schematic). The default stays.
 
 Ring probe during bias start-up
    The first probes ramped vdd and read the ring within 25 ns, while the bias was still starting (51 ns at tt, 91 ns at slow), so band 3 seemed to tune from 0.60 to 1.39 GHz between the trim taps. The probes now start from the operating point, with the ring kicked by an initial condition on two stage nodes.
