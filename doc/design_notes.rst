@@ -12,7 +12,7 @@ CI near its time limit
    The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) waited behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring bench's stall at fast and 125 C is mended and the ring's temperature points are back in CI. With fbdiv's first edge N cycles after the restart the loops settle sooner, but they still run 1100 ns past the close so that the hold window follows the settling, and the run with the ring's nine conditions took 5691 s (CI run of this revision). The pump's fault stays out of CI for time and is listed.
 
 CI over its time limit
-   The CI run of commit d89f4f2 (the buffered PFD and the ramped lag decks) did not finish within CI's 7200 s. Three things lengthened its longest path, which runs through the transistor loop at tt: the loop waits about 13 minutes behind the ring and pfd_cp runs, which the locked rows put first; each loop and model bench ran up to two simulations of its own in its one of signoff's eight places, so while the model benches ran, 11 to 14 simulations shared 8 cores and the three long loop transients got well under a core each; and the circuit fault runs the model bench at every corner only after every bench has ended. The measurements in the model bench now run at niceness 10, so they take only the cores that the loops and the deck benches leave; a bench may run four simulations at once instead of two, and the ring table runs in four chains instead of two, which shortens the loop bench's block measurements before its transient and the model bench's run in the fault; none of this changes a figure beyond the table's time step. The README gives the wall time of the first CI run with these changes.
+   The CI run of commit d89f4f2 (the buffered PFD and the ramped lag decks) did not finish within CI's 7200 s. Three things lengthened its longest path, which runs through the transistor loop at tt: the loop waits about 13 minutes behind the ring and pfd_cp runs, which the locked rows put first; each loop and model bench ran up to two simulations of its own in its one of signoff's eight places, so while the model benches ran, 11 to 14 simulations shared 8 cores and the three long loop transients got well under a core each; and the circuit fault runs the model bench at every corner only after every bench has ended. The measurements in the model bench now run at niceness 10, so they take only the cores that the loops and the deck benches leave; a bench may run four simulations at once instead of two, and the ring table runs in four chains instead of two, which shortens the loop bench's block measurements before its transient and the model bench's run in the fault; none of this changes a figure beyond the table's time step. The CI run of e0196f9 then took 6284 s. Its loops started 13 to 15 minutes in, spent 13 minutes on their block measurements under the run's load, and ran their transients at full cores (3869 to 5483 s of CPU a bench); the spec check ended after 5605 s and the faults took 626 s. The model benches, at niceness 10, shared about three cores while the loops and two decks held the rest, and had done about a third of their work 20 minutes into their 45-minute time-out; in that run the running decks were lowered and the model benches' simulations raised to niceness 5 for 16 minutes, and they finished 36 minutes after they started. The model bench's time-out is now 90 minutes, which no whole run has exercised yet.
 
 Where the loop's CPU goes
    The first 250 ns of the fast loop, run alone with ngspice's accounting (``rusage all``), took 506 s for 14300 accepted and 3815 rejected time points at 4.6 Newton iterations a point, and 91% of it went into loading about 830 PSP devices (6.9 ms an iteration). Dropping the 25 ps step limit changed nothing, because the ring's edges set the step, and Gear integration took 30% longer with more rejected points. The loop's cost is the device count times the ring's edges, so the whole run is kept and the CPU row stays listed. A looser reltol (2e-3 against the default 1e-3) cut the closed loop's CPU at tt by 23% (2495 against 3236 s), but the run was no longer the same loop: fb met the close 390 ps away from where the default put it, and 1100 ns later the phase error had not settled, holding 42.8 ps p-p about -84 ps where the default run settled at 420 ns and held 3.6 ps about -19 ps (hand runs of the loop bench's tt deck with the drift-repaired ring, schematic). The default stays.

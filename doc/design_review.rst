@@ -87,7 +87,7 @@ Cases of the second reading
      - A band chosen at -40 C leaves vctrl only 60 mV from the pump window's edge, and the ring's drift as the chip warms takes vctrl out of the window, so lock is lost in operation.
      - Loses lock in operation
      - Small band steps with wide overlap so the chosen lock point sits near mid, and a drift check across temperature.
-     - ring_drift bench (row ring_drift): the ring moves by 0.2%, 4.2% and -4.2% from -40 to 125 C at tt, slow and fast process and supply, which vctrl corrects with -1, -33 and +32 mV (schematic). The calibrate-then-drift run needs the controller and the model, and is listed as not built.
+     - ring_drift bench (row ring_drift): the drift-repaired ring moves by -2.5%, 4.3% and -6.5% from -40 to 125 C at tt, slow and fast process and supply, which vctrl corrects with +23.9, -50.2 and +50.7 mV against 100 mV (CI run of e0196f9, schematic; the first ring needed -1, -33 and +32 mV, the quiet-bias ring before the repair +34, -128 and +130 mV). The calibrate-then-drift run needs the controller and the model, and is listed as not built.
    * - C3
      - Local Kvco may differ by 25% from the band's mean, but the bandwidth budget leaves room for 10%, so a ring that meets its own rule misses the bandwidth row.
      - Blocks the bandwidth rows
@@ -110,12 +110,12 @@ Findings of the review of the first transistor loop
      - The ring's 1/f2 phase noise was -83.4 dBc/Hz at 1 MHz from 1 GHz at slow with a 2.7 MHz flicker corner, 10 dB above the budget, 86% of it from the shared bias path.
      - Blocks row 5
      - Split starve bias: a static part from a long-channel, RC-filtered line set by a voltage across rppd, and a tuning part from the V-to-I. Filter scaled with Kvco/f.
-     - Model bench rows ring_phase_noise and ring_flicker_corner at every corner. The redesigned ring reads -82.2 dBc/Hz at tt and -82.8 at slow with a 0.46 MHz flicker corner (ring noise function, schematic, estimate), so the flicker corner is fixed and the 1/f2 level is not. The static filter resistor and the follower's unfiltered bias now dominate. Listed.
+     - Model bench rows ring_phase_noise and ring_flicker_corner at every corner. The redesigned ring first read -82.2 dBc/Hz at tt and -82.8 at slow with a 0.46 MHz flicker corner (ring noise function, schematic, estimate), so the flicker corner is fixed and the 1/f2 level is not. With the follower's bias filtered and the drift repair the ring reads -83.8, -84.3 and -83.2 dBc/Hz at tt, slow and fast with flicker corners of 0.73, 0.85 and 0.82 MHz (model bench in the CI run of e0196f9, schematic, estimate); the static filter resistor dominates. Listed.
    * - R12
      - At slow no band reached 1.0 GHz at the mid tap, and the loop pulled in 15% and had not settled after 1000 ns.
      - Blocks settling and hold at slow
      - Band 0 at the mid tap at 1.03 GHz or more everywhere, with a 4-bit bank.
-     - Ring bench row ring_band0_mid at every corner and at -40 and 125 C: 1.183 GHz at slow, 1.024 GHz at slow and -40 C (listed, 0.6% short). Loop bench settles at slow (see README).
+     - Ring bench row ring_band0_mid at every corner and at -40 and 125 C: 1.152 GHz at slow and 1.099 GHz at slow and -40 C, met (CI run of e0196f9, schematic; 1.024 GHz there, 0.6% short, with the first redesign). Loop bench settles at slow (see README).
    * - R13
      - The pfd_cp bench read pump currents from 1 ns pulses into the filter, and static phase error at code 3 alone.
      - Hides pump mismatch
@@ -163,24 +163,24 @@ Findings of the review of revision 2
      - The filtered static bias line would still be settling during the band search.
      - Breaks the band search
      - A switch across the static line's filter, closed while bypass is high.
-     - Ring bench rows ring_startup and ring_bypass_step at every corner and at -40 and 125 C: the start-up error is 0.003 to 0.094% at 200 ns, and the step when bypass falls is -0.020 to 0.081% except at fast and 125 C, where it is -0.113%, over 0.1% and listed (CI run, schematic).
+     - Ring bench rows ring_startup and ring_bypass_step at every corner and at -40 and 125 C: the start-up error is 0.004 to 0.20% at 200 ns, and the step when bypass falls is -0.035 to -0.066% (CI run of e0196f9, schematic). Before half-size dummies on the filter side of the bypass gates it was -0.113% at fast and 125 C.
    * - R20
      - A static current from the beta multiplier doubles from -40 to 125 C.
      - Blocks row 1 at the crossings
      - The static current is set across rppd, and the spread at a given band and vctrl is at most 1.5.
-     - Ring bench rows ring_band0_mid and ring_band15_mid, held in windows of ratio 1.5, at every corner and at -40 and 125 C. Band 0 at mid spans 1.099 to 1.509 GHz (1.37) and band 15 0.446 to 0.618 GHz (1.39, CI run, schematic).
+     - Ring bench rows ring_band0_mid and ring_band15_mid, held in windows of ratio 1.5, at every corner and at -40 and 125 C. Band 0 at mid spans 1.099 to 1.470 GHz (1.34) and band 15 0.446 to 0.604 GHz (1.35, CI run of e0196f9, schematic).
    * - R21
      - Closed from mid, the model's ring table error at mid swamped the step comparison.
      - Blocks model_agreement on table accuracy
      - The model starts from the transistors' own open-loop fb period and first offset, and carries the preset's release step and the pump's trim loop.
-     - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it. Comparing the two showed that the PFD's widths, not the ring table, set the rest of the difference: the lagging output's pulse was cut short, so the first PFD's gain near lock was 1.44. With the PFD's output stage buffered (gain 1.05), the widths in the model and the release step driven through kit buffers, the step differs by 16.4% at tt and 10.9% at slow (loop bench in the CI run of 4de69e9, model and schematic), where it was 20.0 and 28.3%. The fast loop has not run with the buffered PFD yet.
+     - Loop bench step_error_pct at every corner, with the model seeded from the two fb edges before the close (the controller now lets fbdiv run for five cycles of the return to mid) and the first offset after it. Comparing the two showed that the PFD's widths, not the ring table, set the rest of the difference: the lagging output's pulse was cut short, so the first PFD's gain near lock was 1.44. With the PFD's output stage buffered (gain 1.05), the widths in the model and the release step driven through kit buffers, the step differs by 6.4, 6.9 and 4.9% at tt, slow and fast (loop bench in the CI run of e0196f9, with the drift-repaired ring and the lag decks started from a supply ramp, model and schematic), where it was 20.0 and 28.3% at tt and slow with the first PFD and 16.4 and 10.9% with the buffered PFD before the lag decks were ramped (CI run of 4de69e9).
    * - R22
      - Nothing bounded band 15 at mid, so at fast the loop pulled in three band steps.
      - Erodes lock time
      - Band 15 at the mid tap at 0.62 GHz or less everywhere, and the 10% local-Kvco rule over all of W.
-     - Ring bench rows ring_band15_mid (0.446 to 0.618 GHz) and ring_kvco_trim_spread (8.7 to 57.9%, listed, CI run, schematic). Model lock time at fast (see README).
+     - Ring bench rows ring_band15_mid (0.446 to 0.604 GHz) and ring_kvco_trim_spread (9.6 to 57.9%, listed, CI run of e0196f9, schematic). Model lock time at fast (see README).
    * - R23
      - A Kvco/f of 0.35 per volt would leave too few trim counts.
      - Blocks row 6 under 0.37 per volt
      - Kvco/f between 0.6 and 1.8 per volt, R at most 9.25 kohm.
-     - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.670 to 1.420 per volt (CI run, schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.
+     - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.733 to 1.332 per volt (CI run of e0196f9, schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.

@@ -25,7 +25,7 @@ Reference
 Results
 -------
 
-The figures below come from the model bench on the schematic, at tt and slow in the CI run of commit 4de69e9 (``make test``) and at fast from ``signoff sim signoff/bowra.toml model --corner fast`` on commit 66fec91, because the fast model bench of that CI run stalled in its lag deck. The code-forced figures come from ``bowra-model jitter`` run by hand on the CI run's parameter files. Every one is an estimate from device noise.
+The figures below come from the model bench on the schematic, at tt, slow and fast in the CI run of commit e0196f9 (``make test``), with the drift-repaired ring. The code-forced figures come from ``bowra-model jitter`` run on that CI run's parameter files. Every one is an estimate from device noise.
 
 .. list-table:: Jitter by source at the controller's own choice, 10 kHz to 50 MHz (model bench)
    :header-rows: 1
@@ -36,35 +36,35 @@ The figures below come from the model bench on the schematic, at tt and slow in 
      - slow
      - fast
    * - Total, worst N
-     - 11.3
-     - 11.6
-     - 12.0
+     - 12.4
+     - 12.1
+     - 12.1
    * - Ring
-     - 11.1
-     - 11.4
+     - 12.3
+     - 11.9
      - 11.9
    * - Filter R
-     - 1.39
-     - 1.37
-     - 1.34
+     - 1.36
+     - 1.52
+     - 1.33
    * - PFD and pump
-     - 1.25
-     - 1.34
+     - 1.23
+     - 1.51
      - 0.94
    * - Reference
-     - 0.68
-     - 0.69
-     - 0.76
+     - 0.67
+     - 0.66
+     - 0.75
    * - Ring 1/f2 level at 1 MHz from 1 GHz (dBc/Hz)
-     - -84.5
-     - -84.2
-     - -83.3
+     - -83.8
+     - -84.3
+     - -83.2
    * - Ring flicker corner (MHz)
-     - 0.74
-     - 0.69
-     - 0.87
+     - 0.73
+     - 0.85
+     - 0.82
 
-The ring's share is a little over twice the plan's 5.1 ps, because its 1/f2 level sits 9 to 10 dB above the -93 dBc/Hz that the budget needs. The filter resistor and the pump sit well inside their shares of 2.8 and 2.5 ps. Row 5 is therefore missed by the ring alone, and it stays listed. The ring noise function's breakdown at the N = 10 lock point (tt, schematic, before the follower bleed) puts 40% of the ring's noise in the N static line's filter resistor, whose corner near 0.6 MHz hardly filters at 1 MHz, and 12% each in the follower's xm2 and the N tuning diode. Filtering the follower's bias took the bias cell's share from about 30% to 5%. The three attempts at the ring's noise are in doc/design_notes.rst (Ring).
+The ring's share is more than twice the plan's 5.1 ps, because its 1/f2 level sits 9 to 10 dB above the -93 dBc/Hz that the budget needs. The drift repair's static reference, biased from the bias cell, added 0.7 dB of it at tt (11.3 ps in all before, CI run of 4de69e9). The filter resistor and the pump sit well inside their shares of 2.8 and 2.5 ps. Row 5 is therefore missed by the ring alone, and it stays listed. The ring noise function's breakdown at the N = 10 lock point (tt, schematic, before the follower bleed) puts 40% of the ring's noise in the N static line's filter resistor, whose corner near 0.6 MHz hardly filters at 1 MHz, and 12% each in the follower's xm2 and the N tuning diode. Filtering the follower's bias took the bias cell's share from about 30% to 5%. The three attempts at the ring's noise are in doc/design_notes.rst (Ring).
 
 With the pump code forced (finding R6), the loop runs at N = 10 in the band that the search picks, and the model gives the following (``bowra-model jitter PARAMS --force-code C`` on the CI run's parameter files, model).
 
@@ -79,31 +79,31 @@ With the pump code forced (finding R6), the loop runs at N = 10 in the band that
      - Ring (ps)
      - R, pump (ps)
    * - tt, code 0
-     - 2.44
-     - 60.3
-     - 14.5
-     - 14.3
-     - 1.57, 1.59
+     - 2.59
+     - 60.7
+     - 15.2
+     - 15.0
+     - 1.63, 1.62
    * - tt, code 7
-     - 6.32
-     - 54.6
-     - 9.31
-     - 9.17
-     - 1.04, 0.86
+     - 6.73
+     - 53.3
+     - 9.91
+     - 9.76
+     - 1.08, 0.89
    * - slow, code 0
-     - 1.95
-     - 61.2
-     - 17.0
-     - 16.8
-     - 1.81, 2.11
+     - 2.16
+     - 62.0
+     - 16.3
+     - 16.0
+     - 1.95, 2.20
    * - slow, code 7
-     - 5.03
-     - 57.5
-     - 10.6
-     - 10.5
-     - 1.18, 1.12
+     - 5.63
+     - 55.5
+     - 10.2
+     - 10.1
+     - 1.28, 1.19
 
-A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, with the band and code the controller picks there (4 and 4, 10.97 ps), is plotted in doc/plots/phase_noise_tt.png (model, on the CI run's parameter file).
+A wider loop suppresses more of the ring's noise, so the total falls from code 0 to code 7. The resistor's share is largest at code 0, as the review expected, but it stays under 2 ps. The phase noise by source at tt, N = 10, with the band and code the controller picks there (3 and 3, 12.4 ps), is plotted in doc/plots/phase_noise_tt.png (model, on the CI run's parameter file).
 
 Pump noise
 ----------
