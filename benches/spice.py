@@ -85,8 +85,12 @@ def ngspice(folder, name, text, priority=0, paused=False):
     deck.write_text(text)
     log = folder / f"{name}.log"
     with LIMIT.held(priority), open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
+        # coreutils' nice execs ngspice in its own process, so wait4 still reads ngspice's CPU; a
+        # preexec_fn would run Python between fork and exec while other threads start runs too
+        command = ["ngspice", "-b", deck.name]
+        if NICE:
+            command = ["nice", "-n", str(NICE), *command]
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     with open(folder / "cpu_seconds.txt", "a") as record:
