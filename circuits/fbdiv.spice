@@ -87,11 +87,16 @@ cw_tapcountb tapcountb vss 1.5f
 cw_tapq tapq vss 1.5f
 
 * retiming and output
+xout count clki rstc fb vdd vss fbdiv_out
+cw_fb fb vss 4f
+.ends
+
+* fb retimed on the ring clock and buffered
 * 1.6/3.2 um drives the PFD, the outdiv sync input and the route (about 20 fF).
-xffo count clki rstc fbo fbq vdd vss fbdiv_tspc
+.subckt fbdiv_out count clk rst fb vdd vss
+xffo count clk rst fbo fbq vdd vss fbdiv_tspc
 xfb1 fbq fbb vdd vss fbdiv_inv wn=0.6 wp=1.2
 xfb2 fbb fb vdd vss fbdiv_inv wn=1.6 wp=3.2
-cw_fb fb vss 4f
 .ends
 
 * positive-edge TSPC flip-flop, reset holds qb high
