@@ -7,7 +7,7 @@ CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
 
-.PHONY: setup build unit test signoff loop model jitter logic loop-behavioural plots clean
+.PHONY: setup build unit test signoff loop loops loop-run model jitter logic loop-behavioural plots clean
 
 # Debian packages the project uses, installed once, and the chip tools it needs
 setup:
@@ -32,16 +32,28 @@ test:
 signoff: build
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
+		echo "five longest runs of $$config:"; \
+		python3 scripts/longest_runs.py build/signoff/$$(basename $$config .toml) 5 || exit 1; \
 	done
 	@echo "signoff/pending, what is not met yet:"
 	@cat signoff/pending
 
-# main job: the closed loop at one corner and its lock transient
+# main job: the whole transistor loop from reset release at one corner, and its lock transient
 loop: build
+	$(MAKE) loop-run CORNER=$(CORNER)
+
+# the main job at every corner, side by side
+loops: build
+	$(MAKE) -j 3 loop-run-tt loop-run-slow loop-run-fast
+
+loop-run-%:
+	$(MAKE) loop-run CORNER=$*
+
+loop-run:
 	mkdir -p doc/plots
-	signoff sim signoff/bowra.toml loop --corner $(CORNER)
-	$(PLOT_PYTHON) scripts/plot_lock.py build/signoff/bowra.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
-		"Transistor loop at $(CORNER), N = 10 (schematic, make loop)"
+	signoff sim signoff/bowra.toml loop_whole --corner $(CORNER) --out build/loop/$(CORNER)
+	$(PLOT_PYTHON) scripts/plot_lock.py build/loop/$(CORNER)/spec/loop_whole/$(CORNER) doc/plots/lock_$(CORNER).png \
+		"Whole transistor loop at $(CORNER), N = 10 (schematic, make loop)"
 
 # the loop model with every block measured at one corner
 model: build

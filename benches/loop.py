@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed BOWRA loop on transistors with the controller's RTL at one corner (signoff command bench)."""
 
+import argparse
 import resource
 import subprocess
 import sys
@@ -118,14 +119,9 @@ def model_sequence(text, path):
     path.write_text("time phase_error\n" + "".join(f"{time:.9e} {error:.9e}\n" for time, error in rows))
 
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    spiceinit(folder)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # the controller's calibration on the model, from every block measured at this corner
-    corner = model_bench.Corner.from_env()
+def calibrate(folder, corner):
+    """Every block measured at the corner, and the band and code that the controller's calibration
+    chooses on the model at N = 10."""
     parameters, _ = model_bench.measure(corner, noise=False)
     params = folder / "model_parameters.txt"
     params.write_text(model_bench.parameter_text(parameters, f"BOWRA loop model parameters at {corner.name}, "
@@ -133,9 +129,11 @@ def main():
     choice = figures(run(MODEL, "calibrate", params, "--n", N))
     if choice.get("cal_fail", 1) != 0:
         raise BenchError(f"the controller's calibration on the model failed at N = {N}: {choice}")
-    band, code = int(choice["band"]), int(choice["code"])
+    return params, parameters, int(choice["band"]), int(choice["code"])
 
-    # the whole transistor loop from reset release
+
+def whole_loop(folder, vdd, params, band, code):
+    """The whole transistor loop from reset release with the controller's RTL in d_cosim."""
     build_controller(folder, band, code)
     log = ngspice(folder, "closed_loop", loop_deck(vdd), paused=True)
     closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
@@ -177,32 +175,55 @@ def main():
         raise BenchError(f"lock or out_en never rose by {t_stop * 1e9:.0f} ns; see {waves}")
     pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", t_out_en, waves)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
-
-    # An error still outside the band at the end of the run has no settling time, so none is printed
+    # An error still outside the band at the end of the run has no settling time, so none is given
     # and the settling rows fail for want of it; every other figure stands.
+    found = {}
     if phase["settled"]:
-        print(f"settle_ns = {phase['settle_ns']:.1f}")
-        print(f"step_error_pct = {agreement['step_error_pct']:.2f}")
+        found["settle_ns"] = phase["settle_ns"]
+        found["step_error_pct"] = agreement["step_error_pct"]
     else:
         print(f"loop: the phase error had not settled within {SETTLE_TOLERANCE * 1e12:.0f} ps of its final value "
               f"by the end of the run; see {folder / 'phase_error.txt'}", file=sys.stderr)
-    print(f"settled = {phase['settled']:.0f}")
-    print(f"hold_pp_ps = {phase['hold_pp_ps']:.2f}")
-    print(f"spur_dbc = {spur['spur_dbc']:.1f}")
-    print(f"power_mw = {-supply['average'] * vdd * 1e3:.3f}")
-    print(f"lock_flag_ns = {(t_lock - T_RESET) * 1e9:.1f}")
-    print(f"close_ns = {(t_close - T_RESET) * 1e9:.1f}")
-    print(f"lock_lost = {0 if t_lost is None else 1}")
-    print(f"out_first_pulse_pct = {pulse['first_pulse_pct']:.2f}")
-    print(f"static_offset_ps = {phase['final_ps']:.2f}")
-    print(f"close_offset_ps = {offset * 1e12:.1f}")
-    print(f"fb_period_open_ns = {fb_period * 1e9:.4f}")
-    print(f"vctrl_lock_v = {vctrl['average']:.4f}")
-    print(f"band = {band}")
-    print(f"code = {code}")
-    print(f"cpu_s = {cpu:.0f}")
+    found.update({
+        "settled": phase["settled"],
+        "hold_pp_ps": phase["hold_pp_ps"],
+        "spur_dbc": spur["spur_dbc"],
+        "power_mw": -supply["average"] * vdd * 1e3,
+        "lock_flag_ns": (t_lock - T_RESET) * 1e9,
+        "close_ns": (t_close - T_RESET) * 1e9,
+        "lock_lost": 0 if t_lost is None else 1,
+        "out_first_pulse_pct": pulse["first_pulse_pct"],
+        "static_offset_ps": phase["final_ps"],
+        "close_offset_ps": offset * 1e12,
+        "fb_period_open_ns": fb_period * 1e9,
+        "vctrl_lock_v": vctrl["average"],
+    })
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", choices=("ci", "whole"), default="ci",
+                        help="the specification's two shorter runs (ci) or the whole transistor loop (whole)")
+    arguments = parser.parse_args()
+
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    spiceinit(folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    corner = model_bench.Corner.from_env()
+    params, parameters, band, code = calibrate(folder, corner)
+    if arguments.run == "whole":
+        found = whole_loop(folder, vdd, params, band, code)
+    else:
+        found = shorter_runs(corner, params, parameters, band, code)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found.update({"band": band, "code": code,
+                  "cpu_s": used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime})
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
