@@ -1,0 +1,306 @@
+"""Settling run of the BOWRA loop: behavioural ring and fbdiv counter, every other block on transistors."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
+import model as model_bench  # noqa: E402
+from loop import F_REF, N, SETTLE_TOLERANCE, T_AFTER_CLOSE, T_LIMIT, T_RAMP, T_RESET, T_WINDOW  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT, BenchError, deck_head, ngspice, read_wrdata, spiceinit  # noqa: E402
+
+BODY = ROOT / "benches" / "loop"
+
+# The ring's own buffer gives edges of about this length into the dividers' clock inputs.
+RING_EDGE = 40e-12
+LOGIC_EDGE = 50e-12
+LOGIC_DELAY = 20e-12
+TIME_STEP = 25e-12
+
+WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "v(out_en)", "v(lock)",
+         "v(lock_lost)")
+
+
+def ring_input(folder, vdd, band, level):
+    """DC current and capacitance that the ring's V-to-I puts on vctrl at level, bypass low."""
+    params = dict(zip(("band3", "band2", "band1", "band0"), model_bench.bits(band, 4)))
+    params.update(vdd=vdd, level=level)
+    head = deck_head("ring input on vctrl", vdd)
+    lines = [f".param {name}={value}" for name, value in params.items()]
+    log = ngspice(folder, "settling_ring_input", head + "\n".join(lines) + "\n" + (BODY / "ring_input.sp").read_text())
+    values = model_bench.echoed(log, ["input_current", "input_cap"])
+    if not 0 < values["input_cap"] < 5e-12:
+        raise BenchError(f"the ring's input capacitance reads {values['input_cap']:.3g} F")
+    return values["input_current"], values["input_cap"]
+
+
+# The counter is built by Verilator for d_cosim in its own folder, because vlnggen names its
+# library ".so" and the controller's build uses the run folder.
+def build_counter(folder):
+    build = folder / "counter_build"
+    build.mkdir(exist_ok=True)
+    log = folder / "counter_vlnggen.log"
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "counter", str(BODY / "counter.sv")]
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=build, stdout=out, stderr=subprocess.STDOUT)
+    built = build / ".so"
+    if result.returncode != 0 or not built.exists():
+        raise BenchError(f"Verilator could not build the behavioural counter for d_cosim; see {log}")
+    shutil.move(str(built), str(folder / "counter.so"))
+
+
+def oscillator_model(name, grid, curve):
+    if len(grid) != len(curve) or len(grid) < 2:
+        raise BenchError(f"the ring curve has {len(curve)} points against a grid of {len(grid)}")
+    if any(second <= first for first, second in zip(grid, grid[1:])):
+        raise BenchError("the ring curve's control grid does not rise")
+    if any(not math.isfinite(value) or value <= 0 for value in curve):
+        raise BenchError("the ring curve holds a frequency that is not positive")
+    controls = " ".join(f"{value:.6g}" for value in grid)
+    frequencies = " ".join(f"{value:.6g}" for value in curve)
+    return (f".model {name} d_osc cntl_array=[{controls}]\n+ freq_array=[{frequencies}]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p\n")
+
+
+def settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap):
+    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9, "ring_lag": lag, "ring_current": ring_current,
+              "ring_cap": ring_cap, "ring_edge": RING_EDGE, "logic_edge": LOGIC_EDGE, "logic_delay": LOGIC_DELAY}
+    threshold = vdd / 2
+    control = [
+        ".control",
+        f"stop when v(pump_en) > {threshold}",
+        f"tran {TIME_STEP:.4g} {T_LIMIT} 0 {TIME_STEP:.4g}",
+        "let close_time = time[length(time) - 1]",
+        "echo loop_close $&close_time",
+        "delete all",
+        "let stop_time = close_time + " + f"{T_AFTER_CLOSE}",
+        "stop when time > $&stop_time",
+        "resume",
+        "wrdata settling_waves.txt " + " ".join(WAVES),
+        ".endc",
+        ".end",
+    ]
+    lines = [f".param {name}={value:.6g}" for name, value in params.items()]
+    head = deck_head(f"BOWRA settling run, behavioural ring in band {band} and fbdiv counter", vdd, loop.STDCELLS)
+    body = (BODY / "settling.sp").read_text()
+    return head + "\n".join(lines) + "\n" + oscillator_model("ring_model", grid, curve) + body + "\n".join(control) + "\n"
+
+
+def cpu_seconds(folder, names):
+    record = folder / "cpu_seconds.txt"
+    if not record.exists():
+        raise BenchError(f"{record} is missing")
+    used = {}
+    for line in record.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in names:
+            used[words[0]] = used.get(words[0], 0.0) + float(words[1])
+    missing = [name for name in names if name not in used]
+    if missing:
+        raise BenchError(f"no CPU time recorded for {', '.join(missing)}")
+    return sum(used.values())
+
+
+def settling_run(folder, vdd, band, code, parameters, grid, curve):
+    """The loop from reset release to 1100 ns past the close with the behavioural ring on curve (Hz
+    against grid, V) and the model parameters of the corner (model_bench.step_parameters' keys) for
+    the ring's lag and the step comparison. Returns the run's figures."""
+    work = Path(folder) / "settling"
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work)
+    threshold = vdd / 2
+
+    # the ring's load on vctrl at its lock point, and the two pieces of logic
+    _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
+    ring_current, ring_cap = ring_input(work, vdd, band, vlock)
+    loop.build_controller(work, band, code)
+    build_counter(work)
+
+    lag = oscillator_lag(parameters["ring.lag_s"], N * F_REF)
+    log = ngspice(work, "settling_loop", settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap),
+                  paused=True)
+    closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
+    if len(closes) != 1:
+        raise BenchError(f"the controller never closed the loop; see {work / 'settling_loop.log'}")
+    t_close = closes[0]
+    t_stop = t_close + T_AFTER_CLOSE
+    waves = work / "settling_waves.txt"
+    sequence = work / "settling_phase_error.txt"
+
+    phase = loop.measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", threshold, "--from", t_close,
+                         "--tolerance", SETTLE_TOLERANCE, "--hold", T_WINDOW, "--sequence", sequence, waves)
+    vctrl = loop.measure("average", "--signal", "v(vctrl)", "--from", t_stop - T_WINDOW, "--to", t_stop, waves)
+
+    # the model seeded from the run's open-loop fb period and first offset
+    fb_before = loop.measure("edges", "--signal", "v(fb)", "--threshold", threshold,
+                             "--from", t_close - 6 / F_REF, "--to", t_close, waves)
+    if fb_before["rise_count"] < 2:
+        raise BenchError("fewer than two fb edges in the last 60 ns before the close")
+    fb_period = (fb_before["last_rise_s"] - fb_before["first_rise_s"]) / (fb_before["rise_count"] - 1)
+    rows = read_wrdata_sequence(sequence)
+    offset = rows[0][1]
+    params = work / "settling_model_parameters.txt"
+    params.write_text(model_bench.parameter_text(parameters, f"BOWRA loop model parameters at {vdd} V, "
+                                                             "for the settling run (schematic)"))
+    edges = int((t_stop - t_close) * F_REF) - 1
+    stepped = loop.run(loop.MODEL, "step", params, "--n", N, "--band", band, "--code", code,
+                       "--fb-period", fb_period, "--offset", offset, "--edges", edges)
+    model_sequence = work / "settling_model_phase_error.txt"
+    loop.model_sequence(stepped, model_sequence)
+
+    t_lock = loop.rose(waves, "v(lock)", threshold, t_close)
+    t_lost = loop.rose(waves, "v(lock_lost)", threshold, T_RESET)
+    if t_lock is None:
+        raise BenchError(f"lock never rose by {t_stop * 1e9:.0f} ns; see {waves}")
+
+    figures = {
+        "settled": int(phase["settled"]),
+        "hold_pp_ps": phase["hold_pp_ps"],
+        "lock_flag_ns": (t_lock - T_RESET) * 1e9,
+        "lock_lost": 0 if t_lost is None else 1,
+        "static_offset_ps": phase["final_ps"],
+        "close_ns": (t_close - T_RESET) * 1e9,
+        "close_offset_ps": offset * 1e12,
+        "fb_period_open_ns": fb_period * 1e9,
+        "vctrl_lock_v": vctrl["average"],
+        "ring_cap_ff": ring_cap * 1e15,
+    }
+
+    # An error still outside the band at the end has no settling time and no step figure, so
+    # neither is returned and the rows that read them fail for want of them.
+    if phase["settled"]:
+        settled_at = t_close + phase["settle_ns"] * 1e-9
+        agreement = loop.measure("step-error", "--model", model_sequence, "--until", settled_at, sequence)
+        figures["settle_ns"] = phase["settle_ns"]
+        figures["step_error_pct"] = agreement["step_error_pct"]
+    figures["cpu_s"] = cpu_seconds(work, ["settling_ring_input", "settling_loop"])
+    return figures
+
+
+def read_wrdata_sequence(path):
+    """Rows of a phase error sequence (time phase_error) as written by bowra-measure."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["time", "phase_error"]:
+        raise BenchError(f"{path} does not start with its column names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = tuple(float(word) for word in words)
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric") from None
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path} line {number} is not a time and a phase error")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{path} holds no phase error")
+    return rows
+
+
+# d_osc against a known ramp
+
+def lagged_ramp(time, start, duration, low, high, lag):
+    """A ramp from low to high over duration from start, through a first-order lag."""
+    slope = (high - low) / duration
+
+    def response(elapsed):
+        if elapsed <= 0:
+            return 0.0
+        return slope * (elapsed - lag * (1 - math.exp(-elapsed / lag)))
+
+    return low + response(time - start) - response(time - start - duration)
+
+
+def expected_rises(count, step, frequency_of_time, limit=10 ** 7):
+    """Times of the first count rising edges of an oscillator that starts low at phase 0 and rises
+    at every half cycle of accumulated phase (0.5, 1.5, ... cycles), integrated by the midpoint rule."""
+    rises, phase, time = [], 0.0, 0.0
+    target = 0.5
+    for _ in range(limit):
+        increment = frequency_of_time(time + step / 2) * step
+        if phase + increment >= target:
+            rises.append(time + step * (target - phase) / increment)
+            target += 1.0
+            if len(rises) == count:
+                return rises
+        phase += increment
+        time += step
+    raise BenchError(f"{len(rises)} of {count} edges within {limit} steps")
+
+
+def rise_errors(measured, expected):
+    """Measured minus expected rising edges, paired in order; the measured list must hold them all."""
+    if len(measured) < len(expected):
+        raise BenchError(f"{len(measured)} rising edges measured, {len(expected)} expected")
+    return [got - want for got, want in zip(measured, expected)]
+
+
+# 0.9 to 1.1 GHz in 40 ns, about a band step, through the ring's 1.5 ns lag
+OSC_RAMP = {"t_start": 20e-9, "t_ramp": 40e-9, "t_stop": 100e-9, "lag": 1.5e-9, "low": 0.4, "high": 0.6}
+
+
+def oscillator_lag(lag, frequency):
+    """RC lag ahead of d_osc for a ring lag of lag at frequency. d_osc reads its control once a half
+    cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a
+    continuous ring, and that much is added to the lag to take it back."""
+    return lag + 1 / (8 * frequency)
+
+
+def oscillator_check(folder, step=10e-12):
+    """Worst error in ps of d_osc's rising edges against the closed-form phase of a lagged ramp."""
+    folder = Path(folder)
+    spiceinit(folder)
+    plan = OSC_RAMP
+    values = dict(plan, lag=oscillator_lag(plan["lag"], 1e9))
+    lines = [f".param {name}={value:.6g}" for name, value in values.items()]
+    control = [".control", "option method=trap", f"tran {step:.4g} {plan['t_stop']:.6g} 0 {step:.4g}",
+               "wrdata osc_ramp.txt v(clock) v(lagged)", ".endc", ".end"]
+    deck = "* d_osc against a known ramp\n" + "\n".join(lines) + "\n" + (BODY / "osc_ramp.sp").read_text()
+    ngspice(folder, "osc_ramp", deck + "\n".join(control) + "\n")
+    data = read_wrdata(folder / "osc_ramp.txt", ["v(clock)"])
+    measured = model_bench.crossings(data["time"], data["v(clock)"], 0.6)
+
+    def frequency(time):
+        control_level = lagged_ramp(time, plan["t_start"], plan["t_ramp"], plan["low"], plan["high"], plan["lag"])
+        return 0.5e9 + 1e9 * control_level
+
+    expected = expected_rises(len(measured), 0.1e-12, frequency)
+    # the bridge's ramp puts the crossing half an edge after the event
+    errors = [error - 20e-12 for error in rise_errors(measured, expected)]
+    return max(abs(error) for error in errors) * 1e12
+
+
+def main():
+    """Scratch run at the signoff corner: python3 benches/loop/settling.py BAND CODE, or 'oscillator'."""
+    folder = Path(loop.env("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1:] == ["oscillator"]:
+        print(f"osc_ramp_error_ps = {oscillator_check(folder):.2f}")
+        return
+    band, code = int(sys.argv[1]), int(sys.argv[2])
+    spice.LIMIT = spice.Slots(1)
+    vdd = float(loop.env("SIGNOFF_VDD"))
+    spiceinit(folder)
+    parameters = model_bench.step_parameters(folder, vdd, float(loop.env("SIGNOFF_TEMP")), band, code)
+    grid = parameters["ring.vctrl_v"]
+    figures = settling_run(folder, vdd, band, code, parameters, grid, parameters[f"ring.band{band}.f_hz"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the settling run's own measurement code (python3 -m unittest scripts/test_settling.py)."""
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import settling  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "settling"
+
+
+class LaggedRamp(unittest.TestCase):
+    def test_levels_before_during_and_after(self):
+        start, duration, low, high, lag = 10e-9, 40e-9, 0.4, 0.6, 1.5e-9
+        slope = (high - low) / duration
+        self.assertEqual(settling.lagged_ramp(5e-9, start, duration, low, high, lag), low)
+        # far into the ramp the output trails the input by exactly the lag
+        inside = start + 30e-9
+        expected = low + slope * (30e-9 - lag * (1 - math.exp(-30e-9 / lag)))
+        self.assertAlmostEqual(settling.lagged_ramp(inside, start, duration, low, high, lag), expected, places=12)
+        self.assertAlmostEqual(settling.lagged_ramp(inside, start, duration, low, high, lag),
+                               low + slope * (30e-9 - lag), delta=1e-9)
+        self.assertAlmostEqual(settling.lagged_ramp(200e-9, start, duration, low, high, lag), high, places=9)
+
+    def test_twice_the_lag_trails_twice_as_far(self):
+        args = (10e-9, 40e-9, 0.4, 0.6)
+        ramp = 0.4 + 0.2 / 40e-9 * 30e-9
+        one = ramp - settling.lagged_ramp(40e-9, *args, 1.5e-9)
+        two = ramp - settling.lagged_ramp(40e-9, *args, 3e-9)
+        self.assertAlmostEqual(two / one, 2.0, places=3)
+
+
+class ExpectedRises(unittest.TestCase):
+    def test_constant_frequency(self):
+        rises = settling.expected_rises(3, 0.1e-12, lambda time: 1e9)
+        for got, want in zip(rises, (0.5e-9, 1.5e-9, 2.5e-9)):
+            self.assertAlmostEqual(got, want, delta=0.01e-12)
+
+    def test_frequency_rising_in_time(self):
+        f0, rate = 1e9, 5e15
+        rises = settling.expected_rises(4, 0.1e-12, lambda time: f0 + rate * time)
+        for index, got in enumerate(rises):
+            phase = index + 0.5
+            want = (-f0 + math.sqrt(f0 ** 2 + 2 * rate * phase)) / rate
+            self.assertAlmostEqual(got, want, delta=0.01e-12)
+
+    def test_an_oscillator_that_never_runs_fails(self):
+        with self.assertRaises(BenchError):
+            settling.expected_rises(2, 1e-12, lambda time: 0.0, limit=1000)
+
+
+class RiseErrors(unittest.TestCase):
+    def test_sign_is_measured_minus_expected(self):
+        errors = settling.rise_errors([1.1e-9, 1.9e-9, 3.0e-9], [1.0e-9, 2.0e-9])
+        self.assertAlmostEqual(errors[0], 0.1e-9, places=15)
+        self.assertAlmostEqual(errors[1], -0.1e-9, places=15)
+        self.assertEqual(len(errors), 2)
+
+    def test_missing_edges_fail(self):
+        with self.assertRaises(BenchError):
+            settling.rise_errors([1.0e-9], [1.0e-9, 2.0e-9])
+
+
+class OscillatorLag(unittest.TestCase):
+    def test_an_eighth_of_a_period_is_added(self):
+        self.assertAlmostEqual(settling.oscillator_lag(1.5e-9, 1e9), 1.625e-9, places=15)
+        self.assertAlmostEqual(settling.oscillator_lag(1.5e-9, 0.5e9), 1.75e-9, places=15)
+
+
+class OscillatorModel(unittest.TestCase):
+    def test_table_is_written_in_order(self):
+        text = settling.oscillator_model("ring_model", [0.0, 0.6, 1.2], [0.6e9, 0.9e9, 1.1e9])
+        self.assertIn("cntl_array=[0 0.6 1.2]", text)
+        self.assertIn("freq_array=[6e+08 9e+08 1.1e+09]", text)
+
+    def test_bad_tables_fail(self):
+        for grid, curve in (([0.0, 0.6], [0.6e9, 0.9e9, 1.1e9]), ([0.0, 0.6, 0.6], [0.6e9, 0.9e9, 1.1e9]),
+                            ([0.0, 0.6, 1.2], [0.6e9, 0.0, 1.1e9]), ([0.0, 0.6, 1.2], [0.6e9, float("nan"), 1.1e9])):
+            with self.assertRaises(BenchError):
+                settling.oscillator_model("ring_model", grid, curve)
+
+
+class Sequences(unittest.TestCase):
+    def test_known_sequence(self):
+        rows = settling.read_wrdata_sequence(CASES / "phase_error.txt")
+        self.assertEqual(len(rows), 3)
+        self.assertEqual(rows[0], (1.0e-07, -3.5e-10))
+        self.assertEqual(rows[2][1], -5.0e-11)
+
+    def test_bad_sequences_fail(self):
+        for name in ("phase_error_garbled.txt", "phase_error_no_names.txt", "phase_error_empty.txt", "absent.txt"):
+            with self.assertRaises(BenchError, msg=name):
+                settling.read_wrdata_sequence(CASES / name)
+
+
+class CpuSeconds(unittest.TestCase):
+    def test_only_the_named_runs_count(self):
+        self.assertAlmostEqual(settling.cpu_seconds(CASES, ["settling_ring_input", "settling_loop"]), 301.75)
+
+    def test_a_missing_run_fails(self):
+        with self.assertRaises(BenchError):
+            settling.cpu_seconds(CASES, ["settling_loop", "settling_ten_cycles"])
+        with self.assertRaises(BenchError):
+            settling.cpu_seconds(CASES / "absent", ["settling_loop"])
+
+
+if __name__ == "__main__":
+    unittest.main()
