@@ -1,8 +1,6 @@
 """Settling run of the BOWRA loop: behavioural ring and fbdiv counter, every other block on transistors."""
 
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,11 +14,10 @@ from spice import ROOT, BenchError, deck_head, ngspice, read_wrdata, spiceinit  
 
 BODY = ROOT / "benches" / "loop"
 
-# The ring's own buffer gives edges of about this length into the dividers' clock inputs.
+# Edges of the bridged ring clock. A delay that they add up to fb is taken up by the ring's phase.
 RING_EDGE = 40e-12
 LOGIC_EDGE = 50e-12
-LOGIC_DELAY = 20e-12
-TIME_STEP = 25e-12
+TIME_STEP = 100e-12
 
 WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "v(out_en)", "v(lock)",
          "v(lock_lost)")
@@ -29,7 +26,7 @@ WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "
 def ring_input(folder, vdd, band, level):
     """DC current and capacitance that the ring's V-to-I puts on vctrl at level, bypass low."""
     params = dict(zip(("band3", "band2", "band1", "band0"), model_bench.bits(band, 4)))
-    params.update(vdd=vdd, level=level)
+    params["level"] = level
     head = deck_head("ring input on vctrl", vdd)
     lines = [f".param {name}={value}" for name, value in params.items()]
     log = ngspice(folder, "settling_ring_input", head + "\n".join(lines) + "\n" + (BODY / "ring_input.sp").read_text())
@@ -39,19 +36,19 @@ def ring_input(folder, vdd, band, level):
     return values["input_current"], values["input_cap"]
 
 
-# The counter is built by Verilator for d_cosim in its own folder, because vlnggen names its
-# library ".so" and the controller's build uses the run folder.
-def build_counter(folder):
-    build = folder / "counter_build"
-    build.mkdir(exist_ok=True)
-    log = folder / "counter_vlnggen.log"
-    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "counter", str(BODY / "counter.sv")]
+# vlnggen names its library after the first *.v source and finds none among *.sv files.
+def build_logic(folder, band, code):
+    """The controller with its register master and the fbdiv counter, Verilated for d_cosim."""
+    sources = [BODY / "settling_cosim.sv", BODY / "counter.sv", BODY / "ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "settling_cosim", f"-GBAND={band}",
+               f"-GCODE={code}", *map(str, sources)]
+    log = folder / "settling_vlnggen.log"
     with open(log, "w") as out:
-        result = subprocess.run(command, cwd=build, stdout=out, stderr=subprocess.STDOUT)
-    built = build / ".so"
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    built = folder / ".so"
     if result.returncode != 0 or not built.exists():
-        raise BenchError(f"Verilator could not build the behavioural counter for d_cosim; see {log}")
-    shutil.move(str(built), str(folder / "counter.so"))
+        raise BenchError(f"Verilator could not build the settling run's logic for d_cosim; see {log}")
+    built.rename(folder / "settling_cosim.so")
 
 
 def oscillator_model(name, grid, curve):
@@ -69,7 +66,7 @@ def oscillator_model(name, grid, curve):
 
 def settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap):
     params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9, "ring_lag": lag, "ring_current": ring_current,
-              "ring_cap": ring_cap, "ring_edge": RING_EDGE, "logic_edge": LOGIC_EDGE, "logic_delay": LOGIC_DELAY}
+              "ring_cap": ring_cap, "ring_edge": RING_EDGE, "logic_edge": LOGIC_EDGE}
     threshold = vdd / 2
     control = [
         ".control",
@@ -108,18 +105,16 @@ def cpu_seconds(folder, names):
 
 def settling_run(folder, vdd, band, code, parameters, grid, curve):
     """The loop from reset release to 1100 ns past the close with the behavioural ring on curve (Hz
-    against grid, V) and the model parameters of the corner (model_bench.step_parameters' keys) for
-    the ring's lag and the step comparison. Returns the run's figures."""
+    against grid, V). parameters are the corner's model parameters as model_bench.measure gives them,
+    for the ring's lag and the model's step, which reads every band and code. Returns the figures."""
     work = Path(folder) / "settling"
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
-    threshold = vdd / 2
 
     # the ring's load on vctrl at its lock point, and the two pieces of logic
     _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
     ring_current, ring_cap = ring_input(work, vdd, band, vlock)
-    loop.build_controller(work, band, code)
-    build_counter(work)
+    build_logic(work, band, code)
 
     lag = oscillator_lag(parameters["ring.lag_s"], N * F_REF)
     log = ngspice(work, "settling_loop", settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap),
@@ -127,7 +122,15 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
     if len(closes) != 1:
         raise BenchError(f"the controller never closed the loop; see {work / 'settling_loop.log'}")
-    t_close = closes[0]
+    figures = settling_figures(work, vdd, band, code, parameters, closes[0])
+    figures["ring_cap_ff"] = ring_cap * 1e15
+    figures["cpu_s"] = cpu_seconds(work, ["settling_ring_input", "settling_loop"])
+    return figures
+
+
+def settling_figures(work, vdd, band, code, parameters, t_close):
+    """The run's figures from its waves in work, with the model's step seeded from them."""
+    threshold = vdd / 2
     t_stop = t_close + T_AFTER_CLOSE
     waves = work / "settling_waves.txt"
     sequence = work / "settling_phase_error.txt"
@@ -145,8 +148,9 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     rows = read_wrdata_sequence(sequence)
     offset = rows[0][1]
     params = work / "settling_model_parameters.txt"
-    params.write_text(model_bench.parameter_text(parameters, f"BOWRA loop model parameters at {vdd} V, "
-                                                             "for the settling run (schematic)"))
+    named = {"corner": parameters.get("corner", "settling"), **parameters}
+    params.write_text(model_bench.parameter_text(named, f"BOWRA loop model parameters at {vdd} V, "
+                                                        "for the settling run (schematic)"))
     edges = int((t_stop - t_close) * F_REF) - 1
     stepped = loop.run(loop.MODEL, "step", params, "--n", N, "--band", band, "--code", code,
                        "--fb-period", fb_period, "--offset", offset, "--edges", edges)
@@ -168,7 +172,6 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
         "close_offset_ps": offset * 1e12,
         "fb_period_open_ns": fb_period * 1e9,
         "vctrl_lock_v": vctrl["average"],
-        "ring_cap_ff": ring_cap * 1e15,
     }
 
     # An error still outside the band at the end has no settling time and no step figure, so
@@ -178,7 +181,6 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
         agreement = loop.measure("step-error", "--model", model_sequence, "--until", settled_at, sequence)
         figures["settle_ns"] = phase["settle_ns"]
         figures["step_error_pct"] = agreement["step_error_pct"]
-    figures["cpu_s"] = cpu_seconds(work, ["settling_ring_input", "settling_loop"])
     return figures
 
 

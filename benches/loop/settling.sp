@@ -12,15 +12,15 @@ vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
 rrst rst_source rst_n 1k
 rpd pd 0 1k
 
-* controller RTL through d_cosim, inputs sampled at half the supply
-ain [ref rst_n fb pwin] [ref_d rst_n_d fb_d pwin_d] logic_in
+* controller RTL and fbdiv's behavioural counter through d_cosim, inputs sampled at half the supply
+ain [ref rst_n fb pwin div_rst n3 n2 n1 n0] [ref_d rst_n_d fb_d pwin_d div_rst_d n3_in n2_in n1_in n0_in] logic_in
 .model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
-actrl [ref_d rst_n_d fb_d pwin_d]
+alogic [ref_d rst_n_d fb_d pwin_d ring_d div_rst_d n3_in n2_in n1_in n0_in]
 + [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
-+ bypass_d pfd_en_d pump_en_d div_rst_d out_en_d lock_d lock_lost_d] controller
-.model controller d_cosim simulation="./ctrl_cosim.so" delay=50p
++ bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d count_d rstc_d] logic
+.model logic d_cosim simulation="./settling_cosim.so" delay=50p
 aout [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
-+ bypass_d pfd_en_d pump_en_d div_rst_d out_en_d lock_d lock_lost_d]
++ bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d]
 + [band3_q band2_q band1_q band0_q code2_q code1_q code0_q n3_q n2_q n1_q n0_q sel1_q sel0_q
 + bypass_q pfd_en_q pump_en_q div_rst_q out_en_q lock lock_lost] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
@@ -67,11 +67,7 @@ aring vctrl_lagged ring_d ring_model
 aring_out [ring_d] [ring_out] ring_bridge
 .model ring_bridge dac_bridge out_low=0 out_high={vdd} t_rise={ring_edge} t_fall={ring_edge}
 
-* fbdiv's counter and rst synchroniser, behavioural
-adiv_in [div_rst n3 n2 n1 n0] [div_rst_d n3_dd n2_dd n1_dd n0_dd] div_in
-.model div_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
-acounter [ring_d div_rst_d n3_dd n2_dd n1_dd n0_dd] [count_d rstc_d] counter
-.model counter d_cosim simulation="./counter.so" delay={logic_delay}
+* fbdiv's counter and rst synchroniser, behavioural, in the logic model above
 adiv_out [count_d rstc_d] [count rstc] div_out
 .model div_out dac_bridge out_low=0 out_high={vdd} t_rise={logic_edge} t_fall={logic_edge}
 
