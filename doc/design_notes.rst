@@ -26,6 +26,32 @@ Loop run stopped by the time-out
 Slow corner pulls in too slowly
    At slow, band 0 reaches 1.0 GHz only at 0.695 V, so from the mid tap (0.546 V) the ring starts 15% slow. The error falls from 3.4 ns with a time constant of about 220 ns and is still 38 ps at the end of the 1000 ns run. The bench then prints no settling time, so the row fails for want of it, and the miss is listed. A ring whose fastest band sits higher at slow, or a longer run, would cure it.
 
+Settling run with a behavioural ring
+   CI runs the loop in two shorter runs in place of the whole transistor loop. The settling run (benches/loop/settling.py) keeps the bench's supply ramp, reference, reset, register master and controller RTL, with bias, PFD, pump, filter and preset on transistors. The ring is XSPICE's d_osc on one band's curve against vctrl, behind a buffered RC lag, with the ring's own input capacitance and current on vctrl measured at its lock point (54 fF and 0.9 pA at tt). fbdiv's counter and rst synchroniser are a small SystemVerilog model (benches/loop/counter.sv) that shares one Verilated d_cosim library with the controller, because a second vlnggen library in the same ngspice run crashed it (both define the same class names). fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors behind the counter, with the clock gates of the nine flip-flops it replaces, outdiv's sync input gates, the controller's synchroniser and both cw_fb wires on fb, so fb's edge into the PFD is the loop's. The counter changes count on the ring's falling edge, half a cycle from the edges that sample it, and puts the first fb edge N ring cycles after div_rst falls, as fbdiv does.
+
+   d_osc reads its control once a half cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a continuous ring. On a lagged ramp from 0.7 to 1.3 GHz it ended 62 ps early. We add 1/(8 f) at the lock frequency to the lag, and on a ramp from 0.9 to 1.1 GHz through 1.5 ns the edges then stay within 2.1 ps of the closed-form phase (osc_ramp deck, tt). In the tt run below, the table with the lag, driven by the run's own vctrl, gives every fb period from 50 ns before the close to 90 ns after it within 0.001 ring cycles.
+
+   The table gives the figures of the first runs, at tt and slow with the record's bands and codes (3 and 3, 1 and 5) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). The model parameters for the step came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
+
+   ======================== =============== =============== =============== ===============
+   Figure                   tt, settling    tt, whole loop  slow, settling  slow, whole loop
+   ======================== =============== =============== =============== ===============
+   Close (ns after reset)   296.3                           296.3           296
+   Offset at the close (ps) -200.1          -305            +1.5            +85
+   Settling (ns)            360             640             700             420
+   Hold, p-p (ps)           1.7             10.9            14.2            3.6
+   Static offset (ps)       -4.1            -18.6           -25.9           -26.7
+   vctrl in lock (V)        0.5597          0.561           0.5173          0.520
+   Lock flag (ns)           936.2           936             936.2           936
+   lock_lost                0               0               0               0
+   Step error (%)           30.8            6.9             SLOWSTEP        6.4
+   CPU of the run (s)       1760                            1637
+   ======================== =============== =============== =============== ===============
+
+   The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. A likely cause is the ring's static lines drifting after bypass falls, which makes a type-II loop trail by a fixed phase while the ring drifts, and which the bypass-high table cannot show. That has not been run. The step error at tt is over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
+
+   The run misses its CPU aim of about 10 minutes a corner. The first 200 ns at tt took 219 s for 9249 accepted and 2894 rejected time points, 3.3 Newton iterations a point, and 90% of it loading about 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The ring clock's bridge places a breakpoint at both ends of every edge, which most likely sets the step, because a 25, 100 or 500 ps step limit gave alike 1.0 to 1.2 s of CPU for each ns of the run.
+
 Controller and the transistor loop
 ----------------------------------
 

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import model as model_bench  # noqa: E402
 from loop import F_REF, N, SETTLE_TOLERANCE, T_AFTER_CLOSE, T_LIMIT, T_RAMP, T_RESET, T_WINDOW  # noqa: E402
-import spice  # noqa: E402
 from spice import ROOT, BenchError, deck_head, ngspice, read_wrdata, spiceinit  # noqa: E402
 
 BODY = ROOT / "benches" / "loop"
@@ -283,19 +282,18 @@ def oscillator_check(folder, step=10e-12):
 
 
 def main():
-    """Scratch run at the signoff corner: python3 benches/loop/settling.py BAND CODE, or 'oscillator'."""
+    """python3 benches/loop/settling.py BAND CODE through signoff, or 'oscillator' for the ramp check."""
     folder = Path(loop.env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     if sys.argv[1:] == ["oscillator"]:
         print(f"osc_ramp_error_ps = {oscillator_check(folder):.2f}")
         return
     band, code = int(sys.argv[1]), int(sys.argv[2])
-    spice.LIMIT = spice.Slots(1)
-    vdd = float(loop.env("SIGNOFF_VDD"))
     spiceinit(folder)
-    parameters = model_bench.step_parameters(folder, vdd, float(loop.env("SIGNOFF_TEMP")), band, code)
+    corner = model_bench.Corner.from_env()
+    parameters, _ = model_bench.measure(corner, noise=False)
     grid = parameters["ring.vctrl_v"]
-    figures = settling_run(folder, vdd, band, code, parameters, grid, parameters[f"ring.band{band}.f_hz"])
+    figures = settling_run(folder, corner.vdd, band, code, parameters, grid, parameters[f"ring.band{band}.f_hz"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
