@@ -109,6 +109,10 @@ class CpuSeconds(unittest.TestCase):
         with self.assertRaises(BenchError):
             settling.cpu_seconds(CASES / "absent", ["settling_loop"])
 
+    def test_a_garbled_record_fails(self):
+        with self.assertRaises(BenchError):
+            settling.cpu_seconds(CASES / "garbled", ["settling_loop"])
+
 
 if __name__ == "__main__":
     unittest.main()

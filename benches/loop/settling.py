@@ -94,8 +94,13 @@ def cpu_seconds(folder, names):
     used = {}
     for line in record.read_text().splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] in names:
-            used[words[0]] = used.get(words[0], 0.0) + float(words[1])
+        if len(words) != 2:
+            raise BenchError(f"{record} holds the line {line!r}")
+        if words[0] in names:
+            try:
+                used[words[0]] = used.get(words[0], 0.0) + float(words[1])
+            except ValueError:
+                raise BenchError(f"{record} holds the line {line!r}") from None
     missing = [name for name in names if name not in used]
     if missing:
         raise BenchError(f"no CPU time recorded for {', '.join(missing)}")
