@@ -38,17 +38,18 @@ Settling run with a behavioural ring
    ======================== =============== =============== =============== ===============
    Close (ns after reset)   296.3                           296.3           296
    Offset at the close (ps) -200.1          -305            +1.5            +85
+   fb period before (ns)    9.8454                          9.7490
    Settling (ns)            360             640             700             420
    Hold, p-p (ps)           1.7             10.9            14.2            3.6
    Static offset (ps)       -4.1            -18.6           -25.9           -26.7
    vctrl in lock (V)        0.5597          0.561           0.5173          0.520
    Lock flag (ns)           936.2           936             936.2           936
    lock_lost                0               0               0               0
-   Step error (%)           30.8            6.9             SLOWSTEP        6.4
+   Step error (%)           30.8            6.9             9.4             6.4
    CPU of the run (s)       1760                            1637
    ======================== =============== =============== =============== ===============
 
-   The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. A likely cause is the ring's static lines drifting after bypass falls, which makes a type-II loop trail by a fixed phase while the ring drifts, and which the bypass-high table cannot show. That has not been run. The step error at tt is over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
+   The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. The whole loop's fb period before the close is not in the record, so we cannot yet say whether its ring started as fast. The step error is 9.4% at slow and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
    The run misses its CPU aim of about 10 minutes a corner. The first 200 ns at tt took 219 s for 9249 accepted and 2894 rejected time points, 3.3 Newton iterations a point, and 90% of it loading about 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The ring clock's bridge places a breakpoint at both ends of every edge, which most likely sets the step, because a 25, 100 or 500 ps step limit gave alike 1.0 to 1.2 s of CPU for each ns of the run.
 
