@@ -51,7 +51,7 @@ Settling run with a behavioural ring
 
    The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. The whole loop's fb period before the close is not in the record, so we cannot yet say whether its ring started as fast. The step error is 9.4% at slow and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
-   The run misses its CPU aim of about 10 minutes a corner. The first 200 ns at tt took 219 s for 9249 accepted and 2894 rejected time points, 3.3 Newton iterations a point, and 90% of it loading about 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The ring clock's bridge places a breakpoint at both ends of every edge, which most likely sets the step, because a 25, 100 or 500 ps step limit gave alike 1.0 to 1.2 s of CPU for each ns of the run.
+   The run misses its CPU aim of about 10 minutes a corner. Its first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The step limit does not set the step, as 25, 100 and 500 ps gave 1.0 to 1.2 s of CPU for each ns of the run alike. Running the transistor clock path only for the ring edges around each fb edge would cut the ring's share, but it has not been tried.
 
 Controller and the transistor loop
 ----------------------------------
