@@ -31,25 +31,25 @@ Settling run with a behavioural ring
 
    d_osc reads its control once a half cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a continuous ring. On a lagged ramp from 0.7 to 1.3 GHz it ended 62 ps early. We add 1/(8 f) at the lock frequency to the lag, and on a ramp from 0.9 to 1.1 GHz through 1.5 ns the edges then stay within 2.1 ps of the closed-form phase (osc_ramp deck, tt). In the tt run below, the table with the lag, driven by the run's own vctrl, gives every fb period from 50 ns before the close to 90 ns after it within 0.001 ring cycles.
 
-   The table gives the figures of the first runs, at tt and slow with the record's bands and codes (3 and 3, 1 and 5) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). The model parameters for the step came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
+   The table gives the figures of the first runs at tt, slow and fast with the bands and codes that the model chose in the CI run of e0196f9 (3 and 3, 1 and 5, 4 and 2) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). The model parameters for the step came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
 
-   ======================== =============== =============== =============== ===============
-   Figure                   tt, settling    tt, whole loop  slow, settling  slow, whole loop
-   ======================== =============== =============== =============== ===============
-   Close (ns after reset)   296.3                           296.3           296
-   Offset at the close (ps) -200.1          -305            +1.5            +85
-   fb period before (ns)    9.8454                          9.7490
-   Settling (ns)            360             640             700             420
-   Hold, p-p (ps)           1.7             10.9            14.2            3.6
-   Static offset (ps)       -4.1            -18.6           -25.9           -26.7
-   vctrl in lock (V)        0.5597          0.561           0.5173          0.520
-   Lock flag (ns)           936.2           936             936.2           936
-   lock_lost                0               0               0               0
-   Step error (%)           30.8            6.9             9.4             6.4
-   CPU of the run (s)       1760                            1637
-   ======================== =============== =============== =============== ===============
+   ======================== ============ ========= ============== =========== ============== ===========
+   Figure                   tt, settling tt, whole slow, settling slow, whole fast, settling fast, whole
+   ======================== ============ ========= ============== =========== ============== ===========
+   Close (ns after reset)   296.3                  296.3          296         296.2
+   Offset at the close (ps) -200.1       -305      +1.5           +85         +485           +490
+   fb period before (ns)    9.8454                 9.7490                     9.9211
+   Settling (ns)            360          640       700            420         380            430
+   Hold, p-p (ps)           1.7          10.9      14.2           3.6         0.4            3.7
+   Static offset (ps)       -4.1         -18.6     -25.9          -26.7       +5.2           +1.4
+   vctrl in lock (V)        0.5597       0.561     0.5173         0.520       0.5979         0.599
+   Lock flag (ns)           936.2        936       936.2          936         936.2          936
+   lock_lost                0            0         0              0           0              0
+   Step error (%)           30.8         6.9       9.4            6.4         11.9           4.9
+   CPU of the deck (s)      1760                   1637                       1619
+   ======================== ============ ========= ============== =========== ============== ===========
 
-   The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. The whole loop's fb period before the close is not in the record, so we cannot yet say whether its ring started as fast. The step error is 9.4% at slow and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
+   The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). At fast, which R34 does not ask for, it is 3.8 ps apart. The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. We have not yet set this beside the whole loop's own fb period before the close, so we cannot say whether its ring started as fast. The step error is 9.4% at slow and 11.9% at fast, and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
    The run misses its CPU aim of about 10 minutes a corner. Its first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The step limit does not set the step, as 25, 100 and 500 ps gave 1.0 to 1.2 s of CPU for each ns of the run alike. Running the transistor clock path only for the ring edges around each fb edge would cut the ring's share, but it has not been tried.
 
