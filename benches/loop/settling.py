@@ -115,7 +115,8 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
 
-    # the ring's load on vctrl at its lock point, and the two pieces of logic
+    # d_osc against a known ramp, the ring's load on vctrl at its lock point, and the logic
+    osc_error = oscillator_check(work)
     _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
     ring_current, ring_cap = ring_input(work, vdd, band, vlock)
     build_logic(work, band, code)
@@ -128,7 +129,8 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
         raise BenchError(f"the controller never closed the loop; see {work / 'settling_loop.log'}")
     figures = settling_figures(work, vdd, band, code, parameters, closes[0])
     figures["ring_cap_ff"] = ring_cap * 1e15
-    figures["cpu_s"] = cpu_seconds(work, ["settling_ring_input", "settling_loop"])
+    figures["osc_ramp_error_ps"] = osc_error
+    figures["cpu_s"] = cpu_seconds(work, ["osc_ramp", "settling_ring_input", "settling_loop"])
     return figures
 
 
@@ -265,7 +267,6 @@ def oscillator_lag(lag, frequency):
 def oscillator_check(folder, step=10e-12):
     """Worst error in ps of d_osc's rising edges against the closed-form phase of a lagged ramp."""
     folder = Path(folder)
-    spiceinit(folder)
     plan = OSC_RAMP
     values = dict(plan, lag=oscillator_lag(plan["lag"], 1e9))
     lines = [f".param {name}={value:.6g}" for name, value in values.items()]
@@ -291,6 +292,7 @@ def main():
     folder = Path(loop.env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     if sys.argv[1:] == ["oscillator"]:
+        spiceinit(folder)
         print(f"osc_ramp_error_ps = {oscillator_check(folder):.2f}")
         return
     band, code = int(sys.argv[1]), int(sys.argv[2])
