@@ -29,9 +29,9 @@ Slow corner pulls in too slowly
 Settling run with a behavioural ring
    CI runs the loop in two shorter runs in place of the whole transistor loop. The settling run (benches/loop/settling.py) keeps the bench's supply ramp, reference, reset, register master and controller RTL, with bias, PFD, pump, filter and preset on transistors. The ring is XSPICE's d_osc on one band's curve against vctrl, behind a buffered RC lag, with the ring's own input capacitance and current on vctrl measured at its lock point (54 fF and 0.9 pA at tt). fbdiv's counter and rst synchroniser are a small SystemVerilog model (benches/loop/counter.sv) that shares one Verilated d_cosim library with the controller, because a second vlnggen library in the same ngspice run crashed it (both define the same class names). fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors behind the counter, with the clock gates of the nine flip-flops it replaces, outdiv's sync input gates, the controller's synchroniser and both cw_fb wires on fb, so fb's edge into the PFD is the loop's. The counter changes count on the ring's falling edge, half a cycle from the edges that sample it, and puts the first fb edge N ring cycles after div_rst falls, as fbdiv does.
 
-   d_osc reads its control once a half cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a continuous ring. On a lagged ramp from 0.7 to 1.3 GHz it ended 62 ps early. We add 1/(8 f) at the lock frequency to the lag, and on a ramp from 0.9 to 1.1 GHz through 1.5 ns the edges then stay within 2.1 ps of the closed-form phase (osc_ramp deck, tt). In the tt run below, the table with the lag, driven by the run's own vctrl, gives every fb period from 50 ns before the close to 90 ns after it within 0.001 ring cycles.
+   d_osc reads its control once a half cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a continuous ring. On a lagged ramp from 0.7 to 1.3 GHz it ended 62 ps early. We add 1/(8 f) at the lock frequency to the lag, and on a ramp from 0.9 to 1.1 GHz through 1.5 ns the edges then stay within 2.1 ps of the closed-form phase (osc_ramp deck, tt). Every settling run repeats this check and prints its worst edge error (osc_ramp_error_ps). In the tt run below, the table with the lag, driven by the run's own vctrl, gives every fb period from 50 ns before the close to 90 ns after it within 0.001 ring cycles.
 
-   The table gives the figures of the first runs at tt, slow and fast with the bands and codes that the model chose in the CI run of e0196f9 (3 and 3, 1 and 5, 4 and 2) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). The model parameters for the step came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
+   The table gives the figures of the first runs at tt, slow and fast with the bands and codes that the model chose in the CI run of e0196f9 (3 and 3, 1 and 5, 4 and 2) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). ``bowra-model step`` reads every band and code and the close keys, which step_parameters leaves out, so the settling run takes the model bench's whole parameter set. For these runs the step's parameters came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
 
    ======================== ============ ========= ============== =========== ============== ===========
    Figure                   tt, settling tt, whole slow, settling slow, whole fast, settling fast, whole
