@@ -33,7 +33,7 @@ LOCK = {
 }
 
 
-def ref_pwl(times, vdd, shift=""):
+def ref_pwl(times, shift=""):
     """Rising edges of 100 ps centred on each time, high for 5 ns."""
     points = ["0 0"]
     for time in times:
@@ -64,9 +64,9 @@ def edges_deck(vdd, code, vhold, numerics="bench"):
     # Copy a skews fb against ref as pfd_cp does. Copy b's fb comes from the ring clock at the edge
     # times, so its ref moves by the skew instead, less the clock-to-fb delay found by the first run.
     sources = [
-        "vref_a ref_a_source 0 " + ref_pwl(edge_times, vdd),
-        "vfb_a fb_a_source 0 " + ref_pwl([time + skew for time, skew in zip(edge_times, skews)], vdd),
-        "vref_b ref_b_source 0 " + ref_pwl([time - skew for time, skew in zip(edge_times, skews)], vdd, "+dcal"),
+        "vref_a ref_a_source 0 " + ref_pwl(edge_times),
+        "vfb_a fb_a_source 0 " + ref_pwl([time + skew for time, skew in zip(edge_times, skews)]),
+        "vref_b ref_b_source 0 " + ref_pwl([time - skew for time, skew in zip(edge_times, skews)], "+dcal"),
     ]
     count = ["0 0"]
     for time in edge_times:
