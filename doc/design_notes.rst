@@ -282,37 +282,37 @@ Loop offset budget
 
 In lock the loop sits where the pump's net charge over a reference cycle is zero, and the static offset is the ref-to-fb skew at the PFD's pins that gives it. Every figure here has one sign: positive when fb lags ref. That is the sign of the loop bench's ``static_offset_ps``, which is bowra-measure's ``final_ps``, the mean of the fb edge less the ref edge at vdd/2 over the last 300 ns of the run, and of pfd_cp's skews.
 
-The pfd_cp bench read 3.8, 11.2 and 5.3 ps at tt, slow and fast (worst magnitude over its grid), while the whole transistor loop settled at -18.6, -26.7 and +1.4 ps (CI run of e0196f9, schematic). The offset bench (``benches/offset.py``) splits the difference at the loop's own lock point, that is band 3, code 3 and 0.561 V at tt and band 1, code 5 and 0.520 V at slow. It runs four short decks:
+The pfd_cp bench read 3.8, 11.2 and 5.3 ps at tt, slow and fast (worst magnitude over its grid), while the whole transistor loop settled at -18.6, -26.7 and +1.4 ps (CI run of e0196f9, schematic). The offset bench (``benches/offset.py``) splits the difference at the loop's own lock point, that is band 3, code 3 and 0.561 V at tt, band 1, code 5 and 0.520 V at slow, and band 4, code 2 and 0.599 V at fast. It runs four short decks:
 
 * two PFD and pump copies side by side with the output held, one driven as pfd_cp drove them and one as the loop drives them (fb from fbdiv's output stage with its loads, ref with the controller's synchroniser on it), over three lag and lead pairs at ±10 ps, with the skew read at the pins;
 * the loop-driven copy again under the loop deck's simulator settings (``method=trap klu``, 25 ps steps, default ``chgtol``) with the ring clock running;
 * the off-state current into vctrl of the pump, the preset (vctrl and vz) and the ring's V-to-I, turned into ps as I T_ref / (Icp gain), where a current into vctrl makes fb lead;
 * the ring alone at the lock point, with bypass falling at 370 ns as it does at the close, for its drift over the loop's hold window. vctrl and vz must follow that drift, and the pump's net current for it, (C1 + C2) dV/dt, shows as an offset in the same way.
 
-The budget, from the offset bench at commit c8fe465 (schematic):
+The budget, from the offset bench at commit c8fe465 at tt and slow and at c9698d6 at fast (schematic):
 
-===========================================================  =========  =========
-Term (ps)                                                    tt         slow
-===========================================================  =========  =========
-pfd_cp's drive at the lock point, first lag and lead pair    -0.66      -2.85
-Pump state after five more cycles                            +0.05      +0.01
-The loop's input edges                                       -2.93      -13.42
-Preset off, into vctrl and vz                                0.00       -1.56
-Ring V-to-I input                                            0.00       0.00
-Ring drift over the hold window                              -1.74      -4.96
-The loop deck's simulator settings                           -7.32      -5.06
-Sum                                                          -12.60     -27.84
-Loop's static offset (CI run of e0196f9, schematic)          -18.6      -26.7
-Not accounted for                                            -6.0       +1.1
-===========================================================  =========  =========
+===========================================================  ======  ======  ======
+Term (ps)                                                    tt      slow    fast
+===========================================================  ======  ======  ======
+pfd_cp's drive at the lock point, first lag and lead pair    -0.66   -2.85   +0.08
+Pump state after five more cycles                            +0.05   +0.01   +0.15
+The loop's input edges                                       -2.93   -13.42  +5.38
+Preset off, into vctrl and vz                                0.00    -1.56   0.00
+Ring V-to-I input                                            0.00    0.00    0.00
+Ring drift over the hold window                              -1.74   -4.96   -0.89
+The loop deck's simulator settings                           -7.32   -5.06   -0.02
+Sum                                                          -12.60  -27.84  +4.71
+Loop's static offset (CI run of e0196f9, schematic)          -18.6   -26.7   +1.4
+Not accounted for                                            -6.0    +1.1    -3.3
+===========================================================  ======  ======  ======
 
-The pump's own off-state current (3 pA at tt, 0.18 nA at slow) is inside every charge reading, so it has no row. The PFD's gain near lock is 1.04 and 1.07 with 26.5 and 30.0 uA from the pump, and it divides the current terms.
+The pump's own off-state current (3 pA at tt, 0.18 nA at slow) is inside every charge reading, so it has no row. The PFD's gain near lock is 1.04, 1.07 and 1.08 with 26.5, 30.0 and 28.3 uA from the pump at tt, slow and fast, and it divides the current terms.
 
-The input edges are the largest physical term at slow. fbdiv's 1.6/3.2 um output inverter drives about 25 fF of PFD, outdiv sync input, synchroniser and route, so fb rises in 52 ps (20 to 80%) at tt and 72 ps at slow, while ref rises in 60 ps through its 100 ohm. The PFD's fb input buffer then takes 1.3 ps longer than its ref buffer at tt and 11.6 ps longer at slow, and fb must arrive that much earlier. That accounts for 1.3 of the 2.9 ps at tt and 11.6 of the 13.4 ps at slow.
+The input edges are the largest physical term at slow. fbdiv's 1.6/3.2 um output inverter drives about 25 fF of PFD, outdiv sync input, synchroniser and route, so fb rises in 52 ps (20 to 80%) at tt, 72 ps at slow and 38 ps at fast, while ref rises in 60 ps through its 100 ohm. The PFD's fb input buffer then takes 1.3 ps longer than its ref buffer at tt and 11.6 ps longer at slow, and fb must arrive that much earlier. At fast it is 5.5 ps quicker, and fb arrives later. That accounts for 1.3 of the 2.9 ps at tt, 11.6 of the 13.4 ps at slow and 5.5 of the 5.4 ps at fast.
 
-Over the window 800 to 1100 ns after bypass falls the ring still speeds up by 212 ppm/us at tt and 554 ppm/us at slow, with a gain of 1.01 and 0.87 GHz/V at the lock point. The likely cause is the static lines settling through their filters (an RC of about 0.5 us) once bypass opens, so the loop's figure is not yet fully static at the end of its run.
+Over the window 800 to 1100 ns after bypass falls the ring still speeds up by 212, 554 and 171 ppm/us at tt, slow and fast, with a gain of 1.01, 0.87 and 1.29 GHz/V at the lock point. The likely cause is the static lines settling through their filters (an RC of about 0.5 us) once bypass opens, so the loop's figure is not yet fully static at the end of its run.
 
-The simulator term is numerical, not a property of the circuit. With the default ``chgtol`` the loop deck lets each pump pulse's charge err by about 0.2 fC, which is 7 ps at tt, while pfd_cp and the offset bench keep ``chgtol=1e-16``. The short deck cannot reproduce every time step of the whole loop, so this row is the least certain one, and the 6 ps left at tt is not explained. Until the loop deck tightens ``chgtol``, its offset should be read with 5 to 7 ps of numerical error, and with a few ps more from the ring's drift.
+The simulator term is numerical, not a property of the circuit. With the default ``chgtol`` the loop deck lets each pump pulse's charge err by about 0.2 fC, which is 7 ps at tt (5 at slow, none at fast), while pfd_cp and the offset bench keep ``chgtol=1e-16``. The short deck cannot reproduce every time step of the whole loop, so this row is the least certain one, and the 6 ps left at tt and 3 ps at fast are not explained. Until the loop deck tightens ``chgtol``, its offset should be read with 5 to 7 ps of numerical error, and with a few ps more from the ring's drift.
 
 The offset bench takes the lock points from the loop's run, so the budget on a new PFD is rerun with ``signoff sim signoff/bowra.toml offset --corner tt,slow -j 1``, which costs 450 to 550 s of CPU a corner. When the loop is rerun, its band, code, vctrl and offset go into the bench's table.
 
