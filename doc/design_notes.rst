@@ -319,22 +319,22 @@ The offset bench takes the lock points from the loop's run, so the budget on a n
 pfd_cp with the loop's drive
    pfd_cp now drives the PFD as the loop does. fb comes from a device-for-device copy of fbdiv_out behind fbdiv's clock buffer, clocked through a copy of the ring's output buffer, with outdiv's sync input, the controller's synchroniser clock input and the route on it. ref comes through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carry bowra_top's wire loads. Each run starts with one short cycle that finds the clock-to-fb delay against the ref path. The skews are then read back at the pins, and the zero-charge skew and the dead zone use the skews as read, which are within about 0.5 ps of their settings. The clock runs only for the cycle that raises fb and the one that drops it two cycles later, to keep the cost down. The figures below are from runs of this revision without mismatch samples (pfd_cp, schematic); the 20-sample run was not made.
 
-   ==============================  =============  =============
-   Figure                          tt             slow
-   ==============================  =============  =============
-   Static phase error, worst       -5.8 ps        -19.4 ps
-   The same, old drive (e0196f9)   3.8 ps         11.2 ps
-   Dead zone                       0 ps           2 ps
-   Reset width                     236 to 237 ps  332 to 338 ps
-   Phase window                    1282 ps        1577 ps
-   Pump match, worst               0.15%          0.86%
-   CPU time of one run             388 s          409 s
-   ==============================  =============  =============
+   ==============================  =============  =============  =============
+   Figure                          tt             slow           fast
+   ==============================  =============  =============  =============
+   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
+   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
+   Dead zone                       0 ps           2 ps           1 ps
+   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
+   Phase window                    1282 ps        1577 ps        1007 ps
+   Pump match, worst               0.15%          0.86%          0.16%
+   CPU time of one run             388 s          409 s          470 s
+   ==============================  =============  =============  =============
 
-   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run now costs about 400 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge.
+   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run now costs 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge.
 
 Dead zone read at the loop's drive
-   At slow the dead zone now reads 2 ps against the 1 ps row. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge. Until then the slow reading is a fault of the bench, not of the PFD.
+   At slow the dead zone now reads 2 ps against the 1 ps row, and at fast 1 ps, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge. Until then the slow reading is a fault of the bench, not of the PFD.
 
 fb one ring cycle wide
    A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
