@@ -7,7 +7,7 @@ CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
 
-.PHONY: setup build unit test signoff loop loops loop-run model jitter logic loop-behavioural plots clean
+.PHONY: setup build unit test signoff loop loops loop-run offset model jitter logic loop-behavioural plots clean
 
 # Debian packages the project uses, installed once, and the chip tools it needs
 setup:
@@ -54,6 +54,10 @@ loop-run:
 	signoff sim signoff/bowra.toml loop_whole --corner $(CORNER) --out build/loop/$(CORNER)
 	$(PLOT_PYTHON) scripts/plot_lock.py build/loop/$(CORNER)/spec/loop_whole/$(CORNER) doc/plots/lock_$(CORNER).png \
 		"Whole transistor loop at $(CORNER), N = 10 (schematic, make loop)"
+
+# the loop's static offset term by term at tt and slow
+offset: build
+	signoff sim signoff/bowra.toml offset --corner tt,slow -j 2
 
 # the loop model with every block measured at one corner
 model: build
