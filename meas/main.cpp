@@ -37,6 +37,10 @@ Times are in seconds. --from and --to bound the window (default: the whole recor
   first-pulse --signal V --threshold X
            prints first_pulse_pct, the first high pulse in the window against
            half the mean period of the four after it
+  last-pulse --signal V --threshold X
+           prints last_pulse_pct, the last high pulse in the window against
+           half the mean period of the four before it; the window must end
+           after that pulse
   step-error --model MODEL --until S
            FILE and MODEL are phase error sequences (time phase_error), paired
            by index; prints step_error_pct, 100 times the rms difference over
@@ -94,6 +98,7 @@ const std::map<std::string, std::set<std::string>> valued_options = {
     {"average", {"signal", "scale", "from", "to"}},
     {"edges", {"signal", "threshold", "from", "to"}},
     {"first-pulse", {"signal", "threshold", "from", "to"}},
+    {"last-pulse", {"signal", "threshold", "from", "to"}},
     {"step-error", {"model", "until"}},
 };
 
@@ -234,6 +239,10 @@ void run(const Command& command)
     } else if (command.name == "first-pulse") {
         print("first_pulse_pct", 100 * first_pulse_fraction(wave.signal(command.text("signal")),
                                                              command.number("threshold"), window));
+
+    } else if (command.name == "last-pulse") {
+        print("last_pulse_pct", 100 * last_pulse_fraction(wave.signal(command.text("signal")),
+                                                           command.number("threshold"), window));
 
     } else if (command.name == "step-error") {
         print("step_error_pct", 100 * step_error(sequence(wave), sequence(read_wrdata(command.text("model"))),

@@ -343,6 +343,23 @@ double first_pulse_fraction(const Signal& signal, double threshold, Window windo
     return width / half_period;
 }
 
+double last_pulse_fraction(const Signal& signal, double threshold, Window window)
+{
+    const size_t periods = 4;
+    std::vector<double> rises = rising_in_window(signal, threshold, window, periods + 1);
+    std::vector<double> falls = in_window(crossings(signal, threshold, Edge::falling), window);
+
+    // A clock still running at the end of the window has no whole last pulse.
+    double last = rises.back();
+    auto fall = std::upper_bound(falls.begin(), falls.end(), last);
+    if (fall == falls.end())
+        throw MeasureError("no falling edge after the last rise at " + seconds(last) + " in the window");
+
+    size_t end = rises.size() - 1;
+    double half_period = (rises[end] - rises[end - periods]) / periods / 2;
+    return (*fall - last) / half_period;
+}
+
 double step_error(const std::vector<Sample>& measured, const std::vector<Sample>& model, double until)
 {
     double difference = 0;

@@ -65,6 +65,9 @@ double average(const Signal& signal, Window window);
 // First high pulse in the window against half the mean period of the pulses after it
 double first_pulse_fraction(const Signal& signal, double threshold, Window window);
 
+// Last high pulse in the window against half the mean period of the four before it
+double last_pulse_fraction(const Signal& signal, double threshold, Window window);
+
 // RMS of (model - measured) over RMS of measured, pairing samples by index, up to and including time until
 double step_error(const std::vector<Sample>& measured, const std::vector<Sample>& model, double until);
 

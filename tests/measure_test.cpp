@@ -443,3 +443,78 @@ TEST(Average, EmptyWindowFails)
     EXPECT_TRUE(contains(error_of([&] { average(ramp, Window{2e-9, 3e-9}); }), "empty window"));
     EXPECT_TRUE(contains(error_of([&] { average(ramp, Window{1e-9, 2e-9}); }), "empty window"));
 }
+
+// last pulse before a clock stops
+
+Signal stopping_clock(double last_width)
+{
+    std::vector<double> rises;
+    std::vector<double> falls;
+    for (int k = 0; k < 7; ++k) {
+        rises.push_back(1e-9 + k * 1e-9);
+        falls.push_back(rises.back() + (k == 6 ? last_width : 0.5e-9));
+    }
+    return square_wave(rises, falls);
+}
+
+TEST(LastPulse, WholePulse)
+{
+    EXPECT_NEAR(last_pulse_fraction(stopping_clock(0.5e-9), threshold, {}), 1.0, 1e-9);
+}
+
+TEST(LastPulse, ShortAndLongPulses)
+{
+    EXPECT_NEAR(last_pulse_fraction(stopping_clock(0.3e-9), threshold, {}), 0.6, 1e-9);
+    EXPECT_NEAR(last_pulse_fraction(stopping_clock(0.7e-9), threshold, {}), 1.4, 1e-9);
+}
+
+TEST(LastPulse, ShortFirstPulseIsNotTheLast)
+{
+    std::vector<double> rises;
+    std::vector<double> falls;
+    for (int k = 0; k < 7; ++k) {
+        rises.push_back(1e-9 + k * 1e-9);
+        falls.push_back(rises.back() + (k == 0 ? 0.3e-9 : 0.5e-9));
+    }
+    Signal signal = square_wave(rises, falls);
+    EXPECT_NEAR(last_pulse_fraction(signal, threshold, {}), 1.0, 1e-9);
+    EXPECT_NEAR(first_pulse_fraction(signal, threshold, {}), 0.6, 1e-9);
+}
+
+TEST(LastPulse, PeriodFromTheCyclesBefore)
+{
+    // 1 ns periods, then one of 2 ns ending at the last rise, so the four periods before it average 1.25 ns
+    std::vector<double> rises = {1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 8e-9};
+    std::vector<double> falls;
+    for (double rise : rises)
+        falls.push_back(rise + 0.5e-9);
+    EXPECT_NEAR(last_pulse_fraction(square_wave(rises, falls), threshold, {}), 0.8, 1e-9);
+}
+
+TEST(LastPulse, ClockStillRunningFails)
+{
+    Signal signal = stopping_clock(0.5e-9);
+    EXPECT_TRUE(contains(error_of([&] { last_pulse_fraction(signal, threshold, {0, 7.2e-9}); }),
+                         "no falling edge after the last rise"));
+}
+
+TEST(LastPulse, TooFewPulsesFails)
+{
+    Signal signal = stopping_clock(0.5e-9);
+    EXPECT_TRUE(contains(error_of([&] { last_pulse_fraction(signal, threshold, {3.5e-9, 10e-9}); }),
+                         "too few rising edges in the window (4 found, 5 needed)"));
+}
+
+TEST(LastPulse, FromAWaveformFile)
+{
+    Waveform wave = read_wrdata(std::string(CASES_DIR) + "/last_pulse_short.txt");
+    EXPECT_NEAR(last_pulse_fraction(wave.signal("v(out_clk)"), threshold, {}), 0.6, 1e-9);
+}
+
+TEST(LastPulse, MissingOrGarbledFileFails)
+{
+    EXPECT_TRUE(contains(error_of([] { read_wrdata(std::string(CASES_DIR) + "/no_last_pulse_file.txt"); }),
+                         "cannot open file"));
+    EXPECT_TRUE(contains(error_of([] { read_wrdata(std::string(CASES_DIR) + "/last_pulse_garbled.txt"); }),
+                         "garbled line"));
+}

@@ -27,6 +27,7 @@ Every subcommand takes `--from` and `--to` to bound the window, and the default 
 | average | `--signal` | average |
 | edges | `--signal --threshold` | first_rise_s, last_rise_s, rise_count |
 | first-pulse | `--signal --threshold` | first_pulse_pct |
+| last-pulse | `--signal --threshold` | last_pulse_pct |
 | step-error | `--model --until` | step_error_pct |
 
 Period and duty are taken from each pair of adjacent rising edges in the window. The duty of a period is the time from its rising edge to the falling edge inside it, over the period.
@@ -60,5 +61,7 @@ cd build/cmake && ctest --output-on-failure
 The command is built as `build/cmake/meas/bowra-measure`. The unit tests use GoogleTest (Debian's libgtest-dev) on synthetic signals with known answers. ctest also runs the command on the small waveform files in `tests/cases/`, which checks both the figures it prints and the messages it gives on broken input.
 
 first-pulse compares the first high pulse in the window with half the mean period of the four periods after it, so a clock that starts with a whole pulse reads 100%. The loop bench uses it on clk_out after out_en rises.
+
+last-pulse is its mirror for a clock that stops: the last high pulse in the window against half the mean period of the four periods before it. The window must end after the clock has stopped, because a clock still running at its end has no whole last pulse and the command fails. The ten-cycle run uses it on clk_out after out_en falls.
 
 step-error reads two phase error sequences in the layout that `phase --sequence` writes, the transistors' as FILE and the model's as MODEL, and pairs them by index, so both must start at the same reference edge. It prints 100 times the rms of their difference over the rms of the transistors' error, for the transistors' edges up to `--until`.
