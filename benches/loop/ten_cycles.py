@@ -1,0 +1,357 @@
+"""Ten reference cycles of the whole chip on transistors, started in lock."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import model as model_bench  # noqa: E402
+from spice import ROOT, BenchError, bits, deck_head, env, in_pairs, ngspice, read_wrdata  # noqa: E402
+
+BODY = Path(__file__).resolve().parent
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+N = 10
+CYCLES = 10
+
+# pin timing, shared by every deck so that the ring's static lines see the same history
+T_RAMP = 50e-9
+T_BYPASS = 200e-9
+T_RESTART = T_BYPASS + 5e-9
+T_ENABLE = T_RESTART + 15e-9
+T_FIRST_REF = T_RESTART + 2 * T_REF
+T_OUT_OFF = T_FIRST_REF + (CYCLES - 0.5) * T_REF
+T_STOP = T_FIRST_REF + (CYCLES + 2) * T_REF
+EDGE = 100e-12
+
+# vctrl search on the open-loop ring
+SEARCH_RUNS = 4
+SEARCH_GAIN = 1.0
+SEARCH_TOLERANCE = 1e-3
+SEARCH_FROM = T_RESTART + 5e-9
+SEARCH_STOP = T_STOP
+
+# start of the floating filter, so that vctrl sits at the search's result over the ten cycles
+START_RUNS = 4
+START_TOLERANCE = 0.3e-3
+
+# phase offset at the first reference edge
+OFFSET_FLOOR = 40e-12
+OFFSET_PER_DRIFT = 5
+
+# windows of the ten cycles, counted from the first reference edge
+LAST_CYCLES = (5 * T_REF, 9.5 * T_REF)
+
+PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "n3", "n2", "n1", "n0",
+        "sel1", "sel0", "bypass", "pfd_en", "pump_en", "div_rst", "out_en")
+RING_PINS = ("band3", "band2", "band1", "band0", "n3", "n2", "n1", "n0", "bypass", "pfd_en", "div_rst", "out_en")
+RELEASE_PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "sel1", "sel0", "bypass",
+                "pfd_en", "pump_en")
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+def pin_levels(vdd, band, code, out_en=True):
+    """Logic level against time for every control pin, as (time, 0 or 1) steps from t = 0."""
+    static = dict(zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
+    static.update(zip(("code2", "code1", "code0"), bits(code, 3)))
+    static.update(zip(("n3", "n2", "n1", "n0"), bits(N, 4)))
+    static.update(sel1=0, sel0=0)
+    levels = {pin: [(0.0, value)] for pin, value in static.items()}
+    levels["bypass"] = [(0.0, 1), (T_BYPASS, 0)]
+    levels["div_rst"] = [(0.0, 1), (T_RESTART, 0)]
+    levels["pfd_en"] = [(0.0, 0), (T_ENABLE, 1)]
+    levels["pump_en"] = [(0.0, 0), (T_ENABLE, 1)]
+    levels["out_en"] = [(0.0, 0), (T_ENABLE, 1), (T_OUT_OFF, 0)] if out_en else [(0.0, 0)]
+    return levels
+
+
+def pin_drivers(vdd, levels, pins):
+    """Bench sources with real edges into the controller's output cells (kit buffers), and the
+    wires from those cells to bowra_top. A high input follows the supply ramp."""
+    lines = ["* control pins through the controller's output cells"]
+    for pin in pins:
+        steps = levels[pin]
+        points = [(0.0, 0.0), (T_RAMP, vdd * steps[0][1])]
+        for time, value in steps[1:]:
+            points += [(time, points[-1][1]), (time + EDGE, vdd * value)]
+        lines.append(f"v{pin} {pin}_logic 0 {pwl(points)}")
+        lines.append(f"xdrv_{pin} {pin} {pin}_logic vdd 0 sg13g2_buf_1")
+        lines.append(f"cw_{pin} {pin} 0 10f")
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, vdd, body, drivers, extra, control, includes=()):
+    stdcells = Path(env("PDK_ROOT")) / STDCELLS
+    head = deck_head(title, vdd, *includes, stdcells)
+    lines = [f".param t_ramp={T_RAMP}", *extra]
+    return head + "\n".join(lines) + "\n" + drivers + (BODY / body).read_text() + "\n".join(control) + "\n.end\n"
+
+
+def rising(time, wave, level):
+    return model_bench.crossings(time, wave, level, +1)
+
+
+# open-loop ring at the target
+
+def open_loop_run(folder, vdd, band, vctrl, tag, stop=SEARCH_STOP):
+    """fb period and ring edges of the transistor ring held at vctrl, with the chip's pin timing."""
+    name = f"ring_open_{tag}"
+    saves = ["v(ring_out)", "v(fb)"]
+    drivers = pin_drivers(vdd, pin_levels(vdd, band, 0, out_en=False), RING_PINS)
+    control = [".control", f"save {' '.join(saves)}", f"tran 25p {stop:.6e} 0 25p", f"wrdata {name}.txt {' '.join(saves)}",
+               ".endc"]
+    ngspice(folder, name, deck(f"open-loop ring {tag}", vdd, "ring_open.sp", drivers, [f"vctl ctl 0 {vctrl:.6f}"], control))
+    data = read_wrdata(Path(folder) / f"{name}.txt", saves)
+    middle = vdd / 2
+    ring = [edge for edge in rising(data["time"], data["v(ring_out)"], middle) if edge > SEARCH_FROM]
+    fb = [edge for edge in rising(data["time"], data["v(fb)"], middle) if edge > SEARCH_FROM]
+    if len(fb) < CYCLES + 1:
+        raise BenchError(f"{name}: {len(fb)} fb edges after the restart, {CYCLES + 1} are needed")
+    counts = model_bench.counts_between(ring, fb)
+    if any(count != N for count in counts):
+        raise BenchError(f"{name}: fb counted {counts} ring cycles, not {N}")
+    periods = [second - first for first, second in zip(fb, fb[1:])]
+    return {"vctrl": vctrl, "fb_period": (fb[-1] - fb[0]) / (len(fb) - 1), "fb_periods": periods, "fb_edges": fb}
+
+
+def search_vctrl(corner, band, guess, beside):
+    """vctrl at which fb runs within SEARCH_TOLERANCE of the reference period: a first run at guess,
+    a step from the usual ring gain, then secants. beside runs next to the first run."""
+    first, alongside = in_pairs([lambda: open_loop_run(corner.folder, corner.vdd, band, guess, "search0"), beside])
+    runs = [first]
+    while True:
+        best = min(runs, key=lambda run: abs(run["fb_period"] - T_REF))
+        if abs(best["fb_period"] / T_REF - 1) <= SEARCH_TOLERANCE:
+            return best, runs, alongside
+        if len(runs) >= SEARCH_RUNS:
+            tried = ", ".join(f"{run['vctrl']:.4f} V: {run['fb_period'] * 1e9:.4f} ns" for run in runs)
+            raise BenchError(f"no vctrl within {SEARCH_TOLERANCE:.1%} of the reference period in {len(runs)} runs ({tried})")
+        last = runs[-1]
+        if len(runs) == 1:
+            slope = -T_REF * SEARCH_GAIN
+        else:
+            slope = (last["fb_period"] - runs[-2]["fb_period"]) / (last["vctrl"] - runs[-2]["vctrl"])
+        if slope >= 0:
+            raise BenchError(f"fb's period does not fall as vctrl rises ({runs[-2]['vctrl']:.4f} and {last['vctrl']:.4f} V)")
+        target = last["vctrl"] - (last["fb_period"] - T_REF) / slope
+        if not 0 < target < corner.vdd:
+            raise BenchError(f"the search asks for vctrl = {target:.3f} V, outside the supply")
+        runs.append(open_loop_run(corner.folder, corner.vdd, band, target, f"search{len(runs)}"))
+
+
+# vctrl with the filter floating
+
+def floating_vctrl(corner, band, code, vstart, tag):
+    """Mean vctrl over the ten cycles when the run starts from vstart, with the pump enabled and idle."""
+    name = f"vctrl_release_{tag}"
+    drivers = pin_drivers(corner.vdd, pin_levels(corner.vdd, band, code), RELEASE_PINS)
+    extra = [f".ic v(vctrl)={vstart:.6f} v(vz)={vstart:.6f}"]
+    stop = T_FIRST_REF + CYCLES * T_REF
+    control = [".control", "save v(vctrl)", f"tran 25p {stop:.6e} 0 25p", f"wrdata {name}.txt v(vctrl)", ".endc"]
+    ngspice(corner.folder, name, deck("vctrl with the filter floating", corner.vdd, "vctrl_release.sp", drivers, extra,
+                                      control))
+    data = read_wrdata(Path(corner.folder) / f"{name}.txt", ["v(vctrl)"])
+    return {"vstart": vstart, "vctrl": model_bench.average(data["time"], data["v(vctrl)"], T_FIRST_REF, stop)}
+
+
+def start_for(corner, band, code, target, first):
+    """Starting vctrl that leaves the floating filter at target over the ten cycles, by secant from
+    first, a run started at the search's guess."""
+    runs = [first]
+    vstart = target - (first["vctrl"] - first["vstart"])
+    while True:
+        runs.append(floating_vctrl(corner, band, code, vstart, f"{len(runs)}"))
+        best = min(runs, key=lambda run: abs(run["vctrl"] - target))
+        if abs(best["vctrl"] - target) <= START_TOLERANCE:
+            return best["vstart"], runs
+        if len(runs) >= START_RUNS:
+            raise BenchError(f"vctrl with the filter floating is {best['vctrl']:.4f} V against {target:.4f} V "
+                             f"after {len(runs)} runs")
+        one, two = runs[-2], runs[-1]
+        gain = (two["vctrl"] - one["vctrl"]) / (two["vstart"] - one["vstart"])
+        if gain <= 0:
+            raise BenchError(f"vctrl with the filter floating does not follow its start ({one['vstart']:.4f} and "
+                             f"{two['vstart']:.4f} V)")
+        vstart = two["vstart"] + (target - two["vctrl"]) / gain
+
+
+# the whole chip
+
+WAVES = ("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vvdd)", "v(xtop.ring_out)", "v(out_en)")
+
+
+def chip_run(corner, band, code, vstart, offset, tag):
+    """bowra_top from the supply ramp with vctrl and vz at vstart. The reference's first edge is
+    placed offset ahead of fb's second edge after the restart (a negative offset puts it behind)."""
+    vdd = corner.vdd
+    threshold = vdd / 2
+    name = f"ten_cycles_{tag}"
+    drivers = pin_drivers(vdd, pin_levels(vdd, band, code), PINS)
+    extra = [f".ic v(vctrl)={vstart:.6f} v(xtop.vz)={vstart:.6f}"]
+
+    # We stop on fbdiv's first edge after the restart and move the reference with alter, instead of
+    # timing it from div_rst. The restart fixes that edge to the Nth ring edge, but the ring's phase at
+    # the release is free, so a reference timed from div_rst would sit anywhere within a ring period.
+    control = [
+        ".control",
+        f"save {' '.join(WAVES)}",
+        f"stop when time > {T_RESTART:.6e}",
+        f"tran 25p {T_STOP:.6e} 0 25p",
+        "delete all",
+        f"stop when v(fb) > {threshold}",
+        "resume",
+        "let last = length(time) - 1",
+        "let t_a = time[last - 1]",
+        "let t_b = time[last]",
+        "let v_a = v(fb)[last - 1]",
+        "let v_b = v(fb)[last]",
+        f"let fb_first = t_a + ({threshold} - v_a) * (t_b - t_a) / (v_b - v_a)",
+        f"let ref_delay = fb_first + {T_REF} - {offset:.6e} - {EDGE / 2}",
+        "echo fb_first $&fb_first",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]",
+        "delete all",
+        "resume",
+        f"wrdata {name}.txt {' '.join(WAVES)}",
+        ".endc",
+    ]
+    text = deck("BOWRA ten reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
+                includes=(ROOT / "circuits" / "bowra_top.spice",))
+    log = ngspice(corner.folder, name, text, paused=True)
+    found = [line.split() for line in log.splitlines() if line.startswith("fb_first ")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise BenchError(f"{name}: fbdiv's first edge after the restart was not found; see {corner.folder / name}.log")
+    return Path(corner.folder) / f"{name}.txt", float(found[0][1])
+
+
+def measure(*args):
+    # loop.py imports this module, so its measure is taken when it is first needed
+    import loop
+    return loop.measure(*args)
+
+
+def cpu_by_part(folder):
+    parts = {"search": 0.0, "release": 0.0, "chip_lead": 0.0, "chip_lag": 0.0}
+    record = Path(folder) / "cpu_seconds.txt"
+    if not record.exists():
+        raise BenchError(f"{record} is missing")
+    for line in record.read_text().splitlines():
+        name, seconds = line.split()
+        if name.startswith("ring_open_search"):
+            parts["search"] += float(seconds)
+        elif name.startswith("vctrl_release"):
+            parts["release"] += float(seconds)
+        elif name.startswith("ten_cycles_"):
+            parts["chip_" + name.removeprefix("ten_cycles_")] += float(seconds)
+    return parts
+
+
+def cycle_figures(corner, waves, fb_first, free_drift):
+    """Figures of one chip run, with the phase error sequence over the ten cycles."""
+    vdd = corner.vdd
+    threshold = vdd / 2
+    first_ref = fb_first + T_REF
+    window = (first_ref - T_REF / 2, first_ref + (CYCLES - 0.5) * T_REF)
+    sequence_file = waves.with_name(waves.stem + "_phase.txt")
+    measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", threshold, "--from", window[0], "--to", window[1],
+            "--tolerance", 20e-12, "--hold", 3 * T_REF, "--sequence", sequence_file, waves)
+    rows = [line.split() for line in sequence_file.read_text().splitlines()[1:] if line.strip()]
+    errors = [float(row[1]) for row in rows]
+    if len(errors) != CYCLES:
+        raise BenchError(f"{waves.name}: {len(errors)} reference edges in the ten cycles, not {CYCLES}")
+
+    data = read_wrdata(waves, ["v(fb)", "v(xtop.ring_out)"])
+    ring = rising(data["time"], data["v(xtop.ring_out)"], threshold)
+    fb = [edge for edge in rising(data["time"], data["v(fb)"], threshold) if window[0] - T_REF <= edge <= window[1] + T_REF]
+    counts = model_bench.counts_between(ring, fb)
+    if len(counts) < CYCLES:
+        raise BenchError(f"{waves.name}: {len(fb)} fb edges around the ten cycles")
+
+    out_on = rising(data["time"], read_wrdata(waves, ["v(out_en)"])["v(out_en)"], threshold)
+    if len(out_on) != 1:
+        raise BenchError(f"{waves.name}: out_en rose {len(out_on)} times")
+    last = (first_ref + 5 * T_REF, first_ref + 9.5 * T_REF)
+    spur = measure("spur", "--signal", "v(clk_out)", "--threshold", threshold, "--offset", F_REF,
+                   "--from", last[0], "--to", last[1], waves)
+    supply = measure("average", "--signal", "i(vvdd)", "--from", last[0], "--to", last[1], waves)
+    duty = measure("duty", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
+    first_pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
+    last_pulse = measure("last-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", last[0], waves)
+
+    # what the loop did beyond the open-loop ring's own drift over the same fb edges
+    correction = errors[-1] - errors[0] - free_drift
+    return {
+        "errors": errors,
+        "correction": correction,
+        "count_errors": sum(1 for count in counts if count != N),
+        "spur_dbc": spur["spur_dbc"],
+        "power_mw": -supply["average"] * vdd * 1e3,
+        "duty_min_pct": duty["duty_min_pct"],
+        "duty_max_pct": duty["duty_max_pct"],
+        "first_pulse_pct": first_pulse["first_pulse_pct"],
+        "last_pulse_pct": last_pulse["last_pulse_pct"],
+    }
+
+
+def ten_cycle_run(corner, band, code, vctrl_guess=None):
+    """Ten reference cycles of bowra_top on transistors at band and code, started in lock once with
+    the reference leading fb and once lagging it. corner is a model bench Corner."""
+    guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
+
+    # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
+    best, runs, first = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess, "0"))
+    vstart, starts = start_for(corner, band, code, best["vctrl"], first)
+    # The ring still creeps by up to a few ps a cycle after bypass falls, so the worst period sets the offset.
+    drift = best["fb_period"] - T_REF
+    drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
+    offset = max(OFFSET_FLOOR, OFFSET_PER_DRIFT * drift_worst)
+    edges = best["fb_edges"]
+    free_drift = edges[CYCLES] - edges[1] - (CYCLES - 1) * T_REF
+
+    # both signs of the offset side by side
+    runs_by_sign = dict(zip(("lead", "lag"), in_pairs([
+        lambda: chip_run(corner, band, code, vstart, offset, "lead"),
+        lambda: chip_run(corner, band, code, vstart, -offset, "lag"),
+    ])))
+    results = {sign: cycle_figures(corner, waves, fb_first, free_drift) for sign, (waves, fb_first) in runs_by_sign.items()}
+    lead, lag = results["lead"], results["lag"]
+
+    # fb is late when the reference leads, so the loop must pull fb earlier there and later when it lags
+    sign_ok = lead["errors"][0] > 0 > lag["errors"][0] and lead["correction"] < 0 < lag["correction"]
+
+    # CPU from ngspice's own record, because another run may share this process and its children
+    parts = cpu_by_part(corner.folder)
+    figures = {
+        "fb_count_errors": lead["count_errors"] + lag["count_errors"],
+        "correction_sign_ok": int(sign_ok),
+        "first_cycle_fb_error_ps_lead": lead["errors"][0] * 1e12,
+        "first_cycle_fb_error_ps_lag": lag["errors"][0] * 1e12,
+        "last_cycle_fb_error_ps_lead": lead["errors"][-1] * 1e12,
+        "last_cycle_fb_error_ps_lag": lag["errors"][-1] * 1e12,
+        "correction_ps_lead": lead["correction"] * 1e12,
+        "correction_ps_lag": lag["correction"] * 1e12,
+        "spur_dbc": max(lead["spur_dbc"], lag["spur_dbc"]),
+        "power_mw": max(lead["power_mw"], lag["power_mw"]),
+        "duty_min_pct": min(lead["duty_min_pct"], lag["duty_min_pct"]),
+        "duty_max_pct": max(lead["duty_max_pct"], lag["duty_max_pct"]),
+        "out_first_pulse_pct": max(lead["first_pulse_pct"], lag["first_pulse_pct"], key=lambda pct: abs(pct - 100)),
+        "out_last_pulse_pct": max(lead["last_pulse_pct"], lag["last_pulse_pct"], key=lambda pct: abs(pct - 100)),
+        "vctrl_start_v": vstart,
+        "vctrl_lock_v": best["vctrl"],
+        "search_runs": len(runs),
+        "start_runs": len(starts),
+        "drift_ps_per_cycle": drift * 1e12,
+        "drift_worst_ps_per_cycle": drift_worst * 1e12,
+        "free_drift_ps": free_drift * 1e12,
+        "offset_ps": offset * 1e12,
+        "cpu_search_s": parts["search"],
+        "cpu_release_s": parts["release"],
+        "cpu_lead_s": parts["chip_lead"],
+        "cpu_lag_s": parts["chip_lag"],
+        "cpu_s": sum(parts.values()),
+    }
+    return figures
