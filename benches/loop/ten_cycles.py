@@ -17,6 +17,7 @@ CYCLES = 10
 # pin timing, shared by every deck so that the ring's static lines see the same history
 T_RAMP = 50e-9
 T_BYPASS = 200e-9
+T_LIFT = T_BYPASS - 10e-9
 T_RESTART = T_BYPASS + 5e-9
 T_ENABLE = T_RESTART + 15e-9
 T_FIRST_REF = T_RESTART + 2 * T_REF
@@ -26,14 +27,13 @@ EDGE = 100e-12
 
 # vctrl search on the open-loop ring
 SEARCH_RUNS = 4
-SEARCH_GAIN = 1.0
+SEARCH_GAIN = 1.0  # Kvco/f per volt for the first step, within the ring's 0.73 to 1.33
 SEARCH_TOLERANCE = 1e-3
 SEARCH_FROM = T_RESTART + 5e-9
 SEARCH_STOP = T_STOP
 
-# start of the floating filter, so that vctrl sits at the search's result over the ten cycles
-START_RUNS = 4
-START_TOLERANCE = 0.3e-3
+# the step that bypass and pump_en leave on the floating filter
+FLOATING_CYCLES = 3
 
 # phase offset at the first reference edge
 OFFSET_FLOOR = 40e-12
@@ -45,7 +45,7 @@ LAST_CYCLES = (5 * T_REF, 9.5 * T_REF)
 PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "n3", "n2", "n1", "n0",
         "sel1", "sel0", "bypass", "pfd_en", "pump_en", "div_rst", "out_en")
 RING_PINS = ("band3", "band2", "band1", "band0", "n3", "n2", "n1", "n0", "bypass", "pfd_en", "div_rst", "out_en")
-RELEASE_PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "sel1", "sel0", "bypass",
+FLOATING_PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "sel1", "sel0", "bypass",
                 "pfd_en", "pump_en")
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -55,7 +55,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
 
 
-def pin_levels(vdd, band, code, out_en=True):
+def pin_levels(band, code, out_en=True):
     """Logic level against time for every control pin, as (time, 0 or 1) steps from t = 0."""
     static = dict(zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
     static.update(zip(("code2", "code1", "code0"), bits(code, 3)))
@@ -102,7 +102,7 @@ def open_loop_run(folder, vdd, band, vctrl, tag, stop=SEARCH_STOP):
     """fb period and ring edges of the transistor ring held at vctrl, with the chip's pin timing."""
     name = f"ring_open_{tag}"
     saves = ["v(ring_out)", "v(fb)"]
-    drivers = pin_drivers(vdd, pin_levels(vdd, band, 0, out_en=False), RING_PINS)
+    drivers = pin_drivers(vdd, pin_levels(band, 0, out_en=False), RING_PINS)
     control = [".control", f"save {' '.join(saves)}", f"tran 25p {stop:.6e} 0 25p", f"wrdata {name}.txt {' '.join(saves)}",
                ".endc"]
     ngspice(folder, name, deck(f"open-loop ring {tag}", vdd, "ring_open.sp", drivers, [f"vctl ctl 0 {vctrl:.6f}"], control))
@@ -146,38 +146,19 @@ def search_vctrl(corner, band, guess, beside):
 
 # vctrl with the filter floating
 
-def floating_vctrl(corner, band, code, vstart, tag):
-    """Mean vctrl over the ten cycles when the run starts from vstart, with the pump enabled and idle."""
-    name = f"vctrl_release_{tag}"
-    drivers = pin_drivers(corner.vdd, pin_levels(corner.vdd, band, code), RELEASE_PINS)
-    extra = [f".ic v(vctrl)={vstart:.6f} v(vz)={vstart:.6f}"]
-    stop = T_FIRST_REF + CYCLES * T_REF
-    control = [".control", "save v(vctrl)", f"tran 25p {stop:.6e} 0 25p", f"wrdata {name}.txt v(vctrl)", ".endc"]
-    ngspice(corner.folder, name, deck("vctrl with the filter floating", corner.vdd, "vctrl_release.sp", drivers, extra,
-                                      control))
+def floating_vctrl(corner, band, code, vstart):
+    """Mean vctrl over the first cycles when the run starts from vstart, with the pump enabled and idle.
+    vctrl is flat within 0.1 mV from there to the tenth cycle (tt), so the run stops early."""
+    name = "vctrl_floating"
+    drivers = pin_drivers(corner.vdd, pin_levels(band, code), FLOATING_PINS)
+    extra = [f".param vstart={vstart:.6f}", f".ic v(vctrl)={vstart:.6f} v(vz)={vstart:.6f}"]
+    stop = T_FIRST_REF + FLOATING_CYCLES * T_REF
+    control = [".control", "save v(vctrl)", f"stop when time > {T_LIFT:.6e}", f"tran 25p {stop:.6e} 0 25p",
+               "delete all", "alter rpre = 1e12", "resume", f"wrdata {name}.txt v(vctrl)", ".endc"]
+    ngspice(corner.folder, name, deck("vctrl with the filter floating", corner.vdd, "vctrl_floating.sp", drivers, extra,
+                                      control), paused=True)
     data = read_wrdata(Path(corner.folder) / f"{name}.txt", ["v(vctrl)"])
-    return {"vstart": vstart, "vctrl": model_bench.average(data["time"], data["v(vctrl)"], T_FIRST_REF, stop)}
-
-
-def start_for(corner, band, code, target, first):
-    """Starting vctrl that leaves the floating filter at target over the ten cycles, by secant from
-    first, a run started at the search's guess."""
-    runs = [first]
-    vstart = target - (first["vctrl"] - first["vstart"])
-    while True:
-        runs.append(floating_vctrl(corner, band, code, vstart, f"{len(runs)}"))
-        best = min(runs, key=lambda run: abs(run["vctrl"] - target))
-        if abs(best["vctrl"] - target) <= START_TOLERANCE:
-            return best["vstart"], runs
-        if len(runs) >= START_RUNS:
-            raise BenchError(f"vctrl with the filter floating is {best['vctrl']:.4f} V against {target:.4f} V "
-                             f"after {len(runs)} runs")
-        one, two = runs[-2], runs[-1]
-        gain = (two["vctrl"] - one["vctrl"]) / (two["vstart"] - one["vstart"])
-        if gain <= 0:
-            raise BenchError(f"vctrl with the filter floating does not follow its start ({one['vstart']:.4f} and "
-                             f"{two['vstart']:.4f} V)")
-        vstart = two["vstart"] + (target - two["vctrl"]) / gain
+    return model_bench.average(data["time"], data["v(vctrl)"], T_FIRST_REF, stop) - vstart
 
 
 # the whole chip
@@ -191,8 +172,8 @@ def chip_run(corner, band, code, vstart, offset, tag):
     vdd = corner.vdd
     threshold = vdd / 2
     name = f"ten_cycles_{tag}"
-    drivers = pin_drivers(vdd, pin_levels(vdd, band, code), PINS)
-    extra = [f".ic v(vctrl)={vstart:.6f} v(xtop.vz)={vstart:.6f}"]
+    drivers = pin_drivers(vdd, pin_levels(band, code), PINS)
+    extra = [f".param vstart={vstart:.6f}", f".ic v(vctrl)={vstart:.6f} v(xtop.vz)={vstart:.6f}"]
 
     # We stop on fbdiv's first edge after the restart and move the reference with alter, instead of
     # timing it from div_rst. The restart fixes that edge to the Nth ring edge, but the ring's phase at
@@ -200,8 +181,12 @@ def chip_run(corner, band, code, vstart, offset, tag):
     control = [
         ".control",
         f"save {' '.join(WAVES)}",
-        f"stop when time > {T_RESTART:.6e}",
+        f"stop when time > {T_LIFT:.6e}",
         f"tran 25p {T_STOP:.6e} 0 25p",
+        "delete all",
+        "alter rpre = 1e12",
+        f"stop when time > {T_RESTART:.6e}",
+        "resume",
         "delete all",
         f"stop when v(fb) > {threshold}",
         "resume",
@@ -235,7 +220,7 @@ def measure(*args):
 
 
 def cpu_by_part(folder):
-    parts = {"search": 0.0, "release": 0.0, "chip_lead": 0.0, "chip_lag": 0.0}
+    parts = {"search": 0.0, "floating": 0.0, "chip_lead": 0.0, "chip_lag": 0.0}
     record = Path(folder) / "cpu_seconds.txt"
     if not record.exists():
         raise BenchError(f"{record} is missing")
@@ -243,8 +228,8 @@ def cpu_by_part(folder):
         name, seconds = line.split()
         if name.startswith("ring_open_search"):
             parts["search"] += float(seconds)
-        elif name.startswith("vctrl_release"):
-            parts["release"] += float(seconds)
+        elif name == "vctrl_floating":
+            parts["floating"] += float(seconds)
         elif name.startswith("ten_cycles_"):
             parts["chip_" + name.removeprefix("ten_cycles_")] += float(seconds)
     return parts
@@ -274,7 +259,7 @@ def cycle_figures(corner, waves, fb_first, free_drift):
     out_on = rising(data["time"], read_wrdata(waves, ["v(out_en)"])["v(out_en)"], threshold)
     if len(out_on) != 1:
         raise BenchError(f"{waves.name}: out_en rose {len(out_on)} times")
-    last = (first_ref + 5 * T_REF, first_ref + 9.5 * T_REF)
+    last = (first_ref + LAST_CYCLES[0], first_ref + LAST_CYCLES[1])
     spur = measure("spur", "--signal", "v(clk_out)", "--threshold", threshold, "--offset", F_REF,
                    "--from", last[0], "--to", last[1], waves)
     supply = measure("average", "--signal", "i(vvdd)", "--from", last[0], "--to", last[1], waves)
@@ -303,8 +288,8 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
     guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
 
     # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
-    best, runs, first = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess, "0"))
-    vstart, starts = start_for(corner, band, code, best["vctrl"], first)
+    best, runs, step = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess))
+    vstart = best["vctrl"] - step
     # The ring still creeps by up to a few ps a cycle after bypass falls, so the worst period sets the offset.
     drift = best["fb_period"] - T_REF
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
@@ -343,13 +328,13 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
         "vctrl_start_v": vstart,
         "vctrl_lock_v": best["vctrl"],
         "search_runs": len(runs),
-        "start_runs": len(starts),
+        "floating_step_mv": step * 1e3,
         "drift_ps_per_cycle": drift * 1e12,
         "drift_worst_ps_per_cycle": drift_worst * 1e12,
         "free_drift_ps": free_drift * 1e12,
         "offset_ps": offset * 1e12,
         "cpu_search_s": parts["search"],
-        "cpu_release_s": parts["release"],
+        "cpu_floating_s": parts["floating"],
         "cpu_lead_s": parts["chip_lead"],
         "cpu_lag_s": parts["chip_lag"],
         "cpu_s": sum(parts.values()),

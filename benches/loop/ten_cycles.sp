@@ -7,6 +7,12 @@ vref ref_source 0 pulse(0 {vdd} 1u 100p 100p 4.9n 10n)
 rref ref_source ref 100
 rpd pd 0 1k
 
+* The bench holds vctrl through 100 ohm until the supply and bias are up and then lifts the resistor
+* (alter). With only .ic, the preset's switches conduct while vdd is near zero and drained 56 mV at tt,
+* more from a higher start, so no start reached the target.
+vpre pre 0 {vstart}
+rpre pre vctrl 100
+
 xtop vdd 0 ref pd band3 band2 band1 band0 code2 code1 code0 n3 n2 n1 n0
 + sel1 sel0 bypass pfd_en pump_en div_rst out_en clk_out fb pwin vctrl bowra_top
 

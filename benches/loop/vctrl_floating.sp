@@ -1,7 +1,13 @@
-* everything on vctrl in bowra_top with the filter floating, started from .ic as the ten-cycle run starts
+* everything on vctrl in bowra_top with the filter floating, started as the ten-cycle run starts
 
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 rpd pd 0 1k
+
+* The bench holds vctrl through 100 ohm until the supply and bias are up and then lifts the resistor
+* (alter). With only .ic, the preset's switches conduct while vdd is near zero and drained 56 mV at tt,
+* more from a higher start, so no start reached the target.
+vpre pre 0 {vstart}
+rpre pre vctrl 100
 
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 
