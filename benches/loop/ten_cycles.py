@@ -106,7 +106,12 @@ def open_loop_run(folder, vdd, band, vctrl, tag, stop=SEARCH_STOP):
     control = [".control", f"save {' '.join(saves)}", f"tran 25p {stop:.6e} 0 25p", f"wrdata {name}.txt {' '.join(saves)}",
                ".endc"]
     ngspice(folder, name, deck(f"open-loop ring {tag}", vdd, "ring_open.sp", drivers, [f"vctl ctl 0 {vctrl:.6f}"], control))
-    data = read_wrdata(Path(folder) / f"{name}.txt", saves)
+    return open_loop_edges(Path(folder) / f"{name}.txt", vdd, vctrl)
+
+
+def open_loop_edges(waves, vdd, vctrl):
+    name = waves.stem
+    data = read_wrdata(waves, ["v(ring_out)", "v(fb)"])
     middle = vdd / 2
     ring = [edge for edge in rising(data["time"], data["v(ring_out)"], middle) if edge > SEARCH_FROM]
     fb = [edge for edge in rising(data["time"], data["v(fb)"], middle) if edge > SEARCH_FROM]
@@ -235,7 +240,7 @@ def cpu_by_part(folder):
     return parts
 
 
-def cycle_figures(corner, waves, fb_first, free_drift):
+def cycle_figures(corner, waves, fb_first, free_step):
     """Figures of one chip run, with the phase error sequence over the ten cycles."""
     vdd = corner.vdd
     threshold = vdd / 2
@@ -267,8 +272,9 @@ def cycle_figures(corner, waves, fb_first, free_drift):
     first_pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
     last_pulse = measure("last-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", last[0], waves)
 
-    # what the loop did beyond the open-loop ring's own drift over the same fb edges
-    correction = errors[-1] - errors[0] - free_drift
+    # The pump's correction is read over the first cycle, against the open-loop ring's own step over the
+    # same fb edges. Later cycles also carry the pump's enable transient and the loop's own overshoot.
+    correction = errors[1] - errors[0] - free_step
     return {
         "errors": errors,
         "correction": correction,
@@ -290,48 +296,59 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
     # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
     best, runs, step = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess))
     vstart = best["vctrl"] - step
+
     # The ring still creeps by up to a few ps a cycle after bypass falls, so the worst period sets the offset.
-    drift = best["fb_period"] - T_REF
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
     offset = max(OFFSET_FLOOR, OFFSET_PER_DRIFT * drift_worst)
-    edges = best["fb_edges"]
-    free_drift = edges[CYCLES] - edges[1] - (CYCLES - 1) * T_REF
 
     # both signs of the offset side by side
-    runs_by_sign = dict(zip(("lead", "lag"), in_pairs([
+    chips = dict(zip(("lead", "lag"), in_pairs([
         lambda: chip_run(corner, band, code, vstart, offset, "lead"),
         lambda: chip_run(corner, band, code, vstart, -offset, "lag"),
     ])))
-    results = {sign: cycle_figures(corner, waves, fb_first, free_drift) for sign, (waves, fb_first) in runs_by_sign.items()}
+    return ten_cycle_figures(corner, best, len(runs), step, vstart, offset, chips)
+
+
+def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
+    drift = best["fb_period"] - T_REF
+    drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
+    edges = best["fb_edges"]
+    free_step = edges[2] - edges[1] - T_REF
+    results = {sign: cycle_figures(corner, waves, fb_first, free_step) for sign, (waves, fb_first) in chips.items()}
     lead, lag = results["lead"], results["lag"]
 
-    # fb is late when the reference leads, so the loop must pull fb earlier there and later when it lags
-    sign_ok = lead["errors"][0] > 0 > lag["errors"][0] and lead["correction"] < 0 < lag["correction"]
+    # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags,
+    # and the two runs must end closer together than they started
+    separation = [one - other for one, other in zip(lead["errors"], lag["errors"])]
+    sign_ok = (lead["errors"][0] > 0 > lag["errors"][0] and lead["correction"] < 0 < lag["correction"]
+               and abs(separation[-1]) < abs(separation[0]))
 
     # CPU from ngspice's own record, because another run may share this process and its children
     parts = cpu_by_part(corner.folder)
-    figures = {
+    return {
         "fb_count_errors": lead["count_errors"] + lag["count_errors"],
         "correction_sign_ok": int(sign_ok),
         "first_cycle_fb_error_ps_lead": lead["errors"][0] * 1e12,
         "first_cycle_fb_error_ps_lag": lag["errors"][0] * 1e12,
-        "last_cycle_fb_error_ps_lead": lead["errors"][-1] * 1e12,
-        "last_cycle_fb_error_ps_lag": lag["errors"][-1] * 1e12,
         "correction_ps_lead": lead["correction"] * 1e12,
         "correction_ps_lag": lag["correction"] * 1e12,
+        "last_cycle_fb_error_ps_lead": lead["errors"][-1] * 1e12,
+        "last_cycle_fb_error_ps_lag": lag["errors"][-1] * 1e12,
+        "separation_first_ps": separation[0] * 1e12,
+        "separation_last_ps": separation[-1] * 1e12,
         "spur_dbc": max(lead["spur_dbc"], lag["spur_dbc"]),
         "power_mw": max(lead["power_mw"], lag["power_mw"]),
         "duty_min_pct": min(lead["duty_min_pct"], lag["duty_min_pct"]),
         "duty_max_pct": max(lead["duty_max_pct"], lag["duty_max_pct"]),
         "out_first_pulse_pct": max(lead["first_pulse_pct"], lag["first_pulse_pct"], key=lambda pct: abs(pct - 100)),
         "out_last_pulse_pct": max(lead["last_pulse_pct"], lag["last_pulse_pct"], key=lambda pct: abs(pct - 100)),
-        "vctrl_start_v": vstart,
         "vctrl_lock_v": best["vctrl"],
-        "search_runs": len(runs),
+        "vctrl_start_v": vstart,
         "floating_step_mv": step * 1e3,
+        "search_runs": search_runs,
         "drift_ps_per_cycle": drift * 1e12,
         "drift_worst_ps_per_cycle": drift_worst * 1e12,
-        "free_drift_ps": free_drift * 1e12,
+        "free_step_ps": free_step * 1e12,
         "offset_ps": offset * 1e12,
         "cpu_search_s": parts["search"],
         "cpu_floating_s": parts["floating"],
@@ -339,4 +356,3 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
         "cpu_lag_s": parts["chip_lag"],
         "cpu_s": sum(parts.values()),
     }
-    return figures
