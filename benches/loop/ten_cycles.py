@@ -268,6 +268,7 @@ def cycle_figures(corner, waves, fb_first, free_step):
     spur = measure("spur", "--signal", "v(clk_out)", "--threshold", threshold, "--offset", F_REF,
                    "--from", last[0], "--to", last[1], waves)
     supply = measure("average", "--signal", "i(vvdd)", "--from", last[0], "--to", last[1], waves)
+    vctrl = measure("average", "--signal", "v(vctrl)", "--from", first_ref - 4e-9, "--to", first_ref, waves)
     duty = measure("duty", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
     first_pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
     last_pulse = measure("last-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", last[0], waves)
@@ -281,6 +282,7 @@ def cycle_figures(corner, waves, fb_first, free_step):
         "count_errors": sum(1 for count in counts if count != N),
         "spur_dbc": spur["spur_dbc"],
         "power_mw": -supply["average"] * vdd * 1e3,
+        "vctrl_first_v": vctrl["average"],
         "duty_min_pct": duty["duty_min_pct"],
         "duty_max_pct": duty["duty_max_pct"],
         "first_pulse_pct": first_pulse["first_pulse_pct"],
@@ -344,6 +346,7 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
         "out_last_pulse_pct": max(lead["last_pulse_pct"], lag["last_pulse_pct"], key=lambda pct: abs(pct - 100)),
         "vctrl_lock_v": best["vctrl"],
         "vctrl_start_v": vstart,
+        "vctrl_first_ref_v": lead["vctrl_first_v"],
         "floating_step_mv": step * 1e3,
         "search_runs": search_runs,
         "drift_ps_per_cycle": drift * 1e12,
