@@ -26,6 +26,44 @@ Loop run stopped by the time-out
 Slow corner pulls in too slowly
    At slow, band 0 reaches 1.0 GHz only at 0.695 V, so from the mid tap (0.546 V) the ring starts 15% slow. The error falls from 3.4 ns with a time constant of about 220 ns and is still 38 ps at the end of the 1000 ns run. The bench then prints no settling time, so the row fails for want of it, and the miss is listed. A ring whose fastest band sits higher at slow, or a longer run, would cure it.
 
+Ten reference cycles from lock
+   CI runs ten reference cycles of bowra_top on transistors in place of the whole loop (benches/loop/ten_cycles.py, deck bodies in benches/loop). The controller's state machine cannot start in lock, so bench sources drive the control pins through the controller's output cells (sg13g2_buf_1 and the cw_* wires), with the synchronisers on fb and pwin and the converter's 200 fF in place. Band, code and N = 10 are held and sel stays 0. vdd ramps in 50 ns, bypass falls at 200 ns and div_rst at 205 ns.
+
+   The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's period over the ten cycles is within 0.1% of 10 ns, in at most four runs. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first cycles gives the step that bypass and pump_en leave, which the chip's start makes up.
+
+   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so its first edge leads or lags fb's next edge by exactly the offset. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The run is made once with each sign of the offset, side by side. Because the reference is placed one period after fb's first edge, the first error is the offset plus that cycle's own period error.
+
+   The pump's correction is read over the first cycle, as the change in the phase error less the open-loop ring's own step over the same fb edges. It must be negative when fb starts late and positive when it starts early, and the two runs must end closer together than they started. Over all ten cycles the same sum does not give the sign, because a common transient after pump_en (vctrl rises by about 1 mV in the 30 ns after the enable in the floating-filter deck at tt) and the loop's own overshoot take part. At tt, for example, the lag run's error went from -31.7 to -12.4 ps in the first cycle, back to -31.5 ps by the fifth and then to +27.6 ps, so its ten-cycle change matched the open-loop drift within 3 ps while its first cycle was corrected by +10.8 ps.
+
+   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The search started from a guess taken from earlier open-loop runs at the same corner, so it needed SEARCH_NOTE. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it.
+
+   ===============================================  ==============  ==============  ==============
+   Ten-cycle run, schematic                         tt              slow            fast
+   ===============================================  ==============  ==============  ==============
+   Band, code                                       3, 3            1, 5            4, 2
+   vctrl from the search, open-loop runs (V)        0.5638, 1       SLOW_V          FAST_V
+   Open-loop fb period error, mean and worst (ps)   6.6, 8.5        SLOW_DRIFT      FAST_DRIFT
+   Offset (ps)                                      42.5            SLOW_OFFSET     FAST_OFFSET
+   First error, lead and lag (ps)                   53.1, -31.7     SLOW_FIRST      FAST_FIRST
+   First-cycle correction, lead and lag (ps)        -11.6, +10.8    SLOW_CORR       FAST_CORR
+   Last error, lead and lag (ps)                    14.9, 27.6      SLOW_LAST       FAST_LAST
+   fb count errors over both runs                   0               SLOW_COUNT      FAST_COUNT
+   Spur on clk_out, worst run (dBc)                 -54.7           SLOW_SPUR       FAST_SPUR
+   Power, worst run (mW)                            5.63            SLOW_POWER      FAST_POWER
+   Duty of clk_out (%)                              49.92 to 50.30  SLOW_DUTY       FAST_DUTY
+   First and last pulse after out_en (%)            100.4, 100.5    SLOW_PULSE      FAST_PULSE
+   CPU: search, floating deck, lead, lag (s)        273, 158,       SLOW_CPU1       FAST_CPU1
+                                                    434, 451        SLOW_CPU2       FAST_CPU2
+   ===============================================  ==============  ==============  ==============
+
+   The spur and power are read over cycles 5 to 9.5, with the loop still settling from the offset, and the record's whole loop gave -54.8 dBc and 5.61 mW at tt.
+
+vctrl drained during the supply ramp
+   The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
+
+Ring still settling when bypass fell at 150 ns
+   With bypass falling at 150 ns, fb's open-loop period at slow fell from 10.950 to 10.866 ns over the ten cycles (0.8%) at 0.520 V, because the bias start-up at slow ends near 130 ns and the static lines were held before the ring had settled (open-loop ring deck, slow, schematic). Bypass now falls at 200 ns, and the period then moves by 0.1% over the ten cycles (9.440 to 9.430 ns at 0.600 V, same deck).
+
 Controller and the transistor loop
 ----------------------------------
 

@@ -290,6 +290,12 @@ def cycle_figures(corner, waves, fb_first, free_step):
     }
 
 
+def table_guess(parameters, band, vdd):
+    """vctrl for fb at the reference period on the model bench's ring table (bypass high), as a first guess."""
+    curve = parameters[f"ring.band{band}.f_hz"]
+    return model_bench.lock_point({band: curve}, parameters["ring.vctrl_v"], vdd, N * F_REF)[1]
+
+
 def ten_cycle_run(corner, band, code, vctrl_guess=None):
     """Ten reference cycles of bowra_top on transistors at band and code, started in lock once with
     the reference leading fb and once lagging it. corner is a model bench Corner."""
