@@ -35,28 +35,29 @@ Ten reference cycles from lock
 
    The pump's correction is read over the first cycle, as the change in the phase error less the open-loop ring's own step over the same fb edges. It must be negative when fb starts late and positive when it starts early, and the two runs must end closer together than they started. Over all ten cycles the same sum does not give the sign, because a common transient after pump_en (vctrl rises by about 1 mV in the 30 ns after the enable in the floating-filter deck at tt) and the loop's own overshoot take part. At tt, for example, the lag run's error went from -31.7 to -12.4 ps in the first cycle, back to -31.5 ps by the fifth and then to +27.6 ps, so its ten-cycle change matched the open-loop drift within 3 ps while its first cycle was corrected by +10.8 ps.
 
-   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The search started from a guess taken from earlier open-loop runs at the same corner, so it needed SEARCH_NOTE. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it.
+   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed, and at slow the search started from 0.565 V and needed three. Fast was not run. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it.
 
    ===============================================  ==============  ==============  ==============
    Ten-cycle run, schematic                         tt              slow            fast
    ===============================================  ==============  ==============  ==============
    Band, code                                       3, 3            1, 5            4, 2
-   vctrl from the search, open-loop runs (V)        0.5638, 1       SLOW_V          FAST_V
-   Open-loop fb period error, mean and worst (ps)   6.6, 8.5        SLOW_DRIFT      FAST_DRIFT
-   Offset (ps)                                      42.5            SLOW_OFFSET     FAST_OFFSET
-   First error, lead and lag (ps)                   53.1, -31.7     SLOW_FIRST      FAST_FIRST
-   First-cycle correction, lead and lag (ps)        -11.6, +10.8    SLOW_CORR       FAST_CORR
-   Last error, lead and lag (ps)                    14.9, 27.6      SLOW_LAST       FAST_LAST
-   fb count errors over both runs                   0               SLOW_COUNT      FAST_COUNT
-   Spur on clk_out, worst run (dBc)                 -54.7           SLOW_SPUR       FAST_SPUR
-   Power, worst run (mW)                            5.63            SLOW_POWER      FAST_POWER
-   Duty of clk_out (%)                              49.92 to 50.30  SLOW_DUTY       FAST_DUTY
-   First and last pulse after out_en (%)            100.4, 100.5    SLOW_PULSE      FAST_PULSE
-   CPU: search, floating deck, lead, lag (s)        273, 158,       SLOW_CPU1       FAST_CPU1
-                                                    434, 451        SLOW_CPU2       FAST_CPU2
+   vctrl from the search, open-loop runs (V)        0.5638, 1       0.5308, 3       not run
+   Open-loop fb period error, mean and worst (ps)   6.6, 8.5        2.5, 8.4
+   Offset (ps)                                      42.5            41.9
+   First error, lead and lag (ps)                   53.1, -31.7     51.0, -33.3
+   First-cycle correction, lead and lag (ps)        -11.6, +10.8    -11.7, +7.2
+   Last error, lead and lag (ps)                    14.9, 27.6      -39.2, -30.2
+   fb count errors over both runs                   0               0
+   Spur on clk_out, worst run (dBc)                 -54.7           -50.8
+   Power, worst run (mW)                            5.63            4.72
+   Duty of clk_out (%)                              49.92 to 50.30  49.83 to 50.04
+   First and last pulse after out_en (%)            100.4, 100.5    99.9, 100.2
+   CPU: search, floating deck, lead, lag (s)        273, 158,       921, 162,
+                                                    434, 451        362, 381
+   CPU in all (s)                                   1316            1827
    ===============================================  ==============  ==============  ==============
 
-   The spur and power are read over cycles 5 to 9.5, with the loop still settling from the offset, and the record's whole loop gave -54.8 dBc and 5.61 mW at tt.
+   The spur and power are read over cycles 5 to 9.5, while the loop is still settling from the offset. The whole loop in the CI run of e0196f9 gave -54.8 and -52.4 dBc and 5.61 and 4.67 mW at tt and slow. At slow both runs swing together to about -59 ps by the sixth cycle and come back to -30 to -39 ps with the common transient above. The whole loop settled to a static offset of -26.7 ps there. Every chip run costs 360 to 450 s of CPU, but the search costs about 300 s a run, so with the floating-filter deck a corner takes 22 to 30 minutes of one core when the guess is good and more when the search needs all four runs.
 
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
