@@ -31,7 +31,7 @@ Ten reference cycles from lock
 
    The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's period over the ten cycles is within 0.1% of 10 ns, in at most four runs. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first cycles gives the step that bypass and pump_en leave, which the chip's start makes up.
 
-   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so its first edge leads or lags fb's next edge by exactly the offset. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The run is made once with each sign of the offset, side by side. Because the reference is placed one period after fb's first edge, the first error is the offset plus that cycle's own period error.
+   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The run is made once with each sign of the offset, side by side. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay.
 
    The pump's correction is read over the first cycle, as the change in the phase error less the open-loop ring's own step over the same fb edges. It must be negative when fb starts late and positive when it starts early, and the two runs must end closer together than they started. Over all ten cycles the same sum does not give the sign, because a common transient after pump_en (vctrl rises by about 1 mV in the 30 ns after the enable in the floating-filter deck at tt) and the loop's own overshoot take part. At tt, for example, the lag run's error went from -31.7 to -12.4 ps in the first cycle, back to -31.5 ps by the fifth and then to +27.6 ps, so its ten-cycle change matched the open-loop drift within 3 ps while its first cycle was corrected by +10.8 ps.
 

@@ -16,6 +16,9 @@ CYCLES = 10
 
 # pin timing, shared by every deck so that the ring's static lines see the same history
 T_RAMP = 50e-9
+
+# Bypass falls late because the bias start-up at slow ends near 130 ns. Falling at 150 ns, it held the
+# static lines early and the open-loop fb period moved by 0.8% over the ten cycles.
 T_BYPASS = 200e-9
 T_LIFT = T_BYPASS - 10e-9
 T_RESTART = T_BYPASS + 5e-9
