@@ -33,7 +33,7 @@ Ten reference cycles from lock
 
    In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The run is made once with each sign of the offset, side by side. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay.
 
-   The pump's correction is read over the first cycle, as the change in the phase error less the open-loop ring's own step over the same fb edges. It must be negative when fb starts late and positive when it starts early, and the two runs must end closer together than they started. Over all ten cycles the same sum does not give the sign, because a common transient after pump_en (vctrl rises by about 1 mV in the 30 ns after the enable in the floating-filter deck at tt) and the loop's own overshoot take part. At tt, for example, the lag run's error went from -31.7 to -12.4 ps in the first cycle, back to -31.5 ps by the fifth and then to +27.6 ps, so its ten-cycle change matched the open-loop drift within 3 ps while its first cycle was corrected by +10.8 ps.
+   A third run places the reference on time (no offset), and the pump's correction is read over the first cycle as each run's change in phase error less that run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The third run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
 
    The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed, and at slow the search started from 0.565 V and needed three. Fast was not run. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it.
 

@@ -228,7 +228,7 @@ def measure(*args):
 
 
 def cpu_by_part(folder):
-    parts = {"search": 0.0, "floating": 0.0, "chip_lead": 0.0, "chip_lag": 0.0}
+    parts = {"search": 0.0, "floating": 0.0, "chip_lead": 0.0, "chip_lag": 0.0, "chip_zero": 0.0}
     record = Path(folder) / "cpu_seconds.txt"
     if not record.exists():
         raise BenchError(f"{record} is missing")
@@ -243,7 +243,7 @@ def cpu_by_part(folder):
     return parts
 
 
-def cycle_figures(corner, waves, fb_first, free_step):
+def cycle_figures(corner, waves, fb_first):
     """Figures of one chip run, with the phase error sequence over the ten cycles."""
     vdd = corner.vdd
     threshold = vdd / 2
@@ -276,12 +276,8 @@ def cycle_figures(corner, waves, fb_first, free_step):
     first_pulse = measure("first-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", out_on[0], waves)
     last_pulse = measure("last-pulse", "--signal", "v(clk_out)", "--threshold", threshold, "--from", last[0], waves)
 
-    # The pump's correction is read over the first cycle, against the open-loop ring's own step over the
-    # same fb edges. Later cycles also carry the pump's enable transient and the loop's own overshoot.
-    correction = errors[1] - errors[0] - free_step
     return {
         "errors": errors,
-        "correction": correction,
         "count_errors": sum(1 for count in counts if count != N),
         "spur_dbc": spur["spur_dbc"],
         "power_mw": -supply["average"] * vdd * 1e3,
@@ -300,8 +296,8 @@ def table_guess(parameters, band, vdd):
 
 
 def ten_cycle_run(corner, band, code, vctrl_guess=None):
-    """Ten reference cycles of bowra_top on transistors at band and code, started in lock once with
-    the reference leading fb and once lagging it. corner is a model bench Corner."""
+    """Ten reference cycles of bowra_top on transistors at band and code, started in lock with the
+    reference leading fb, lagging it and on time. corner is a model bench Corner."""
     guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
 
     # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
@@ -312,26 +308,31 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
     offset = max(OFFSET_FLOOR, OFFSET_PER_DRIFT * drift_worst)
 
-    # both signs of the offset side by side
-    chips = dict(zip(("lead", "lag"), in_pairs([
+    # both signs of the offset side by side, and a run without one for what the enable does by itself
+    chips = dict(zip(("lead", "lag", "zero"), in_pairs([
         lambda: chip_run(corner, band, code, vstart, offset, "lead"),
         lambda: chip_run(corner, band, code, vstart, -offset, "lag"),
-    ])))
+        lambda: chip_run(corner, band, code, vstart, 0.0, "zero"),
+    ], workers=3)))
     return ten_cycle_figures(corner, best, len(runs), step, vstart, offset, chips)
 
 
 def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
     drift = best["fb_period"] - T_REF
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
-    edges = best["fb_edges"]
-    free_step = edges[2] - edges[1] - T_REF
-    results = {sign: cycle_figures(corner, waves, fb_first, free_step) for sign, (waves, fb_first) in chips.items()}
-    lead, lag = results["lead"], results["lag"]
+    results = {sign: cycle_figures(corner, waves, fb_first) for sign, (waves, fb_first) in chips.items()}
+    lead, lag, zero = results["lead"], results["lag"], results["zero"]
+
+    # The pump's correction is read over the first cycle, against the run without an offset. Its first
+    # pulses after pump_en move fb by up to 28 ps in every run (fast), more than the offset's own share,
+    # and later cycles also carry the loop's overshoot.
+    def correction(run):
+        return (run["errors"][1] - run["errors"][0]) - (zero["errors"][1] - zero["errors"][0])
 
     # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags,
     # and the two runs must end closer together than they started
     separation = [one - other for one, other in zip(lead["errors"], lag["errors"])]
-    sign_ok = (lead["errors"][0] > 0 > lag["errors"][0] and lead["correction"] < 0 < lag["correction"]
+    sign_ok = (lead["errors"][0] > 0 > lag["errors"][0] and correction(lead) < 0 < correction(lag)
                and abs(separation[-1]) < abs(separation[0]))
 
     # CPU from ngspice's own record, because another run may share this process and its children
@@ -341,18 +342,19 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
         "correction_sign_ok": int(sign_ok),
         "first_cycle_fb_error_ps_lead": lead["errors"][0] * 1e12,
         "first_cycle_fb_error_ps_lag": lag["errors"][0] * 1e12,
-        "correction_ps_lead": lead["correction"] * 1e12,
-        "correction_ps_lag": lag["correction"] * 1e12,
+        "first_cycle_fb_error_ps_zero": zero["errors"][0] * 1e12,
+        "correction_ps_lead": correction(lead) * 1e12,
+        "correction_ps_lag": correction(lag) * 1e12,
         "last_cycle_fb_error_ps_lead": lead["errors"][-1] * 1e12,
         "last_cycle_fb_error_ps_lag": lag["errors"][-1] * 1e12,
         "separation_first_ps": separation[0] * 1e12,
         "separation_last_ps": separation[-1] * 1e12,
-        "spur_dbc": max(lead["spur_dbc"], lag["spur_dbc"]),
-        "power_mw": max(lead["power_mw"], lag["power_mw"]),
-        "duty_min_pct": min(lead["duty_min_pct"], lag["duty_min_pct"]),
-        "duty_max_pct": max(lead["duty_max_pct"], lag["duty_max_pct"]),
-        "out_first_pulse_pct": max(lead["first_pulse_pct"], lag["first_pulse_pct"], key=lambda pct: abs(pct - 100)),
-        "out_last_pulse_pct": max(lead["last_pulse_pct"], lag["last_pulse_pct"], key=lambda pct: abs(pct - 100)),
+        "spur_dbc": max(run["spur_dbc"] for run in results.values()),
+        "power_mw": max(run["power_mw"] for run in results.values()),
+        "duty_min_pct": min(run["duty_min_pct"] for run in results.values()),
+        "duty_max_pct": max(run["duty_max_pct"] for run in results.values()),
+        "out_first_pulse_pct": max((run["first_pulse_pct"] for run in results.values()), key=lambda pct: abs(pct - 100)),
+        "out_last_pulse_pct": max((run["last_pulse_pct"] for run in results.values()), key=lambda pct: abs(pct - 100)),
         "vctrl_lock_v": best["vctrl"],
         "vctrl_start_v": vstart,
         "vctrl_first_ref_v": lead["vctrl_first_v"],
@@ -360,11 +362,11 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
         "search_runs": search_runs,
         "drift_ps_per_cycle": drift * 1e12,
         "drift_worst_ps_per_cycle": drift_worst * 1e12,
-        "free_step_ps": free_step * 1e12,
         "offset_ps": offset * 1e12,
         "cpu_search_s": parts["search"],
         "cpu_floating_s": parts["floating"],
         "cpu_lead_s": parts["chip_lead"],
         "cpu_lag_s": parts["chip_lag"],
+        "cpu_zero_s": parts["chip_zero"],
         "cpu_s": sum(parts.values()),
     }
