@@ -323,9 +323,9 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
     results = {sign: cycle_figures(corner, waves, fb_first) for sign, (waves, fb_first) in chips.items()}
     lead, lag, zero = results["lead"], results["lag"], results["zero"]
 
-    # The pump's correction is read over the first cycle, against the run without an offset. Its first
-    # pulses after pump_en move fb by up to 28 ps in every run (fast), more than the offset's own share,
-    # and later cycles also carry the loop's overshoot.
+    # The pump's correction is read over the first cycle, against the run without an offset. The pump's
+    # first pulses after pump_en move fb by up to 28 ps in every run (fast), more than the offset's own
+    # share, and later cycles also carry the loop's overshoot.
     def correction(run):
         return (run["errors"][1] - run["errors"][0]) - (zero["errors"][1] - zero["errors"][0])
 
@@ -338,7 +338,7 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
     # CPU from ngspice's own record, because another run may share this process and its children
     parts = cpu_by_part(corner.folder)
     return {
-        "fb_count_errors": lead["count_errors"] + lag["count_errors"],
+        "fb_count_errors": sum(run["count_errors"] for run in results.values()),
         "correction_sign_ok": int(sign_ok),
         "first_cycle_fb_error_ps_lead": lead["errors"][0] * 1e12,
         "first_cycle_fb_error_ps_lag": lag["errors"][0] * 1e12,
