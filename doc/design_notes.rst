@@ -35,30 +35,30 @@ Ten reference cycles from lock
 
    A third run places the reference on time (no offset), and the pump's correction is read over the first cycle as each run's change in phase error less that run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The third run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
 
-   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed, At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it.
+   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed, At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it. The on-time runs were made after the lead and lag runs, by the same chip deck from the same start, and the figures were then formed by the bench's own code from the three runs' waves.
 
    ===============================================  ==================  ==================  ==================
    Ten-cycle run, schematic                         tt                  slow                fast
    ===============================================  ==================  ==================  ==================
    Band, code                                       3, 3                1, 5                4, 2
-   vctrl from the search (V), open-loop runs        0.5638, 1                               0.6013, 1
-   Open-loop fb period error, mean and worst (ps)   +6.6, 8.5                               -7.3, 8.0
-   Offset (ps)                                      42.5                                    40.0
-   First error, lead, lag and on time (ps)          53.1, -31.7, 10.0                       36.5, -43.3, -3.8
-   First-cycle correction, lead and lag (ps)        -12.1, +10.3                            -17.1, +8.5
-   Correction of the right sign (1 = yes)           1                                       1
-   Last error, lead and lag (ps)                    14.9, 27.6                              -17.0, -11.0
-   fb count errors over the three runs              0                                       0
-   Spur on clk_out, worst run (dBc)                 -54.7                                   -49.1
-   Power, worst run (mW)                            5.63                                    6.77
-   Duty of clk_out (%)                              49.92 to 50.30                          49.86 to 50.51
-   First and last pulse after out_en (%)            100.5, 100.5                            100.3, 100.4
-   CPU: search and floating deck (s)                273, 158                                238, 122
-   CPU: lead, lag and on-time runs (s)              434, 451, 342                           415, 424, 354
-   CPU in all (s)                                   1658                                    1553
+   vctrl from the search (V), open-loop runs        0.5638, 1           0.5308, 3           0.6013, 1
+   Open-loop fb period error, mean and worst (ps)   +6.6, 8.5           +2.5, 8.4           -7.3, 8.0
+   Offset (ps)                                      42.5                41.9                40.0
+   First error, lead, lag and on time (ps)          53.1, -31.7, 10.0   51.0, -33.3, 8.9    36.5, -43.3, -3.8
+   First-cycle correction, lead and lag (ps)        -12.1, +10.3        -9.8, +9.1          -17.1, +8.5
+   Correction of the right sign (1 = yes)           1                   1                   1
+   Last error, lead and lag (ps)                    14.9, 27.6          -39.2, -30.2        -17.0, -11.0
+   fb count errors over the three runs              0                   0                   0
+   Spur on clk_out, worst run (dBc)                 -54.7               -50.5               -49.1
+   Power, worst run (mW)                            5.63                4.72                6.77
+   Duty of clk_out (%)                              49.92 to 50.30      49.83 to 50.04      49.86 to 50.51
+   First and last pulse after out_en (%)            100.5, 100.5        99.9, 100.2         100.3, 100.4
+   CPU: search and floating deck (s)                273, 158            921, 162            238, 122
+   CPU: lead, lag and on-time runs (s)              434, 451, 342       362, 381, 396       415, 424, 354
+   CPU in all (s)                                   1658                2223                1553
    ===============================================  ==================  ==================  ==================
 
-   The spur and power are read over cycles 5 to 9.5, while the loop is still settling from the offset. The whole loop in the CI run of e0196f9 gave -54.8 and -52.4 dBc and 5.61 and 4.67 mW at tt and slow. At slow both runs swing together to about -59 ps by the sixth cycle and come back to -30 to -39 ps with the common transient above. The whole loop settled to a static offset of -26.7 ps there. A chip run costs 340 to 450 s of CPU and a search run about 240 to 330 s, so with the floating-filter deck a corner takes about 26 to 28 minutes of one core when one search run is enough (fast 1553 s), over the 20 minutes aimed at, and about 10 minutes more when the search needs three runs (slow).
+   The spur and power are read over cycles 5 to 9.5, while the loop is still settling from the offset. The whole loop in the CI run of e0196f9 gave -54.8, -52.4 and -61.5 dBc and 5.61, 4.67 and 6.74 mW at tt, slow and fast, so the ten-cycle spur reads higher, most at fast. At slow both runs swing together to about -59 ps by the sixth cycle and come back to -30 to -39 ps with the common transient above. The whole loop settled to a static offset of -26.7 ps there. A chip run costs 340 to 450 s of CPU and a search run about 240 to 330 s, so with the floating-filter deck a corner takes about 26 to 28 minutes of one core when one search run is enough (fast 1553 s), over the 20 minutes aimed at, and about 10 minutes more when the search needs three runs (slow).
 
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
