@@ -31,11 +31,11 @@ Ten reference cycles from lock
 
    The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's period over the ten cycles is within 0.1% of 10 ns, in at most four runs. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first cycles gives the step that bypass and pump_en leave, which the chip's start makes up.
 
-   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The run is made once with each sign of the offset, side by side. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay.
+   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The chip runs once with each sign of the offset and once on time, the three side by side.
 
-   A third run places the reference on time (no offset), and the pump's correction is read over the first cycle as each run's change in phase error less that run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The third run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
+   The pump's correction is read over the first cycle as each run's change in phase error less the on-time run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The on-time run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
 
-   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed, At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it. The on-time runs were made after the lead and lag runs, by the same chip deck from the same start, and the figures were then formed by the bench's own code from the three runs' waves.
+   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed. At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it. The on-time runs were made after the lead and lag runs, by the same chip deck from the same start, and the figures were then formed by the bench's own code from the three runs' waves.
 
    ===============================================  ==================  ==================  ==================
    Ten-cycle run, schematic                         tt                  slow                fast
