@@ -33,7 +33,7 @@ Settling run with a behavioural ring
 
    The table gives the figures of the first runs at tt, slow and fast with the bands and codes that the model chose in the CI run of e0196f9 (3 and 3, 1 and 5, 4 and 2) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). ``bowra-model step`` reads every band and code and the close keys, which step_parameters leaves out, so the settling run takes the model bench's whole parameter set. For these runs the step's parameters came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
 
-   ======================== ============ ========= ============== =========== ============== ===========
+   ======================== ============ ========= ============== =========== ============== ====
    Figure                   tt, settling tt, whole slow, settling slow, whole fast, settling fast, whole
    ======================== ============ ========= ============== =========== ============== ===========
    Close (ns after reset)   296.3                  296.3          296         296.2
@@ -52,6 +52,46 @@ Settling run with a behavioural ring
    The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). At fast, which R34 does not ask for, it is 3.8 ps apart. The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. We have not yet set this beside the whole loop's own fb period before the close, so we cannot say whether its ring started as fast. The step error is 9.4% at slow and 11.9% at fast, and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
    The run misses its CPU aim of about 10 minutes a corner. Its first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The step limit does not set the step, as 25, 100 and 500 ps gave 1.0 to 1.2 s of CPU for each ns of the run alike. Running the transistor clock path only for the ring edges around each fb edge would cut the ring's share, but it has not been tried.
+=======
+Ten reference cycles from lock
+   CI runs ten reference cycles of bowra_top on transistors in place of the whole loop (benches/loop/ten_cycles.py, deck bodies in benches/loop). The controller's state machine cannot start in lock, so bench sources drive the control pins through the controller's output cells (sg13g2_buf_1 and the cw_* wires), with the synchronisers on fb and pwin and the converter's 200 fF in place. Band, code and N = 10 are held and sel stays 0. vdd ramps in 50 ns, bypass falls at 200 ns and div_rst at 205 ns.
+
+   The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's period over the ten cycles is within 0.1% of 10 ns, in at most four runs. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first cycles gives the step that bypass and pump_en leave, which the chip's start makes up.
+
+   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The chip runs once with each sign of the offset and once on time, the three side by side.
+
+   The pump's correction is read over the first cycle as each run's change in phase error less the on-time run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The on-time run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
+
+   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed. At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it. The on-time runs were made after the lead and lag runs, by the same chip deck from the same start, and the figures were then formed by the bench's own code from the three runs' waves.
+
+   ===============================================  ==================  ==================  ==================
+   Ten-cycle run, schematic                         tt                  slow                fast
+   ===============================================  ==================  ==================  ==================
+   Band, code                                       3, 3                1, 5                4, 2
+   vctrl from the search (V), open-loop runs        0.5638, 1           0.5308, 3           0.6013, 1
+   Open-loop fb period error, mean and worst (ps)   +6.6, 8.5           +2.5, 8.4           -7.3, 8.0
+   Offset (ps)                                      42.5                41.9                40.0
+   First error, lead, lag and on time (ps)          53.1, -31.7, 10.0   51.0, -33.3, 8.9    36.5, -43.3, -3.8
+   First-cycle correction, lead and lag (ps)        -12.1, +10.3        -9.8, +9.1          -17.1, +8.5
+   Correction of the right sign (1 = yes)           1                   1                   1
+   Last error, lead and lag (ps)                    14.9, 27.6          -39.2, -30.2        -17.0, -11.0
+   fb count errors over the three runs              0                   0                   0
+   Spur on clk_out, worst run (dBc)                 -54.7               -50.5               -49.1
+   Power, worst run (mW)                            5.63                4.72                6.77
+   Duty of clk_out (%)                              49.92 to 50.30      49.83 to 50.04      49.86 to 50.51
+   First and last pulse after out_en (%)            100.5, 100.5        99.9, 100.2         100.3, 100.4
+   CPU: search and floating deck (s)                273, 158            921, 162            238, 122
+   CPU: lead, lag and on-time runs (s)              434, 451, 342       362, 381, 396       415, 424, 354
+   CPU in all (s)                                   1658                2223                1553
+   ===============================================  ==================  ==================  ==================
+
+   The spur and power are read over cycles 5 to 9.5, while the loop is still settling from the offset. The whole loop in the CI run of e0196f9 gave -54.8, -52.4 and -61.5 dBc and 5.61, 4.67 and 6.74 mW at tt, slow and fast, so the ten-cycle spur reads higher, most at fast. At slow both runs swing together to about -59 ps by the sixth cycle and come back to -30 to -39 ps with the common transient above. The whole loop settled to a static offset of -26.7 ps there. A chip run costs 340 to 450 s of CPU and a search run about 240 to 330 s, so with the floating-filter deck a corner takes about 26 to 28 minutes of one core when one search run is enough (fast 1553 s), over the 20 minutes aimed at, and about 10 minutes more when the search needs three runs (slow).
+
+vctrl drained during the supply ramp
+   The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
+
+Ring still settling when bypass fell at 150 ns
+   With bypass falling at 150 ns, fb's open-loop period at slow fell from 10.950 to 10.866 ns over the ten cycles (0.8%) at 0.520 V, because the bias start-up at slow ends near 130 ns and the static lines were held before the ring had settled (open-loop ring deck, slow, schematic). Bypass now falls at 200 ns, and the period then moves by 0.1% over the ten cycles (9.440 to 9.430 ns at 0.600 V, same deck).
 
 Controller and the transistor loop
 ----------------------------------
