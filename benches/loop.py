@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
-from spice import ROOT, BenchError, deck_head, env, ngspice, spiceinit  # noqa: E402
+from spice import ROOT, BenchError, deck_head, env, in_pairs, ngspice, spiceinit  # noqa: E402
 
 BODY = ROOT / "benches" / "loop"
 MEASURE = ROOT / "build" / "cmake" / "meas" / "bowra-measure"
@@ -201,6 +201,27 @@ def whole_loop(folder, vdd, params, band, code):
     return found
 
 
+def shorter_runs(corner, parameters, band, code):
+    """The specification's two runs in place of the whole loop, side by side: the settling run with a
+    behavioural ring and dividers, and ten reference cycles of the whole chip on transistors. Figures
+    that both give keep the settling run's name, and the ten-cycle run's copy gets the prefix ten_."""
+    sys.path.insert(0, str(BODY))
+    import settling
+    import ten_cycles
+
+    grid = parameters["ring.vctrl_v"]
+    curve = parameters[f"ring.band{band}.f_hz"]
+    settled, cycles = in_pairs([
+        lambda: settling.settling_run(corner.folder, corner.vdd, band, code, parameters, grid, curve),
+        lambda: ten_cycles.ten_cycle_run(corner, band, code,
+                                         vctrl_guess=ten_cycles.table_guess(parameters, band, corner.vdd)),
+    ])
+    found = {("settling_cpu_s" if name == "cpu_s" else name): value for name, value in settled.items()}
+    for name, value in cycles.items():
+        found["ten_cpu_s" if name == "cpu_s" else f"ten_{name}" if name in found else name] = value
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", choices=("ci", "whole"), default="ci",
@@ -217,7 +238,7 @@ def main():
     if arguments.run == "whole":
         found = whole_loop(folder, vdd, params, band, code)
     else:
-        found = shorter_runs(corner, params, parameters, band, code)
+        found = shorter_runs(corner, parameters, band, code)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found.update({"band": band, "code": code,
