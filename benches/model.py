@@ -163,13 +163,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
 
-def ring_deck(corner, title, band, vctrl_points, tstop, tmax, saves, ratio=10, body="ring.sp", start=0.0):
+def ring_deck(corner, title, band, vctrl_points, tstop, tmax, saves, ratio=10, body="ring.sp", start=0.0,
+              bypass=None, pd=None):
+    """A ring deck. ring.sp takes its bypass and pd waveforms from here (held high and low when not
+    given); ring_loaded.sp drives its own."""
     params = dict(zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
     params.update(zip(("n3", "n2", "n1", "n0"), bits(ratio, 4)))
     params["t_bypass"] = start + BYPASS_TIME
     params["t_ramp"] = STEP_RAMP
     lines = [f".param {name}={value}" for name, value in params.items()]
     lines.append(f"vctl ctl 0 {pwl(vctrl_points)}")
+    if body == "ring.sp":
+        lines.append(f"vbypass bypass_drive 0 {pwl(bypass or [(0.0, corner.vdd), (tstop, corner.vdd)])}")
+        lines.append(f"vpd pd_drive 0 {pwl(pd or [(0.0, 0.0), (tstop, 0.0)])}")
     control = [
         ".control",
         "option method=trap",

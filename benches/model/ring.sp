@@ -14,14 +14,12 @@ vband1 band1_drive 0 {band1 * vdd}
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 {band0 * vdd}
 rband0 band0_drive band0 1k
-vlow low_drive 0 0
-vhigh high_drive 0 {vdd}
-rpd low_drive pd 1k
 
-* bypass high, as during calibration, so the static lines follow the ring at every point of the
-* ramp. With bypass low from the operating point they start about 5% off and drift for hundreds
-* of ns. In lock the filtered lines hold what they had when bypass fell.
-rbypass high_drive bypass 1k
+* pd and bypass from the bench's sources (vpd, vbypass, written with the run)
+* With bypass low from the operating point the static lines start several mV off, because the
+* stages' gate leakage flows through the filter resistors, and they drift for microseconds.
+rpd pd_drive pd 1k
+rbypass bypass_drive bypass 1k
 
 * vctrl from the bench's source (vctl, written with the run) through 100 ohm
 rctl ctl vctrl 100
