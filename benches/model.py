@@ -36,6 +36,14 @@ RAMP_HOLD = 13e-9
 RAMP_START = 30e-9
 RAMP_SETTLE = 4e-9
 MIN_RAMP_PERIODS = 12
+LAG_PASSES = 2
+
+# The up ramp starts at 0.32 V. From below the V-to-I's turn-on its gate node takes tens of ns to
+# slew back, which read the bottom of W 10% slow with a local Kvco 2.5 times the band's mean at
+# 0.40 V. Below 0.32 V only the down ramp counts, each period placed through the lag.
+RAMP_FLOOR = 0.32
+LAG_W = (0.35, 0.80)
+LAG_W_STEP = 0.01
 
 # control lag: a vctrl step up and back down at the lock point
 LAG_STEP = 0.05
@@ -192,14 +200,13 @@ def table_grid(vdd, points=TABLE_POINTS):
     return [vdd * index / (points - 1) for index in range(points)]
 
 
-def ramp_plan(vdd):
-    """Hold at 0 while the ring starts, ramp up, hold at vdd, ramp down, hold at 0: the corner
-    times of the vctrl source."""
-    ramp = vdd / RAMP_RATE
+def ramp_plan(vdd, floor=RAMP_FLOOR):
+    """Hold at the floor while the ring starts, ramp up, hold at vdd, ramp down, hold at 0: the
+    corner times of the vctrl source."""
     times = [0.0, RAMP_START]
-    times += [times[-1] + ramp, times[-1] + ramp + RAMP_HOLD]
-    times += [times[-1] + ramp, times[-1] + ramp + RAMP_HOLD]
-    levels = [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+    times += [times[-1] + (vdd - floor) / RAMP_RATE, times[-1] + (vdd - floor) / RAMP_RATE + RAMP_HOLD]
+    times += [times[-1] + vdd / RAMP_RATE, times[-1] + vdd / RAMP_RATE + RAMP_HOLD]
+    levels = [floor, floor, vdd, vdd, 0.0, 0.0]
     return times, levels
 
 
@@ -213,33 +220,79 @@ def interpolate(x, xp, fp):
     return fp[index - 1] + share * (fp[index] - fp[index - 1])
 
 
-def ramp_table(edges, time, vctrl, plan, grid, settle=RAMP_SETTLE):
-    """Ring frequency on the grid from the rising edges of one ramp up and down.
+def lagged(time, wave, tau):
+    """wave through a first-order lag of tau, starting settled."""
+    result = [wave[0]]
+    for index in range(1, len(time)):
+        share = 1 - math.exp(-(time[index] - time[index - 1]) / tau) if tau > 0 else 1.0
+        middle = (wave[index] + wave[index - 1]) / 2
+        result.append(result[-1] + (middle - result[-1]) * share)
+    return result
 
-    Each period counts at vctrl of its midpoint. The lag moves the two ramps' curves apart by the
-    same amount in opposite directions, so their mean is the static curve. Periods within settle
-    of the start of a hold are dropped, because the ring is still following the ramp there."""
-    times, _ = plan
-    top_start, top_end, bottom_start, end = times[2], times[3], times[4], times[5]
-    up_windows = [(times[1] - RAMP_HOLD + settle, top_start), (top_start + settle, top_end)]
+
+def ramp_points(edges, time, vctrl, windows):
+    """(vctrl, frequency) of every ring period whose midpoint lies in one of the windows, by vctrl."""
+    points = []
+    for first, second in zip(edges, edges[1:]):
+        middle = (first + second) / 2
+        if any(low <= middle <= high for low, high in windows):
+            points.append((interpolate(middle, time, vctrl), 1 / (second - first)))
+    if len(points) < MIN_RAMP_PERIODS:
+        raise BenchError(f"{len(points)} ring periods on a ramp, at least {MIN_RAMP_PERIODS} are needed")
+    points.sort()
+    return [level for level, _ in points], [frequency for _, frequency in points]
+
+
+def on_levels(levels, frequencies, at):
+    """The ramp's frequency at each level of at, which must lie within the ramp's span."""
+    if at[0] < levels[0] - 2e-3 or at[-1] > levels[-1] + 2e-3:
+        raise BenchError(f"the ramp covers {levels[0]:.3f} to {levels[-1]:.3f} V, not {at[0]:.3f} to {at[-1]:.3f} V")
+    return [interpolate(min(max(level, levels[0]), levels[-1]), levels, frequencies) for level in at]
+
+
+def ramp_lag(up, down):
+    """Lag from the two ramps over W: their mean Kvco and their difference, which is 2 rate tau Kvco."""
+    levels = [LAG_W[0] + LAG_W_STEP * index for index in range(round((LAG_W[1] - LAG_W[0]) / LAG_W_STEP) + 1)]
+    rising = on_levels(*up, levels)
+    falling = on_levels(*down, levels)
+    kvco = ((rising[-1] + falling[-1]) - (rising[0] + falling[0])) / 2 / (LAG_W[1] - LAG_W[0])
+    if kvco <= 0:
+        raise BenchError(f"the ring's mean Kvco over W is {kvco / 1e9:.3f} GHz/V")
+    return sum(f - r for r, f in zip(rising, falling)) / len(levels) / (2 * kvco * RAMP_RATE)
+
+
+def ramp_curve(edges, time, vctrl, plan, grid, settle=RAMP_SETTLE, passes=LAG_PASSES):
+    """The ring's static curve on the grid and its control lag, from the rising edges of a plan that
+    ends in a hold at the floor, a ramp up, a hold at the top, a ramp down and a hold at 0.
+
+    A lag tau moves the up ramp's curve by -rate tau in vctrl and the down ramp's by +rate tau. The
+    two ramps give tau, and each period is then placed at vctrl seen through that lag, so the start
+    of the up ramp and the part below it, which only the down ramp covers, read right too. The mean
+    of the two ramps takes out what is left. Periods within settle of the start of a hold are
+    dropped, because the ring is still following the ramp there."""
+    times = plan[0][-6:]
+    floor_start, top_start, top_end, bottom_start, end = times[1] - RAMP_HOLD, times[2], times[3], times[4], times[5]
+    up_windows = [(floor_start + settle, top_start), (top_start + settle, top_end)]
     down_windows = [(top_start + settle, bottom_start), (bottom_start + settle, end)]
-    curves = []
-    for windows in (up_windows, down_windows):
-        points = []
-        for first, second in zip(edges, edges[1:]):
-            middle = (first + second) / 2
-            if any(low <= middle <= high for low, high in windows):
-                points.append((interpolate(middle, time, vctrl), 1 / (second - first)))
-        if len(points) < MIN_RAMP_PERIODS:
-            raise BenchError(f"{len(points)} ring periods on a ramp, at least {MIN_RAMP_PERIODS} are needed")
-        points.sort()
-        levels = [level for level, _ in points]
-        if levels[0] > grid[0] + 2e-3 or levels[-1] < grid[-1] - 2e-3:
-            raise BenchError(f"the ramp covers {levels[0]:.3f} to {levels[-1]:.3f} V, not the grid")
-        frequencies = [frequency for _, frequency in points]
-        clipped = [min(max(level, levels[0]), levels[-1]) for level in grid]
-        curves.append([interpolate(level, levels, frequencies) for level in clipped])
-    return [(up + down) / 2 for up, down in zip(*curves)]
+    tau, seen = 0.0, vctrl
+    for _ in range(passes):
+        tau += ramp_lag(ramp_points(edges, time, seen, up_windows), ramp_points(edges, time, seen, down_windows))
+        if not 0 <= tau < settle:
+            raise BenchError(f"the ramps give a lag of {tau * 1e9:.3f} ns")
+        seen = lagged(time, vctrl, tau)
+    up = ramp_points(edges, time, seen, up_windows)
+    down = ramp_points(edges, time, seen, down_windows)
+
+    curve = []
+    for level in grid:
+        falling = on_levels(*down, [level])[0]
+        curve.append((on_levels(*up, [level])[0] + falling) / 2 if level >= up[0][0] - 1e-9 else falling)
+    return curve, tau
+
+
+def ramp_table(edges, time, vctrl, plan, grid, settle=RAMP_SETTLE):
+    """Ring frequency on the grid from the rising edges of one ramp plan."""
+    return ramp_curve(edges, time, vctrl, plan, grid, settle)[0]
 
 
 def ring_table_band(corner, band, grid, tag="", tmax=TABLE_STEP):

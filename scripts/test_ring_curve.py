@@ -47,7 +47,7 @@ class HeldCurve(unittest.TestCase):
     def test_linear_ring_and_its_lag(self):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
         grid = ring_curve.fine_grid(1.2)
-        curve, lag = ring_curve.held_curve(edges, time, vctrl, plan, grid)
+        curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / linear(level), 1, delta=0.002)
         self.assertAlmostEqual(lag, 1.0e-9, delta=0.02e-9)
@@ -55,7 +55,7 @@ class HeldCurve(unittest.TestCase):
     def test_bent_ring_below_the_up_ramp(self):
         edges, time, vctrl, plan = held_run(bent, 1.4e-9)
         grid = [0.05, 0.2, 0.3, 0.575, 0.9]
-        curve, lag = ring_curve.held_curve(edges, time, vctrl, plan, grid)
+        curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / bent(level), 1, delta=0.002)
         self.assertAlmostEqual(lag, 1.4e-9, delta=0.03e-9)
@@ -63,12 +63,12 @@ class HeldCurve(unittest.TestCase):
     def test_falling_tuning_fails(self):
         edges, time, vctrl, plan = held_run(lambda level: 1.2e9 - 0.5e9 * level, 1.0e-9)
         with self.assertRaises(BenchError):
-            ring_curve.held_curve(edges, time, vctrl, plan, ring_curve.fine_grid(1.2))
+            model.ramp_curve(edges, time, vctrl, plan, ring_curve.fine_grid(1.2))
 
     def test_too_few_edges_fail(self):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
         with self.assertRaises(BenchError):
-            ring_curve.held_curve(edges[:10], time, vctrl, plan, ring_curve.fine_grid(1.2))
+            model.ramp_curve(edges[:10], time, vctrl, plan, ring_curve.fine_grid(1.2))
 
     def test_grid_beyond_vdd_fails_before_any_run(self):
         corner = model.Corner(tempfile.gettempdir(), 1.2, 25, "tt")
