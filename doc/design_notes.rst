@@ -232,6 +232,33 @@ Quiet ring, third attempt
 Kicks pushed edges past T/8
    With kicks of 1% of q_max the ring noise function's kicked runs lost their edge pairing. Kicks are now 0.5%, and the noise runs hold bypass high so the static lines settle before the kicks (model bench in CI, every corner).
 
+Ring bench off the loop's state
+   The ring bench swept every band from the operating point with bypass low, and the model bench with bypass high, and the loop locked 35 to 40 mV from the ring bench's curve. Hand runs of band 3 at tt show why. The raw static lines sit at 0.4216 V (N) and 0.6600 V (P) at 0.52 V and at 0.575 V alike, so they do not follow vctrl. With bypass low, each filtered line sits off its raw line by the stages' gate leakage times the 208 kohm filter resistor, and that leakage depends on what the stages are doing. In the operating point, where the .ic holds the ring still, the N line starts 12.5 mV high and the ring runs 4.7% fast. Once the ring runs, the N line moves toward about 5 mV high with a time constant near 0.7 us. The old bench read each sweep within its first microsecond, so it saw the ring several percent fast. The bench now measures the ring as the loop holds it (see Ring bench in the loop's state).
+
+   ============================================================  ==========  ==========  =========
+   Run (band 3, vctrl 0.52 V, hand runs, tt, schematic)          N line      P line      Frequency
+                                                                 less raw    less raw
+   ============================================================  ==========  ==========  =========
+   Bypass high                                                   0.0 mV      0.0 mV      0.9556 GHz
+   Bypass high at 0.575 V, low from 300 ns, 0.52 V from 330 ns:  +0.8 mV     -0.2 mV     0.9587 GHz
+   350 to 400 ns
+   The same, 1.40 to 1.45 us                                     +4.6 mV     -1.5 mV     0.9749 GHz
+   Bypass low from the operating point, 0 to 50 ns               +12.5 mV    +2.3 mV     1.0009 GHz
+   The same, 1.40 to 1.45 us                                     +5.5 mV     -0.2 mV     0.9767 GHz
+   ============================================================  ==========  ==========  =========
+
+Static lines creep after the close
+   With bypass low the filtered lines move toward their leakage offset, so after the close the ring speeds up by about 2% over a few microseconds at tt (0.9587 to 0.9749 GHz in the first 1.1 us of the hand run above, still rising). The loop takes this out by moving vctrl down, about 20 mV in band 3 where Kvco is near 1 GHz/V. The creep is slow against the loop's bandwidth, so it shows as a lock vctrl that depends on when it is read rather than as phase error. The ring bench reads its held curve within 150 ns of the fall, which is where the trim and the pull-in happen. A smaller filter resistor with a larger capacitor, or less gate area on the static lines, would shrink the offset, but the circuit is not changed now. Listed.
+
+Ring bench in the loop's state
+   benches/ring.py holds vctrl at the mid tap with bypass high for 30 ns from the operating point and lets bypass fall. 10 ns later it ramps vctrl down to 0.32 V, up to vdd and down to 0 at 25 mV/ns, with 13 ns holds, in every band. The ring's tap drives the dividers' own clock input stages and their loads, as in the model bench's ring deck. The two ramps give the control lag, each ring period is placed at vctrl as seen through that lag, and the mean of the two ramps is the curve on a 10 mV grid. ring_curve.loop_curve gives the loop bench one band at a corner with the same code. The bench also runs the model bench's own table (bypass high throughout) and prints how far it lies from the held curve at the mid tap and over W, worst band. The start-up and bypass step run is unchanged (band 0 at the mid tap, pd falling at 5 ns with bypass high, bypass falling at 370 ns). The ring's power at 1 GHz is no longer printed here, since the loop run gives the power row.
+
+Model table slow at the bottom of W
+   The model's table started its up ramp at 0 V, below the V-to-I's turn-on, and the follower's gate node was still slewing as the ramp entered W. In bands 0 and 1 at tt the table read 0.35 V 9.7 and 10.4% slow and 0.40 V 4.2 and 4.4% slow against the held curve, with a local Kvco at 0.40 V 2.2 times the held curve's, while at the mid tap the two agreed within 0.07% (ring bench of commit 9012815, tt, schematic, stopped after two bands). The up ramp now starts at 0.32 V, as the old ring bench's did, and the part below it comes from the down ramp alone.
+
+Ramp start read the bottom of W high
+   The lag builds up over the first nanoseconds of a ramp, so the up ramp's first periods read closer to the static curve than its later ones, and the mean of the two ramps came out high just above the ramp's start. On a linear test ring with a 1 ns lag (unit tests) that averaging read 0.32 V 1.1% high and gave a local Kvco spread of 17% where the ring has none. The old ring bench started its up ramp at 0.32 V and averaged in the same way, so its local Kvco at the bottom of W carried an error of this kind (not rerun). Each period is now placed at vctrl as seen through the lag that the two ramps give, in two passes, which brings the test ring within 0.07% and its spread to 1.1%.
+
 PFD and pump
 ------------
 

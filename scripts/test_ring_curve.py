@@ -17,10 +17,10 @@ from spice import BenchError  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "modelbench"
 
 
-def held_run(tuning, tau, vdd=1.2, step=5e-12):
+def held_run(tuning, tau, vdd=1.2, step=5e-12, plan=None):
     """Edges of a ring whose frequency follows tuning(vctrl) through a first-order lag tau, driven
-    by the held plan."""
-    plan = ring_curve.held_plan(vdd)
+    by the held plan unless another is given."""
+    plan = plan or ring_curve.held_plan(vdd)
     times, levels = plan
     time = [index * step for index in range(int(times[-1] / step) + 1)]
     vctrl = [model.interpolate(moment, times, levels) for moment in time]
@@ -55,6 +55,14 @@ class HeldCurve(unittest.TestCase):
     def test_bent_ring_below_the_up_ramp(self):
         edges, time, vctrl, plan = held_run(bent, 1.4e-9)
         grid = [0.05, 0.2, 0.3, 0.575, 0.9]
+        curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
+        for level, frequency in zip(grid, curve):
+            self.assertAlmostEqual(frequency / bent(level), 1, delta=0.002)
+        self.assertAlmostEqual(lag, 1.4e-9, delta=0.03e-9)
+
+    def test_model_plan_reads_the_same_curve(self):
+        edges, time, vctrl, plan = held_run(bent, 1.4e-9, plan=model.ramp_plan(1.2))
+        grid = model.table_grid(1.2)
         curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / bent(level), 1, delta=0.002)
