@@ -74,7 +74,6 @@ def tuning_figures(table, grid, vdd):
 
     figures["f_low_ghz"] = at(grid, table[bands[-1]], W_LOW) / 1e9
     figures["f_high_ghz"] = at(grid, table[0], W_HIGH) / 1e9
-    figures["f_band0_top_ghz"] = table[0][-1] / 1e9
     figures["f_band0_mid_ghz"] = mids[0] / 1e9
     figures["f_band15_mid_ghz"] = mids[bands[-1]] / 1e9
     return figures

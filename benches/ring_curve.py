@@ -9,20 +9,23 @@ from spice import BenchError, in_pairs, ngspice, read_wrdata  # noqa: E402
 
 # The controller sets the static lines at the mid tap with bypass high and closes the loop with
 # bypass low. The lines then hold what they had while vctrl moves to the lock point.
-HELD_START = 30e-9
-HELD_WAIT = 10e-9
+HELD_START = 20e-9
+HELD_WAIT = 5e-9
 BYPASS_EDGE = 100e-12
 
-# ring bench grid, 10 mV from 0 to vdd
+# Every plan spans at least this much, so both ramps cover W for the lag.
+SPAN = (0.30, 0.90)
+
+# ring bench grid, 10 mV over the span
 GRID_STEP = 0.01
 
 
-def held_plan(vdd, floor=model.RAMP_FLOOR):
+def held_plan(vdd, low=SPAN[0], high=SPAN[1], floor=model.RAMP_FLOOR):
     """Corner times and levels of vctrl: mid tap while bypass is high and just after it falls,
-    down to the floor, up to vdd and down to 0, with a hold at each end."""
+    down to the floor, up to high and down to low, with a hold at each end."""
     mid = model.TAP_MID * vdd
     times, levels = [0.0, HELD_START + HELD_WAIT], [mid, mid]
-    for level in (floor, vdd, 0.0):
+    for level in (max(floor, low), high, low):
         times.append(times[-1] + abs(level - levels[-1]) / model.RAMP_RATE)
         levels.append(level)
         times.append(times[-1] + model.RAMP_HOLD)
@@ -34,7 +37,7 @@ def held_band(corner, band, grid, tag="", tmax=model.TABLE_STEP):
     """One band's curve on the grid and its lag, measured as the loop runs the ring."""
     if grid[0] < -1e-9 or grid[-1] > corner.vdd + 1e-9:
         raise BenchError(f"the grid runs from {grid[0]:.3f} to {grid[-1]:.3f} V, outside 0 to vdd")
-    plan = held_plan(corner.vdd)
+    plan = held_plan(corner.vdd, min(grid[0], SPAN[0]), max(grid[-1], SPAN[1]))
     stop = plan[0][-1]
     fall = HELD_START
     bypass = [(0.0, corner.vdd), (fall, corner.vdd), (fall + BYPASS_EDGE, 0.0), (stop, 0.0)]
@@ -72,8 +75,6 @@ def held_table(corner, grid, bands=range(model.BANDS), chains=2):
     return {band: table[band] for band in bands}
 
 
-def fine_grid(vdd, step=GRID_STEP):
-    """Steps of 10 mV from 0, the last point moved to vdd."""
-    grid = [step * index for index in range(int(vdd / step + 0.5) + 1)]
-    grid[-1] = vdd
-    return grid
+def fine_grid(vdd, step=GRID_STEP, span=SPAN):
+    """Steps of 10 mV over the span."""
+    return [step * index for index in range(round(span[0] / step), round(span[1] / step) + 1)]

@@ -48,13 +48,14 @@ class HeldCurve(unittest.TestCase):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
         grid = ring_curve.fine_grid(1.2)
         curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
+        self.assertEqual(plan[1][-5:], [0.32, 0.90, 0.90, 0.30, 0.30])
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / linear(level), 1, delta=0.002)
         self.assertAlmostEqual(lag, 1.0e-9, delta=0.02e-9)
 
     def test_bent_ring_below_the_up_ramp(self):
-        edges, time, vctrl, plan = held_run(bent, 1.4e-9)
-        grid = [0.05, 0.2, 0.3, 0.575, 0.9]
+        edges, time, vctrl, plan = held_run(bent, 1.4e-9, plan=ring_curve.held_plan(1.2, 0.0, 1.2))
+        grid = [0.1, 0.2, 0.3, 0.575, 0.9, 1.2]
         curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / bent(level), 1, delta=0.002)
@@ -83,11 +84,11 @@ class HeldCurve(unittest.TestCase):
         with self.assertRaises(BenchError):
             ring_curve.loop_curve(corner, 3, [0.3, 0.6, 1.3])
 
-    def test_fine_grid_ends_at_vdd(self):
+    def test_fine_grid_covers_w(self):
         grid = ring_curve.fine_grid(1.14)
-        self.assertEqual(len(grid), 115)
-        self.assertAlmostEqual(grid[35], 0.35, delta=1e-12)
-        self.assertEqual(grid[-1], 1.14)
+        self.assertEqual(len(grid), 61)
+        self.assertAlmostEqual(grid[5], 0.35, delta=1e-12)
+        self.assertAlmostEqual(grid[-1], 0.90, delta=1e-12)
 
 
 def linear_table(grid, slopes, offsets):
@@ -104,7 +105,6 @@ class TuningFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["f_low_ghz"], 0.61, delta=1e-9)
         self.assertAlmostEqual(figures["f_band0_mid_ghz"], 1.075, delta=1e-9)
         self.assertAlmostEqual(figures["f_band15_mid_ghz"], 0.745, delta=1e-9)
-        self.assertAlmostEqual(figures["f_band0_top_ghz"], 1.70, delta=1e-9)
         self.assertAlmostEqual(figures["overlap_min_pct"], 100 * (0.88 / 0.85 - 1), delta=1e-6)
         self.assertAlmostEqual(figures["neighbour_margin_min_pct"], 100 * (0.88 / 1.075 - 1) - 3, delta=1e-6)
         self.assertAlmostEqual(figures["kvco_over_f_min"], 0.6 / 0.745, delta=1e-9)
