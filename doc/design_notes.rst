@@ -262,26 +262,26 @@ Ramp start read the bottom of W high
 Ring rows on the held curve
    The ring bench in the loop's state gives these figures (schematic). tt comes from commit ca6ad78, whose held plan spanned 0 to vdd after 30 ns with bypass high, and slow and fast from commit 3507624. The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The two local Kvco rules are missed. At slow the local Kvco of band 0 at 0.36 V is 26.0% over the band's mean, where the old bench read 19.8%, and between the taps the worst band is 18.7, 24.1 and 16.2% off at tt, slow and fast (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +12% at 0.35 V, -13% at 0.80 V). Listed.
 
-   ==========================  ===========  =======  =======  =======
-   Figure                      Limit        tt       slow     fast
-   ==========================  ===========  =======  =======  =======
-   f_low_ghz                   0.6 at most  0.393    0.352    0.380
-   f_high_ghz                  1.0 at least 1.551    1.330    1.682
-   overlap_min_pct             3 at least   40.3     32.4     63.9
-   kvco_dev_max_pct            25 at most   17.7     26.0     14.2
-   kvco_trim_dev_max_pct       10 at most   18.7     24.1     16.2
-   neighbour_margin_min_pct    0 at least   6.68     6.46     9.12
-   kvco_over_f_min (1/V)       0.648 min    0.906    0.801    1.179
-   kvco_over_f_max (1/V)       1.8 at most  1.099    0.994    1.346
-   f_band0_mid_ghz             1.03-1.545   1.304    1.121    1.385
-   f_band15_mid_ghz            0.413-0.62   0.530    0.447    0.585
-   lag_ns                      1.5 at most  0.996    1.138    0.854
-   startup_error_pct           0.3 at most  0.005    0.005    0.004
-   bypass_step_pct             0.1 at most  -0.049   +0.011   -0.077
-   table_mid_error_pct         1 at most    0.14     0.16     0.20
-   table_w_error_pct           3 at most    1.24     0.72     1.69
-   cpu_s                                    1231     760      982
-   ==========================  ===========  =======  =======  =======
+   ==========================  ============  =======  =======  =======
+   Figure                      Limit         tt       slow     fast
+   ==========================  ============  =======  =======  =======
+   f_low_ghz                   0.6 at most   0.393    0.352    0.380
+   f_high_ghz                  1.0 at least  1.551    1.330    1.682
+   overlap_min_pct             3 at least    40.3     32.4     63.9
+   kvco_dev_max_pct            25 at most    17.7     26.0     14.2
+   kvco_trim_dev_max_pct       10 at most    18.7     24.1     16.2
+   neighbour_margin_min_pct    0 at least    6.68     6.46     9.12
+   kvco_over_f_min (1/V)       0.648 min     0.906    0.801    1.179
+   kvco_over_f_max (1/V)       1.8 at most   1.099    0.994    1.346
+   f_band0_mid_ghz             1.03-1.545    1.304    1.121    1.385
+   f_band15_mid_ghz            0.413-0.62    0.530    0.447    0.585
+   lag_ns                      1.5 at most   0.996    1.138    0.854
+   startup_error_pct           0.3 at most   0.005    0.005    0.004
+   bypass_step_pct             0.1 at most   -0.049   +0.011   -0.077
+   table_mid_error_pct         1 at most     0.14     0.16     0.20
+   table_w_error_pct           3 at most     1.24     0.72     1.69
+   cpu_s                                     1231     760      982
+   ==========================  ============  =======  =======  =======
 
 PFD and pump
 ------------
