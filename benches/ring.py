@@ -11,7 +11,7 @@ import ring_curve  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, read_wrdata  # noqa: E402
 
-# control window and preset taps at 1.2 V; the taps scale with vdd
+# control window, and preset taps at 1.2 V (the taps scale with vdd)
 W_LOW, W_HIGH = 0.35, 0.80
 TAP_LOW, TAP_MID, TAP_HIGH = 0.40, 0.575, 0.75
 REACH_MARGIN_PCT = 3
@@ -124,11 +124,10 @@ def startup_read(path, vdd):
     return startup_figures(model.crossings(data["time"], data["v(ring_out)"], vdd / 2))
 
 
-def write_tuning(path, grid, held, table_grid, table):
-    lines = ["band vctrl_v f_ghz model_f_ghz"]
-    for band, curve in held.items():
-        for level, frequency in zip(grid, curve):
-            lines.append(f"{band} {level:.4f} {frequency / 1e9:.6f} {at(table_grid, table[band], level) / 1e9:.6f}")
+def write_tuning(path, grid, table):
+    lines = ["band vctrl_v f_ghz"]
+    for band, curve in table.items():
+        lines += [f"{band} {level:.4f} {frequency / 1e9:.6f}" for level, frequency in zip(grid, curve)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -139,7 +138,7 @@ def main():
     spice.spiceinit(corner.folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    grid = ring_curve.fine_grid(corner.vdd)
+    grid = ring_curve.fine_grid()
     table_grid = model.table_grid(corner.vdd)
     held, table, startup = spice.in_pairs([
         lambda: ring_curve.held_table(corner, grid),
@@ -152,7 +151,8 @@ def main():
     figures["lag_ns"] = max(lag for _, lag in held.values()) * 1e9
     figures.update(startup)
     figures["table_mid_error_pct"], figures["table_w_error_pct"] = table_errors(curves, grid, table, table_grid, corner.vdd)
-    write_tuning(corner.folder / "ring_tuning.txt", grid, curves, table_grid, table)
+    write_tuning(corner.folder / "ring_tuning.txt", grid, curves)
+    write_tuning(corner.folder / "model_table.txt", table_grid, table)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime

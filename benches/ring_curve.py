@@ -75,6 +75,6 @@ def held_table(corner, grid, bands=range(model.BANDS), chains=2):
     return {band: table[band] for band in bands}
 
 
-def fine_grid(vdd, step=GRID_STEP, span=SPAN):
+def fine_grid(step=GRID_STEP, span=SPAN):
     """Steps of 10 mV over the span."""
     return [step * index for index in range(round(span[0] / step), round(span[1] / step) + 1)]

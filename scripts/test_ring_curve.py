@@ -46,7 +46,7 @@ def bent(level):
 class HeldCurve(unittest.TestCase):
     def test_linear_ring_and_its_lag(self):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
-        grid = ring_curve.fine_grid(1.2)
+        grid = ring_curve.fine_grid()
         curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
         self.assertEqual(plan[1][-5:], [0.32, 0.90, 0.90, 0.30, 0.30])
         for level, frequency in zip(grid, curve):
@@ -72,12 +72,12 @@ class HeldCurve(unittest.TestCase):
     def test_falling_tuning_fails(self):
         edges, time, vctrl, plan = held_run(lambda level: 1.2e9 - 0.5e9 * level, 1.0e-9)
         with self.assertRaises(BenchError):
-            model.ramp_curve(edges, time, vctrl, plan, ring_curve.fine_grid(1.2))
+            model.ramp_curve(edges, time, vctrl, plan, ring_curve.fine_grid())
 
     def test_too_few_edges_fail(self):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
         with self.assertRaises(BenchError):
-            model.ramp_curve(edges[:10], time, vctrl, plan, ring_curve.fine_grid(1.2))
+            model.ramp_curve(edges[:10], time, vctrl, plan, ring_curve.fine_grid())
 
     def test_grid_beyond_vdd_fails_before_any_run(self):
         corner = model.Corner(tempfile.gettempdir(), 1.2, 25, "tt")
@@ -85,7 +85,7 @@ class HeldCurve(unittest.TestCase):
             ring_curve.loop_curve(corner, 3, [0.3, 0.6, 1.3])
 
     def test_fine_grid_covers_w(self):
-        grid = ring_curve.fine_grid(1.14)
+        grid = ring_curve.fine_grid()
         self.assertEqual(len(grid), 61)
         self.assertAlmostEqual(grid[5], 0.35, delta=1e-12)
         self.assertAlmostEqual(grid[-1], 0.90, delta=1e-12)
@@ -96,7 +96,7 @@ def linear_table(grid, slopes, offsets):
 
 
 class TuningFigures(unittest.TestCase):
-    grid = ring_curve.fine_grid(1.2)
+    grid = ring_curve.fine_grid()
 
     def test_two_linear_bands(self):
         table = linear_table(self.grid, [1.0e9, 0.6e9], [0.5e9, 0.4e9])
@@ -130,7 +130,7 @@ class TuningFigures(unittest.TestCase):
 
 
 class TableErrors(unittest.TestCase):
-    grid = ring_curve.fine_grid(1.2)
+    grid = ring_curve.fine_grid()
     coarse = model.table_grid(1.2)
 
     def test_worst_band_either_way(self):
