@@ -263,7 +263,7 @@ def ramp_lag(up, down):
 
 def ramp_curve(edges, time, vctrl, plan, grid, settle=RAMP_SETTLE, passes=LAG_PASSES):
     """The ring's static curve on the grid and its control lag, from the rising edges of a plan that
-    ends in a hold at the floor, a ramp up, a hold at the top, a ramp down and a hold at 0.
+    ends in a hold at the floor, a ramp up, a hold at the top, a ramp down and a hold at the bottom.
 
     A lag tau moves the up ramp's curve by -rate tau in vctrl and the down ramp's by +rate tau. The
     two ramps give tau, and each period is then placed at vctrl seen through that lag, so the start

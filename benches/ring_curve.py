@@ -54,7 +54,7 @@ def held_band(corner, band, grid, tag="", tmax=model.TABLE_STEP):
 
 def loop_curve(corner, band, grid):
     """The ring's frequency in Hz at each vctrl of grid in one band, at the corner, with the static
-    lines held as the loop holds them. Corner is model.Corner; its folder must hold .spiceinit."""
+    lines held as the loop holds them. Corner is a model.Corner whose folder holds .spiceinit."""
     return held_band(corner, band, grid, tag="loop_")[0]
 
 
