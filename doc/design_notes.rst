@@ -262,6 +262,8 @@ Ramp start read the bottom of W high
 Ring rows on the held curve
    The ring bench in the loop's state gives these figures (schematic). tt comes from commit ca6ad78, whose held plan spanned 0 to vdd after 30 ns with bypass high, and slow and fast from commit 3507624. The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The two local Kvco rules are missed. At slow the local Kvco of band 0 at 0.36 V is 26.0% over the band's mean, where the old bench read 19.8%, and between the taps the worst band is 18.7, 24.1 and 16.2% off at tt, slow and fast (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +12% at 0.35 V, -13% at 0.80 V). Listed.
 
+   For 1.0 GHz the held curve puts band 3 at tt at 0.559 V, band 1 at slow at 0.516 V and band 4 at fast at 0.597 V, and the model's table at 0.561, 0.519 and 0.598 V. The transistor loop locked at 0.561, 0.520 and 0.599 V in the CI run of e29ad85 (design review, finding R31), 1.8 to 3.7 mV from the held curve. The held curve runs about 0.2% faster than the model's table near the mid tap because the lines have started to creep by the time it is read.
+
    ==========================  ============  =======  =======  =======
    Figure                      Limit         tt       slow     fast
    ==========================  ============  =======  =======  =======
