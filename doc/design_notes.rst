@@ -248,7 +248,7 @@ Ring bench off the loop's state
    ============================================================  ==========  ==========  =========
 
 Static lines creep after the close
-   With bypass low the filtered lines move toward their leakage offset, so after the close the ring speeds up by about 2% over a few microseconds at tt (0.9587 to 0.9749 GHz in the first 1.1 us of the hand run above, still rising). The loop takes this out by moving vctrl down, about 20 mV in band 3 where Kvco is near 1 GHz/V. The creep is slow against the loop's bandwidth, so it shows as a lock vctrl that depends on when it is read rather than as phase error. The ring bench reads its held curve within 150 ns of the fall, which is where the trim and the pull-in happen. A smaller filter resistor with a larger capacitor, or less gate area on the static lines, would shrink the offset, but the circuit is not changed now. Listed.
+   With bypass low the filtered lines move toward their leakage offset, so after the close the ring speeds up by about 2% over a few microseconds at tt (0.9587 to 0.9749 GHz in the first 1.1 us of the hand run above, still rising). The loop takes this out by moving vctrl down, about 20 mV in band 3 where Kvco is near 1 GHz/V. The creep is slow against the loop's bandwidth, so it shows as a lock vctrl that depends on when it is read rather than as phase error. The ring bench reads its held curve within about 100 ns of the fall, where the pull-in happens. A smaller filter resistor with a larger capacitor, or less gate area on the static lines, would shrink the offset, but the circuit is not changed now. Listed.
 
 Ring bench in the loop's state
    benches/ring.py holds vctrl at the mid tap with bypass high for 20 ns from the operating point and lets bypass fall. 5 ns later it ramps vctrl down to 0.32 V, up to 0.90 V and down to 0.30 V at 25 mV/ns, with 13 ns holds, in every band. The span covers W and the central differences of local Kvco around it, and it is wider when a caller's grid asks for more. The ring's tap drives the dividers' own clock input stages and their loads, as in the model bench's ring deck. The old bench's copies of fbdiv's buffer were 0.6/1.2 um and 2.4/4.8 um, against the cell's 1/2 um and 4.5/9 um. The two ramps give the control lag, each ring period is placed at vctrl as seen through that lag, and the mean of the two ramps is the curve on a 10 mV grid. ring_curve.loop_curve gives the loop bench one band at a corner with the same code. The bench also runs the model bench's own table (bypass high throughout) and prints how far it lies from the held curve at the mid tap and over W, worst band. The start-up and bypass step run is unchanged (band 0 at the mid tap, pd falling at 5 ns with bypass high, bypass falling at 370 ns). The ring's power at 1 GHz and band 0's frequency at vdd are no longer printed here. The loop run gives the power row, and the model bench's table reaches vdd.
@@ -262,28 +262,28 @@ Ramp start read the bottom of W high
 Ring rows on the held curve
    The ring bench in the loop's state gives these figures (schematic). tt comes from commit ca6ad78, whose held plan spanned 0 to vdd after 30 ns with bypass high, and slow and fast from commit 3507624. The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The two local Kvco rules are missed. At slow the local Kvco of band 0 at 0.36 V is 26.0% over the band's mean, where the old bench read 19.8%, and between the taps the worst band is 18.7, 24.1 and 16.2% off at tt, slow and fast (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +12% at 0.35 V, -13% at 0.80 V). Listed.
 
-   For 1.0 GHz the held curve puts band 3 at tt at 0.559 V, band 1 at slow at 0.516 V and band 4 at fast at 0.597 V, and the model's table at 0.561, 0.519 and 0.598 V. The transistor loop locked at 0.561, 0.520 and 0.599 V in the CI run of e29ad85 (design review, finding R31), 1.8 to 3.7 mV from the held curve. The held curve runs about 0.2% faster than the model's table near the mid tap because the lines have started to creep by the time it is read.
+   For 1.0 GHz the held curve puts band 3 at tt at 0.559 V, band 1 at slow at 0.516 V and band 4 at fast at 0.597 V, and the model's table at 0.561, 0.519 and 0.598 V. The transistor loop locked at 0.561, 0.520 and 0.599 V in the CI run of e29ad85 (design review, finding R31), 1.8 to 3.7 mV from the held curve. The held curve runs about 0.2% faster than the model's table near the mid tap, which fits the creep of the hand runs (+0.3% within 100 ns of the fall).
 
-   ==========================  ============  =======  =======  =======
-   Figure                      Limit         tt       slow     fast
-   ==========================  ============  =======  =======  =======
-   f_low_ghz                   0.6 at most   0.393    0.352    0.380
-   f_high_ghz                  1.0 at least  1.551    1.330    1.682
-   overlap_min_pct             3 at least    40.3     32.4     63.9
-   kvco_dev_max_pct            25 at most    17.7     26.0     14.2
-   kvco_trim_dev_max_pct       10 at most    18.7     24.1     16.2
-   neighbour_margin_min_pct    0 at least    6.68     6.46     9.12
-   kvco_over_f_min (1/V)       0.648 min     0.906    0.801    1.179
-   kvco_over_f_max (1/V)       1.8 at most   1.099    0.994    1.346
-   f_band0_mid_ghz             1.03-1.545    1.304    1.121    1.385
-   f_band15_mid_ghz            0.413-0.62    0.530    0.447    0.585
-   lag_ns                      1.5 at most   0.996    1.138    0.854
-   startup_error_pct           0.3 at most   0.005    0.005    0.004
-   bypass_step_pct             0.1 at most   -0.049   +0.011   -0.077
-   table_mid_error_pct         1 at most     0.14     0.16     0.20
-   table_w_error_pct           3 at most     1.24     0.72     1.69
-   cpu_s                                     1231     760      982
-   ==========================  ============  =======  =======  =======
+   ==========================  ==============  =======  =======  =======
+   Figure                      Limit           tt       slow     fast
+   ==========================  ==============  =======  =======  =======
+   f_low_ghz                   0.6 at most     0.393    0.352    0.380
+   f_high_ghz                  1.0 at least    1.551    1.330    1.682
+   overlap_min_pct             3 at least      40.3     32.4     63.9
+   kvco_dev_max_pct            25 at most      17.7     26.0     14.2
+   kvco_trim_dev_max_pct       10 at most      18.7     24.1     16.2
+   neighbour_margin_min_pct    0 at least      6.68     6.46     9.12
+   kvco_over_f_min (1/V)       0.648 at least  0.906    0.801    1.179
+   kvco_over_f_max (1/V)       1.8 at most     1.099    0.994    1.346
+   f_band0_mid_ghz             1.03-1.545      1.304    1.121    1.385
+   f_band15_mid_ghz            0.413-0.62      0.530    0.447    0.585
+   lag_ns                      1.5 at most     0.996    1.138    0.854
+   startup_error_pct           0.3 at most     0.005    0.005    0.004
+   bypass_step_pct             -0.1 to 0.1     -0.049   +0.011   -0.077
+   table_mid_error_pct         1 at most       0.14     0.16     0.20
+   table_w_error_pct           3 at most       1.24     0.72     1.69
+   cpu_s                                       1231     760      982
+   ==========================  ==============  =======  =======  =======
 
 PFD and pump
 ------------
