@@ -139,8 +139,8 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     grid = ring_curve.fine_grid()
-    # The model's table is compared over the held span only. At fast and 125 C the ring runs near
-    # 0.1 GHz at 0 V in the slow bands, so the table's hold at 0 V can end before a whole period.
+    # The model's table is compared over the held span only. At fast and 125 C the slow bands run
+    # under 0.15 GHz at 0 V, so the table's hold at 0 V can end before a whole period.
     table_grid = [level for level in model.table_grid(corner.vdd) if grid[0] - 1e-9 <= level <= grid[-1] + 1e-9]
     held, table, startup = spice.in_pairs([
         lambda: ring_curve.held_table(corner, grid),
