@@ -285,6 +285,32 @@ Ring rows on the held curve
    cpu_s                                       1231     760      982
    ==========================  ==============  =======  =======  =======
 
+   At the temperature extremes (commits 3507624 to db250eb, which measure alike) the rule between the taps is missed at all four points, by 0.04% at fast and 125 C, and the rule against the band's mean at slow and -40 C. The control lag at slow and -40 C is 1.33 ns, where the old bench read 1.65 ns. There the model's table is 1.06% slow at the mid tap and up to 3.3% slow over W, which rows judged at the three corners alone would not see.
+
+   ==========================  ==============  ========  ========  ========  ========
+   Figure                      Limit           tt -40 C  tt 125 C  slow -40  fast 125
+   ==========================  ==============  ========  ========  ========  ========
+   f_low_ghz                   0.6 at most     0.395     0.373     0.359     0.386
+   f_high_ghz                  1.0 at least    1.515     1.533     1.276     1.617
+   overlap_min_pct             3 at least      38.6      48.1      30.8      72.7
+   kvco_dev_max_pct            25 at most      22.9      20.4      50.2      9.90
+   kvco_trim_dev_max_pct       10 at most      24.7      21.2      52.1      10.04
+   neighbour_margin_min_pct    0 at least      6.37      8.54      6.03      11.83
+   kvco_over_f_min (1/V)       0.648 at least  0.881     1.013     0.777     1.268
+   kvco_over_f_max (1/V)       1.8 at most     1.061     1.193     0.887     1.348
+   f_band0_mid_ghz             1.03-1.545      1.277     1.268     1.079     1.308
+   f_band15_mid_ghz            0.413-0.62      0.524     0.520     0.442     0.591
+   lag_ns                      1.5 at most     1.010     0.989     1.327     0.853
+   startup_error_pct           0.3 at most     0.005     0.004     0.004     0.034
+   bypass_step_pct             -0.1 to 0.1     -0.035    -0.017    +0.009    -0.040
+   table_mid_error_pct                         0.17      0.15      1.06      0.05
+   table_w_error_pct                           1.15      1.13      3.34      0.66
+   cpu_s                                       969       710       701       849
+   ==========================  ==============  ========  ========  ========  ========
+
+Model table at fast and 125 C
+   The first ring bench run at fast and 125 C stopped in the model's table (band 8). The slow bands run under 0.15 GHz at 0 V there, and the table's 13 ns hold at 0 V held no whole period after its 4 ns settling time. The model bench never runs at 125 C at fast, so its table keeps its grid, and the ring bench compares the table over the held span only (0.30 to 0.90 V).
+
 PFD and pump
 ------------
 
