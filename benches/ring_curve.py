@@ -13,8 +13,9 @@ HELD_START = 20e-9
 HELD_WAIT = 5e-9
 BYPASS_EDGE = 100e-12
 
-# Every plan spans at least this much, so both ramps cover W for the lag.
-SPAN = (0.30, 0.90)
+# Every plan spans at least this much, so that both ramps cross W and the points for its local Kvco
+# well away from their ends.
+SPAN = (0.20, 1.00)
 
 # ring bench grid, 10 mV over the span
 GRID_STEP = 0.01

@@ -48,7 +48,7 @@ class HeldCurve(unittest.TestCase):
         edges, time, vctrl, plan = held_run(linear, 1.0e-9)
         grid = ring_curve.fine_grid()
         curve, lag = model.ramp_curve(edges, time, vctrl, plan, grid)
-        self.assertEqual(plan[1][-5:], [0.32, 0.90, 0.90, 0.30, 0.30])
+        self.assertEqual(plan[1][-5:], [0.32, 1.00, 1.00, 0.20, 0.20])
         for level, frequency in zip(grid, curve):
             self.assertAlmostEqual(frequency / linear(level), 1, delta=0.002)
         self.assertAlmostEqual(lag, 1.0e-9, delta=0.02e-9)
@@ -86,9 +86,9 @@ class HeldCurve(unittest.TestCase):
 
     def test_fine_grid_covers_w(self):
         grid = ring_curve.fine_grid()
-        self.assertEqual(len(grid), 61)
-        self.assertAlmostEqual(grid[5], 0.35, delta=1e-12)
-        self.assertAlmostEqual(grid[-1], 0.90, delta=1e-12)
+        self.assertEqual(len(grid), 81)
+        self.assertAlmostEqual(grid[15], 0.35, delta=1e-12)
+        self.assertAlmostEqual(grid[-1], 1.00, delta=1e-12)
 
 
 def linear_table(grid, slopes, offsets):
