@@ -13,7 +13,7 @@ HELD_START = 20e-9
 HELD_WAIT = 5e-9
 BYPASS_EDGE = 100e-12
 
-# Every plan spans at least this much, so that both ramps cross W and the points for its local Kvco
+# Every plan spans at least this much, so that both ramps pass W and the points of its local Kvco
 # well away from their ends.
 SPAN = (0.20, 1.00)
 

@@ -251,7 +251,7 @@ Static lines creep after the close
    With bypass low the filtered lines move toward their leakage offset, so after the close the ring speeds up by about 2% over a few microseconds at tt (0.9587 to 0.9749 GHz in the first 1.1 us of the hand run above, still rising). The loop takes this out by moving vctrl down, about 20 mV in band 3 where Kvco is near 1 GHz/V. The creep is slow against the loop's bandwidth, so it shows as a lock vctrl that depends on when it is read rather than as phase error. The ring bench reads its held curve within about 100 ns of the fall, where the pull-in happens. A smaller filter resistor with a larger capacitor, or less gate area on the static lines, would shrink the offset, but the circuit is not changed now. Listed.
 
 Ring bench in the loop's state
-   benches/ring.py holds vctrl at the mid tap with bypass high for 20 ns from the operating point and lets bypass fall. 5 ns later it ramps vctrl down to 0.32 V, up to 0.90 V and down to 0.30 V at 25 mV/ns, with 13 ns holds, in every band. The span covers W and the central differences of local Kvco around it, and it is wider when a caller's grid asks for more. The ring's tap drives the dividers' own clock input stages and their loads, as in the model bench's ring deck. The old bench's copies of fbdiv's buffer were 0.6/1.2 um and 2.4/4.8 um, against the cell's 1/2 um and 4.5/9 um. The two ramps give the control lag, each ring period is placed at vctrl as seen through that lag, and the mean of the two ramps is the curve on a 10 mV grid. ring_curve.loop_curve gives the loop bench one band at a corner with the same code. The bench also runs the model bench's own table (bypass high throughout) and prints how far it lies from the held curve at the mid tap and over W, worst band. The start-up and bypass step run is unchanged (band 0 at the mid tap, pd falling at 5 ns with bypass high, bypass falling at 370 ns). The ring's power at 1 GHz and band 0's frequency at vdd are no longer printed here. The loop run gives the power row, and the model bench's table reaches vdd.
+   benches/ring.py holds vctrl at the mid tap with bypass high for 20 ns from the operating point and lets bypass fall. 5 ns later it ramps vctrl down to 0.32 V, up to 1.00 V and down to 0.20 V at 25 mV/ns, with 13 ns holds, in every band. The span reaches 0.15 V past the points that local Kvco reads at the ends of W, and it is wider when a caller's grid asks for more. The ring's tap drives the dividers' own clock input stages and their loads, as in the model bench's ring deck. The old bench's copies of fbdiv's buffer were 0.6/1.2 um and 2.4/4.8 um, against the cell's 1/2 um and 4.5/9 um. The two ramps give the control lag, each ring period is placed at vctrl as seen through that lag, and the mean of the two ramps is the curve on a 10 mV grid. ring_curve.loop_curve gives the loop bench one band at a corner with the same code. The bench also runs the model bench's own table (bypass high throughout) and prints how far it lies from the held curve at the mid tap and over W, worst band. The start-up and bypass step run is unchanged (band 0 at the mid tap, pd falling at 5 ns with bypass high, bypass falling at 370 ns). The ring's power at 1 GHz and band 0's frequency at vdd are no longer printed here. The loop run gives the power row, and the model bench's table reaches vdd.
 
 Model table slow at the bottom of W
    The model's table started its up ramp at 0 V, below the V-to-I's turn-on, and the follower's gate node was still slewing as the ramp entered W. In bands 0 and 1 at tt the table read 0.35 V 9.7 and 10.4% slow and 0.40 V 4.2 and 4.4% slow against the held curve, with a local Kvco at 0.40 V 2.2 times the held curve's, while at the mid tap the two agreed within 0.07% (ring bench of commit 9012815, tt, schematic, stopped after two bands). The up ramp now starts at 0.32 V, as the old ring bench's did, and the part below it comes from the down ramp alone.
@@ -308,8 +308,11 @@ Ring rows on the held curve
    cpu_s                                       969       710       701       849
    ==========================  ==============  ========  ========  ========  ========
 
+Held span too short
+   With the held span at 0.30 to 0.90 V the down ramp stopped 20 mV below the lowest point that local Kvco at 0.35 V reads, and the lag correction, which takes the ring as a first-order lag, placed the last periods before the stop poorly. At tt the spread read 22.5% (between the taps 23.7%) against 17.7% (18.7%) with the ramps running on to 0 V and vdd, all of it at 0.35 V (ring bench, tt, commits 427a5f1 and ca6ad78). The span is now 0.20 to 1.00 V. The figures at slow, fast and the temperature extremes above come from the short span, so their local Kvco figures may read high at 0.35 V, and they were not rerun.
+
 Model table at fast and 125 C
-   The first ring bench run at fast and 125 C stopped in the model's table (band 8). The slow bands run under 0.15 GHz at 0 V there, and the table's 13 ns hold at 0 V held no whole period after its 4 ns settling time. The model bench never runs at 125 C at fast, so its table keeps its grid, and the ring bench compares the table over the held span only (0.30 to 0.90 V).
+   The first ring bench run at fast and 125 C stopped in the model's table (band 8). The slow bands run under 0.15 GHz at 0 V there, and the table's 13 ns hold at 0 V held no whole period after its 4 ns settling time. The model bench never runs at 125 C at fast, so its table keeps its grid, and the ring bench compares the table over the held span only (0.20 to 1.00 V).
 
 PFD and pump
 ------------
