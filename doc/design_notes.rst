@@ -260,29 +260,29 @@ Ramp start read the bottom of W high
    The lag builds up over the first nanoseconds of a ramp, so the up ramp's first periods read closer to the static curve than its later ones, and the mean of the two ramps came out high just above the ramp's start. On a linear test ring with a 1 ns lag (unit tests) that averaging read 0.32 V 1.1% high and gave a local Kvco spread of 17% where the ring has none. The old ring bench started its up ramp at 0.32 V and averaged in the same way, so its local Kvco at the bottom of W carried an error of this kind (not rerun). Each period is now placed at vctrl as seen through the lag that the two ramps give, in two passes, which brings the test ring within 0.07% and its spread to 1.1%.
 
 Ring rows on the held curve
-   The ring bench in the loop's state gives these figures (schematic). tt comes from commit 69f2b8b (the span of 0.20 to 1.00 V), and slow and fast from commit 3507624, whose span was 0.30 to 0.90 V (see Held span too short). The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The two local Kvco rules are missed. At slow the local Kvco of band 0 at 0.36 V is 26.0% over the band's mean, where the old bench read 19.8%, and between the taps the worst band is 18.4, 24.1 and 16.2% off at tt, slow and fast (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +17% at 0.37 V, -12% at 0.80 V). Listed.
+   The ring bench in the loop's state gives these figures (schematic). tt and slow come from commit 69f2b8b (the span of 0.20 to 1.00 V), and fast from commit 3507624, whose span was 0.30 to 0.90 V (see Held span too short). The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The rule against the band's mean is met (17.4, 21.6 and 14.2% at tt, slow and fast, where the old bench read 15.5, 19.8 and 11.4%). The rule between the taps is missed, with the worst band 18.4, 22.1 and 16.2% off (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +17% at 0.37 V, -12% at 0.80 V). Listed.
 
    For 1.0 GHz the held curve puts band 3 at tt at 0.559 V, band 1 at slow at 0.516 V and band 4 at fast at 0.597 V, and the model's table at 0.561, 0.519 and 0.598 V (tt from commit ca6ad78, slow and fast from 3507624). The transistor loop locked at 0.561, 0.520 and 0.599 V in the CI run of e29ad85 (design review, finding R31), 1.8 to 3.7 mV from the held curve. The held curve runs about 0.2% faster than the model's table near the mid tap, which fits the creep of the hand runs (+0.3% within 100 ns of the fall).
 
    ==========================  ==============  =======  =======  =======
    Figure                      Limit           tt       slow     fast
    ==========================  ==============  =======  =======  =======
-   f_low_ghz                   0.6 at most     0.393    0.352    0.380
+   f_low_ghz                   0.6 at most     0.393    0.354    0.380
    f_high_ghz                  1.0 at least    1.551    1.330    1.682
    overlap_min_pct             3 at least      40.4     32.4     63.9
-   kvco_dev_max_pct            25 at most      17.4     26.0     14.2
-   kvco_trim_dev_max_pct       10 at most      18.4     24.1     16.2
-   neighbour_margin_min_pct    0 at least      6.68     6.46     9.12
-   kvco_over_f_min (1/V)       0.648 at least  0.907    0.801    1.179
-   kvco_over_f_max (1/V)       1.8 at most     1.098    0.994    1.346
+   kvco_dev_max_pct            25 at most      17.4     21.6     14.2
+   kvco_trim_dev_max_pct       10 at most      18.4     22.1     16.2
+   neighbour_margin_min_pct    0 at least      6.68     6.44     9.12
+   kvco_over_f_min (1/V)       0.648 at least  0.907    0.800    1.179
+   kvco_over_f_max (1/V)       1.8 at most     1.098    0.983    1.346
    f_band0_mid_ghz             1.03-1.545      1.304    1.121    1.385
    f_band15_mid_ghz            0.413-0.62      0.530    0.447    0.585
-   lag_ns                      1.5 at most     0.993    1.138    0.854
+   lag_ns                      1.5 at most     0.993    1.144    0.854
    startup_error_pct           0.3 at most     0.005    0.005    0.004
    bypass_step_pct             -0.1 to 0.1     -0.049   +0.011   -0.077
    table_mid_error_pct         1 at most       0.10     0.16     0.20
    table_w_error_pct           3 at most       1.19     0.72     1.69
-   cpu_s                                       880      760      982
+   cpu_s                                       880      649      982
    ==========================  ==============  =======  =======  =======
 
    At the temperature extremes (commits 3507624 to db250eb, which measure alike) the rule between the taps is missed at all four points, by 0.04% at fast and 125 C, and the rule against the band's mean at slow and -40 C. The control lag at slow and -40 C is 1.33 ns, where the old bench read 1.65 ns. There the model's table is 1.06% slow at the mid tap and up to 3.3% slow over W, which rows judged at the three corners alone would not see.
@@ -309,7 +309,7 @@ Ring rows on the held curve
    ==========================  ==============  ========  ========  ========  ========
 
 Held span too short
-   With the held span at 0.30 to 0.90 V the down ramp stopped 20 mV below the lowest point that local Kvco at 0.35 V reads, and the lag correction, which takes the ring as a first-order lag, placed the last periods before the stop poorly. At tt the spread read 22.5% (between the taps 23.7%) against 17.7% (18.7%) with the ramps running on to 0 V and vdd, all of it at 0.35 V (ring bench, tt, commits 427a5f1 and ca6ad78). The span is now 0.20 to 1.00 V. The figures at slow, fast and the temperature extremes above come from the short span, so their local Kvco figures may read high at 0.35 V, and they were not rerun.
+   With the held span at 0.30 to 0.90 V the down ramp stopped 20 mV below the lowest point that local Kvco at 0.35 V reads, and the lag correction, which takes the ring as a first-order lag, placed the last periods before the stop poorly. At tt the spread read 22.5% (between the taps 23.7%) against 17.7% (18.7%) with the ramps running on to 0 V and vdd, all of it at 0.35 V (ring bench, tt, commits 427a5f1 and ca6ad78). The span is now 0.20 to 1.00 V. At slow the rerun on the new span reads 21.6% where the short span read 26.0%. The figures at fast and the temperature extremes come from the short span, so their local Kvco figures may read high at 0.35 V, and they were not rerun.
 
 Model table at fast and 125 C
    The first ring bench run at fast and 125 C stopped in the model's table (band 8). The slow bands run under 0.15 GHz at 0 V there, and the table's 13 ns hold at 0 V held no whole period after its 4 ns settling time. The model bench never runs at 125 C at fast, so its table keeps its grid, and the ring bench compares the table over the held span only (0.20 to 1.00 V).
