@@ -299,6 +299,88 @@ Quiet ring, third attempt
 Kicks pushed edges past T/8
    With kicks of 1% of q_max the ring noise function's kicked runs lost their edge pairing. Kicks are now 0.5%, and the noise runs hold bypass high so the static lines settle before the kicks (model bench in CI, every corner).
 
+Ring bench off the loop's state
+   The ring bench swept every band from the operating point with bypass low, and the model bench with bypass high, and the loop locked 35 to 40 mV from the ring bench's curve. Hand runs of band 3 at tt show why. The raw static lines sit at 0.4216 V (N) and 0.6600 V (P) at 0.52 V and at 0.575 V alike, so they do not follow vctrl. With bypass low, each filtered line sits off its raw line by the stages' gate leakage times the 208 kohm filter resistor, and that leakage depends on what the stages are doing. In the operating point, where the .ic holds the ring still, the N line starts 12.5 mV high and the ring runs 4.7% fast. Once the ring runs, the N line moves toward about 5 mV high with a time constant near 0.7 us. The old bench read each sweep within its first microsecond, so it saw the ring several percent fast. The bench now measures the ring as the loop holds it (see Ring bench in the loop's state).
+
+   ============================================================  ==========  ==========  =========
+   Run (band 3, vctrl 0.52 V, hand runs, tt, schematic)          N line      P line      Frequency
+                                                                 less raw    less raw
+   ============================================================  ==========  ==========  =========
+   Bypass high                                                   0.0 mV      0.0 mV      0.9556 GHz
+   Bypass high at 0.575 V, low from 300 ns, 0.52 V from 330 ns:  +0.8 mV     -0.2 mV     0.9587 GHz
+   350 to 400 ns
+   The same, 1.40 to 1.45 us                                     +4.6 mV     -1.5 mV     0.9749 GHz
+   Bypass low from the operating point, 0 to 50 ns               +12.5 mV    +2.3 mV     1.0009 GHz
+   The same, 1.40 to 1.45 us                                     +5.5 mV     -0.2 mV     0.9767 GHz
+   ============================================================  ==========  ==========  =========
+
+Static lines creep after the close
+   With bypass low the filtered lines move toward their leakage offset, so after the close the ring speeds up by about 2% over a few microseconds at tt (0.9587 to 0.9749 GHz in the first 1.1 us of the hand run above, still rising). The loop takes this out by moving vctrl down, about 20 mV in band 3 where Kvco is near 1 GHz/V. The creep is slow against the loop's bandwidth, so it shows as a lock vctrl that depends on when it is read rather than as phase error. The ring bench reads its held curve within about 100 ns of the fall, where the pull-in happens. A smaller filter resistor with a larger capacitor, or less gate area on the static lines, would shrink the offset, but the circuit is not changed now. Listed.
+
+Ring bench in the loop's state
+   benches/ring.py holds vctrl at the mid tap with bypass high for 20 ns from the operating point and lets bypass fall. 5 ns later it ramps vctrl down to 0.32 V, up to 1.00 V and down to 0.20 V at 25 mV/ns, with 13 ns holds, in every band. The span reaches 0.15 V past the points that local Kvco reads at the ends of W, and it is wider when a caller's grid asks for more. The ring's tap drives the dividers' own clock input stages and their loads, as in the model bench's ring deck. The old bench's copies of fbdiv's buffer were 0.6/1.2 um and 2.4/4.8 um, against the cell's 1/2 um and 4.5/9 um. The two ramps give the control lag, each ring period is placed at vctrl as seen through that lag, and the mean of the two ramps is the curve on a 10 mV grid. ring_curve.loop_curve gives the loop bench one band at a corner with the same code. The bench also runs the model bench's own table (bypass high throughout) and prints how far it lies from the held curve at the mid tap and over W, worst band. The start-up and bypass step run is unchanged (band 0 at the mid tap, pd falling at 5 ns with bypass high, bypass falling at 370 ns). The ring's power at 1 GHz and band 0's frequency at vdd are no longer printed here. The loop run gives the power row, and the model bench's table reaches vdd.
+
+Model table slow at the bottom of W
+   The model's table started its up ramp at 0 V, below the V-to-I's turn-on, and the follower's gate node was still slewing as the ramp entered W. In bands 0 and 1 at tt the table read 0.35 V 9.7 and 10.4% slow and 0.40 V 4.2 and 4.4% slow against the held curve, with a local Kvco at 0.40 V 2.2 times the held curve's, while at the mid tap the two agreed within 0.07% (ring bench of commit 9012815, tt, schematic, stopped after two bands). The up ramp now starts at 0.32 V, as the old ring bench's did, and the part below it comes from the down ramp alone.
+
+Ramp start read the bottom of W high
+   The lag builds up over the first nanoseconds of a ramp, so the up ramp's first periods read closer to the static curve than its later ones, and the mean of the two ramps came out high just above the ramp's start. On a linear test ring with a 1 ns lag (unit tests) that averaging read 0.32 V 1.1% high and gave a local Kvco spread of 17% where the ring has none. The old ring bench started its up ramp at 0.32 V and averaged in the same way, so its local Kvco at the bottom of W carried an error of this kind (not rerun). Each period is now placed at vctrl as seen through the lag that the two ramps give, in two passes, which brings the test ring within 0.07% and its spread to 1.1%.
+
+Ring rows on the held curve
+   The ring bench in the loop's state gives these figures (schematic). tt and slow come from commit 69f2b8b (the span of 0.20 to 1.00 V), and fast from commit 3507624, whose span was 0.30 to 0.90 V (see Held span too short). The model's table lies within 0.21% of the held curve at the mid tap and within 1.7% over W in every band. Its remaining error is largest at 0.35 to 0.40 V, where it reads up to 1.4% slow. The rule against the band's mean is met (17.4, 21.6 and 14.2% at tt, slow and fast, where the old bench read 15.5, 19.8 and 11.4%). The rule between the taps is missed, with the worst band 18.4, 22.1 and 16.2% off (the old bench read 16.2, 22.0 and 11.7%). In every band the local Kvco is high at the bottom of W and low at its top (band 0 at tt: +17% at 0.37 V, -12% at 0.80 V). Listed.
+
+   For 1.0 GHz the held curve puts band 3 at tt at 0.559 V, band 1 at slow at 0.516 V and band 4 at fast at 0.597 V, and the model's table at 0.561, 0.519 and 0.598 V (tt from commit ca6ad78, slow and fast from 3507624). The transistor loop locked at 0.561, 0.520 and 0.599 V in the CI run of e29ad85 (design review, finding R31), 1.8 to 3.7 mV from the held curve. The held curve runs about 0.2% faster than the model's table near the mid tap, which fits the creep of the hand runs (+0.3% within 100 ns of the fall).
+
+   ==========================  ==============  =======  =======  =======
+   Figure                      Limit           tt       slow     fast
+   ==========================  ==============  =======  =======  =======
+   f_low_ghz                   0.6 at most     0.393    0.354    0.380
+   f_high_ghz                  1.0 at least    1.551    1.330    1.682
+   overlap_min_pct             3 at least      40.4     32.4     63.9
+   kvco_dev_max_pct            25 at most      17.4     21.6     14.2
+   kvco_trim_dev_max_pct       10 at most      18.4     22.1     16.2
+   neighbour_margin_min_pct    0 at least      6.68     6.44     9.12
+   kvco_over_f_min (1/V)       0.648 at least  0.907    0.800    1.179
+   kvco_over_f_max (1/V)       1.8 at most     1.098    0.983    1.346
+   f_band0_mid_ghz             1.03-1.545      1.304    1.121    1.385
+   f_band15_mid_ghz            0.413-0.62      0.530    0.447    0.585
+   lag_ns                      1.5 at most     0.993    1.144    0.854
+   startup_error_pct           0.3 at most     0.005    0.005    0.004
+   bypass_step_pct             -0.1 to 0.1     -0.049   +0.011   -0.077
+   table_mid_error_pct         1 at most       0.10     0.16     0.20
+   table_w_error_pct           3 at most       1.19     0.72     1.69
+   cpu_s                                       880      649      982
+   ==========================  ==============  =======  =======  =======
+
+   At the temperature extremes (commits 3507624 to db250eb, which measure alike) the rule between the taps is missed at all four points, by 0.04% at fast and 125 C, and the rule against the band's mean at slow and -40 C. The control lag at slow and -40 C is 1.33 ns, where the old bench read 1.65 ns. There the model's table is 1.06% slow at the mid tap and up to 3.3% slow over W, which rows judged at the three corners alone would not see.
+
+   ==========================  ==============  ========  ========  ========  ========
+   Figure                      Limit           tt -40 C  tt 125 C  slow -40  fast 125
+   ==========================  ==============  ========  ========  ========  ========
+   f_low_ghz                   0.6 at most     0.395     0.373     0.359     0.386
+   f_high_ghz                  1.0 at least    1.515     1.533     1.276     1.617
+   overlap_min_pct             3 at least      38.6      48.1      30.8      72.7
+   kvco_dev_max_pct            25 at most      22.9      20.4      50.2      9.90
+   kvco_trim_dev_max_pct       10 at most      24.7      21.2      52.1      10.04
+   neighbour_margin_min_pct    0 at least      6.37      8.54      6.03      11.83
+   kvco_over_f_min (1/V)       0.648 at least  0.881     1.013     0.777     1.268
+   kvco_over_f_max (1/V)       1.8 at most     1.061     1.193     0.887     1.348
+   f_band0_mid_ghz             1.03-1.545      1.277     1.268     1.079     1.308
+   f_band15_mid_ghz            0.413-0.62      0.524     0.520     0.442     0.591
+   lag_ns                      1.5 at most     1.010     0.989     1.327     0.853
+   startup_error_pct           0.3 at most     0.005     0.004     0.004     0.034
+   bypass_step_pct             -0.1 to 0.1     -0.035    -0.017    +0.009    -0.040
+   table_mid_error_pct                         0.17      0.15      1.06      0.05
+   table_w_error_pct                           1.15      1.13      3.34      0.66
+   cpu_s                                       969       710       701       849
+   ==========================  ==============  ========  ========  ========  ========
+
+Held span too short
+   With the held span at 0.30 to 0.90 V the down ramp stopped 20 mV below the lowest point that local Kvco at 0.35 V reads, and the lag correction, which takes the ring as a first-order lag, placed the last periods before the stop poorly. At tt the spread read 22.5% (between the taps 23.7%) against 17.7% (18.7%) with the ramps running on to 0 V and vdd, all of it at 0.35 V (ring bench, tt, commits 427a5f1 and ca6ad78). The span is now 0.20 to 1.00 V. At slow the rerun on the new span reads 21.6% where the short span read 26.0%. The figures at fast and the temperature extremes come from the short span, so their local Kvco figures may read high at 0.35 V, and they were not rerun.
+
+Model table at fast and 125 C
+   The first ring bench run at fast and 125 C stopped in the model's table (band 8). The slow bands run under 0.15 GHz at 0 V there, and the table's 13 ns hold at 0 V held no whole period after its 4 ns settling time. The model bench never runs at 125 C at fast, so its table keeps its grid, and the ring bench compares the table over the held span only (0.20 to 1.00 V).
+
 PFD and pump
 ------------
 
