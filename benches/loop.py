@@ -206,13 +206,18 @@ def shorter_runs(corner, parameters, band, code):
     behavioural ring and dividers, and ten reference cycles of the whole chip on transistors. Figures
     that both give keep the settling run's name, and the ten-cycle run's copy gets the prefix ten_."""
     sys.path.insert(0, str(BODY))
+    import ring_curve
     import settling
     import ten_cycles
 
-    grid = parameters["ring.vctrl_v"]
-    curve = parameters[f"ring.band{band}.f_hz"]
+    # the behavioural ring follows the ring bench's curve of the chosen band, lines held as in the loop
+    def settle():
+        grid = ring_curve.fine_grid()
+        curve = ring_curve.loop_curve(corner, band, grid)
+        return settling.settling_run(corner.folder, corner.vdd, band, code, parameters, grid, curve)
+
     settled, cycles = in_pairs([
-        lambda: settling.settling_run(corner.folder, corner.vdd, band, code, parameters, grid, curve),
+        settle,
         lambda: ten_cycles.ten_cycle_run(corner, band, code,
                                          vctrl_guess=ten_cycles.table_guess(parameters, band, corner.vdd)),
     ])
