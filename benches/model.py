@@ -1139,34 +1139,6 @@ def measure(corner, noise=True):
     return parameters, own
 
 
-def step_parameters(folder, vdd, temp_c, band, code, ratio=10):
-    """What the model needs for the loop's step response at one band and code, for the loop bench:
-    the ring table of that band, its lag and fbdiv's delay at the lock point for ratio, the pump at
-    that code, the PFD's reset width, the filter and the load on vctrl. Keys as in the parameter
-    file; the other bands, codes, the divider's speed, the taps and the noise are left out."""
-    corner = Corner(folder, vdd, temp_c, "step")
-    spice.spiceinit(corner.folder)
-    grid = table_grid(vdd)
-    vmid = TAP_MID * vdd
-    curve, pump, reset, load = in_pairs([
-        lambda: ring_table_band(corner, band, grid, tag="step_"),
-        lambda: pump_table(corner, codes=[code]),
-        lambda: pfd_reset_width(corner, vmid),
-        lambda: filter_and_load(corner),
-    ], workers=4)
-    _, vlock = lock_point({band: curve}, grid, vdd, ratio * F_REF)
-    lags, delay = ring_step_run(corner, band, ratio, vlock, tag="step_")
-    levels, up, dn, leak = pump
-    r_filter, c1, c2_total, _ = load
-    return {
-        "vdd_v": vdd, "temp_c": temp_c, "fref_hz": F_REF,
-        "ring.vctrl_v": grid, f"ring.band{band}.f_hz": curve, "ring.lag_s": max(lags),
-        "pump.vout_v": levels, f"pump.code{code}.up_a": up[code], f"pump.code{code}.dn_a": dn[code],
-        "pump.leak_a": leak, "pfd.reset_width_s": reset, "div.delay_s": delay,
-        "lpf.r_ohm": r_filter, "lpf.c1_f": c1, "lpf.c2_f": c2_total,
-    }
-
-
 def main():
     spice.NICE = 10
     corner = Corner.from_env()
