@@ -6,22 +6,28 @@ xref_buf ref ref_ck ref_ckm vdd vss pfd_clkbuf
 xfb_buf fb fb_ck fb_ckm vdd vss pfd_clkbuf
 
 * up and dn flip-flops
-xup_ff ref_ck ref_ckm rst rstb up_q vdd vss pfd_flop
-xdn_ff fb_ck fb_ckm rst rstb dn_q vdd vss pfd_flop
+xup_ff ref_ck rst up_q up_qb vdd vss pfd_flop
+xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 
-* reset path, en low holds both flip-flops reset
-* The reset delay is the gate delay of this loop alone (about 240 ps at tt), so no delay line is added.
-* xboth is small because it loads q. rst drives four NOR inputs, two of them 2.5 um, hence the 6 um NAND.
-xboth up_q dn_q both_n vdd vss pfd_nand2 w=2u
-xrst both_n en rst vdd vss pfd_nand2 w=6u
-xrstb rst rstb vdd vss pfd_inv wn=1u wp=2u
+* reset delay, en low holds both flip-flops reset
+* rst rises through the rppd into the cap_cmim once both qb are low and drives the reset devices
+* directly, so the flip-flops' own NOR senses the ramp. It is pulled down as soon as either qb is
+* high again, so only the start of the reset carries the RC delay.
+xrc_pa rs up_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=0.9p ps=12.58u pd=6.3u
+xrc_pb rd dn_qb rs vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=0.9p ad=1.74p ps=6.3u pd=12.58u
+xr rd rst vss rppd w=0.5u l=10u b=0
+xc rst vss cap_cmim w=3u l=3u
+xrc_na rst up_qb ren vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
+xrc_nb rst dn_qb ren vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
+xrc_ne ren en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
+xrc_pe rst en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * complementary outputs to the pump switches
 * A pulse that ends before q and the buffer behind it have settled comes out short, so the lagging
 * output lost up to 40 ps against the leading one and the gain near lock was 1.4. The 3/6 um inverter
 * keeps the buffer's load off q. The buffer then runs on q inverted, so its out and outb ports swap.
-xup_inv up_q up_qn vdd vss pfd_inv wn=3u wp=6u
-xdn_inv dn_q dn_qn vdd vss pfd_inv wn=3u wp=6u
+xup_inv up_q up_qn vdd vss pfd_inv wn=2u wp=4u
+xdn_inv dn_q dn_qn vdd vss pfd_inv wn=2u wp=4u
 xup_out up_qn upb up vdd vss pfd_outbuf
 xdn_out dn_qn dnb dn vdd vss pfd_outbuf
 
@@ -47,18 +53,11 @@ xn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.29u} ad={wn*0.29u} ps={2*
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
 .ends pfd_inv
 
-.subckt pfd_nand2 a b y vdd vss w=1u
-xna y a mid vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.15u} ps={2*(w+0.29u)} pd={2*w+0.3u}
-xnb mid b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.15u} ad={w*0.29u} ps={2*w+0.3u} pd={2*(w+0.29u)}
-xpa y a vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-xpb y b vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-.ends pfd_nand2
-
-.subckt pfd_nor2 a b y vdd vss w=0.5u
+.subckt pfd_nor2 a b y vdd vss w=0.5u wp={4*w}
 xna y a vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
 xnb y b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-xpa mid a vdd vdd sg13_lv_pmos w={4*w} l=0.13u ng=1 as={w*1.16u} ad={w*0.6u} ps={2*(4*w+0.29u)} pd={8*w+0.3u}
-xpb y b mid vdd sg13_lv_pmos w={4*w} l=0.13u ng=1 as={w*0.6u} ad={w*1.16u} ps={8*w+0.3u} pd={2*(4*w+0.29u)}
+xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.15u} ps={2*(wp+0.29u)} pd={2*wp+0.3u}
+xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.15u} ad={wp*0.29u} ps={2*wp+0.3u} pd={2*(wp+0.29u)}
 .ends pfd_nor2
 
 * ck drives the slave, and ckm, one stage later, opens the master only after the slave has closed.
@@ -70,29 +69,26 @@ xi3 ck ckm vdd vss pfd_inv wn=0.5u wp=1u
 cw_ck ck vss 1f
 .ends pfd_clkbuf
 
-* resettable flip-flop with D tied high, static master and slave
-* Both latches take rb as well as r, so a short self-timed reset pulse always clears them. Minimum
-* length throughout, PMOS as wide as the series NMOS. The output NOR is 2.5 um, so q is fully high
-* before a reset that follows soon after its own clock edge.
-.subckt pfd_flop ck ckm r rb q vdd vss
-* master, mb = not(rb and (m or ckm)), m = nor(r, mb)
-xm1n1 mb rb m1a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xm1n2 m1a m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm1n3 m1a ckm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm1p1 mb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm1p2 m1b m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xm1p3 mb ckm m1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm2 r mb m vdd vss pfd_nor2
-* slave, qb = not(rb and (q or (ck and m))), q = nor(r, qb)
-xs1n1 qb rb s1a vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.44p ad=0.23p ps=3.58u pd=1.8u
-xs1n2 s1a q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs1n3 s1a ck s1c vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.23p ad=0.23p ps=1.8u pd=1.8u
-xs1n4 s1c m vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.23p ad=0.44p ps=1.8u pd=3.58u
-xs1p1 qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs1p2 s1b q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xs1p3 qb ck s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs1p4 qb m s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs2 r qb q vdd vss pfd_nor2 w=2.5u
+* edge-triggered flip-flop with D tied high, reset acting on q through xqr
+.subckt pfd_flop ck r q qb vdd vss
+* armed node
+xap1 a1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
+xap2 armed r a1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
+xan armed r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xak armed qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* qb, low from the clock edge until reset
+xbp qb armed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xbn1 qb ck b1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.3p ps=4.58u pd=2.3u
+xbn2 b1 armed vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.3p ad=0.58p ps=2.3u pd=4.58u
+xbk qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xbkn qb q vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* q = nor(qb, r)
+xqn q qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xqr q r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xqp1 q1 r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.45p ps=6.58u pd=3.3u
+xqp2 q qb q1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.45p ad=0.87p ps=3.3u pd=6.58u
 .ends pfd_flop
 
 * q to up and upb
