@@ -9,23 +9,30 @@ xfb_buf fb fb_ck fb_ckm vdd vss pfd_clkbuf
 xup_ff ref_ck rst up_q up_qb vdd vss pfd_flop
 xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 
-* reset delay, en low holds both flip-flops reset
-* rst rises through the rppd into the cap_cmim once both qb are low and drives the reset devices
-* directly, so the flip-flops' own NOR senses the ramp. It is pulled down as soon as either qb is
-* high again, so only the start of the reset carries the RC delay.
+* reset delay
+* ramp rises through the rppd into the cap_cmim once both qb are low, and is pulled down as soon as
+* either qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes,
+* and only the start of the reset carries the RC delay.
+* 6 um pull-up pair, so the rppd and not the stack sets the ramp
 xrc_pa rs up_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=0.9p ps=12.58u pd=6.3u
 xrc_pb rd dn_qb rs vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=0.9p ad=1.74p ps=6.3u pd=12.58u
-xr rd rst vss rppd w=0.5u l=10u b=0
-xc rst vss cap_cmim w=3u l=3u
-xrc_na rst up_qb ren vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xrc_nb rst dn_qb ren vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xrc_ne ren en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xrc_pe rst en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xr rd ramp vss rppd w=0.5u l=15u b=0
+xc ramp vss cap_cmim w=2u l=2u
+* release, minimum widths because its speed only sets the blind zone
+xrc_na ramp up_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xrc_nb ramp dn_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* reset driver, en low holds both flip-flops reset
+* One sharp rst for both flip-flops, because each output NOR sensing the ramp itself trips at a level
+* that depends on how far its own qb has settled, which cut the lagging pulse short.
+xen_inv en en_n vdd vss pfd_inv wn=0.5u wp=1u
+xsense ramp en_n rstb vdd vss pfd_nor2 w=3u wp=1u
+xrst_drv rstb rst vdd vss pfd_inv wn=2u wp=6u
 
 * complementary outputs to the pump switches
-* A pulse that ends before q and the buffer behind it have settled comes out short, so the lagging
-* output lost up to 40 ps against the leading one and the gain near lock was 1.4. The 3/6 um inverter
-* keeps the buffer's load off q. The buffer then runs on q inverted, so its out and outb ports swap.
+* A pulse that ends before q and the buffer behind it have settled comes out short, which once gave
+* a gain near lock of 1.4. The 2/4 um inverter keeps the buffer's load off q. The buffer then runs on
+* q inverted, so its out and outb ports swap.
 xup_inv up_q up_qn vdd vss pfd_inv wn=2u wp=4u
 xdn_inv dn_q dn_qn vdd vss pfd_inv wn=2u wp=4u
 xup_out up_qn upb up vdd vss pfd_outbuf
@@ -46,6 +53,7 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_rst rst vss 2f
+cw_ramp ramp vss 1f
 .ends pfd
 
 .subckt pfd_inv a y vdd vss wn=0.5u wp=1u l=0.13u
@@ -60,8 +68,7 @@ xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.15u} p
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.15u} ad={wp*0.29u} ps={2*wp+0.3u} pd={2*(wp+0.29u)}
 .ends pfd_nor2
 
-* ck drives the slave, and ckm, one stage later, opens the master only after the slave has closed.
-* 1/2 um stages, a fanout of about four into the flip-flop and the window line.
+* ck clocks the flip-flop and ckm starts the window line. 1/2 um stages, a fanout of about four.
 .subckt pfd_clkbuf in ck ckm vdd vss
 xi1 in inb vdd vss pfd_inv wn=1u wp=2u
 xi2 inb ck vdd vss pfd_inv wn=1u wp=2u
@@ -70,21 +77,24 @@ cw_ck ck vss 1f
 .ends pfd_clkbuf
 
 * edge-triggered flip-flop with D tied high, reset acting on q through xqr
+* armed is charged while ck is low and r is low, and the ck edge then pulls qb low. r clears q at once
+* through xqr, and armed and qb follow behind it. The 0.3/0.5 um keepers hold armed and qb over a
+* reference period at slow and 125 C, and lose to every driven edge.
 .subckt pfd_flop ck r q qb vdd vss
-* armed node
+* armed node, 1 um, it only has to settle within half a period
 xap1 a1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
 xap2 armed r a1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
 xan armed r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xak armed qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* qb, low from the clock edge until reset
+* qb, low from the clock edge until reset, 2 um for a quick qb fall into the reset pull-up
 xbp qb armed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xbn1 qb ck b1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.3p ps=4.58u pd=2.3u
 xbn2 b1 armed vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.3p ad=0.58p ps=2.3u pd=4.58u
 xbk qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xbkn qb q vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* q = nor(qb, r)
+* q = nor(qb, r), 2 um reset device and 3 um series pull-up for the 10 fF on q
 xqn q qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xqr q r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xqp1 q1 r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.45p ps=6.58u pd=3.3u
