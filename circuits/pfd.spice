@@ -16,6 +16,8 @@ xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 * 6 um pull-up pair, so the rppd and not the stack sets the ramp
 xrc_pa rs up_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=0.9p ps=12.58u pd=6.3u
 xrc_pb rd dn_qb rs vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=0.9p ad=1.74p ps=6.3u pd=12.58u
+* 15 um of 0.5 um rppd (about 7.8 kohm) into 6 fF of cap_cmim and about 8 fF of gates and junctions.
+* A long resistor on a small cap keeps the stack's share of the ramp, which spreads like a gate, small.
 xr rd ramp vss rppd w=0.5u l=15u b=0
 xc ramp vss cap_cmim w=2u l=2u
 * release, minimum widths because its speed only sets the blind zone
@@ -23,10 +25,12 @@ xrc_na ramp up_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 xrc_nb ramp dn_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * reset driver, en low holds both flip-flops reset
-* One sharp rst for both flip-flops, because each output NOR sensing the ramp itself trips at a level
-* that depends on how far its own qb has settled, which cut the lagging pulse short.
+* One sharp rst serves both flip-flops. When each output NOR sensed the ramp itself, the lagging
+* pulse came out far short.
 xen_inv en en_n vdd vss pfd_inv wn=0.5u wp=1u
+* 3/1 um, so the NOR trips low on the ramp, which tracks the RC better over the corners
 xsense ramp en_n rstb vdd vss pfd_nor2 w=3u wp=1u
+* 6 um pull-up for the 20 fF of reset gates on rst
 xrst_drv rstb rst vdd vss pfd_inv wn=2u wp=6u
 
 * complementary outputs to the pump switches
