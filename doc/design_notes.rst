@@ -277,6 +277,56 @@ Reset delay by RC out of reach (R15)
 pfd_cp bench cost
    Each of the 36 operating points is one transient, and most of the time goes into the four input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone, for 258 to 289 s of CPU a corner.
 
+Sense gates behind the reset RC
+   The first flip-flops with a one-device reset took their delay from an RC pulled down through the rppd by an NMOS pair on both q, sensed by a NAND with en. The NAND tripped near 0.48 V on the slow tail of the RC, and the reset was 425 ps at tt and 556 ps at slow. Turning the ramp to rise from the inverted q through a PMOS pair, with a sense NOR and a driver, still gave 495 ps at tt, because the ramp was slow where the NOR tripped. Starting the ramp from qb, which falls one stage before q, gave 357, 473 and 269 ps at tt, slow and fast with 8 um of rppd, and 85, 124 and 59 ps with the RC cut to its smallest, so the gates alone left no RC that met both ends (model bench's reset deck at the mid tap, run through a scratch configuration, schematic).
+
+Each flip-flop sensing the ramp itself
+   Feeding the ramp straight into each flip-flop's output NOR took the gates out of the loop, and the reset was 218 to 230 ps at tt and 184 to 206 ps at slow (pfd_cp bench, schematic). The lagging pulse, though, came out up to 95 ps shorter than at zero skew, most likely because each NOR trips on the slow ramp at a level set by its own qb, and the gain near lock was 2.88 at tt (model bench's pfd_widths, scratch configuration, schematic). The ramp now goes through one sense NOR and one driver, so both flip-flops see the same sharp rst.
+
+Pull-up stack in the ramp
+   With a 3 um PMOS pair charging the ramp and 6 um of rppd, the reset was 329, 423 and 257 ps at tt, slow and fast (0.78 to 1.29 of its tt value), and halving the rppd took only 89 ps off at tt. The pair's resistance was about as large as the rppd and spreads like a gate. A 6 um pair, a 3/1 um sense NOR that trips low and a long rppd on a small cap_cmim (16 um into 2 by 2 um) spread 0.81 to 1.21 (201, 243 and 163 ps at tt, slow and fast, model bench's reset deck, schematic).
+
+PFD with a one-device reset (R30)
+   Each flip-flop is a dynamic stage with keepers. The armed node is charged while ck and rst are low, the ck edge pulls qb low, and q = NOR(qb, rst). rst clears q through one NMOS (xqr), and armed and qb follow behind it. Once both qb are low, a 6 um PMOS pair charges the ramp node through 15 um of 0.5 um rppd into a 2 by 2 um cap_cmim. A 3/1 um NOR with the inverted en senses the ramp, and a 2/6 um inverter drives rst. Either qb going high pulls the ramp down again, and qb only rises once its flip-flop has cleared, so a reset always completes and the blind zone holds only the release. The output inverter, the buffers and the phase window are as before. The cell has 136 devices against 150, and its ports and internal up_q, dn_q, ref_win and fb_win nodes are unchanged.
+
+   .. list-table:: pfd_cp bench (schematic, no mismatch) and the model bench's PFD functions (scratch configuration, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Reset width min to max (ps)
+        - 186.7 to 189.9
+        - 225.7 to 230.1
+        - 150.8 to 153.9
+      * - Dead zone (ps)
+        - 1
+        - 1
+        - 1
+      * - Pump match (%)
+        - 0.15
+        - 0.86
+        - 0.16
+      * - Static phase error (ps)
+        - 7.0
+        - 8.7
+        - 8.2
+      * - Gain near lock
+        - 1.17
+        - 1.30
+        - 1.14
+      * - pwin window, model bench (ps)
+        - WINDOW_TT
+        - WINDOW_SLOW
+        - 1025
+      * - pwin window, pfd_cp (ps)
+        - 1355
+        - 1740
+        - 1036
+
+   The reset rows are met at every corner, with less than 1 ps to spare at fast. The gain near lock is missed. At 20 ps and more of skew the lagging q already ends 2 to 5 ps early against the leading one, while at zero skew the two agree (q widths at tt with a 6 um pull-up in the output NOR, schematic). That wider pull-up settled q sooner and gave a gain of 1.13, but it put 65 ps more gate delay in the loop at tt. The likely cause is that only the later of the two qb switches the ramp's PMOS pair and release NMOS, so it carries their Miller load and its q rises a little later. That would also explain the 1 ps dead zone. A fix would take the pair's gates from small inverters off qb, at the cost of two gates in the loop. A 16.5 um rppd moved the reset to 201 to 204 ps at tt and 163 to 166 ps at fast, but the dead zone read 2 ps at tt, over the row, so the resistor stays at 15 um. Listed.
+
 Dividers
 --------
 
