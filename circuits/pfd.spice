@@ -82,8 +82,8 @@ cw_ck ck vss 1f
 
 * edge-triggered flip-flop with D tied high, reset acting on q through xqr
 * armed is charged while ck is low and r is low, and the ck edge then pulls qb low. r clears q at once
-* through xqr, and armed and qb follow behind it. The 0.3/0.5 um keepers hold armed and qb over a
-* reference period at slow and 125 C, and lose to every driven edge.
+* through xqr, and armed and qb follow behind it. The 0.3/0.5 um keepers hold armed and qb wherever
+* they would float, and lose to every driven edge.
 .subckt pfd_flop ck r q qb vdd vss
 * armed node, 1 um, it only has to settle within half a period
 xap1 a1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
