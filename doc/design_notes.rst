@@ -325,7 +325,7 @@ PFD with a one-device reset (R30)
         - 1740
         - 1036
 
-   Four mismatch samples at tt gave a static phase error of 9.4 to 31.2 ps, over the stretch row in one sample, and resets of 185.0 to 194.3 ps (pfd_cp bench, seed as committed, schematic). One pfd_cp run takes about 250 s of CPU.
+   Four mismatch samples at tt gave a static phase error of 9.4 to 31.2 ps, over the stretch row in one sample, and resets of 185.0 to 194.3 ps (pfd_cp bench with signoff's default seed, schematic). One pfd_cp run takes about 250 s of CPU.
 
    The reset rows are met at every corner, with less than 1 ps to spare at fast. The gain near lock is missed. At 20 ps and more of skew the lagging q already ends 2 to 5 ps early against the leading one, while at zero skew the two agree (q widths at tt with a 6 um pull-up in the output NOR, schematic). That wider pull-up settled q sooner and gave a gain of 1.13, but it put 65 ps more gate delay in the loop at tt. The likely cause is that only the later of the two qb switches the ramp's PMOS pair and release NMOS, so it carries their Miller load and its q rises a little later. That would also explain the 1 ps dead zone. A fix would take the pair's gates from small inverters off qb, at the cost of two gates in the loop. A 16.5 um rppd moved the reset to 201 to 204 ps at tt and 163 to 166 ps at fast, but the dead zone read 2 ps at tt, over the row, so the resistor stays at 15 um. Listed.
 
