@@ -10,28 +10,30 @@ xup_ff ref_ck rst up_q up_qb vdd vss pfd_flop
 xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 
 * reset delay
-* ramp rises through the rppd into the cap_cmim once both qb are low, and is pulled down as soon as
+* The ramp starts from a NAND of small inverters on qb. When both qb drove a series pair into the
+* ramp, a reset at zero skew started about 20 ps later than one at 50 ps or more, because two slow
+* qb edges in series turn the pair on slower than one, and the gain near lock came out 1.17.
+xup_set up_qb up_set vdd vss pfd_inv wn=1u wp=2u
+xdn_set dn_qb dn_set vdd vss pfd_inv wn=1u wp=2u
+xstart up_set dn_set start vdd vss pfd_nand2 w=2u wp=2u
+
+* ramp rises through the rppd into the cap_cmim once start is low, and is pulled down as soon as
 * either qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes,
 * and only the start of the reset carries the RC delay.
-* 6 um pull-up pair, so the rppd and not the stack sets the ramp
-xrc_pa rs up_qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=0.9p ps=12.58u pd=6.3u
-xrc_pb rd dn_qb rs vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=0.9p ad=1.74p ps=6.3u pd=12.58u
-* 15 um of 0.5 um rppd (about 7.8 kohm) into 6 fF of cap_cmim and about 8 fF of gates and junctions.
-* A long resistor on a small cap keeps the stack's share of the ramp, which spreads like a gate, small.
-xr rd ramp vss rppd w=0.5u l=15u b=0
+xrc_p rd start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xr rd ramp vss rppd w=0.5u l=8.5u b=0
 xc ramp vss cap_cmim w=2u l=2u
-* release, minimum widths because its speed only sets the blind zone
-xrc_na ramp up_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xrc_nb ramp dn_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* release, minimum width because its speed only sets the blind zone
+xrc_n ramp start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * reset driver, en low holds both flip-flops reset
 * One sharp rst serves both flip-flops. When each output NOR sensed the ramp itself, the lagging
 * pulse came out far short.
 xen_inv en en_n vdd vss pfd_inv wn=0.5u wp=1u
 * 3/1 um, so the NOR trips low on the ramp, which tracks the RC better over the corners
-xsense ramp en_n rstb vdd vss pfd_nor2 w=3u wp=1u
+xsense ramp en_n rstb vdd vss pfd_nor2 w=8u wp=1u
 * 6 um pull-up for the 20 fF of reset gates on rst
-xrst_drv rstb rst vdd vss pfd_inv wn=2u wp=6u
+xrst_drv rstb rst vdd vss pfd_inv wn=3u wp=9u
 
 * complementary outputs to the pump switches
 * A pulse that ends before q and the buffer behind it have settled comes out short, which once gave
@@ -71,6 +73,13 @@ xnb y b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*
 xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.15u} ps={2*(wp+0.29u)} pd={2*wp+0.3u}
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.15u} ad={wp*0.29u} ps={2*wp+0.3u} pd={2*(wp+0.29u)}
 .ends pfd_nor2
+
+.subckt pfd_nand2 a b y vdd vss w=1u wp=1u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
+xna y a mid vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.15u} ad={w*0.29u} ps={2*w+0.3u} pd={2*(w+0.29u)}
+xnb mid b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.15u} ps={2*(w+0.29u)} pd={2*w+0.3u}
+.ends pfd_nand2
 
 * ck clocks the flip-flop and ckm starts the window line. 1/2 um stages, a fanout of about four.
 .subckt pfd_clkbuf in ck ckm vdd vss
