@@ -10,15 +10,15 @@ xup_ff ref_ck rst up_q up_qb vdd vss pfd_flop
 xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 
 * reset delay
-* The ramp starts from a NAND of small inverters on qb. When both qb drove a series pair into the
-* ramp, a reset at zero skew started about 20 ps later than one at 50 ps or more, because two slow
-* qb edges in series turn the pair on slower than one, and the gain near lock came out 1.17.
+* The ramp is started by one PMOS from a NAND of inverters on qb. A series pair gated by both qb
+* turned on about 20 ps later when the two slow qb edges arrived together, which stretched the
+* pulses near zero skew and raised the gain near lock.
 xup_set up_qb up_set vdd vss pfd_inv wn=1u wp=2u
 xdn_set dn_qb dn_set vdd vss pfd_inv wn=1u wp=2u
 xstart up_set dn_set start vdd vss pfd_nand2 w=2u wp=2u
 
-* ramp rises through the rppd into the cap_cmim once start is low, and is pulled down as soon as
-* either qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes,
+* ramp rises through the rppd into the cap_cmim while start is low, and is pulled down once either
+* qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes,
 * and only the start of the reset carries the RC delay.
 xrc_p rd start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xr rd ramp vss rppd w=0.5u l=8.5u b=0
@@ -30,9 +30,9 @@ xrc_n ramp start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * One sharp rst serves both flip-flops. When each output NOR sensed the ramp itself, the lagging
 * pulse came out far short.
 xen_inv en en_n vdd vss pfd_inv wn=0.5u wp=1u
-* 3/1 um, so the NOR trips low on the ramp, which tracks the RC better over the corners
+* 8/1 um, so the NOR trips low on the ramp, which tracks the RC better over the corners
 xsense ramp en_n rstb vdd vss pfd_nor2 w=8u wp=1u
-* 6 um pull-up for the 20 fF of reset gates on rst
+* 9 um pull-up for the 20 fF of reset gates on rst
 xrst_drv rstb rst vdd vss pfd_inv wn=3u wp=9u
 
 * complementary outputs to the pump switches
