@@ -327,7 +327,49 @@ PFD with a one-device reset (R30)
 
    Four mismatch samples at tt gave a static phase error of 9.4 to 31.2 ps, over the stretch row in one sample, and resets of 185.0 to 194.3 ps (pfd_cp bench with signoff's default seed, schematic). One pfd_cp run takes about 250 s of CPU.
 
-   The reset rows are met at every corner, with less than 1 ps to spare at fast. The gain near lock is missed. At 20 ps and more of skew the lagging q already ends 2 to 5 ps early against the leading one, while at zero skew the two agree (q widths at tt with a 6 um pull-up in the output NOR, schematic). That wider pull-up settled q sooner and gave a gain of 1.13, but it put 65 ps more gate delay in the loop at tt. The likely cause is that only the later of the two qb switches the ramp's PMOS pair and release NMOS, so it carries their Miller load and its q rises a little later. That would also explain the 1 ps dead zone. A fix would take the pair's gates from small inverters off qb, at the cost of two gates in the loop. A 16.5 um rppd moved the reset to 201 to 204 ps at tt and 163 to 166 ps at fast, but the dead zone read 2 ps at tt, over the row, so the resistor stays at 15 um. Listed.
+   The reset rows are met at every corner, with less than 1 ps to spare at fast. The gain near lock is missed. At 20 ps and more of skew the lagging q already ends 2 to 5 ps early against the leading one, while at zero skew the two agree (q widths at tt with a 6 um pull-up in the output NOR, schematic). That wider pull-up settled q sooner and gave a gain of 1.13, but it put 65 ps more gate delay in the loop at tt. The cause is given in the next entry. A 16.5 um rppd moved the reset to 201 to 204 ps at tt and 163 to 166 ps at fast, but the dead zone read 2 ps at tt, over the row, so the resistor stays at 15 um. Listed.
+
+Reset start slowed by coincident qb edges (R30)
+   With the ramp charged by a PMOS pair gated by up_qb and dn_qb, the gain near lock was 1.17, 1.30 and 1.14 at tt, slow and fast. A copy of the pfd_widths deck with internal nodes saved (tt, schematic) showed that q rose 86 ps after its own qb at every skew, while the time from the lagging qb falling to rst rising was 259 ps at zero skew, 248 ps at 20 ps of skew and 240 ps from 100 ps on. When both qb fall together, both devices of the pair are only partly on for the whole edge, so the ramp starts later and the pulses near lock are stretched. The Miller load on the lagging qb was not the cause. Two attempts that kept a pair gated from both inputs did not help (model bench's pfd_widths through a scratch configuration, schematic):
+
+   * two crossed 3 um pairs, so that up and dn load the ramp alike, gave 1.16 at tt and 1.30 at slow,
+   * the same pairs gated from the q inverters (up_qn, dn_qn) gave 1.09 at tt and 1.10 at fast, but the extra gates and their load lengthened the reset to 319 ps at tt.
+
+   The ramp is now charged by one 3 um PMOS driven by a NAND (2/2 um) of two 1/2 um inverters on qb, and the same NAND drives the 1 um release device. The sharper inverter edges meet in the NAND instead of in the ramp stack. The extra gates widened the spread between slow and fast, so the sense NOR was widened to 8/1 um to trip lower on the ramp, the reset driver to 3/9 um, and the rppd was cut to 8.5 um. The reset still acts on q through xqr alone, en low still holds rst high, and the ports and probed nodes are unchanged.
+
+   .. list-table:: pfd_cp bench (schematic, no mismatch) and the model bench's pfd_widths (scratch configuration, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Reset width min to max (ps)
+        - 191.3 to 195.6
+        - 239.8 to 241.5
+        - 152.8 to 156.0
+      * - Dead zone (ps)
+        - 1
+        - 1
+        - 0
+      * - Pump match (%)
+        - 0.15
+        - 0.86
+        - 0.16
+      * - Static phase error (ps)
+        - 9.1
+        - 8.6
+        - 11.1
+      * - Gain near lock
+        - 1.068
+        - 1.137
+        - 1.043
+      * - pwin window, pfd_cp (ps)
+        - 1362
+        - 1739
+        - 1049
+
+   The reset, pump match and static phase error rows are met at every corner, with 2.8 ps to spare at fast. The gain near lock is much closer to 1 but still misses the 0.95 to 1.05 band at tt and slow, and the dead zone still reads 1 ps at tt and slow, where 0 is wanted. The lagging pulse at 20 ps of skew still comes out 4 to 7 ps shorter than at zero skew at slow. Larger start gates made this worse (2/4 um inverters and a 4/2 um NAND gave 1.27 at slow), and smaller ones better (0.5/1 um inverters and a 1.5/1.5 um NAND gave 1.026 at tt, 1.020 at fast and 1.077 at slow), which points at the load the start inverters put on qb. With the smaller gates the reset spread from 154.7 ps at fast to 248.4 ps at slow with 7 um of rppd (model bench's reset deck), too close to 250 ps to adopt, so the cell keeps the 1/2 um inverters. The pwin window in the model bench was not run again for this cell.
 
 Dividers
 --------
