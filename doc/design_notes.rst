@@ -369,7 +369,7 @@ Reset start slowed by coincident qb edges (R30)
         - 1739
         - 1049
 
-   The reset, pump match and static phase error rows are met at every corner, with 2.8 ps to spare at fast. The gain near lock is much closer to 1 but still misses the 0.95 to 1.05 band at tt and slow, and the dead zone still reads 1 ps at tt and slow, where 0 is wanted. The lagging pulse at 20 ps of skew still comes out 4 to 7 ps shorter than at zero skew at slow. Larger start gates made this worse (2/4 um inverters and a 4/2 um NAND gave 1.27 at slow), and smaller ones better (0.5/1 um inverters and a 1.5/1.5 um NAND gave 1.026 at tt, 1.020 at fast and 1.077 at slow), which points at the load the start inverters put on qb. With the smaller gates the reset spread from 154.7 ps at fast to 248.4 ps at slow with 7 um of rppd (model bench's reset deck), too close to 250 ps to adopt, so the cell keeps the 1/2 um inverters. The pwin window in the model bench was not run again for this cell.
+   The reset, pump match and static phase error rows are met at every corner, with 2.8 ps to spare at fast. The gain near lock is much closer to 1 but still misses the 0.95 to 1.05 band at tt and slow, and the dead zone still reads 1 ps at tt and slow, where 0 is wanted. At slow the lagging pulse at 20 ps of skew still comes out 6 to 9 ps shorter than the pulses at zero skew. Larger start gates made this worse (2/4 um inverters and a 4/2 um NAND gave 1.27 at slow), and smaller ones better (0.5/1 um inverters and a 1.5/1.5 um NAND gave 1.026 at tt and 1.020 at fast with the earlier 3/1 um sense NOR and 13 um of rppd, and 1.077 at slow with the present sense NOR and driver), which points at the load the start inverters put on qb. With the smaller gates the reset spread from 154.7 ps at fast to 248.4 ps at slow with 7 um of rppd (model bench's reset deck), too close to 250 ps to adopt, so the cell keeps the 1/2 um inverters. The pwin window in the model bench was not run again for this cell.
 
 Dividers
 --------
