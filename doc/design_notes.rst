@@ -371,6 +371,8 @@ Reset start slowed by coincident qb edges (R30)
 
    The reset, pump match and static phase error rows are met at every corner, with 2.8 ps to spare at fast. The gain near lock is much closer to 1 but still misses the 0.95 to 1.05 band at tt and slow, and the dead zone still reads 1 ps at tt and slow, where 0 is wanted. At slow the lagging pulse at 20 ps of skew still comes out 6 to 9 ps shorter than the pulses at zero skew. Larger start gates made this worse (2/4 um inverters and a 4/2 um NAND gave 1.27 at slow), and smaller ones better (0.5/1 um inverters and a 1.5/1.5 um NAND gave 1.026 at tt and 1.020 at fast with the earlier 3/1 um sense NOR and 13 um of rppd, and 1.077 at slow with the present sense NOR and driver), which points at the load the start inverters put on qb. With the smaller gates the reset spread from 154.7 ps at fast to 248.4 ps at slow with 7 um of rppd (model bench's reset deck), too close to 250 ps to adopt, so the cell keeps the 1/2 um inverters. The pwin window in the model bench was not run again for this cell.
 
+   Four mismatch samples at tt gave a static phase error of 4.8 to 24.6 ps, resets of 186.2 to 199.1 ps, pump match of 0.28 to 0.53% and a dead zone of 0 to 1 ps (pfd_cp bench with signoff's default seed, schematic).
+
 Dividers
 --------
 
