@@ -426,6 +426,127 @@ Reset delay by RC out of reach (R15)
 pfd_cp bench cost
    Each of the 36 operating points is one transient, and most of the time goes into the four input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone, for 258 to 289 s of CPU a corner.
 
+One-device reset, candidates (R30)
+   The PFD in the tree still resets through its latches, so its reset is 332 to 336 ps at slow (listed). The candidates below reset q through one device and take the delay from an rppd and cap_cmim ramp. They were built and run beside the tree's PFD and are not in it yet, because their gain near lock misses 0.95 to 1.05 and none has run in the whole transistor loop.
+
+   Figure                          tt             slow           fast
+   ==============================  =============  =============  =============
+   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
+   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
+   Dead zone                       0 ps           2 ps           1 ps
+   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
+   Phase window                    1282 ps        1577 ps        1007 ps
+   Pump match, worst               0.15%          0.86%          0.16%
+   CPU time of one run             388 s          409 s          470 s
+   ==============================  =============  =============  =============
+
+   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run cost 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge, which is 45 to 70 CPU-minutes more in CI with the 20 mismatch samples. pfd_cp therefore keeps its drive from identical sources for now, and the 5 ps agreement with the loop is listed.
+
+Dead zone read at the loop's drive
+   With that drive the dead zone read 2 ps at slow against the 1 ps row, and 1 ps at fast, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge, before that drive goes into the tree.
+
+fb one ring cycle wide
+   A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
+
+Count racing the clock
+   With a free-running ring clock the copied terminal count rose 0.2 ns after a clock edge, while that edge reached the flip-flop about 0.15 ns after it, so fb came one ring cycle early from the second cycle on. The count now changes 0.4 ns after the edge, as it does behind fbdiv's counter (offset bench, tt, schematic).
+=======
+Sense gates behind the reset RC
+   The first flip-flops with a one-device reset took their delay from an RC pulled down through the rppd by an NMOS pair on both q, sensed by a NAND with en. The NAND tripped near 0.48 V on the slow tail of the RC, and the reset was 425 ps at tt and 556 ps at slow. Turning the ramp to rise from the inverted q through a PMOS pair, with a sense NOR and a driver, still gave 495 ps at tt, because the ramp was slow where the NOR tripped. Starting the ramp from qb, which falls one stage before q, gave 357, 473 and 269 ps at tt, slow and fast with 8 um of rppd, and 85, 124 and 59 ps with the RC cut to its smallest, so the gates alone left no RC that met both ends (model bench's reset deck at the mid tap, run through a scratch configuration, schematic).
+
+Each flip-flop sensing the ramp itself
+   Feeding the ramp straight into each flip-flop's output NOR took the gates out of the loop, and the reset was 218 to 230 ps at tt and 184 to 206 ps at slow (pfd_cp bench, schematic). The lagging pulse, though, came out up to 95 ps shorter than at zero skew, most likely because each NOR trips on the slow ramp at a level set by its own qb, and the gain near lock was 2.88 at tt (model bench's pfd_widths, scratch configuration, schematic). The ramp now goes through one sense NOR and one driver, so both flip-flops see the same sharp rst.
+
+Pull-up stack in the ramp
+   With a 3 um PMOS pair charging the ramp and 6 um of rppd, the reset was 329, 423 and 257 ps at tt, slow and fast (0.78 to 1.29 of its tt value), and halving the rppd took only 89 ps off at tt. The pair's resistance was about as large as the rppd and spreads like a gate. A 6 um pair, a 3/1 um sense NOR that trips low and a long rppd on a small cap_cmim (16 um into 2 by 2 um) spread 0.81 to 1.21 (201, 243 and 163 ps at tt, slow and fast, model bench's reset deck, schematic).
+
+First candidate with a one-device reset (R30)
+   Each flip-flop is a dynamic stage with keepers. The armed node is charged while ck and rst are low, the ck edge pulls qb low, and q = NOR(qb, rst). rst clears q through one NMOS (xqr), and armed and qb follow behind it. Once both qb are low, a 6 um PMOS pair charges the ramp node through 15 um of 0.5 um rppd into a 2 by 2 um cap_cmim. A 3/1 um NOR with the inverted en senses the ramp, and a 2/6 um inverter drives rst. Either qb going high pulls the ramp down again, and qb only rises once its flip-flop has cleared, so a reset always completes and the blind zone holds only the release. The output inverter, the buffers and the phase window are as before. The cell has 136 devices against 150, and its ports and internal up_q, dn_q, ref_win and fb_win nodes are unchanged.
+
+   .. list-table:: pfd_cp bench (schematic, no mismatch) and the model bench's PFD functions (scratch configuration, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Reset width min to max (ps)
+        - 186.7 to 189.9
+        - 225.7 to 230.1
+        - 150.8 to 153.9
+      * - Dead zone (ps)
+        - 1
+        - 1
+        - 1
+      * - Pump match (%)
+        - 0.15
+        - 0.86
+        - 0.16
+      * - Static phase error (ps)
+        - 7.0
+        - 8.7
+        - 8.2
+      * - Gain near lock
+        - 1.17
+        - 1.30
+        - 1.14
+      * - pwin window, model bench (ps)
+        - 1331
+        - 1694
+        - 1025
+      * - pwin window, pfd_cp (ps)
+        - 1355
+        - 1740
+        - 1036
+
+   Four mismatch samples at tt gave a static phase error of 9.4 to 31.2 ps, over the stretch row in one sample, and resets of 185.0 to 194.3 ps (pfd_cp bench with signoff's default seed, schematic). One pfd_cp run takes about 250 s of CPU.
+
+   The reset rows are met at every corner, with less than 1 ps to spare at fast. The gain near lock is missed. At 20 ps and more of skew the lagging q already ends 2 to 5 ps early against the leading one, while at zero skew the two agree (q widths at tt with a 6 um pull-up in the output NOR, schematic). That wider pull-up settled q sooner and gave a gain of 1.13, but it put 65 ps more gate delay in the loop at tt. The cause is given in the next entry. A 16.5 um rppd moved the reset to 201 to 204 ps at tt and 163 to 166 ps at fast, but the dead zone read 2 ps at tt, over the row, so the resistor stays at 15 um. Listed.
+
+Reset start slowed by coincident qb edges (R30)
+   With the ramp charged by a PMOS pair gated by up_qb and dn_qb, the gain near lock was 1.17, 1.30 and 1.14 at tt, slow and fast. A copy of the pfd_widths deck with internal nodes saved (tt, schematic) showed that q rose 86 ps after its own qb at every skew, while the time from the lagging qb falling to rst rising was 259 ps at zero skew, 248 ps at 20 ps of skew and 240 ps from 100 ps on. When both qb fall together, both devices of the pair are only partly on for the whole edge, so the ramp starts later and the pulses near lock are stretched. The Miller load on the lagging qb was not the cause. Two attempts that kept a pair gated from both inputs did not help (model bench's pfd_widths through a scratch configuration, schematic):
+
+   * two crossed 3 um pairs, so that up and dn load the ramp alike, gave 1.16 at tt and 1.30 at slow,
+   * the same pairs gated from the q inverters (up_qn, dn_qn) gave 1.09 at tt and 1.10 at fast, but the extra gates and their load lengthened the reset to 319 ps at tt.
+
+   The last candidate charges the ramp from one 3 um PMOS driven by a NAND (2/2 um) of two 1/2 um inverters on qb, and the same NAND drives the 1 um release device. The sharper inverter edges meet in the NAND instead of in the ramp stack. The extra gates widened the spread between slow and fast, so the sense NOR was widened to 8/1 um to trip lower on the ramp, the reset driver to 3/9 um, and the rppd was cut to 8.5 um. The reset still acts on q through xqr alone, en low still holds rst high, and the ports and probed nodes are unchanged.
+
+   .. list-table:: pfd_cp bench (schematic, no mismatch) and the model bench's pfd_widths (scratch configuration, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Reset width min to max (ps)
+        - 191.3 to 195.6
+        - 239.8 to 241.5
+        - 152.8 to 156.0
+      * - Dead zone (ps)
+        - 1
+        - 1
+        - 0
+      * - Pump match (%)
+        - 0.15
+        - 0.86
+        - 0.16
+      * - Static phase error (ps)
+        - 9.1
+        - 8.6
+        - 11.1
+      * - Gain near lock
+        - 1.068
+        - 1.137
+        - 1.043
+      * - pwin window, pfd_cp (ps)
+        - 1362
+        - 1739
+        - 1049
+
+   The reset, pump match and static phase error rows are met at every corner, with 2.8 ps to spare at fast. The gain near lock is much closer to 1 but still misses the 0.95 to 1.05 band at tt and slow, and the dead zone still reads 1 ps at tt and slow, where 0 is wanted. At slow the lagging pulse at 20 ps of skew still comes out 6 to 9 ps shorter than the pulses at zero skew. Larger start gates made this worse (2/4 um inverters and a 4/2 um NAND gave 1.27 at slow), and smaller ones better (0.5/1 um inverters and a 1.5/1.5 um NAND gave 1.026 at tt and 1.020 at fast with the earlier 3/1 um sense NOR and 13 um of rppd, and 1.077 at slow with the present sense NOR and driver), which points at the load the start inverters put on qb. With the smaller gates the reset spread from 154.7 ps at fast to 248.4 ps at slow with 7 um of rppd (model bench's reset deck), too close to 250 ps to adopt, so the cell keeps the 1/2 um inverters. The pwin window in the model bench was not run again for this cell.
+
+   Four mismatch samples at tt gave a static phase error of 4.8 to 24.6 ps, resets of 186.2 to 199.1 ps, pump match of 0.28 to 0.53% and a dead zone of 0 to 1 ps (pfd_cp bench with signoff's default seed, schematic).
+
 Loop offset budget
 ------------------
 
@@ -468,29 +589,7 @@ The offset bench takes the lock points from the loop's run, so the budget on a n
 pfd_cp with the loop's drive
    A pfd_cp that drives the PFD as the loop does was built and run, and is not in the tree yet, for the cost and the dead-zone reading below. fb came from a device-for-device copy of fbdiv_out behind fbdiv's clock buffer, clocked through a copy of the ring's output buffer, with outdiv's sync input, the controller's synchroniser clock input and the route on it. ref came through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carried bowra_top's wire loads. Each run started with one short cycle that found the clock-to-fb delay against the ref path. The skews were then read back at the pins, and the zero-charge skew and the dead zone used the skews as read, which were within about 0.5 ps of their settings. The clock ran only for the cycle that raises fb and the one that drops it two cycles later, to keep the cost down. The figures below are from runs of that deck without mismatch samples, on the PFD before its reset redesign (pfd_cp, schematic); the 20-sample run was not made.
 
-   ==============================  =============  =============  =============
-   Figure                          tt             slow           fast
-   ==============================  =============  =============  =============
-   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
-   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
-   Dead zone                       0 ps           2 ps           1 ps
-   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
-   Phase window                    1282 ps        1577 ps        1007 ps
-   Pump match, worst               0.15%          0.86%          0.16%
-   CPU time of one run             388 s          409 s          470 s
-   ==============================  =============  =============  =============
-
-   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run cost 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge, which is 45 to 70 CPU-minutes more in CI with the 20 mismatch samples. pfd_cp therefore keeps its drive from identical sources for now, and the 5 ps agreement with the loop is listed.
-
-Dead zone read at the loop's drive
-   With that drive the dead zone read 2 ps at slow against the 1 ps row, and 1 ps at fast, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge, before that drive goes into the tree.
-
-fb one ring cycle wide
-   A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
-
-Count racing the clock
-   With a free-running ring clock the copied terminal count rose 0.2 ns after a clock edge, while that edge reached the flip-flop about 0.15 ns after it, so fb came one ring cycle early from the second cycle on. The count now changes 0.4 ns after the edge, as it does behind fbdiv's counter (offset bench, tt, schematic).
-
+   ==============================  =============  =============  ======
 Dividers
 --------
 
