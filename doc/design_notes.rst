@@ -33,7 +33,7 @@ Settling run with a behavioural ring
 
    The table gives the figures of the first runs at tt, slow and fast with the bands and codes that the model chose in the CI run of e0196f9 (3 and 3, 1 and 5, 4 and 2) and the ring curves from the model's bypass-high table, beside the whole transistor loop of the CI run of e0196f9 (schematic, both). ``bowra-model step`` reads every band and code and the close keys, which step_parameters leaves out, so the settling run takes the model bench's whole parameter set. For these runs the step's parameters came from step_parameters and, for this check only, the pump trim at the chosen code, the preset taps and release step and the PFD widths measured at the corner, with every other band and code copied from the chosen one and stand-ins for pwin's window and fbdiv's f_max, which the step does not read for the loop.
 
-   ======================== ============ ========= ============== =========== ============== ====
+   ======================== ============ ========= ============== =========== ============== ===========
    Figure                   tt, settling tt, whole slow, settling slow, whole fast, settling fast, whole
    ======================== ============ ========= ============== =========== ============== ===========
    Close (ns after reset)   296.3                  296.3          296         296.2
@@ -52,7 +52,6 @@ Settling run with a behavioural ring
    The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). At fast, which R34 does not ask for, it is 3.8 ps apart. The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. We have not yet set this beside the whole loop's own fb period before the close, so we cannot say whether its ring started as fast. The step error is 9.4% at slow and 11.9% at fast, and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
    The run misses its CPU aim of about 10 minutes a corner. Its first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The step limit does not set the step, as 25, 100 and 500 ps gave 1.0 to 1.2 s of CPU for each ns of the run alike. Running the transistor clock path only for the ring edges around each fb edge would cut the ring's share, but it has not been tried.
-=======
 Ten reference cycles from lock
    CI runs ten reference cycles of bowra_top on transistors in place of the whole loop (benches/loop/ten_cycles.py, deck bodies in benches/loop). The controller's state machine cannot start in lock, so bench sources drive the control pins through the controller's output cells (sg13g2_buf_1 and the cw_* wires), with the synchronisers on fb and pwin and the converter's 200 fF in place. Band, code and N = 10 are held and sel stays 0. vdd ramps in 50 ns, bypass falls at 200 ns and div_rst at 205 ns.
 
@@ -429,28 +428,6 @@ pfd_cp bench cost
 One-device reset, candidates (R30)
    The PFD in the tree still resets through its latches, so its reset is 332 to 336 ps at slow (listed). The candidates below reset q through one device and take the delay from an rppd and cap_cmim ramp. They were built and run beside the tree's PFD and are not in it yet, because their gain near lock misses 0.95 to 1.05 and none has run in the whole transistor loop.
 
-   Figure                          tt             slow           fast
-   ==============================  =============  =============  =============
-   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
-   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
-   Dead zone                       0 ps           2 ps           1 ps
-   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
-   Phase window                    1282 ps        1577 ps        1007 ps
-   Pump match, worst               0.15%          0.86%          0.16%
-   CPU time of one run             388 s          409 s          470 s
-   ==============================  =============  =============  =============
-
-   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run cost 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge, which is 45 to 70 CPU-minutes more in CI with the 20 mismatch samples. pfd_cp therefore keeps its drive from identical sources for now, and the 5 ps agreement with the loop is listed.
-
-Dead zone read at the loop's drive
-   With that drive the dead zone read 2 ps at slow against the 1 ps row, and 1 ps at fast, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge, before that drive goes into the tree.
-
-fb one ring cycle wide
-   A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
-
-Count racing the clock
-   With a free-running ring clock the copied terminal count rose 0.2 ns after a clock edge, while that edge reached the flip-flop about 0.15 ns after it, so fb came one ring cycle early from the second cycle on. The count now changes 0.4 ns after the edge, as it does behind fbdiv's counter (offset bench, tt, schematic).
-=======
 Sense gates behind the reset RC
    The first flip-flops with a one-device reset took their delay from an RC pulled down through the rppd by an NMOS pair on both q, sensed by a NAND with en. The NAND tripped near 0.48 V on the slow tail of the RC, and the reset was 425 ps at tt and 556 ps at slow. Turning the ramp to rise from the inverted q through a PMOS pair, with a sense NOR and a driver, still gave 495 ps at tt, because the ramp was slow where the NOR tripped. Starting the ramp from qb, which falls one stage before q, gave 357, 473 and 269 ps at tt, slow and fast with 8 um of rppd, and 85, 124 and 59 ps with the RC cut to its smallest, so the gates alone left no RC that met both ends (model bench's reset deck at the mid tap, run through a scratch configuration, schematic).
 
@@ -589,7 +566,29 @@ The offset bench takes the lock points from the loop's run, so the budget on a n
 pfd_cp with the loop's drive
    A pfd_cp that drives the PFD as the loop does was built and run, and is not in the tree yet, for the cost and the dead-zone reading below. fb came from a device-for-device copy of fbdiv_out behind fbdiv's clock buffer, clocked through a copy of the ring's output buffer, with outdiv's sync input, the controller's synchroniser clock input and the route on it. ref came through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carried bowra_top's wire loads. Each run started with one short cycle that found the clock-to-fb delay against the ref path. The skews were then read back at the pins, and the zero-charge skew and the dead zone used the skews as read, which were within about 0.5 ps of their settings. The clock ran only for the cycle that raises fb and the one that drops it two cycles later, to keep the cost down. The figures below are from runs of that deck without mismatch samples, on the PFD before its reset redesign (pfd_cp, schematic); the 20-sample run was not made.
 
-   ==============================  =============  =============  ======
+   ==============================  =============  =============  =============
+   Figure                          tt             slow           fast
+   ==============================  =============  =============  =============
+   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
+   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
+   Dead zone                       0 ps           2 ps           1 ps
+   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
+   Phase window                    1282 ps        1577 ps        1007 ps
+   Pump match, worst               0.15%          0.86%          0.16%
+   CPU time of one run             388 s          409 s          470 s
+   ==============================  =============  =============  =============
+
+   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run cost 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge, which is 45 to 70 CPU-minutes more in CI with the 20 mismatch samples. pfd_cp therefore keeps its drive from identical sources for now, and the 5 ps agreement with the loop is listed.
+
+Dead zone read at the loop's drive
+   With that drive the dead zone read 2 ps at slow against the 1 ps row, and 1 ps at fast, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge, before that drive goes into the tree.
+
+fb one ring cycle wide
+   A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
+
+Count racing the clock
+   With a free-running ring clock the copied terminal count rose 0.2 ns after a clock edge, while that edge reached the flip-flop about 0.15 ns after it, so fb came one ring cycle early from the second cycle on. The count now changes 0.4 ns after the edge, as it does behind fbdiv's counter (offset bench, tt, schematic).
+
 Dividers
 --------
 
