@@ -86,6 +86,67 @@ class OscillatorModel(unittest.TestCase):
                 settling.oscillator_model("ring_model", grid, curve)
 
 
+def pulses(time, edges, vdd=1.2, ramp=50e-12):
+    """Levels of a wave that is high between each pair of (rise, fall) times, with linear edges."""
+    levels = []
+    for moment in time:
+        level = 0.0
+        for rise, fall in edges:
+            up = min(max((moment - rise) / ramp + 0.5, 0.0), 1.0)
+            down = min(max((moment - fall) / ramp + 0.5, 0.0), 1.0)
+            level += up - down
+        levels.append(vdd * level)
+    return levels
+
+
+def clock_window_waves(shift=0.0, droop=0.05, reset=(78e-9, 79e-9)):
+    """fb every 10 ns, the windowed clock at 1 GHz for 5 of every 10 ns, qb sagging by droop
+    through each held stretch, and rstc high over reset with qb pulled down there."""
+    time = [index * 5e-12 for index in range(20001)]
+    fb = [(10e-9 * cycle + 3e-9, 10e-9 * cycle + 5e-9) for cycle in range(10)]
+    clock = [(10e-9 * cycle + 0.5e-9 * tick + 1.25e-9, 10e-9 * cycle + 0.5e-9 * tick + 1.5e-9)
+             for cycle in range(10) for tick in range(0, 10, 2)]
+    qb = []
+    for moment in time:
+        into = moment % 10e-9
+        level = 1.2 - droop * (into - 6e-9) / 4e-9 if into > 6e-9 else 1.2
+        qb.append(0.5 if reset[0] <= moment <= reset[1] else level)
+    return {"time": time, "v(fb_free)": pulses(time, fb),
+            "v(fb_window)": pulses(time, [(rise + shift, fall) for rise, fall in fb]),
+            "v(clock_window)": pulses(time, clock), "v(xwindow.xfb_out.fbo)": qb,
+            "v(rstc)": pulses(time, [reset])}
+
+
+class ClockWindow(unittest.TestCase):
+    def test_edge_difference(self):
+        figures = settling.clock_window_figures(clock_window_waves(shift=2e-12), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_fb_error_ps"], 2.0, delta=0.01)
+        figures = settling.clock_window_figures(clock_window_waves(shift=-3e-12), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_fb_error_ps"], 3.0, delta=0.01)
+
+    def test_droop_read_in_held_stretches_only(self):
+        figures = settling.clock_window_figures(clock_window_waves(droop=0.05), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_qb_droop_mv"], 50.0, delta=1.0)
+        self.assertAlmostEqual(figures["window_fb_rise_mv"], 0.0, delta=0.01)
+        figures = settling.clock_window_figures(clock_window_waves(droop=0.1), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_qb_droop_mv"], 100.0, delta=1.0)
+
+    def test_missing_edges_fail(self):
+        waves = clock_window_waves()
+        waves["v(fb_window)"] = [0.0] * len(waves["time"])
+        with self.assertRaises(BenchError):
+            settling.clock_window_figures(waves, 1.2, minimum_edges=5)
+        with self.assertRaises(BenchError):
+            settling.clock_window_figures(clock_window_waves(), 1.2, minimum_edges=20)
+
+    def test_a_clock_never_held_fails(self):
+        waves = clock_window_waves()
+        waves["v(clock_window)"] = pulses(waves["time"], [(0.5e-9 * tick + 0.25e-9, 0.5e-9 * tick + 0.5e-9)
+                                                          for tick in range(0, 200, 2)])
+        with self.assertRaises(BenchError):
+            settling.clock_window_figures(waves, 1.2, minimum_edges=5)
+
+
 class Sequences(unittest.TestCase):
     def test_known_sequence(self):
         rows = settling.read_wrdata_sequence(CASES / "phase_error.txt")

@@ -4,10 +4,11 @@
 // edges after div_rst falls and raises count for the two edges that launch each fb pulse, so the
 // transistor retiming flip-flop behind it puts the first fb edge N ring cycles after the release and
 // every later one N cycles apart, as fbdiv does. rstc copies the synchroniser: set at once by rst,
-// cleared on the second ring edge after the release.
+// cleared on the second ring edge after the release. window lets the ring clock through to the
+// transistor clock path only for the edges around each fb pulse and the release.
 module counter (
     input  logic [5:0] pins,
-    output logic [1:0] drive
+    output logic [2:0] drive
 );
 
     logic clk, rst;
@@ -39,6 +40,17 @@ module counter (
         else
             count <= (upcoming == n) || (upcoming == 4'd1 && launched);
 
-    assign drive = {count, ~release_pipe[1]};
+    // clock window, from the rising edge before count rises to the one where fb falls
+    // It changes on the falling edge, so the gated clock never carries a short pulse.
+    logic window;
+
+    always_ff @(negedge clk or posedge rst)
+        if (rst)
+            window <= 1'b0;
+        else
+            window <= upcoming + 4'd1 == n || upcoming == n || upcoming == 4'd1 || upcoming == 4'd2
+                      || release_pipe != 2'b11;
+
+    assign drive = {count, ~release_pipe[1], window};
 
 endmodule

@@ -50,7 +50,7 @@ def build_logic(folder, band, code):
     built.rename(folder / "settling_cosim.so")
 
 
-def oscillator_model(name, grid, curve):
+def oscillator_model(name, grid, curve, delay="9p"):
     if len(grid) != len(curve) or len(grid) < 2:
         raise BenchError(f"the ring curve has {len(curve)} points against a grid of {len(grid)}")
     if any(second <= first for first, second in zip(grid, grid[1:])):
@@ -60,7 +60,7 @@ def oscillator_model(name, grid, curve):
     controls = " ".join(f"{value:.6g}" for value in grid)
     frequencies = " ".join(f"{value:.6g}" for value in curve)
     return (f".model {name} d_osc cntl_array=[{controls}]\n+ freq_array=[{frequencies}]\n"
-            "+ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p\n")
+            f"+ duty_cycle=0.5 init_phase=0 rise_delay={delay} fall_delay={delay}\n")
 
 
 def settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap):
@@ -120,6 +120,7 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
     ring_current, ring_cap = ring_input(work, vdd, band, vlock)
     build_logic(work, band, code)
+    window = clock_window_check(work, vdd)
 
     lag = oscillator_lag(parameters["ring.lag_s"], N * F_REF)
     log = ngspice(work, "settling_loop", settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap),
@@ -130,7 +131,8 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     figures = settling_figures(work, vdd, band, code, parameters, closes[0])
     figures["ring_cap_ff"] = ring_cap * 1e15
     figures["osc_ramp_error_ps"] = osc_error
-    figures["cpu_s"] = cpu_seconds(work, ["osc_ramp", "settling_ring_input", "settling_loop"])
+    figures.update(window)
+    figures["cpu_s"] = cpu_seconds(work, ["osc_ramp", "settling_ring_input", "settling_clock_window", "settling_loop"])
     return figures
 
 
@@ -213,6 +215,116 @@ def read_wrdata_sequence(path):
     if not rows:
         raise BenchError(f"{path} holds no phase error")
     return rows
+
+
+# fbdiv's clock path with and without the clock window
+
+# Both copies hang on one counter and one ring. div_rst is released twice so that the restart
+# is covered, and the ring sweeps 0.95 to 1.05 GHz so that the edges fall at every phase.
+CLOCK_WINDOW_DECK = """
+vvdd vdd 0 {vdd}
+vcontrol control 0 pwl(0 0.45 30n 0.45 150n 0.55 160n 0.55)
+aring control ring_d ring_model
+.model ring_model d_osc cntl_array=[0 1] freq_array=[0.5e9 1.5e9] duty_cycle=0.5 init_phase=0
++ rise_delay=9p fall_delay=9p
+
+vdiv_rst div_rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 80n 0 80.1n {vdd} 90n {vdd} 90.1n 0)
+vn3 n3 0 {vdd}
+vn2 n2 0 0
+vn1 n1 0 {vdd}
+vn0 n0 0 0
+vlow low 0 0
+ain [low low fb_free low div_rst n3 n2 n1 n0] [ref_d rst_n_d fb_d pwin_d div_rst_d n3_in n2_in n1_in n0_in]
++ logic_in
+.model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+alogic [ref_d rst_n_d fb_d pwin_d ring_d div_rst_d n3_in n2_in n1_in n0_in]
++ [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
++ bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d count_d rstc_d window_d] logic
+.model logic d_cosim simulation="./settling_cosim.so" delay=50p
+adiv_out [count_d rstc_d] [count rstc] div_out
+.model div_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+apullup always_d pullup
+.model pullup d_pullup
+aclock_gate [ring_d window_d] ring_gated clock_gate
+aclock_free [ring_d always_d] ring_free clock_gate
+.model clock_gate d_and rise_delay=1p fall_delay=1p
+aring_out [ring_gated ring_free] [clock_window clock_free] ring_bridge
+.model ring_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
+
+.subckt clock_path ring_out count rstc fb vdd
+xclk1 ring_out clkb vdd 0 fbdiv_inv wn=1 wp=2
+xclk2 clkb clki vdd 0 fbdiv_inv wn=4.5 wp=9
+xclk_load_p vdd clki vdd vdd sg13_lv_pmos w=19.8u l=0.13u ng=9 as=3.19p ad=3.19p ps=26.4u pd=26.4u
+xclk_load_n 0 clki 0 0 sg13_lv_nmos w=24.3u l=0.13u ng=9 as=3.92p ad=3.92p ps=32.1u pd=32.1u
+cw_clki clki 0 8f
+cw_ring_out ring_out 0 12f
+xfb_out count clki rstc fb vdd 0 fbdiv_out
+cw_fb_div fb 0 4f
+xsync_load_p vdd fb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
+xsync_load_n 0 fb 0 0 sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u
+xsync_fb sync_fb_q sync_fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
+cw_fb fb 0 10f
+.ends
+xwindow clock_window count rstc fb_window vdd clock_path
+xfree clock_free count rstc fb_free vdd clock_path
+
+.options method=trap klu
+"""
+
+CLOCK_WINDOW_WAVES = ("v(fb_free)", "v(fb_window)", "v(clock_window)", "v(xwindow.xfb_out.fbo)", "v(rstc)")
+
+# Longest stretch of a held clock within which qb and fb are read for droop
+HELD_FROM = 2e-9
+
+
+def clock_window_check(folder, vdd, stop=160e-9, step=10e-12):
+    """fb from the windowed clock path against the free-running one: worst edge difference in ps
+    and the droop of qb and rise of fb over the held stretches, in mV."""
+    folder = Path(folder)
+    head = deck_head("fbdiv's clock path with and without the clock window", vdd, loop.STDCELLS)
+    control = [".control", f"tran {step:.4g} {stop:.4g} 0 {step * 10:.4g}",
+               "wrdata settling_clock_window.txt " + " ".join(CLOCK_WINDOW_WAVES), ".endc", ".end"]
+    ngspice(folder, "settling_clock_window", head + CLOCK_WINDOW_DECK + "\n".join(control) + "\n")
+    data = read_wrdata(folder / "settling_clock_window.txt", CLOCK_WINDOW_WAVES)
+    return clock_window_figures(data, vdd)
+
+
+def clock_window_figures(data, vdd, minimum_edges=10):
+    time = data["time"]
+    level = vdd / 2
+    differences = []
+    for direction in (+1, -1):
+        free = model_bench.crossings(time, data["v(fb_free)"], level, direction)
+        windowed = model_bench.crossings(time, data["v(fb_window)"], level, direction)
+        if len(free) != len(windowed):
+            raise BenchError(f"fb has {len(windowed)} edges with the clock window and {len(free)} without")
+        if len(free) < minimum_edges:
+            raise BenchError(f"fb has only {len(free)} edges in the clock window check")
+        differences += [got - want for got, want in zip(windowed, free)]
+
+    # held stretches: the windowed clock low for longer than twice HELD_FROM with rstc low
+    clock = data["v(clock_window)"]
+    rstc = data["v(rstc)"]
+    qb = data["v(xwindow.xfb_out.fbo)"]
+    fb = data["v(fb_window)"]
+    falls = model_bench.crossings(time, clock, level, -1)
+    rises = model_bench.crossings(time, clock, level, +1)
+    qb_low, fb_high, held = vdd, 0.0, 0
+    for fall in falls:
+        following = [rise for rise in rises if rise > fall]
+        if not following or following[0] - fall <= 2 * HELD_FROM:
+            continue
+        inside = [index for index, moment in enumerate(time) if fall + HELD_FROM <= moment <= following[0]]
+        if any(rstc[index] > level for index in inside):
+            continue
+        held += 1
+        qb_low = min([qb_low] + [qb[index] for index in inside])
+        fb_high = max([fb_high] + [fb[index] for index in inside])
+    if not held:
+        raise BenchError("the clock window check holds no held stretch of the clock")
+    return {"window_fb_error_ps": max(abs(value) for value in differences) * 1e12,
+            "window_qb_droop_mv": (vdd - qb_low) * 1e3, "window_fb_rise_mv": fb_high * 1e3}
 
 
 # d_osc against a known ramp

@@ -17,7 +17,7 @@ ain [ref rst_n fb pwin div_rst n3 n2 n1 n0] [ref_d rst_n_d fb_d pwin_d div_rst_d
 .model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 alogic [ref_d rst_n_d fb_d pwin_d ring_d div_rst_d n3_in n2_in n1_in n0_in]
 + [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
-+ bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d count_d rstc_d] logic
++ bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d count_d rstc_d window_d] logic
 .model logic d_cosim simulation="./settling_cosim.so" delay=50p
 aout [band3_d band2_d band1_d band0_d code2_d code1_d code0_d n3_d n2_d n1_d n0_d sel1_d sel0_d
 + bypass_d pfd_en_d pump_en_d div_rst_ctrl out_en_d lock_d lock_lost_d]
@@ -64,8 +64,13 @@ clag vctrl_lagged 0 {ring_lag / 1k}
 iring_input vctrl 0 {ring_current}
 cring_input vctrl 0 {ring_cap}
 aring vctrl_lagged ring_d ring_model
-aring_out [ring_d] [ring_out] ring_bridge
-.model ring_bridge dac_bridge out_low=0 out_high={vdd} t_rise={ring_edge} t_fall={ring_edge}
+
+* ring clock into fbdiv's clock path, held low outside the counter's window
+* The gate's 1 ps is taken off d_osc's own delay, so ring_out keeps the ungated edge times.
+aclock_gate [ring_d window_d] ring_gated clock_gate
+.model clock_gate d_and rise_delay=1p fall_delay=1p
+aring_out [ring_gated] [ring_out] ring_bridge
+.model ring_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={ring_edge} t_fall={ring_edge}
 
 * fbdiv's counter and rst synchroniser, behavioural, in the logic model above
 adiv_out [count_d rstc_d] [count rstc] div_out

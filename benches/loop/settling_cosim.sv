@@ -7,11 +7,11 @@ module settling_cosim #(
     parameter int unsigned CODE = 0
 ) (
     input  logic [9:0]  pins,
-    output logic [21:0] drive
+    output logic [22:0] drive
 );
 
     logic [19:0] controls;
-    logic [1:0] divider;
+    logic [2:0] divider;
 
     ctrl_cosim #(.BAND(BAND), .CODE(CODE)) controller (.pins(pins[9:6]), .drive(controls));
     counter divider_counter (.pins(pins[5:0]), .drive(divider));
