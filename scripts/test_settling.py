@@ -119,10 +119,10 @@ def clock_window_waves(shift=0.0, droop=0.05, reset=(78e-9, 79e-9)):
 
 class ClockWindow(unittest.TestCase):
     def test_edge_difference(self):
-        figures = settling.clock_window_figures(clock_window_waves(shift=2e-12), 1.2, minimum_edges=5)
-        self.assertAlmostEqual(figures["window_fb_error_ps"], 2.0, delta=0.01)
-        figures = settling.clock_window_figures(clock_window_waves(shift=-3e-12), 1.2, minimum_edges=5)
-        self.assertAlmostEqual(figures["window_fb_error_ps"], 3.0, delta=0.01)
+        figures = settling.clock_window_figures(clock_window_waves(shift=0.6e-12), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_fb_error_ps"], 0.6, delta=0.01)
+        figures = settling.clock_window_figures(clock_window_waves(shift=-0.9e-12), 1.2, minimum_edges=5)
+        self.assertAlmostEqual(figures["window_fb_error_ps"], 0.9, delta=0.01)
 
     def test_droop_read_in_held_stretches_only(self):
         figures = settling.clock_window_figures(clock_window_waves(droop=0.05), 1.2, minimum_edges=5)
@@ -130,6 +130,12 @@ class ClockWindow(unittest.TestCase):
         self.assertAlmostEqual(figures["window_fb_rise_mv"], 0.0, delta=0.01)
         figures = settling.clock_window_figures(clock_window_waves(droop=0.1), 1.2, minimum_edges=5)
         self.assertAlmostEqual(figures["window_qb_droop_mv"], 100.0, delta=1.0)
+
+    def test_moved_edges_and_droop_fail(self):
+        with self.assertRaises(BenchError):
+            settling.clock_window_figures(clock_window_waves(shift=1.5e-12), 1.2, minimum_edges=5)
+        with self.assertRaises(BenchError):
+            settling.clock_window_figures(clock_window_waves(droop=0.2), 1.2, minimum_edges=5)
 
     def test_missing_edges_fail(self):
         waves = clock_window_waves()

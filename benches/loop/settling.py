@@ -274,8 +274,9 @@ xfree clock_free count rstc fb_free vdd clock_path
 
 CLOCK_WINDOW_WAVES = ("v(fb_free)", "v(fb_window)", "v(clock_window)", "v(xwindow.xfb_out.fbo)", "v(rstc)")
 
-# Longest stretch of a held clock within which qb and fb are read for droop
+# qb and fb are read for droop from 2 ns into every held stretch
 HELD_FROM = 2e-9
+WINDOW_EDGE_LIMIT = 1e-12
 
 
 def clock_window_check(folder, vdd, stop=160e-9, step=10e-12):
@@ -323,8 +324,13 @@ def clock_window_figures(data, vdd, minimum_edges=10):
         fb_high = max([fb_high] + [fb[index] for index in inside])
     if not held:
         raise BenchError("the clock window check holds no held stretch of the clock")
-    return {"window_fb_error_ps": max(abs(value) for value in differences) * 1e12,
-            "window_qb_droop_mv": (vdd - qb_low) * 1e3, "window_fb_rise_mv": fb_high * 1e3}
+    error = max(abs(value) for value in differences)
+    if error > WINDOW_EDGE_LIMIT:
+        raise BenchError(f"fb moves by {error * 1e12:.3f} ps with the clock window")
+    if qb_low < 0.9 * vdd or fb_high > 0.1 * vdd:
+        raise BenchError(f"qb falls to {qb_low:.3f} V or fb rises to {fb_high:.3f} V while the clock is held")
+    return {"window_fb_error_ps": error * 1e12, "window_qb_droop_mv": (vdd - qb_low) * 1e3,
+            "window_fb_rise_mv": fb_high * 1e3}
 
 
 # d_osc against a known ramp
