@@ -51,7 +51,14 @@ Settling run with a behavioural ring
 
    The static offset meets R34 at slow (0.8 ps apart) and misses it at tt (14.5 ps). At fast, which R34 does not ask for, it is 3.8 ps apart. The whole loop at tt was still moving 10.9 ps p-p in its last 300 ns, where the settling run held 1.7 ps, so its final value is not yet a settled offset. One candidate is a slow drift of the ring after bypass falls, which a type-II loop follows with a fixed phase lag and which the bypass-high table cannot show. That has not been run. At slow the ring started 2.6% fast on the table at the mid tap with fb on time at the close, so the error swung to -602 ps and was still moving at the end of the run. We have not yet set this beside the whole loop's own fb period before the close, so we cannot say whether its ring started as fast. The step error is 9.4% at slow and 11.9% at fast, and 30.8% at tt, over the specification's 20%. In the first cycles after the close the run's vctrl sits about 1.5 mV above the model's, because the close's release step was -11.1 mV against the -12.5 mV the model was given, so the ring pulls in more slowly.
 
-   The run misses its CPU aim of about 10 minutes a corner. Its first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72). The step limit does not set the step, as 25, 100 and 500 ps gave 1.0 to 1.2 s of CPU for each ns of the run alike. Running the transistor clock path only for the ring edges around each fb edge would cut the ring's share, but it has not been tried.
+   The first runs cost 1619 to 1760 s of CPU a corner. Their first 200 ns at tt took 139 s for 9512 accepted and 2950 rejected time points. With the ring clock held low they took 45 s for 2765 points, and with 200 ps bridge edges in place of 40 ps about the same as with 40 ps (8263 points). So each ring edge costs about 17 time points in fbdiv's clock buffer and retiming stage, and every point loads all of the deck's 490 PSP devices (PFD 146, pump 94, preset 62, the two kit synchronisers 68, the kit buffers 72).
+
+Clock window on fbdiv's clock path
+   The transistor clock path now sees ring edges only around each fb pulse. The counter opens a window on the falling ring edge before the rising edge ahead of the one that launches fb, and closes it on the falling edge after fb falls, so four ring cycles in ten reach the path (rising edges N - 1, N, 1 and 2). It also opens for the two edges after div_rst falls. A d_and on ring_d and the window feeds the ring's bridge, so ring_out is held low between windows. The gate's 1 ps is taken off d_osc's 10 ps delay to keep ring_out's edges where they were. With the clock low, fbdiv_out's input and precharge nodes are driven and only qb holds its level, high between pulses.
+
+   Every settling run first checks the window on a short deck (settling_clock_window). Two copies of the clock path with their loads hang on one counter and one ring, which sweeps 0.95 to 1.05 GHz over 160 ns while div_rst is released twice, and one copy is gated. The run fails if an fb edge of the gated copy moves by more than 1 ps, or if qb falls below 0.9 vdd or fb rises above 0.1 vdd from 2 ns into a held stretch. A narrower window of only the rising edges N and 2 moved fb's rise by -0.5 ps and its fall by -2.0 ps (check deck, tt and slow, schematic), most likely because qb then floats low through the cycle that edge 1 would have driven. It was dropped.
+
+   A step limit of 250 ps in place of 100 ps saved under 1% of CPU at fast and moved the close offset from +491 to -482 ps (settling run with the window, fast, schematic). That is about one ring cycle, which suggests that div_rst's release fell on the other side of a ring edge, but it was not traced. The settling time moved by 80 ns with it, so the step limit stays at 100 ps.
 
 Controller and the transistor loop
 ----------------------------------
