@@ -76,7 +76,7 @@ Clock window on fbdiv's clock path
    Check, qb droop (mV)               33                     60                      17
    ======================== ========= ========== =========== =========== =========== ===========
 
-   The aim was under 400 s a corner, and the run still takes about 750 s. Within a window each ring edge still costs about 25 time points, and the reference edges and the PFD and pump pulses add about 95 a reference cycle, which the window does not touch.
+   The aim was under 400 s a corner, and the run still takes about 750 s. Within a window each ring edge still costs about 25 time points, and the reference edges and the PFD and pump pulses add about 95 a reference cycle, which the window does not touch (time points in the saved waves of the fast runs). The fast run with the window ran a longer first version of the check, so its check figures come from the final check deck run alone at fast.
 
    A step limit of 250 ps in place of 100 ps saved under 1% of CPU at fast and moved the close offset from +491 to -482 ps (settling run with the window, fast, schematic). That is about one ring cycle, which suggests that div_rst's release fell on the other side of a ring edge, but it was not traced. The settling time moved by 80 ns with it, so the step limit stays at 100 ps.
 
