@@ -1,4 +1,4 @@
-"""Ten reference cycles of the whole chip on transistors, started in lock."""
+"""Reference cycles of the whole chip on transistors, started in lock, with the reference on time, leading and lagging."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,10 @@ BODY = Path(__file__).resolve().parent
 F_REF = 100e6
 T_REF = 1 / F_REF
 N = 10
-CYCLES = 10
+
+# reference edges of the chip run, counted from the first, at which each phase begins
+PHASES = (("zero", 0), ("lead", 4), ("lag", 7))
+CYCLES = 13
 
 # pin timing, shared by every deck so that the ring's static lines see the same history
 T_RAMP = 50e-9
@@ -25,7 +28,7 @@ T_RESTART = T_BYPASS + 5e-9
 T_ENABLE = T_RESTART + 15e-9
 T_FIRST_REF = T_RESTART + 2 * T_REF
 T_OUT_OFF = T_FIRST_REF + (CYCLES - 0.5) * T_REF
-T_STOP = T_FIRST_REF + (CYCLES + 2) * T_REF
+T_STOP = T_FIRST_REF + (CYCLES + 1) * T_REF
 EDGE = 100e-12
 
 # vctrl search on the open-loop ring
@@ -33,7 +36,8 @@ SEARCH_RUNS = 4
 SEARCH_GAIN = 1.0  # Kvco/f per volt for the first step, within the ring's 0.73 to 1.33
 SEARCH_TOLERANCE = 1e-3
 SEARCH_FROM = T_RESTART + 5e-9
-SEARCH_STOP = T_STOP
+SEARCH_CYCLES = 6
+SEARCH_STOP = T_RESTART + (SEARCH_CYCLES + 2) * T_REF
 
 # the step that bypass and pump_en leave on the floating filter
 FLOATING_CYCLES = 3
@@ -42,8 +46,11 @@ FLOATING_CYCLES = 3
 OFFSET_FLOOR = 40e-12
 OFFSET_PER_DRIFT = 5
 
-# windows of the ten cycles, counted from the first reference edge
-LAST_CYCLES = (5 * T_REF, 9.5 * T_REF)
+# the reference is moved this long before a phase's first edge
+MOVE_BEFORE_EDGE = 3e-9
+
+# spur and power window, counted from the first reference edge
+LAST_CYCLES = (8 * T_REF, 12 * T_REF)
 
 PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "n3", "n2", "n1", "n0",
         "sel1", "sel0", "bypass", "pfd_en", "pump_en", "div_rst", "out_en")
@@ -118,8 +125,8 @@ def open_loop_edges(waves, vdd, vctrl):
     middle = vdd / 2
     ring = [edge for edge in rising(data["time"], data["v(ring_out)"], middle) if edge > SEARCH_FROM]
     fb = [edge for edge in rising(data["time"], data["v(fb)"], middle) if edge > SEARCH_FROM]
-    if len(fb) < CYCLES + 1:
-        raise BenchError(f"{name}: {len(fb)} fb edges after the restart, {CYCLES + 1} are needed")
+    if len(fb) < SEARCH_CYCLES + 1:
+        raise BenchError(f"{name}: {len(fb)} fb edges after the restart, {SEARCH_CYCLES + 1} are needed")
     counts = model_bench.counts_between(ring, fb)
     if any(count != N for count in counts):
         raise BenchError(f"{name}: fb counted {counts} ring cycles, not {N}")
@@ -174,14 +181,20 @@ def floating_vctrl(corner, band, code, vstart):
 WAVES = ("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vvdd)", "v(xtop.ring_out)", "v(out_en)")
 
 
-def chip_run(corner, band, code, vstart, offset, tag):
-    """bowra_top from the supply ramp with vctrl and vz at vstart. The reference's first edge is
-    placed offset ahead of fb's second edge after the restart (a negative offset puts it behind)."""
+def reference_moves(offset):
+    """Delay of the reference from its on-time place for each phase: none, offset ahead and offset behind."""
+    return {"zero": 0.0, "lead": -offset, "lag": offset}
+
+
+def chip_run(corner, band, code, vstart, offset, tag="chip"):
+    """bowra_top from the supply ramp with vctrl and vz at vstart, with the reference on time from
+    fb's second edge after the restart and then moved by offset ahead of that place and behind it."""
     vdd = corner.vdd
     threshold = vdd / 2
     name = f"ten_cycles_{tag}"
     drivers = pin_drivers(vdd, pin_levels(band, code), PINS)
     extra = [f".param vstart={vstart:.6f}", f".ic v(vctrl)={vstart:.6f} v(xtop.vz)={vstart:.6f}"]
+    moves = reference_moves(offset)
 
     # We stop on fbdiv's first edge after the restart and move the reference with alter, instead of
     # timing it from div_rst. The restart fixes that edge to the Nth ring edge, but the ring's phase at
@@ -204,15 +217,21 @@ def chip_run(corner, band, code, vstart, offset, tag):
         "let v_a = v(fb)[last - 1]",
         "let v_b = v(fb)[last]",
         f"let fb_first = t_a + ({threshold} - v_a) * (t_b - t_a) / (v_b - v_a)",
-        f"let ref_delay = fb_first + {T_REF} - {offset:.6e} - {EDGE / 2}",
+        f"let on_time = fb_first + {T_REF} - {EDGE / 2}",
         "echo fb_first $&fb_first",
-        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]",
-        "delete all",
-        "resume",
-        f"wrdata {name}.txt {' '.join(WAVES)}",
-        ".endc",
     ]
-    text = deck("BOWRA ten reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
+
+    # Later moves come while the reference is low in both its old and new places, a few ns before
+    # the phase's first edge, because a move across a high pulse would cut it or add an edge.
+    for phase, edge in PHASES:
+        control.append(f"let ref_delay = on_time + ({moves[phase]:.6e})")
+        if edge > 0:
+            control += [f"let move_at = on_time + {edge * T_REF - MOVE_BEFORE_EDGE:.6e}", "delete all",
+                        "stop when time > $&move_at", "resume"]
+        control.append(f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]")
+    control += ["delete all", "resume", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
+
+    text = deck("BOWRA reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
                 includes=(ROOT / "circuits" / "bowra_top.spice",))
     log = ngspice(corner.folder, name, text, paused=True)
     found = [line.split() for line in log.splitlines() if line.startswith("fb_first ")]
@@ -228,7 +247,7 @@ def measure(*args):
 
 
 def cpu_by_part(folder):
-    parts = {"search": 0.0, "floating": 0.0, "chip_lead": 0.0, "chip_lag": 0.0, "chip_zero": 0.0}
+    parts = {"search": 0.0, "floating": 0.0, "chip": 0.0}
     record = Path(folder) / "cpu_seconds.txt"
     if not record.exists():
         raise BenchError(f"{record} is missing")
@@ -239,12 +258,33 @@ def cpu_by_part(folder):
         elif name == "vctrl_floating":
             parts["floating"] += float(seconds)
         elif name.startswith("ten_cycles_"):
-            parts["chip_" + name.removeprefix("ten_cycles_")] += float(seconds)
+            parts["chip"] += float(seconds)
     return parts
 
 
-def cycle_figures(corner, waves, fb_first):
-    """Figures of one chip run, with the phase error sequence over the ten cycles."""
+def phase_figures(errors, offset):
+    """First error, first-cycle correction and last error of each phase from the run's phase errors
+    (fb minus reference, one a reference edge). The correction is the change over a phase's first
+    cycle less the change over the last on-time cycle."""
+    if len(errors) != CYCLES:
+        raise BenchError(f"{len(errors)} phase errors, not {CYCLES}")
+    starts = dict(PHASES)
+    ends = dict(zip(starts, [edge for _, edge in PHASES[1:]] + [CYCLES]))
+    lead, lag = starts["lead"], starts["lag"]
+    on_time_change = errors[lead - 1] - errors[lead - 2]
+    found = {}
+    for phase, edge in PHASES:
+        found[phase] = {"first": errors[edge], "last": errors[ends[phase] - 1],
+                        "correction": (errors[edge + 1] - errors[edge]) - on_time_change}
+
+    # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags
+    found["sign_ok"] = (errors[lead] > 0 > errors[lag] and found["lead"]["correction"] < 0 < found["lag"]["correction"]
+                        and errors[lead] - errors[lead - 1] > offset / 2 and errors[lag - 1] - errors[lag] > offset)
+    return found
+
+
+def cycle_figures(corner, waves, fb_first, offset):
+    """Figures of the chip run, with its phase error sequence."""
     vdd = corner.vdd
     threshold = vdd / 2
     first_ref = fb_first + T_REF
@@ -255,14 +295,14 @@ def cycle_figures(corner, waves, fb_first):
     rows = [line.split() for line in sequence_file.read_text().splitlines()[1:] if line.strip()]
     errors = [float(row[1]) for row in rows]
     if len(errors) != CYCLES:
-        raise BenchError(f"{waves.name}: {len(errors)} reference edges in the ten cycles, not {CYCLES}")
+        raise BenchError(f"{waves.name}: {len(errors)} reference edges in the run, not {CYCLES}")
 
     data = read_wrdata(waves, ["v(fb)", "v(xtop.ring_out)"])
     ring = rising(data["time"], data["v(xtop.ring_out)"], threshold)
     fb = [edge for edge in rising(data["time"], data["v(fb)"], threshold) if window[0] - T_REF <= edge <= window[1] + T_REF]
     counts = model_bench.counts_between(ring, fb)
     if len(counts) < CYCLES:
-        raise BenchError(f"{waves.name}: {len(fb)} fb edges around the ten cycles")
+        raise BenchError(f"{waves.name}: {len(fb)} fb edges around the run's reference edges")
 
     out_on = rising(data["time"], read_wrdata(waves, ["v(out_en)"])["v(out_en)"], threshold)
     if len(out_on) != 1:
@@ -278,6 +318,7 @@ def cycle_figures(corner, waves, fb_first):
 
     return {
         "errors": errors,
+        "phases": phase_figures(errors, offset),
         "count_errors": sum(1 for count in counts if count != N),
         "spur_dbc": spur["spur_dbc"],
         "power_mw": -supply["average"] * vdd * 1e3,
@@ -296,8 +337,8 @@ def table_guess(parameters, band, vdd):
 
 
 def ten_cycle_run(corner, band, code, vctrl_guess=None):
-    """Ten reference cycles of bowra_top on transistors at band and code, started in lock with the
-    reference leading fb, lagging it and on time. corner is a model bench Corner."""
+    """Reference cycles of bowra_top on transistors at band and code, started in lock, with the
+    reference on time, then leading fb and then lagging it. corner is a model bench Corner."""
     guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
 
     # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
@@ -308,56 +349,39 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
     offset = max(OFFSET_FLOOR, OFFSET_PER_DRIFT * drift_worst)
 
-    # both signs of the offset side by side, and a run without one for what the enable does by itself
-    chips = dict(zip(("lead", "lag", "zero"), in_pairs([
-        lambda: chip_run(corner, band, code, vstart, offset, "lead"),
-        lambda: chip_run(corner, band, code, vstart, -offset, "lag"),
-        lambda: chip_run(corner, band, code, vstart, 0.0, "zero"),
-    ], workers=3)))
-    return ten_cycle_figures(corner, best, len(runs), step, vstart, offset, chips)
+    # One run carries the three phases, so the 200 ns of supply ramp, bias start-up and bypass are
+    # paid once. Three runs side by side cost three times the CPU for the same checks.
+    waves, fb_first = chip_run(corner, band, code, vstart, offset)
+    return ten_cycle_figures(corner, best, len(runs), step, vstart, offset, cycle_figures(corner, waves, fb_first, offset))
 
 
-def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
+def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, run):
     drift = best["fb_period"] - T_REF
     drift_worst = max(abs(period - T_REF) for period in best["fb_periods"])
-    results = {sign: cycle_figures(corner, waves, fb_first) for sign, (waves, fb_first) in chips.items()}
-    lead, lag, zero = results["lead"], results["lag"], results["zero"]
-
-    # The pump's correction is read over the first cycle, against the run without an offset. The pump's
-    # first pulses after pump_en move fb by up to 28 ps in every run (fast), more than the offset's own
-    # share, and later cycles also carry the loop's overshoot.
-    def correction(run):
-        return (run["errors"][1] - run["errors"][0]) - (zero["errors"][1] - zero["errors"][0])
-
-    # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags,
-    # and the two runs must end closer together than they started
-    separation = [one - other for one, other in zip(lead["errors"], lag["errors"])]
-    sign_ok = (lead["errors"][0] > 0 > lag["errors"][0] and correction(lead) < 0 < correction(lag)
-               and abs(separation[-1]) < abs(separation[0]))
+    phases = run["phases"]
 
     # CPU from ngspice's own record, because another run may share this process and its children
     parts = cpu_by_part(corner.folder)
     return {
-        "fb_count_errors": sum(run["count_errors"] for run in results.values()),
-        "correction_sign_ok": int(sign_ok),
-        "first_cycle_fb_error_ps_lead": lead["errors"][0] * 1e12,
-        "first_cycle_fb_error_ps_lag": lag["errors"][0] * 1e12,
-        "first_cycle_fb_error_ps_zero": zero["errors"][0] * 1e12,
-        "correction_ps_lead": correction(lead) * 1e12,
-        "correction_ps_lag": correction(lag) * 1e12,
-        "last_cycle_fb_error_ps_lead": lead["errors"][-1] * 1e12,
-        "last_cycle_fb_error_ps_lag": lag["errors"][-1] * 1e12,
-        "separation_first_ps": separation[0] * 1e12,
-        "separation_last_ps": separation[-1] * 1e12,
-        "spur_dbc": max(run["spur_dbc"] for run in results.values()),
-        "power_mw": max(run["power_mw"] for run in results.values()),
-        "duty_min_pct": min(run["duty_min_pct"] for run in results.values()),
-        "duty_max_pct": max(run["duty_max_pct"] for run in results.values()),
-        "out_first_pulse_pct": max((run["first_pulse_pct"] for run in results.values()), key=lambda pct: abs(pct - 100)),
-        "out_last_pulse_pct": max((run["last_pulse_pct"] for run in results.values()), key=lambda pct: abs(pct - 100)),
+        "fb_count_errors": run["count_errors"],
+        "correction_sign_ok": int(phases["sign_ok"]),
+        "first_cycle_fb_error_ps_lead": phases["lead"]["first"] * 1e12,
+        "first_cycle_fb_error_ps_lag": phases["lag"]["first"] * 1e12,
+        "first_cycle_fb_error_ps_zero": phases["zero"]["first"] * 1e12,
+        "correction_ps_lead": phases["lead"]["correction"] * 1e12,
+        "correction_ps_lag": phases["lag"]["correction"] * 1e12,
+        "last_cycle_fb_error_ps_zero": phases["zero"]["last"] * 1e12,
+        "last_cycle_fb_error_ps_lead": phases["lead"]["last"] * 1e12,
+        "last_cycle_fb_error_ps_lag": phases["lag"]["last"] * 1e12,
+        "spur_dbc": run["spur_dbc"],
+        "power_mw": run["power_mw"],
+        "duty_min_pct": run["duty_min_pct"],
+        "duty_max_pct": run["duty_max_pct"],
+        "out_first_pulse_pct": run["first_pulse_pct"],
+        "out_last_pulse_pct": run["last_pulse_pct"],
         "vctrl_lock_v": best["vctrl"],
         "vctrl_start_v": vstart,
-        "vctrl_first_ref_v": lead["vctrl_first_v"],
+        "vctrl_first_ref_v": run["vctrl_first_v"],
         "floating_step_mv": step * 1e3,
         "search_runs": search_runs,
         "drift_ps_per_cycle": drift * 1e12,
@@ -365,8 +389,6 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, chips):
         "offset_ps": offset * 1e12,
         "cpu_search_s": parts["search"],
         "cpu_floating_s": parts["floating"],
-        "cpu_lead_s": parts["chip_lead"],
-        "cpu_lag_s": parts["chip_lag"],
-        "cpu_zero_s": parts["chip_zero"],
+        "cpu_chip_s": parts["chip"],
         "cpu_s": sum(parts.values()),
     }

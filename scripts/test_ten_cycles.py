@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the ten-cycle run's phase arithmetic (python3 -m unittest scripts/test_ten_cycles.py)."""
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import ten_cycles  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+PS = 1e-12
+OFFSET = 40 * PS
+
+
+def sequence(lead_pull=-12 * PS, lag_pull=+10 * PS, drift=3 * PS):
+    """Errors of a run whose fb drifts by drift a cycle and whose pump moves fb by the given pull in
+    each offset phase's first cycle, with the reference moved as the chip run moves it."""
+    starts = dict(ten_cycles.PHASES)
+    errors, error = [], 5 * PS
+    for edge in range(ten_cycles.CYCLES):
+        if edge == starts["lead"]:
+            error += OFFSET
+        if edge == starts["lag"]:
+            error -= 2 * OFFSET
+        errors.append(error)
+        error += drift
+        if edge == starts["lead"]:
+            error += lead_pull
+        if edge == starts["lag"]:
+            error += lag_pull
+    return errors
+
+
+class Moves(unittest.TestCase):
+    def test_lead_is_earlier_and_lag_later(self):
+        moves = ten_cycles.reference_moves(OFFSET)
+        self.assertEqual(moves["zero"], 0.0)
+        self.assertAlmostEqual(moves["lead"], -OFFSET)
+        self.assertAlmostEqual(moves["lag"], +OFFSET)
+
+    def test_phases_fit_the_run(self):
+        edges = [edge for _, edge in ten_cycles.PHASES]
+        self.assertEqual(edges, sorted(edges))
+        self.assertGreaterEqual(edges[1], 2)
+        self.assertLess(edges[-1] + 1, ten_cycles.CYCLES)
+        self.assertLessEqual(ten_cycles.LAST_CYCLES[1], (ten_cycles.CYCLES - 1) * ten_cycles.T_REF)
+
+
+class PhaseFigures(unittest.TestCase):
+    def test_known_corrections(self):
+        found = ten_cycles.phase_figures(sequence(), OFFSET)
+        self.assertAlmostEqual(found["lead"]["correction"] / PS, -12, places=6)
+        self.assertAlmostEqual(found["lag"]["correction"] / PS, +10, places=6)
+        self.assertAlmostEqual(found["zero"]["first"] / PS, 5, places=6)
+        self.assertAlmostEqual(found["lead"]["first"] / PS, 5 + 4 * 3 + 40, places=6)
+        self.assertTrue(found["sign_ok"])
+
+    def test_pump_of_the_wrong_sign_fails(self):
+        self.assertFalse(ten_cycles.phase_figures(sequence(lead_pull=+12 * PS, lag_pull=-10 * PS), OFFSET)["sign_ok"])
+        self.assertFalse(ten_cycles.phase_figures(sequence(lead_pull=+12 * PS), OFFSET)["sign_ok"])
+        self.assertFalse(ten_cycles.phase_figures(sequence(lag_pull=-10 * PS), OFFSET)["sign_ok"])
+
+    def test_drift_is_taken_out(self):
+        # a drift larger than the pull would hide the correction if it were not subtracted
+        found = ten_cycles.phase_figures(sequence(drift=20 * PS), OFFSET)
+        self.assertAlmostEqual(found["lead"]["correction"] / PS, -12, places=6)
+        self.assertAlmostEqual(found["lag"]["correction"] / PS, +10, places=6)
+
+    def test_lag_must_start_with_fb_early(self):
+        # fb still late after the lag move, so the pump rightly pulls it earlier and no sign is shown
+        found = ten_cycles.phase_figures(sequence(drift=20 * PS), OFFSET)
+        self.assertGreater(found["lag"]["first"], 0)
+        self.assertFalse(found["sign_ok"])
+
+    def test_missing_move_fails(self):
+        errors = sequence()
+        lag = dict(ten_cycles.PHASES)["lag"]
+        still = errors[:lag] + [error + 2 * OFFSET for error in errors[lag:]]
+        self.assertFalse(ten_cycles.phase_figures(still, OFFSET)["sign_ok"])
+
+    def test_wrong_length_fails(self):
+        with self.assertRaises(BenchError):
+            ten_cycles.phase_figures(sequence()[:-1], OFFSET)
+        with self.assertRaises(BenchError):
+            ten_cycles.phase_figures([], OFFSET)
+
+
+if __name__ == "__main__":
+    unittest.main()
