@@ -46,7 +46,8 @@ class Moves(unittest.TestCase):
         self.assertEqual(edges, sorted(edges))
         self.assertGreaterEqual(edges[1], 2)
         self.assertLess(edges[-1] + 1, ten_cycles.CYCLES)
-        self.assertLessEqual(ten_cycles.LAST_CYCLES[1], (ten_cycles.CYCLES - 1) * ten_cycles.T_REF)
+        self.assertLessEqual(ten_cycles.LAST_CYCLES[1], (ten_cycles.CYCLES - 0.5) * ten_cycles.T_REF)
+        self.assertGreater(ten_cycles.LAST_CYCLES[0], dict(ten_cycles.PHASES)["lag"] * ten_cycles.T_REF)
 
 
 class PhaseFigures(unittest.TestCase):
@@ -55,7 +56,7 @@ class PhaseFigures(unittest.TestCase):
         self.assertAlmostEqual(found["lead"]["correction"] / PS, -12, places=6)
         self.assertAlmostEqual(found["lag"]["correction"] / PS, +10, places=6)
         self.assertAlmostEqual(found["zero"]["first"] / PS, 5, places=6)
-        self.assertAlmostEqual(found["lead"]["first"] / PS, 5 + 4 * 3 + 40, places=6)
+        self.assertAlmostEqual(found["lead"]["first"] / PS, 5 + 3 * 3 + 40, places=6)
         self.assertTrue(found["sign_ok"])
 
     def test_pump_of_the_wrong_sign_fails(self):

@@ -1,4 +1,4 @@
-"""Reference cycles of the whole chip on transistors, started in lock, with the reference on time, leading and lagging."""
+"""Ten reference cycles of the whole chip on transistors, started in lock, with the reference on time, leading and lagging."""
 
 import sys
 from pathlib import Path
@@ -14,8 +14,8 @@ T_REF = 1 / F_REF
 N = 10
 
 # reference edges of the chip run, counted from the first, at which each phase begins
-PHASES = (("zero", 0), ("lead", 4), ("lag", 7))
-CYCLES = 13
+PHASES = (("zero", 0), ("lead", 3), ("lag", 6))
+CYCLES = 10
 
 # pin timing, shared by every deck so that the ring's static lines see the same history
 T_RAMP = 50e-9
@@ -28,7 +28,7 @@ T_RESTART = T_BYPASS + 5e-9
 T_ENABLE = T_RESTART + 15e-9
 T_FIRST_REF = T_RESTART + 2 * T_REF
 T_OUT_OFF = T_FIRST_REF + (CYCLES - 0.5) * T_REF
-T_STOP = T_FIRST_REF + (CYCLES + 1) * T_REF
+T_STOP = T_FIRST_REF + (CYCLES + 2) * T_REF
 EDGE = 100e-12
 
 # vctrl search on the open-loop ring
@@ -40,7 +40,7 @@ SEARCH_CYCLES = 6
 SEARCH_STOP = T_RESTART + (SEARCH_CYCLES + 2) * T_REF
 
 # the step that bypass and pump_en leave on the floating filter
-FLOATING_CYCLES = 3
+FLOATING_CYCLES = 1
 
 # phase offset at the first reference edge
 OFFSET_FLOOR = 40e-12
@@ -50,7 +50,7 @@ OFFSET_PER_DRIFT = 5
 MOVE_BEFORE_EDGE = 3e-9
 
 # spur and power window, counted from the first reference edge
-LAST_CYCLES = (8 * T_REF, 12 * T_REF)
+LAST_CYCLES = (6.5 * T_REF, 9.5 * T_REF)
 
 PINS = ("band3", "band2", "band1", "band0", "code2", "code1", "code0", "n3", "n2", "n1", "n0",
         "sel1", "sel0", "bypass", "pfd_en", "pump_en", "div_rst", "out_en")
@@ -231,7 +231,7 @@ def chip_run(corner, band, code, vstart, offset, tag="chip"):
         control.append(f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]")
     control += ["delete all", "resume", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
 
-    text = deck("BOWRA reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
+    text = deck("BOWRA ten reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
                 includes=(ROOT / "circuits" / "bowra_top.spice",))
     log = ngspice(corner.folder, name, text, paused=True)
     found = [line.split() for line in log.splitlines() if line.startswith("fb_first ")]
@@ -337,7 +337,7 @@ def table_guess(parameters, band, vdd):
 
 
 def ten_cycle_run(corner, band, code, vctrl_guess=None):
-    """Reference cycles of bowra_top on transistors at band and code, started in lock, with the
+    """Ten reference cycles of bowra_top on transistors at band and code, started in lock, with the
     reference on time, then leading fb and then lagging it. corner is a model bench Corner."""
     guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
 
