@@ -31,7 +31,11 @@ def sequence(lead_pull=-12 * PS, lag_pull=+10 * PS, drift=3 * PS):
             error += lead_pull
         if edge == starts["lag"]:
             error += lag_pull
-    return errors
+    moves = ten_cycles.reference_moves(OFFSET)
+    phase_of = [max((start, phase) for phase, start in ten_cycles.PHASES if start <= edge)[1]
+                for edge in range(ten_cycles.CYCLES)]
+    times = [300e-9 + edge * ten_cycles.T_REF + moves[phase] for edge, phase in enumerate(phase_of)]
+    return times, errors
 
 
 class Moves(unittest.TestCase):
@@ -52,7 +56,7 @@ class Moves(unittest.TestCase):
 
 class PhaseFigures(unittest.TestCase):
     def test_known_corrections(self):
-        found = ten_cycles.phase_figures(sequence(), OFFSET)
+        found = ten_cycles.phase_figures(*sequence(), OFFSET)
         self.assertAlmostEqual(found["lead"]["correction"] / PS, -12, places=6)
         self.assertAlmostEqual(found["lag"]["correction"] / PS, +10, places=6)
         self.assertAlmostEqual(found["zero"]["first"] / PS, 5, places=6)
@@ -60,33 +64,37 @@ class PhaseFigures(unittest.TestCase):
         self.assertTrue(found["sign_ok"])
 
     def test_pump_of_the_wrong_sign_fails(self):
-        self.assertFalse(ten_cycles.phase_figures(sequence(lead_pull=+12 * PS, lag_pull=-10 * PS), OFFSET)["sign_ok"])
-        self.assertFalse(ten_cycles.phase_figures(sequence(lead_pull=+12 * PS), OFFSET)["sign_ok"])
-        self.assertFalse(ten_cycles.phase_figures(sequence(lag_pull=-10 * PS), OFFSET)["sign_ok"])
+        self.assertFalse(ten_cycles.phase_figures(*sequence(lead_pull=+12 * PS, lag_pull=-10 * PS), OFFSET)["sign_ok"])
+        self.assertFalse(ten_cycles.phase_figures(*sequence(lead_pull=+12 * PS), OFFSET)["sign_ok"])
+        self.assertFalse(ten_cycles.phase_figures(*sequence(lag_pull=-10 * PS), OFFSET)["sign_ok"])
 
     def test_drift_is_taken_out(self):
         # a drift larger than the pull would hide the correction if it were not subtracted
-        found = ten_cycles.phase_figures(sequence(drift=20 * PS), OFFSET)
+        found = ten_cycles.phase_figures(*sequence(drift=20 * PS), OFFSET)
         self.assertAlmostEqual(found["lead"]["correction"] / PS, -12, places=6)
         self.assertAlmostEqual(found["lag"]["correction"] / PS, +10, places=6)
 
     def test_lag_must_start_with_fb_early(self):
         # fb still late after the lag move, so the pump rightly pulls it earlier and no sign is shown
-        found = ten_cycles.phase_figures(sequence(drift=20 * PS), OFFSET)
+        found = ten_cycles.phase_figures(*sequence(drift=20 * PS), OFFSET)
         self.assertGreater(found["lag"]["first"], 0)
         self.assertFalse(found["sign_ok"])
 
-    def test_missing_move_fails(self):
-        errors = sequence()
-        lag = dict(ten_cycles.PHASES)["lag"]
-        still = errors[:lag] + [error + 2 * OFFSET for error in errors[lag:]]
-        self.assertFalse(ten_cycles.phase_figures(still, OFFSET)["sign_ok"])
+    def test_missing_or_swapped_move_fails(self):
+        times, errors = sequence()
+        lead, lag = dict(ten_cycles.PHASES)["lead"], dict(ten_cycles.PHASES)["lag"]
+        still = times[:lag] + [time - 2 * OFFSET for time in times[lag:]]
+        self.assertFalse(ten_cycles.phase_figures(still, errors, OFFSET)["moves_ok"])
+        swapped = times[:lead] + [time + 2 * OFFSET for time in times[lead:lag]] + times[lag:]
+        self.assertFalse(ten_cycles.phase_figures(swapped, errors, OFFSET)["sign_ok"])
+        self.assertTrue(ten_cycles.phase_figures(times, errors, OFFSET)["moves_ok"])
 
     def test_wrong_length_fails(self):
+        times, errors = sequence()
         with self.assertRaises(BenchError):
-            ten_cycles.phase_figures(sequence()[:-1], OFFSET)
+            ten_cycles.phase_figures(times, errors[:-1], OFFSET)
         with self.assertRaises(BenchError):
-            ten_cycles.phase_figures([], OFFSET)
+            ten_cycles.phase_figures([], [], OFFSET)
 
 
 if __name__ == "__main__":

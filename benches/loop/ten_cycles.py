@@ -262,12 +262,12 @@ def cpu_by_part(folder):
     return parts
 
 
-def phase_figures(errors, offset):
-    """First error, first-cycle correction and last error of each phase from the run's phase errors
-    (fb minus reference, one a reference edge). The correction is the change over a phase's first
-    cycle less the change over the last on-time cycle."""
-    if len(errors) != CYCLES:
-        raise BenchError(f"{len(errors)} phase errors, not {CYCLES}")
+def phase_figures(times, errors, offset):
+    """First error, first-cycle correction and last error of each phase from the run's reference edges
+    and phase errors (fb minus reference). The correction is the change over a phase's first cycle
+    less the change over the last on-time cycle."""
+    if len(errors) != CYCLES or len(times) != CYCLES:
+        raise BenchError(f"{len(times)} reference edges and {len(errors)} phase errors, not {CYCLES}")
     starts = dict(PHASES)
     ends = dict(zip(starts, [edge for _, edge in PHASES[1:]] + [CYCLES]))
     lead, lag = starts["lead"], starts["lag"]
@@ -277,9 +277,15 @@ def phase_figures(errors, offset):
         found[phase] = {"first": errors[edge], "last": errors[ends[phase] - 1],
                         "correction": (errors[edge + 1] - errors[edge]) - on_time_change}
 
+    # The moves are checked on the reference's own edges, because the loop's response to the enable
+    # still moves fb by up to 26 ps a cycle when the lead phase starts.
+    moves = reference_moves(offset)
+    found["moves_ok"] = all(abs(times[edge] - times[edge - 1] - T_REF - (moves[phase] - moves[before]))
+                            < offset / 4 for (before, _), (phase, edge) in zip(PHASES, PHASES[1:]))
+
     # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags
-    found["sign_ok"] = (errors[lead] > 0 > errors[lag] and found["lead"]["correction"] < 0 < found["lag"]["correction"]
-                        and errors[lead] - errors[lead - 1] > offset / 2 and errors[lag - 1] - errors[lag] > offset)
+    found["sign_ok"] = (found["moves_ok"] and errors[lead] > 0 > errors[lag]
+                        and found["lead"]["correction"] < 0 < found["lag"]["correction"])
     return found
 
 
@@ -293,6 +299,7 @@ def cycle_figures(corner, waves, fb_first, offset):
     measure("phase", "--ref", "v(ref)", "--fb", "v(fb)", "--threshold", threshold, "--from", window[0], "--to", window[1],
             "--tolerance", 20e-12, "--hold", 3 * T_REF, "--sequence", sequence_file, waves)
     rows = [line.split() for line in sequence_file.read_text().splitlines()[1:] if line.strip()]
+    times = [float(row[0]) for row in rows]
     errors = [float(row[1]) for row in rows]
     if len(errors) != CYCLES:
         raise BenchError(f"{waves.name}: {len(errors)} reference edges in the run, not {CYCLES}")
@@ -318,7 +325,7 @@ def cycle_figures(corner, waves, fb_first, offset):
 
     return {
         "errors": errors,
-        "phases": phase_figures(errors, offset),
+        "phases": phase_figures(times, errors, offset),
         "count_errors": sum(1 for count in counts if count != N),
         "spur_dbc": spur["spur_dbc"],
         "power_mw": -supply["average"] * vdd * 1e3,
