@@ -56,36 +56,48 @@ Settling run with a behavioural ring
 Ten reference cycles from lock
    CI runs ten reference cycles of bowra_top on transistors in place of the whole loop (benches/loop/ten_cycles.py, deck bodies in benches/loop). The controller's state machine cannot start in lock, so bench sources drive the control pins through the controller's output cells (sg13g2_buf_1 and the cw_* wires), with the synchronisers on fb and pwin and the converter's 200 fF in place. Band, code and N = 10 are held and sel stays 0. vdd ramps in 50 ns, bypass falls at 200 ns and div_rst at 205 ns.
 
-   The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's period over the ten cycles is within 0.1% of 10 ns, in at most four runs. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first cycles gives the step that bypass and pump_en leave, which the chip's start makes up.
+   The starting vctrl comes from the open-loop ring (ring_open.sp): the ring with its bias, fbdiv, outdiv into 200 fF and the PFD and synchroniser on fb, vctrl through 100 ohm, and the same pin timing as the chip. A first run at the guess, a step that assumes a Kvco/f of 1 per volt and then secants find a vctrl at which fb's mean period over the first six periods after the restart is within 0.1% of 10 ns, in at most four runs. Each search run stops after those six periods, at 285 ns. A second short deck (vctrl_floating.sp) holds everything on vctrl with the filter floating, and its mean over the first reference cycle gives the step that bypass and pump_en leave, which the chip's start makes up.
 
-   In the chip run ngspice stops on fbdiv's first edge after the restart and moves the reference with alter, so that its first edge sits exactly the offset before or after the point one reference period later. The first error is therefore the offset plus that cycle's own period error and a few ps of edge delay. The offset is 40 ps or five times the worst open-loop period error, whichever is larger. The PFD and pump are enabled 5 ns before that edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. The chip runs once with each sign of the offset and once on time, the three side by side.
+   In the chip run ngspice stops on fbdiv's first edge after the restart and places the reference's first edge exactly one reference period later, on time. The same run then carries three phases:
 
-   The pump's correction is read over the first cycle as each run's change in phase error less the on-time run's change. It must be negative when fb starts late and positive when it starts early, and the lead and lag runs must end closer together than they started. The on-time run is needed because the first pulses after pump_en move fb in every run, whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle of both runs, so against the open-loop ring alone the lead run's correction read +15.4 ps (wrong sign) and the lag run's +41.0 ps, while the difference between them (-25.6 ps for 79.8 ps of separation) was of the same size as at tt and slow. Over all ten cycles neither reference gives the sign, because the loop overshoots and the runs swing together by tens of ps after the enable.
+   ======  ======================  ================================================
+   Phase   Reference edges         Reference
+   ======  ======================  ================================================
+   zero    0 to 2                  on time
+   lead    3 to 5                  the offset ahead of its on-time place (fb late)
+   lag     6 to 9                  the offset behind its on-time place (fb early)
+   ======  ======================  ================================================
 
-   The figures below are from the schematic, in scratch runs of ten_cycle_run at each corner with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from guesses taken from earlier open-loop runs at the same corner. At tt the guess was the result of an earlier three-run search (0.575, 0.615 and 0.5638 V), so one run was needed. At slow the search started from 0.565 V and needed three, and at fast it started from 0.6013 V, set from one earlier open-loop run (10.023 ns at 0.599 V), and needed one. The lead run has the reference ahead of fb (fb late, positive error), the lag run behind it. The on-time runs were made after the lead and lag runs, by the same chip deck from the same start, and the figures were then formed by the bench's own code from the three runs' waves.
+   Each move is made with alter 3 ns before the phase's first edge, while the reference is low in both its old and new places, so no pulse is cut. The offset is 40 ps or five times the worst open-loop period error of the search, whichever is larger. The PFD and pump are enabled 5 ns before the first edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. Spur and power are read over edges 6.5 to 9.5.
 
-   ===============================================  ==================  ==================  ==================
-   Ten-cycle run, schematic                         tt                  slow                fast
-   ===============================================  ==================  ==================  ==================
-   Band, code                                       3, 3                1, 5                4, 2
-   vctrl from the search (V), open-loop runs        0.5638, 1           0.5308, 3           0.6013, 1
-   Open-loop fb period error, mean and worst (ps)   +6.6, 8.5           +2.5, 8.4           -7.3, 8.0
-   Offset (ps)                                      42.5                41.9                40.0
-   First error, lead, lag and on time (ps)          53.1, -31.7, 10.0   51.0, -33.3, 8.9    36.5, -43.3, -3.8
-   First-cycle correction, lead and lag (ps)        -12.1, +10.3        -9.8, +9.1          -17.1, +8.5
-   Correction of the right sign (1 = yes)           1                   1                   1
-   Last error, lead and lag (ps)                    14.9, 27.6          -39.2, -30.2        -17.0, -11.0
-   fb count errors over the three runs              0                   0                   0
-   Spur on clk_out, worst run (dBc)                 -54.7               -50.5               -49.1
-   Power, worst run (mW)                            5.63                4.72                6.77
-   Duty of clk_out (%)                              49.92 to 50.30      49.83 to 50.04      49.86 to 50.51
-   First and last pulse after out_en (%)            100.5, 100.5        99.9, 100.2         100.3, 100.4
-   CPU: search and floating deck (s)                273, 158            921, 162            238, 122
-   CPU: lead, lag and on-time runs (s)              434, 451, 342       362, 381, 396       415, 424, 354
-   CPU in all (s)                                   1658                2223                1553
-   ===============================================  ==================  ==================  ==================
+   The pump's correction is read over the first cycle of each offset phase, as the change in phase error over that cycle less the change over the last on-time cycle (edges 1 to 2). It must be negative in the lead phase and positive in the lag phase, the first lead error must be positive and the first lag error negative, and each move must show in the errors (at least half the offset into the lead, at least the offset into the lag). The on-time cycles are needed because the first pulses after pump_en move fb whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle, so a correction read against the open-loop ring alone had the wrong sign in the lead.
 
-   The spur and power are read over cycles 5 to 9.5, while the loop is still settling from the offset. The whole loop in the CI run of e0196f9 gave -54.8, -52.4 and -61.5 dBc and 5.61, 4.67 and 6.74 mW at tt, slow and fast, so the ten-cycle spur reads higher, most at fast. At slow both runs swing together to about -59 ps by the sixth cycle and come back to -30 to -39 ps with the common transient above. The whole loop settled to a static offset of -26.7 ps there. A chip run costs 340 to 450 s of CPU and a search run about 240 to 330 s, so with the floating-filter deck a corner takes about 26 to 28 minutes of one core when one search run is enough (fast 1553 s), over the 20 minutes aimed at, and about 10 minutes more when the search needs three runs (slow).
+   Until this revision the chip ran three times side by side, once with each sign of the offset from the first edge and once on time, for 1553 to 2223 s of CPU a corner. About 60% of each chip run was the same 200 ns of supply ramp, bias start-up and bypass, so one run with three phases pays for it once. The search runs now stop once fb's six periods are read instead of at 345 ns, and the floating-filter deck stops one cycle after the first reference edge instead of three.
+
+   The table gives the run before the change (three chip runs, tt) beside the single run at tt, slow and fast, all from the schematic in scratch runs of ten_cycle_run with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from the vctrl that earlier searches at the same corner had found, so each needed one run. At slow the earlier search had needed three runs from 0.565 V (921 s), and two more search runs would add about 410 s there. Before the change, slow and fast took 2223 and 1553 s in the earlier scratch runs.
+
+   ===============================================  ==================  ==================  ==================  ==================
+   Ten-cycle run, schematic                         tt, three runs      tt                  slow                fast
+   ===============================================  ==================  ==================  ==================  ==================
+   Band, code                                       3, 3                3, 3                1, 5                4, 2
+   vctrl from the search (V), open-loop runs        0.5638, 1           0.5638, 1           0.5308, 1           0.6013, 1
+   Open-loop fb period error, mean and worst (ps)   +6.6, 8.5           +7.0, 8.5           +5.0, 8.6           -7.1, 8.0
+   Floating-filter step (mV)                        +0.46               +0.03               0.00                -0.07
+   Offset (ps)                                      42.5                42.5                42.8                40.0
+   First error, on time, lead and lag (ps)          10.0, 53.1, -31.7   9.0, 16.4, -81.8    9.5, 23.2, -132.8   -7.7, 33.3, -112.0
+   First-cycle correction, lead and lag (ps)        -12.1, +10.3        -3.1, +32.9         -27.1, +25.9        -53.4, +17.8
+   Correction of the right sign (1 = yes)           1                   1                   1                   1
+   Last error, lead and lag (ps)                    14.9, 27.6          -2.8, -27.4         -38.5, -72.6        -34.8, -47.7
+   fb count errors                                  0                   0                   0                   0
+   Spur on clk_out (dBc)                            -54.7               -52.8               -46.8               -43.0
+   Power (mW)                                       5.63                5.61                4.69                6.74
+   Duty of clk_out (%)                              49.92 to 50.30      49.88 to 50.30      49.78 to 50.04      49.87 to 50.48
+   First and last pulse after out_en (%)            100.5, 100.5        100.3, 100.3        100.1, 100.1        101.1, 101.1
+   CPU: search, floating deck and chip (s)          291, 161, 1062      211, 112, 389       205, 108, 380       221, 120, 428
+   CPU in all (s)                                   1514                711                 693                 769
+   ===============================================  ==================  ==================  ==================  ==================
+
+   In the three-run column the errors of the lead and lag runs are each from their own first edge, and the corrections are read against the on-time run. The single run reads them against the last on-time cycle, and that cycle is not quiet. The on-time run above went 10.0, 19.0, 10.0, -16.2 and -27.8 ps over its first five edges, because the loop rings for several cycles after pump_en. At tt the lead phase's first cycle moved by -18.0 ps against -14.8 ps in the cycle before it, so its correction reads only -3.1 ps, where the on-time run's own next cycle (-11.6 ps) would give -6.4 ps. The sign is right at every corner, but at tt its margin is small. The lag phase starts two offsets from the lead, so its correction is clear everywhere. The spur is read right after that move and is 2 to 6 dB higher than in the three runs, still at least 11 dB inside the specification's -32 dBc.
 
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
