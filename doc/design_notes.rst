@@ -74,7 +74,7 @@ Ten reference cycles from lock
 
    Until this revision the chip ran three times side by side, once with each sign of the offset from the first edge and once on time, for 1553 to 2223 s of CPU a corner. About 60% of each chip run was the same 200 ns of supply ramp, bias start-up and bypass, so one run with three phases pays for it once. The search runs now stop once fb's six periods are read instead of at 345 ns, and the floating-filter deck stops one cycle after the first reference edge instead of three.
 
-   The table gives the run before the change (three chip runs, tt) beside the single run at tt, slow and fast, all from the schematic in scratch runs of ten_cycle_run with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from the vctrl that earlier searches at the same corner had found, so each needed one run. At slow the earlier search had needed three runs from 0.565 V (921 s), and two more search runs would add about 410 s there. Before the change, slow and fast took 2223 and 1553 s in the earlier scratch runs.
+   The table gives the run before the change (three chip runs, tt) beside the single run at tt, slow and fast, all from the schematic in scratch runs of ten_cycle_run with the record's band and code (the controller's choice on the model in the CI run of e0196f9). The searches started from the vctrl that earlier searches at the same corner had found, so each needed one run. At slow the earlier search had needed three runs from 0.565 V (921 s), and two more search runs would add about 410 s there. Before the change, slow and fast took 2223 and 1553 s in the earlier scratch runs. CPU time moves with the machine's load, and an earlier run of the same code gave the same figures for 711, 693 and 769 s.
 
    ===============================================  ==================  ==================  ==================  ==================
    Ten-cycle run, schematic                         tt, three runs      tt                  slow                fast
@@ -93,8 +93,8 @@ Ten reference cycles from lock
    Power (mW)                                       5.63                5.61                4.69                6.74
    Duty of clk_out (%)                              49.92 to 50.30      49.88 to 50.30      49.78 to 50.04      49.87 to 50.48
    First and last pulse after out_en (%)            100.5, 100.5        100.3, 100.3        100.1, 100.1        101.1, 101.1
-   CPU: search, floating deck and chip (s)          291, 161, 1062      211, 112, 389       205, 108, 380       221, 120, 428
-   CPU in all (s)                                   1514                711                 693                 769
+   CPU: search, floating deck and chip (s)          291, 161, 1062      221, 160, 372       218, 156, 354       232, 165, 381
+   CPU in all (s)                                   1514                753                 728                 778
    ===============================================  ==================  ==================  ==================  ==================
 
    In the three-run column the errors of the lead and lag runs are each from their own first edge, and the corrections are read against the on-time run. The single run reads them against the last on-time cycle, and that cycle is not quiet. The on-time run above went 10.0, 19.0, 10.0, -16.2 and -27.8 ps over its first five edges, because the loop rings for several cycles after pump_en. At tt the lead phase's first cycle moved by -18.0 ps against -14.8 ps in the cycle before it, so its correction reads only -3.1 ps, where the on-time run's own next cycle (-11.6 ps) would give -6.4 ps. The sign is right at every corner, but at tt its margin is small. The lag phase starts two offsets from the lead, so its correction is clear everywhere. The spur is read right after that move and is 2 to 6 dB higher than in the three runs, still at least 11 dB inside the specification's -32 dBc.
