@@ -70,7 +70,7 @@ Ten reference cycles from lock
 
    Each move is made with alter 3 ns before the phase's first edge, while the reference is low in both its old and new places, so no pulse is cut. The offset is 40 ps or five times the worst open-loop period error of the search, whichever is larger. The PFD and pump are enabled 5 ns before the first edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. Spur and power are read over edges 6.5 to 9.5.
 
-   The pump's correction is read over the first cycle of each offset phase, as the change in phase error over that cycle less the change over the last on-time cycle (edges 1 to 2). It must be negative in the lead phase and positive in the lag phase, the first lead error must be positive and the first lag error negative, and each move must show in the errors (at least half the offset into the lead, at least the offset into the lag). The on-time cycles are needed because the first pulses after pump_en move fb whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle, so a correction read against the open-loop ring alone had the wrong sign in the lead.
+   The pump's correction is read over the first cycle of each offset phase, as the change in phase error over that cycle less the change over the last on-time cycle (edges 1 to 2). It must be negative in the lead phase and positive in the lag phase, the first lead error must be positive and the first lag error negative, and each move must show on the reference's own edges within a quarter of the offset. The moves are not checked on fb's errors, because the loop's ringing after pump_en moves those by up to 26 ps a cycle. The on-time cycles are needed because the first pulses after pump_en move fb whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle, so a correction read against the open-loop ring alone had the wrong sign in the lead.
 
    Until this revision the chip ran three times side by side, once with each sign of the offset from the first edge and once on time, for 1553 to 2223 s of CPU a corner. About 60% of each chip run was the same 200 ns of supply ramp, bias start-up and bypass, so one run with three phases pays for it once. The search runs now stop once fb's six periods are read instead of at 345 ns, and the floating-filter deck stops one cycle after the first reference edge instead of three.
 
