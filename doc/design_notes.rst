@@ -60,21 +60,21 @@ Clock window on fbdiv's clock path
 
    The table sets the runs with the window beside the first runs above, with the same bands, codes and parameters (settling runs by hand, schematic). The loop deck's CPU fell by 54 to 56%, and the check adds 32 to 40 s. The clock path itself moves fb by under 0.02 ps, but the close offset moved by -9.9, +3.5 and +5.6 ps and the fb period before the close by up to 0.4 ps. That is about what a ring frequency off by 4e-5 over the 300 ns before the close gives, so we think d_osc's phase picks up the changed time points between windows, but this was not traced. The settling time at slow is one reference cycle sooner.
 
-   ======================== ========= ========== =========== =========== =========== ===========
-   Figure                   tt, first tt, window slow, first slow, window fast, first fast, window
-   ======================== ========= ========== =========== =========== =========== ===========
-   Close (ns after reset)   296.29    296.27     296.30      296.34      296.24      296.24
-   Offset at the close (ps) -200.1    -210.0     +1.5        +5.0        +485.0      +490.6
-   fb period before (ns)    9.8454    9.8458     9.7490      9.7491      9.9211      9.9211
-   Settling (ns)            359.8     359.8      699.8       689.7       379.8       379.8
-   Hold, p-p (ps)           1.66      2.06       14.23       14.05       0.42        0.51
-   Static offset (ps)       -4.14     -4.09      -25.92      -25.78      +5.16       +5.15
-   Lock flag (ns)           936.15    936.15     936.16      936.16      936.15      936.15
-   Step error (%)           30.8      31.4       9.4         9.5         11.9        11.9
-   CPU of the loop deck (s) 1760      785        1637        723         1619        747
-   Check, fb edge (ps)                0.011                  0.019                   0.005
-   Check, qb droop (mV)               33                     60                      17
-   ======================== ========= ========== =========== =========== =========== ===========
+   ======================== ============= ============= ============= ============= ============= =============
+   Figure                   tt, first     tt, window    slow, first   slow, window  fast, first   fast, window
+   ======================== ============= ============= ============= ============= ============= =============
+   Close (ns after reset)   296.29        296.27        296.30        296.34        296.24        296.24
+   Offset at the close (ps) -200.1        -210.0        +1.5          +5.0          +485.0        +490.6
+   fb period before (ns)    9.8454        9.8458        9.7490        9.7491        9.9211        9.9211
+   Settling (ns)            359.8         359.8         699.8         689.7         379.8         379.8
+   Hold, p-p (ps)           1.66          2.06          14.23         14.05         0.42          0.51
+   Static offset (ps)       -4.14         -4.09         -25.92        -25.78        +5.16         +5.15
+   Lock flag (ns)           936.15        936.15        936.16        936.16        936.15        936.15
+   Step error (%)           30.8          31.4          9.4           9.5           11.9          11.9
+   CPU of the loop deck (s) 1760          785           1637          723           1619          747
+   Check, fb edge (ps)                    0.011                       0.019                       0.005
+   Check, qb droop (mV)                   33                          60                          17
+   ======================== ============= ============= ============= ============= ============= =============
 
    The aim was under 400 s a corner, and the run still takes about 750 s. Within a window each ring edge still costs about 25 time points, and the reference edges and the PFD and pump pulses add about 95 a reference cycle, which the window does not touch (time points in the saved waves of the fast runs). The fast run with the window ran a longer first version of the check, so its check figures come from the final check deck run alone at fast.
 
