@@ -403,29 +403,3 @@ def oscillator_check(folder, step=10e-12):
     # the bridge's ramp puts the crossing half an edge after the event
     errors = [error - 20e-12 for error in rise_errors(measured, expected)]
     return max(abs(error) for error in errors) * 1e12
-
-
-def main():
-    """python3 benches/loop/settling.py BAND CODE through signoff, or 'oscillator' for the ramp check."""
-    folder = Path(loop.env("SIGNOFF_DIR"))
-    folder.mkdir(parents=True, exist_ok=True)
-    if sys.argv[1:] == ["oscillator"]:
-        spiceinit(folder)
-        print(f"osc_ramp_error_ps = {oscillator_check(folder):.2f}")
-        return
-    band, code = int(sys.argv[1]), int(sys.argv[2])
-    spiceinit(folder)
-    corner = model_bench.Corner.from_env()
-    parameters, _ = model_bench.measure(corner, noise=False)
-    grid = parameters["ring.vctrl_v"]
-    figures = settling_run(folder, corner.vdd, band, code, parameters, grid, parameters[f"ring.band{band}.f_hz"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        sys.exit(1)
