@@ -6,7 +6,7 @@ Each entry is a failure met while building BOWRA, with its cause and its fix. Th
 Transistor loop bench
 ---------------------
 
-The loop bench (benches/loop.py) measures every block at the corner with the model bench's code, lets the controller's RTL calibrate the loop model at N = 10, and runs the whole transistor loop once with the same RTL inside ngspice through d_cosim. vdd ramps from zero in 50 ns, reset is released at 65 ns, a small register master forces the band and code that the model chose, and the controller closes the loop from the mid tap about 296 ns later. The bench stops ngspice at the close to note its time and runs 1100 ns past it. The first loop bench (before the controller existed) took band and code from a Python copy of the search and trim and stepped the phase by 1 ns; the entries below up to the slow corner are from that bench.
+The loop bench (benches/loop.py) measures every block at the corner with the model bench's code and lets the controller's RTL calibrate the loop model at N = 10. In CI it then runs the settling run and the ten-cycle run side by side, and as the main job (bench loop_whole, make loop) it runs the whole transistor loop once with the same RTL inside ngspice through d_cosim. vdd ramps from zero in 50 ns, reset is released at 65 ns, a small register master forces the band and code that the model chose, and the controller closes the loop from the mid tap about 296 ns later. The bench stops ngspice at the close to note its time and runs 1100 ns past it. The first loop bench (before the controller existed) took band and code from a Python copy of the search and trim and stepped the phase by 1 ns; the entries below up to the slow corner are from that bench.
 
 CI near its time limit
    The first CI run with the model, the controller in the loop and the ring at -40 and 125 C took 7091 of its 7200 s. signoff starts the benches in the order of the locked rows, so the three loops (about 76 minutes each) waited behind the ring and the 20 pfd_cp samples, and the faults run after every bench. The ring bench's stall at fast and 125 C is mended and the ring's temperature points are back in CI. With fbdiv's first edge N cycles after the restart the loops settle sooner, but they still run 1100 ns past the close so that the hold window follows the settling, and the run with the ring's nine conditions took 5691 s (CI run of this revision). The pump's fault stays out of CI for time and is listed.

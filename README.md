@@ -52,10 +52,10 @@ Two commands do all the set-up on a fresh machine with the chip tools of this wo
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the whole transistor loop at tt with the controller's RTL in ngspice (`signoff sim signoff/bowra.toml loop --corner tt`, about an hour on a loaded machine) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner. |
-| `make test` | The test command: the build, the unit tests (measurement code, loop model, model bench parsing, jitter analysis), then `signoff run` whole on every configuration in `signoff/`, and the list of what is not met yet. It prints the wall time of each stage. CI runs it through `.ci/run`. |
+| `make loop` | The main job: the whole transistor loop from reset release at one corner with the controller's RTL in ngspice (bench `loop_whole`, `signoff sim signoff/bowra.toml loop_whole --corner tt`, about 80 minutes of one core at fast) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner, and `make loops` runs the three side by side. |
+| `make test` | The test command: the build, the unit tests (measurement code, loop model, the benches' own measurement code), then `signoff run` whole on every configuration in `signoff/`, its five longest runs, and the list of what is not met yet. It prints the wall time of each stage. CI runs it through `.ci/run`. |
 
-Other targets: `make model` (the model bench at one corner), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
+Other targets: `make model` (the model bench at one corner), `make offset` (the loop's static offset term by term at tt and slow), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
 
 ## Sign-off
 
@@ -69,9 +69,9 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `rtl/` | the controller, `bowra_ctrl.sv` |
 | `model/` | the event-driven loop model around the Verilated controller and its command `bowra-model` |
 | `logic/` | the controller's self-checking bench around the model and its Icarus reset test |
-| `benches/` | ngspice decks for each block, the model bench (`model.py` with `model/`), the loop bench (`loop.py` with `loop/`, the controller's d_cosim wrapper included), the ring noise estimate (`jitter/`) and the behavioural loop (`behavioural/`, never part of the IP) |
-| `meas/` | the C++ measurement library and its command `bowra-measure` (period, duty, phase error, spur, first pulse, step error) |
+| `benches/` | ngspice decks for each block, the ring bench (`ring.py` with `ring_curve.py`), the model bench (`model.py` with `model/`), the loop bench (`loop.py` with `loop/`: the settling run, the ten-cycle run, the whole loop and the controller's d_cosim wrappers), the offset budget (`offset.py` with `offset/`), the ring noise estimate (`jitter/`) and the behavioural loop (`behavioural/`, never part of the IP) |
+| `meas/` | the C++ measurement library and its command `bowra-measure` (period, duty, phase error, spur, first and last pulse, step error) |
 | `tests/` | unit tests (GoogleTest, run by ctest), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, jitter budget and plots |
-| `scripts/` | set-up, stage timing and plot scripts |
+| `scripts/` | set-up, stage timing, the longest runs of a sign-off, plot scripts, and the Python benches' unit tests |
