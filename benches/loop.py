@@ -210,10 +210,13 @@ def shorter_runs(corner, parameters, band, code):
     import settling
     import ten_cycles
 
-    # the behavioural ring follows the ring bench's curve of the chosen band, lines held as in the loop
+    # The behavioural ring follows the ring bench's curve of the chosen band, lines held as in the loop.
+    # The curve is held flat from its ends to 0 V and vdd, because d_osc extrapolates past its table and
+    # at slow and fast that took the ring's frequency out of range while vdd ramps from zero.
     def settle():
         grid = ring_curve.fine_grid()
         curve = ring_curve.loop_curve(corner, band, grid)
+        grid, curve = [0.0, *grid, corner.vdd], [curve[0], *curve, curve[-1]]
         return settling.settling_run(corner.folder, corner.vdd, band, code, parameters, grid, curve)
 
     settled, cycles = in_pairs([
