@@ -126,6 +126,21 @@ Ten reference cycles from lock
 
    In the three-run column the errors of the lead and lag runs are each from their own first edge, and the corrections are read against the on-time run. The single run reads them against the last on-time cycle, and that cycle is not quiet. The on-time run above went 10.0, 19.0, 10.0, -16.2 and -27.8 ps over its first five edges, because the loop rings for several cycles after pump_en. At tt the lead phase's first cycle moved by -18.0 ps against -14.8 ps in the cycle before it, so its correction reads only -3.1 ps, where the on-time run's own next cycle (-11.6 ps) would give -6.4 ps. The sign is right at every corner, but at tt its margin is small. The lag phase starts two offsets from the lead, so its correction is clear everywhere. The spur is read right after that move and is 2 to 6 dB higher than in the three runs, still at least 11 dB inside the specification's -32 dBc.
 
+Settling run stopped at slow and fast
+   In the run of .ci/run at 6f1a415 the settling run stopped 80 ps after its start at slow and fast ("Timestep too small" in the bias cell after d_cosim warned of events in the past). Its ring now follows the ring bench's held curve, which spans 0.20 to 1.00 V, and d_osc extrapolates past its table. At slow the first two points (655 and 689 MHz at 0.20 and 0.21 V) extrapolate to -27 MHz at 0 V and at fast to -188 MHz, while vctrl is still near zero as vdd ramps; at tt the line stays positive, which is why tt ran. The table now runs flat from its ends to 0 V and vdd, and the loop bench ran whole at tt, slow and fast (signoff sim at f00981e, schematic).
+
+A row that took another row's temperatures
+   The rows ring_table_mid and ring_table_w went into signoff/bowra.toml just above a comment that was followed by ring_bypass_step's ``at = {temp = [-40, 125]}``. TOML gives a key to the table above it, so in the run of .ci/run at 6f1a415 ring_table_w was judged at -40 and 125 C and failed at slow and -40 C (3.36%), while ring_bypass_step was judged at the corners alone. The key now sits inside ring_bypass_step's table.
+
+Settling run against the model at tt
+   The model's step differs from the settling run by 35.9% at tt, 11.7% at slow and 16.0% at fast (loop bench at f00981e), where the whole transistor loop met 20% at every corner. At tt the settling run's phase error falls faster after the close and undershoots to -183 ps where the model reaches -130 ps, and the settling run's release step at the close is -11.1 mV against the -12.5 mV that the model bench measures with the ring's V-to-I on vctrl. A smaller step leaves the behavioural ring faster than the model's, which fits the deeper undershoot. The behavioural ring's load (a capacitor and a current measured at its lock point) does not carry the V-to-I's share of the release charge. Listed.
+
+Correction sign at tt
+   At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but the loop still rang from the pump's enable, so fb was 15.9 ps early at the last on-time edge, and 40 ps of lead left it 2.2 ps early rather than late at the first lead edge. The offset takes the open-loop drift into account (1.7 ps a cycle), not that ringing. Listed.
+
+CI time
+   The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts. The 45 minutes allowed are not reached (listed).
+
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
 

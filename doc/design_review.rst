@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. The first transistor loop and revision 2 of the plan were reviewed the same way (R11 to R23). Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
+The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. The first transistor loop and revision 2 of the plan were reviewed the same way (R11 to R23), and so were the controller, model and quiet ring and revision 3 (R24 to R35). Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
 
 Findings of the first review
 ----------------------------
@@ -184,3 +184,89 @@ Findings of the review of revision 2
      - Blocks row 6 under 0.37 per volt
      - Kvco/f between 0.6 and 1.8 per volt, R at most 9.25 kohm.
      - Ring bench rows ring_gain_low and ring_gain_high at every corner and temperature extreme: 0.733 to 1.332 per volt (CI run of e0196f9, schematic). R is 8.62 kohm, C1 22.2 pF and C2 0.695 pF in all.
+
+Findings of the review of the controller, model and quiet ring
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R24
+     - pd reached only the bias cell and the ring, so a power-down in lock ended in FAIL or left out_en high with the static lines restarting through their filters.
+     - Breaks the clean start and stop
+     - pd becomes a controller input that stops the loop from any state, and its release restarts from START with bypass high.
+     - Not built yet (the controller's power-down path is the next work item). Listed.
+   * - R25
+     - A lost reference left lock, out_en and pump_en high while dn pulled vctrl down.
+     - Breaks the lock flag's meaning
+     - A watchdog in the fb domain clears lock and out_en and drops the PFD and pump, and sets ref_lost.
+     - Not built yet. Listed.
+   * - R26
+     - The model's pump trim is linear and unbounded, so a long pull-in that drives the op-amp to a rail is not seen.
+     - Erodes lock time at slow
+     - The trim is bounded by the op-amp's range and the up source at each rail, and slews at its measured rate.
+     - Not built yet. The pull-in run (make pullin) is not written. Listed.
+   * - R27
+     - pfd_cp read 3.8, 11.2 and 5.3 ps of static phase error while the loop settled at -18.6, -26.7 and +1.4 ps.
+     - Hides the fixed sampling phase
+     - A project row on the loop's static offset, the difference budgeted term by term, pfd_cp driven as the loop drives it.
+     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner; see README). The offset bench (make offset) splits the whole loop's -18.6 and -26.7 ps at tt and slow into the loop's input edges (-2.9 and -13.4 ps, fb's slower edge through the PFD's input buffer), the ring's drift over the hold window (-1.7 and -5.0 ps), the preset's leakage at slow (-1.6 ps), the loop deck's default chgtol (about -7 and -5 ps, numerical) and the PFD and pump as pfd_cp drives them (-0.7 and -2.9 ps), and leaves -6.0 ps at tt and +1.1 ps at slow unexplained (offset bench, schematic; table in design_notes.rst). A pfd_cp driven as the loop drives it read within 15.1 and 10.4 ps of the loop at tt and slow, not 5, and cost 1.5 to 1.8 times as much, so pfd_cp keeps its old drive for now. Listed.
+   * - R28
+     - The model extends the ring's 1/f2 level at 1 MHz to every offset, so the filtered static lines' noise is overstated near the loop's bandwidth.
+     - Misleads the jitter row's redesign
+     - The ring's phase noise enters the model as a spectrum, each source through its own filter.
+     - Not built yet. Listed with the jitter row.
+   * - R29
+     - The whole transistor loop takes about 80 minutes of one core at fast, so CI ran 105 minutes with priorities set by hand and later failed on a clean clone.
+     - Puts every landing at risk of CI's time-out
+     - In CI the specification's two runs stand in for the whole loop, which stays the main job outside CI; the locked rows stand longest bench first.
+     - The loop bench in CI runs the settling run and the ten-cycle run side by side after its block measurement, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The settling run costs 444 to 846 s of CPU a corner and the ten-cycle run 678 to 1000 s (loop bench, schematic). .ci/run prints each stage's wall time and signoff's five longest runs. The run of .ci/run on a clean clone of 6f1a415 took 5149 s (86 minutes), with the settling run stopping at slow and fast on d_osc's extrapolation (mended since at f00981e, where the loop bench ran whole at tt, slow and fast), over the 45 minutes allowed (README, listed). The whole loop was not rerun, because no circuit changed (its last record is the CI run of e0196f9).
+   * - R30
+     - R15's RC reset delay could not be built, because the flip-flop resets through its master and slave gates (311 to 336 ps at slow).
+     - Lengthens the blind zone at slow
+     - A flip-flop whose reset acts on q through one device, so the RC sets most of the delay and the gain near lock stays 1.
+     - Not fixed in the tree. Two candidate flip-flops that reset q through one NMOS behind an rppd and cap_cmim ramp meet pfd_reset_low and pfd_reset_high at every corner (191 to 196, 240 to 242 and 153 to 156 ps at tt, slow and fast for the second), with the pump match, static phase error and a dead zone of at most 1 ps, but their gain near lock is 1.07, 1.14 and 1.04 against 0.95 to 1.05 (pfd_cp bench and the model bench's width functions, schematic; design_notes.rst). The tree keeps the buffered PFD (gain 1.05, reset 332 to 336 ps at slow). Listed.
+   * - R31
+     - The ring bench swept the ring with bypass low from the operating point, and disagreed with the model's table and the loop by 35 to 40 mV of lock vctrl.
+     - Row 1 and the ring rows judged on a curve the loop does not have
+     - The ring bench measures the ring as the loop runs it, and the cause is written down.
+     - Cause: in the operating point the .ic holds the ring still, and with bypass low each filtered static line sits off its raw line by the stages' gate leakage through the 208 kohm filter resistor, so the old bench swept a ring that ran 4.7% fast at tt. The model's table had its own fault at the bottom of W, where its up ramp started below the V-to-I's turn-on. The ring bench is now a command bench that sets the lines at the mid tap with bypass high and holds them, with the dividers' clock buffers and loads, and computes the model's table in the same run. Its curve gives lock points of 0.559, 0.516 and 0.597 V against the loop's 0.561, 0.520 and 0.599 V. Rows ring_table_mid (1%) and ring_table_w (3%) hold the two tables together at tt, slow and fast (see README); at slow and -40 C they part by 1.07 and 3.36% (ring bench, schematic). The lines still creep after bypass falls (listed).
+
+Findings of the review of revision 3
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R32
+     - pd stopped the bias and ring before the controller saw it, so clk_out's last pulse was cut and lock_lost could be set.
+     - Breaks the clean stop
+     - The controller owns the analog power-down (pd_a) and stops the loop before it raises pd_a.
+     - Not built yet. Listed.
+   * - R33
+     - A watchdog tripping after 16 fb edges let vctrl fall about 0.22 V while lock read 1.
+     - Breaks the lock flag's meaning for hundreds of ns
+     - The toggle is launched on ref_clk's falling edge and the watchdog trips after 2 fb edges in lock (3 while calibrating).
+     - Not built yet. Listed.
+   * - R34
+     - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
+     - Hides the fixed sampling phase
+     - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). Its static offset lies 0.8 ps from the whole loop's at slow and 12.8 ps from it at tt (CI run of e0196f9 against the settling run, schematic), so R34's 5 ps is missed at tt. Listed.
+   * - R35
+     - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
+     - Lets a wrong sign or a broken enable pass CI
+     - The run starts from a vctrl found open-loop on the transistor ring, with offsets of both signs, and raises and clears out_en through its output cell.
+     - The ten-cycle run searches vctrl on the open-loop transistor ring until fb is within 0.1% of 10 ns, starts the whole chip there with the filter floating, and in one run keeps the reference on time for three edges, then 40 ps ahead, then 40 ps behind, each move made with alter on fbdiv's own edges; out_en is raised and cleared through its kit buffer. At slow and fast fb counted 10 ring cycles every period, both corrections had the right sign (-23.8 and +26.5 ps, -71.3 and +13.2 ps), the spur was -47.2 and -46.0 dBc and the first and last pulses 100.0 to 101.0% (loop bench at f00981e, schematic). At tt both corrections had the right sign (-8.0 and +32.4 ps), but the loop still rang by about 16 ps from the pump's enable, so the lead phase began with fb early and the sign check failed (run of .ci/run at 6f1a415). Listed.

@@ -13,38 +13,54 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the CI run of `make test` at commit e0196f9, which runs `signoff run signoff/bowra.toml` whole. Jitter figures are estimates from device noise. The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated), and then runs the whole transistor loop with the same RTL inside ngspice through d_cosim, from a vdd ramp and reset release, with the band and code that the model chose forced through the register bus. The controller closes the loop from the mid tap, raises lock and sets out_en. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 6f1a415 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole. Jitter figures are estimates from device noise. In that run the loop bench's settling run stopped at slow and fast within 80 ps of its start, because d_osc extrapolated the ring's table to a negative frequency while vdd ramped from zero. The table now runs flat to 0 V and vdd (commit f00981e), and the loop figures at slow and fast, and the loop figures at tt after that fix, come from `signoff sim signoff/bowra.toml loop` at that commit. signoff/pending gives the reason for every miss.
+
+The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag and its load on vctrl) and a behavioural fbdiv counter, with the bias, PFD, pump, filter, preset, fbdiv's clock buffer, retiming flip-flop and output stage on transistors, and the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%), on time for three reference edges, then with the reference 40 ps ahead and 40 ps behind. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
-| 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.407 | 0.362 | 0.400 | ring, schematic | met |
-| 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.602 | 1.354 | 1.756 | ring, schematic | met |
-| 1. Least overlap of adjacent bands | at least 3% | 33.7 | 28.5 | 52.9 | ring, schematic | met |
+| 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.393 | 0.354 | 0.382 | ring, schematic | met |
+| 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.551 | 1.330 | 1.682 | ring, schematic | met |
+| 1. Least overlap of adjacent bands | at least 3% | 40.4 | 32.4 | 63.8 | ring, schematic | met |
 | 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 3.8 | 11.2 | 5.3 | pfd_cp, schematic | met, stretch met |
 | 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 20.1 | | | pfd_cp, schematic | met, stretch met |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -54.8 | -52.4 | -61.5 | loop, schematic | met, stretch met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -49.4 | -47.2 | -46.0 | loop (ten-cycle run), schematic | met, stretch met |
 | 4. Duty into 200 fF | 48 to 52% | 50.02 to 50.13 | 49.91 to 50.00 | 50.25 to 50.39 | outdiv, schematic | met |
 | 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.56 to 50.46 | | | outdiv, schematic | met |
-| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 12.4 | 12.1 | 12.1 | model, estimate | missed (ring 12.3 ps of it) |
-| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 3.83 to 4.28 | 3.79 to 4.50 | 4.67 to 4.89 | model | met |
-| 6. Phase margin | at least 50 degrees | 60.1 | 59.3 | 58.6 | model | met |
+| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.5 | 11.6 | 12.0 | model, estimate | missed |
+| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 4.46 to 4.97 | 4.04 to 4.52 | 4.71 to 4.92 | model | met |
+| 6. Phase margin | at least 50 degrees | 58.5 | 59.2 | 58.5 | model | met |
 | 7. Lock time from reset release, worst N | at most 5 us | 4.03 | 4.28 | 3.89 | model | met |
-| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.61 | 4.67 | 6.74 | loop, schematic | met |
-| Loop settles within 20 ps from the close | at most 2000 ns | 420 | 640 | 430 | loop, schematic | met |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 3.6 | 10.9 | 3.7 | loop, schematic | met |
-| Model against the transistors on the step from the close | at most 20% | 6.4 | 6.9 | 4.9 | loop, model and schematic | met |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.62 | 4.69 | 6.74 | loop (ten-cycle run), schematic | met |
+| Loop settles within 20 ps from the close | at most 2000 ns | 430 | 720 | 350 | loop (settling run), schematic | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 2.6 | 15.6 | 0.3 | loop (settling run), schematic | met |
+| Static offset in lock, ref to fb | within 50 ps | -5.3 | -26.7 | +5.2 | loop (settling run), schematic | met |
+| Model against the transistors on the step from the close | at most 20% | 35.9 | 11.7 | 16.0 | loop (settling run) and model | missed at tt |
+| fb counts N ring cycles, correction of the right sign | 0 errors, both signs | 0, lag only | 0, both | 0, both | loop (ten-cycle run), schematic | missed at tt |
 | Divider headroom | at least 1.1 | 1.98 | 1.67 | 2.04 | model (from the fbdiv and ring measurements) | met |
 | Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
 | Routing and slack of the controller's flow | | | | | flow | not built |
 
-At slow the controller chose band 1 and code 5 on the model, the loop closed 296 ns after reset release with fb 85 ps late, settled at vctrl = 0.520 V with a static offset of -26.7 ps, and the controller raised lock 936 ns after reset release. lock_lost never rose, and clk_out's first pulse after out_en was 100.2% of a half period. At tt it chose band 3 and code 3, the loop closed with fb 305 ps early and settled at 0.561 V with a static offset of -18.6 ps; at fast band 4 and code 2, fb 490 ps late, 0.599 V and +1.4 ps. Lock rose 936 ns after reset release at every corner, lock_lost never rose, and the first pulse was 100.4 and 100.5% of a half period. The lock transient at slow, with the model's step beside it, is in `doc/plots/lock_slow.png`, the tt one in `doc/plots/lock_tt.png`, the tuning curves of the 16-band ring in `doc/plots/tuning_tt.png` and the phase noise by source from the model in `doc/plots/phase_noise_tt.png` (code 3, the one chosen at tt), all from this run. With the ring before the drift repair the CI run at 4de69e9 settled in 470 and 640 ns and held 2.3 and 8.6 ps at tt and slow, and the model's step missed by 16.4 and 10.9%.
+The controller chose band 3 and code 4 at tt, band 1 and code 5 at slow and band 4 and code 2 at fast on the model, and raised lock 936 ns after reset release at every corner in the settling run, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.0 to 101.0% of a half period and its last pulse before out_en cleared 100.1 to 100.4%, and its duty stayed within 49.80 to 50.45%. The settling run's model step misses the 20% row at tt, where the whole transistor loop met it (6.4%, CI run of e0196f9). Its transients undershoot about 40% deeper than the model's, which fits a release step at the close about 1.4 mV smaller in the settling run, where the behavioural ring's load on vctrl stands in for the ring's V-to-I. At tt the ten-cycle run's lead phase started with fb 2.2 ps early rather than late, because the loop still rang by about 16 ps from the pump's enable when the reference moved by 40 ps, so its correction-sign check failed there though both corrections had the right sign (-8.0 and +32.4 ps). Both are listed.
 
-The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), and the loop's lock flag, lock_lost and first pulse. The ring rows are judged at each corner and at -40 and 125 C within it. Met there: the ring's Kvco/f (0.73 to 1.33 per volt), band 0 and band 15 at the mid tap, the neighbour reach, the start-up with bypass high (0.004 to 0.20% at 200 ns), the step when bypass falls (-0.035 to -0.066%) and the flicker corner (0.73, 0.85 and 0.82 MHz at tt, slow and fast, model bench, estimate). Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (68% against 25%, met at the other conditions), the 10% rule between the trim taps (9.6 to 57.9%, met only at fast and 125 C), its control lag at slow and -40 C (1.65 ns against 1.5), the PFD's reset width at slow (332 to 336 ps against 250) and the loop bench's CPU time. The trim-tap rule was met by the first ring and is lost by the quiet-bias redesign, which bought the flicker corner, band 0's reach at slow and 2.5 dB of the 1/f2 level. The drift lost in that redesign came back with a static reference biased from the bias cell through an rsil part, and the bypass step with half-size dummies on the bypass gates; the reference costs 0.7 dB of 1/f2 noise at tt (-83.8 against -84.5 dBc/Hz), so jitter rose from 11.3 to 12.4 ps at tt.
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the dead zone (0 ps), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench) and the loop's lock flag and lock_lost. The ring bench now measures the ring as the loop runs it: the static lines are set at the mid tap with bypass high and held after bypass falls, with the dividers' clock buffers and loads on the tap. It computes the model's ring table in the same run, and the two agree within 0.22% at the mid tap and 1.71% over W at tt, slow and fast (rows ring_table_mid and ring_table_w). At slow and -40 C, where no row judges them, they part by 1.07 and 3.36%. The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%), the 10% rule between the trim taps (10.06 to 68.2%) and the PFD's reset width at slow (332 to 336 ps against 250). The ring's control lag, which the old bench read at 1.65 ns at slow and -40 C, is 1.33 ns on the held curve and met everywhere.
 
-The model's step exposed the PFD's gain. Its lagging output was reset before its own q and output buffer had settled, so up and dn differed by about 1.44 times the skew near lock, and the loop ran about 1.4 times wider than designed. A buffer between q and the output stage brings the gain near lock to 1.05 at tt, slow and fast (model bench, pfd_gain), at the cost of about 20 ps of reset width. The model bench now measures both output widths at eleven skews, the model clears each output after its own width, and the linear loop counts the PFD's gain.
+The PFD's reset still runs through its latches. Two candidates that reset q through one device behind an rppd and cap_cmim ramp meet the reset rows at every corner, but their gain near lock is 1.07 to 1.14 at tt and slow against 0.95 to 1.05, so they are not in the tree yet (doc/design_notes.rst). The loop's static offset is split term by term in doc/design_notes.rst ("Loop offset budget", offset bench, `make offset`).
 
-`.ci/run` prints the wall time of each stage and of the whole run. The CI run of commit e0196f9 took 6284 s (105 minutes) on 8 cores and ended SIGNOFF OPEN: build 28 s, unit tests 25 s, sign-off 6231 s, of which the spec check took 5605 s and the two faults 626 s. In that run the three model benches, whose simulations yield to the loops, had done about a third of their work 20 minutes into their 45-minute time-out; for the next 16 minutes the running ring and fbdiv decks were lowered to niceness 10 and then 15 and the model benches' simulations raised to 5, and they finished with 9 minutes to spare. No figure depends on it. The configuration committed after that run gives the model bench 90 minutes, which no whole run has exercised yet. The run before it, at d89f4f2, did not finish within CI's 7200 s (doc/design_notes.rst). The plan's 60 minutes is not met. The longest path is the transistor loop at fast: it waits 13 minutes behind the ring and pfd_cp runs, which the locked rows put first, measures every block for its model (13 minutes under the run's load), and then runs about 65 minutes of one core, before the circuit fault runs the model bench at every corner. Each loop spends 91% of its time evaluating about 830 PSP devices at every ring edge, and a looser reltol changed the loop's result (doc/design_notes.rst), so the whole run is kept, as CI's 120 minutes allow. The pump's fault stays out of CI for time (listed).
+## CI
+
+`.ci/run` prints the wall time of each stage and of the whole run, and signoff's five longest runs. The run of commit 6f1a415 on a clean clone took 5149 s (86 minutes) on 8 cores and ended SIGNOFF FAIL, because the settling run stopped at slow and fast (mended since) and the pending list did not yet match the new rows: build 25 s, unit tests 36 s, sign-off 5088 s, of which the spec check took 4294 s and the faults 792 s (all three faults were caught). Its five longest runs were:
+
+| Run | Wall time (s) |
+|---|---|
+| model bench, fast | 4149 |
+| model bench, tt | 4139 |
+| model bench, slow | 4129 |
+| loop bench, fast (its settling run stopped, see above) | 2153 |
+| loop bench, slow (the same) | 2068 |
+
+That is over the 45 minutes allowed and the 30 aimed at (listed). The loop bench at a corner measures every block for the model as the model bench does (about 30 CPU-minutes at fast, a third of its cost), the ring bench runs at nine conditions (about 10 to 17 CPU-minutes each), pfd_cp runs 23 times, and the circuit fault on C1 runs the model bench at every corner after all of them. The whole transistor loop was last run at tt, slow and fast in the CI run of e0196f9 (settling 420, 640 and 430 ns, hold 3.6, 10.9 and 3.7 ps, static offset -18.6, -26.7 and +1.4 ps, step against the model 6.4, 6.9 and 4.9%, spur -54.8, -52.4 and -61.5 dBc, power 5.61, 4.67 and 6.74 mW). No circuit has changed since, apart from fbdiv's output stage moving into its own subcircuit, so it was not rerun.
 
 ## Using it
 
