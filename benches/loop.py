@@ -82,23 +82,27 @@ def build_controller(folder, band, code):
     built.rename(folder / "ctrl_cosim.so")
 
 
-def loop_deck(vdd):
-    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9}
-    threshold = vdd / 2
-    control = [
+def close_control(vdd, step, waves_file, waves):
+    """Control lines that stop the run at the close to note its time, and end it T_AFTER_CLOSE later."""
+    return [
         ".control",
-        f"stop when v(pump_en) > {threshold}",
-        f"tran 25p {T_LIMIT} 0 25p",
+        f"stop when v(pump_en) > {vdd / 2}",
+        f"tran {step} {T_LIMIT} 0 {step}",
         "let close_time = time[length(time) - 1]",
         "echo loop_close $&close_time",
         "delete all",
         "let stop_time = close_time + " + f"{T_AFTER_CLOSE}",
         "stop when time > $&stop_time",
         "resume",
-        "wrdata waves.txt " + " ".join(WAVES),
+        f"wrdata {waves_file} " + " ".join(waves),
         ".endc",
         ".end",
     ]
+
+
+def loop_deck(vdd):
+    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9}
+    control = close_control(vdd, "25p", "waves.txt", WAVES)
     lines = [f".param {name}={value}" for name, value in params.items()]
     head = deck_head("BOWRA closed loop with the controller's RTL", vdd, ROOT / "circuits" / "bowra_top.spice", STDCELLS)
     return head + "\n".join(lines) + "\n" + (BODY / "closed_loop.sp").read_text() + "\n".join(control) + "\n"

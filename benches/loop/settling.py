@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import model as model_bench  # noqa: E402
-from loop import F_REF, N, SETTLE_TOLERANCE, T_AFTER_CLOSE, T_LIMIT, T_RAMP, T_RESET, T_WINDOW  # noqa: E402
+from loop import F_REF, N, SETTLE_TOLERANCE, T_AFTER_CLOSE, T_RAMP, T_RESET, T_WINDOW  # noqa: E402
 from spice import ROOT, BenchError, deck_head, ngspice, read_wrdata, spiceinit  # noqa: E402
 
 BODY = ROOT / "benches" / "loop"
@@ -66,21 +66,7 @@ def oscillator_model(name, grid, curve, delay="9p"):
 def settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap):
     params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9, "ring_lag": lag, "ring_current": ring_current,
               "ring_cap": ring_cap, "ring_edge": RING_EDGE, "logic_edge": LOGIC_EDGE}
-    threshold = vdd / 2
-    control = [
-        ".control",
-        f"stop when v(pump_en) > {threshold}",
-        f"tran {TIME_STEP:.4g} {T_LIMIT} 0 {TIME_STEP:.4g}",
-        "let close_time = time[length(time) - 1]",
-        "echo loop_close $&close_time",
-        "delete all",
-        "let stop_time = close_time + " + f"{T_AFTER_CLOSE}",
-        "stop when time > $&stop_time",
-        "resume",
-        "wrdata settling_waves.txt " + " ".join(WAVES),
-        ".endc",
-        ".end",
-    ]
+    control = loop.close_control(vdd, f"{TIME_STEP:.4g}", "settling_waves.txt", WAVES)
     lines = [f".param {name}={value:.6g}" for name, value in params.items()]
     head = deck_head(f"BOWRA settling run, behavioural ring in band {band} and fbdiv counter", vdd, loop.STDCELLS)
     body = (BODY / "settling.sp").read_text()
