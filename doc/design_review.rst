@@ -264,7 +264,7 @@ Findings of the review of revision 3
      - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
      - Hides the fixed sampling phase
      - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
-     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). Its static offset lies 0.8 ps from the whole loop's at slow and 12.8 ps from it at tt (CI run of e0196f9 against the settling run, schematic), so R34's 5 ps is missed at tt. Listed.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). Its static offset is -26.7 ps at slow and -5.3 ps at tt (loop bench at f00981e, schematic), against the whole loop's -26.7 and -18.6 ps (CI run of e0196f9), so R34's 5 ps is met at slow and missed at tt by 13.3 ps. Listed.
    * - R35
      - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
      - Lets a wrong sign or a broken enable pass CI
