@@ -67,19 +67,20 @@ def rose(waves, signal, threshold, start):
     return figures(result.stdout)["first_rise_s"]
 
 
-# The controller runs in ngspice through d_cosim, built by Verilator with the band and code as parameters.
-def build_controller(folder, band, code):
-    sources = [BODY / "ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "ctrl_cosim", f"-GBAND={band}", f"-GCODE={code}",
+# The controller runs in ngspice through d_cosim, built by Verilator with the band and code as
+# parameters. top is its wrapper in benches/loop, and parts are the other wrappers that top places.
+def build_controller(folder, band, code, top="ctrl_cosim", parts=()):
+    sources = [BODY / f"{top}.sv", *(BODY / f"{part}.sv" for part in parts), *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", top, f"-GBAND={band}", f"-GCODE={code}",
                *map(str, sources)]
-    log = folder / "vlnggen.log"
+    log = folder / f"{top}_vlnggen.log"
     with open(log, "w") as out:
         result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     # vlnggen names its library after the first *.v source and finds none among *.sv files
     built = folder / ".so"
     if result.returncode != 0 or not built.exists():
-        raise BenchError(f"Verilator could not build the controller for d_cosim; see {log}")
-    built.rename(folder / "ctrl_cosim.so")
+        raise BenchError(f"Verilator could not build {top} for d_cosim; see {log}")
+    built.rename(folder / f"{top}.so")
 
 
 def close_control(vdd, step, waves_file, waves):

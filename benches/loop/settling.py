@@ -1,7 +1,6 @@
 """Settling run of the BOWRA loop: behavioural ring and fbdiv counter, every other block on transistors."""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,21 +32,6 @@ def ring_input(folder, vdd, band, level):
     if not 0 < values["input_cap"] < 5e-12:
         raise BenchError(f"the ring's input capacitance reads {values['input_cap']:.3g} F")
     return values["input_current"], values["input_cap"]
-
-
-# vlnggen names its library after the first *.v source and finds none among *.sv files.
-def build_logic(folder, band, code):
-    """The controller with its register master and the fbdiv counter, Verilated for d_cosim."""
-    sources = [BODY / "settling_cosim.sv", BODY / "counter.sv", BODY / "ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "settling_cosim", f"-GBAND={band}",
-               f"-GCODE={code}", *map(str, sources)]
-    log = folder / "settling_vlnggen.log"
-    with open(log, "w") as out:
-        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    built = folder / ".so"
-    if result.returncode != 0 or not built.exists():
-        raise BenchError(f"Verilator could not build the settling run's logic for d_cosim; see {log}")
-    built.rename(folder / "settling_cosim.so")
 
 
 def oscillator_model(name, grid, curve, delay="9p"):
@@ -105,7 +89,7 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     osc_error = oscillator_check(work)
     _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
     ring_current, ring_cap = ring_input(work, vdd, band, vlock)
-    build_logic(work, band, code)
+    loop.build_controller(work, band, code, "settling_cosim", ("counter", "ctrl_cosim"))
     window = clock_window_check(work, vdd)
 
     lag = oscillator_lag(parameters["ring.lag_s"], N * F_REF)
