@@ -13,7 +13,7 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 6f1a415 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole. Jitter figures are estimates from device noise. In that run the loop bench's settling run stopped at slow and fast within 80 ps of its start, because d_osc extrapolated the ring's table to a negative frequency while vdd ramped from zero. The table now runs flat to 0 V and vdd (commit f00981e), and the loop figures at slow and fast, and the loop figures at tt after that fix, come from `signoff sim signoff/bowra.toml loop` at that commit. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 6f1a415 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole. Jitter figures are estimates from device noise. In that run the loop bench's settling run stopped at slow and fast within 80 ps of its start, because d_osc extrapolated the ring's table to a negative frequency while vdd ramped from zero. The table now runs flat to 0 V and vdd (commit f00981e), and every loop figure below comes from `signoff sim signoff/bowra.toml loop` at that commit, at tt, slow and fast. signoff/pending gives the reason for every miss.
 
 The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag and its load on vctrl) and a behavioural fbdiv counter, with the bias, PFD, pump, filter, preset, fbdiv's clock buffer, retiming flip-flop and output stage on transistors, and the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%), on time for three reference edges, then with the reference 40 ps ahead and 40 ps behind. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
