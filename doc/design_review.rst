@@ -226,7 +226,7 @@ Findings of the review of the controller, model and quiet ring
      - The whole transistor loop takes about 80 minutes of one core at fast, so CI ran 105 minutes with priorities set by hand and later failed on a clean clone.
      - Puts every landing at risk of CI's time-out
      - In CI the specification's two runs stand in for the whole loop, which stays the main job outside CI; the locked rows stand longest bench first.
-     - The loop bench in CI runs the settling run and the ten-cycle run side by side after its block measurement, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The settling run costs 444 to 846 s of CPU a corner and the ten-cycle run 678 to 1000 s (loop bench, schematic). .ci/run prints each stage's wall time and signoff's five longest runs. The run of .ci/run on a clean clone of 6f1a415 took 5149 s (86 minutes), with the settling run stopping at slow and fast on d_osc's extrapolation (mended since at f00981e, where the loop bench ran whole at tt, slow and fast), over the 45 minutes allowed (README, listed). The whole loop was not rerun, because no circuit changed (its last record is the CI run of e0196f9).
+     - The loop bench in CI runs the settling run and the ten-cycle run side by side after its block measurement, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The settling run cost 444 to 846 s of CPU a corner and the ten-cycle run 550 to 1000 s (loop bench in the run of .ci/run at 6f1a415 and by signoff sim at f00981e, schematic). .ci/run prints each stage's wall time and signoff's five longest runs. The run of .ci/run on a clean clone of 6f1a415 took 5149 s (86 minutes), with the settling run stopping at slow and fast on d_osc's extrapolation (mended since at f00981e, where the loop bench ran whole at tt, slow and fast), over the 45 minutes allowed (README, listed). The whole loop was not rerun, because no circuit changed (its last record is the CI run of e0196f9).
    * - R30
      - R15's RC reset delay could not be built, because the flip-flop resets through its master and slave gates (311 to 336 ps at slow).
      - Lengthens the blind zone at slow
