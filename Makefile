@@ -6,6 +6,8 @@ BUILD := build/cmake
 CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
+# one simulation cache for every bench and fault run (benches/spice.py)
+export BOWRA_SPICE_CACHE := $(CURDIR)/build/spice_cache
 
 .PHONY: setup build unit test signoff loop loops loop-run offset model jitter logic loop-behavioural plots clean
 

@@ -2,6 +2,7 @@
 """BOWRA model bench: every block measured at the corner, then the loop model's figures."""
 
 import bisect
+import functools
 import importlib.util
 import math
 import resource
@@ -11,7 +12,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from spice import BenchError, bits, deck_head, env, in_pairs, ngspice, read_wrdata  # noqa: E402
+from spice import BenchError, bits, deck_head, env, in_pairs, read_wrdata  # noqa: E402
+
+# every block deck is cached, so the loop and ring benches reuse the model bench's runs
+ngspice = functools.partial(spice.ngspice, cached=True)
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "model"
@@ -296,6 +300,7 @@ def ramp_table(edges, time, vctrl, plan, grid, settle=RAMP_SETTLE):
 
 
 def ring_table_band(corner, band, grid, tag="", tmax=TABLE_STEP):
+    """One band's curve on the grid, and its frequency at vdd, the top of the ramp."""
     plan = ramp_plan(corner.vdd)
     name = f"{tag}table_band{band}"
     saves = ["v(ring_out)", "v(vctrl)"]
@@ -303,19 +308,21 @@ def ring_table_band(corner, band, grid, tag="", tmax=TABLE_STEP):
     data = read_wrdata(corner.folder / f"{name}.txt", saves)
     edges = crossings(data["time"], data["v(ring_out)"], corner.vdd / 2)
     try:
-        return ramp_table(edges, data["time"], data["v(vctrl)"], plan, grid)
+        curve = ramp_table(edges, data["time"], data["v(vctrl)"], plan, [*grid, corner.vdd])
     except BenchError as error:
         raise BenchError(f"ring table, band {band}: {error}") from None
+    return curve[:-1], curve[-1]
 
 
 def ring_table(corner, grid, bands=range(BANDS), chains=4):
     """Every band's curve, in chains of every fourth band, side by side. Each band is slower than
-    the one before it in its chain, so that band's top frequency sets the time step."""
+    the one before it in its chain, so that band's top frequency sets the time step. The step
+    follows the top of the ramp, not of the grid, so every grid runs the same decks."""
     def chain(members):
         curves, tmax = {}, TABLE_STEP
         for band in members:
-            curves[band] = ring_table_band(corner, band, grid, tmax=tmax)
-            tmax = max(TABLE_STEP, 1 / (TABLE_STEPS_PER_CYCLE * max(curves[band])))
+            curves[band], top = ring_table_band(corner, band, grid, tmax=tmax)
+            tmax = max(TABLE_STEP, 1 / (TABLE_STEPS_PER_CYCLE * top))
         return curves
 
     bands = list(bands)
@@ -928,10 +935,12 @@ def load_jitter_bench():
     spec.loader.exec_module(jitter)
 
     # Its runs share the bench's limit of simultaneous simulations, ahead of the others, because
-    # they form the longest chain. A module that already runs through spice.ngspice is limited.
+    # they form the bench's longest chain. No other bench waits for them, so in sign-off they yield
+    # the cores to the loop bench, which shares this bench's block runs through the cache. A module
+    # that already runs through spice.ngspice is limited.
     unlimited = jitter.ngspice
     if unlimited is spice.ngspice:
-        jitter.ngspice = lambda *args, **keywords: spice.ngspice(*args, priority=1, **keywords)
+        jitter.ngspice = lambda *args, **keywords: spice.ngspice(*args, priority=1, cached=True, nice=10, **keywords)
         return jitter
 
     def limited(*args, **keywords):
@@ -1140,7 +1149,6 @@ def measure(corner, noise=True):
 
 
 def main():
-    spice.NICE = 10
     corner = Corner.from_env()
     corner.folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(corner.folder)

@@ -3,6 +3,7 @@
 
 import resource
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -115,13 +116,23 @@ def startup_run(corner):
     saves = ["v(ring_out)"]
     deck = model.ring_deck(corner, "startup", 0, [(0.0, vmid), (STARTUP_STOP, vmid)], STARTUP_STOP, model.TABLE_STEP,
                            saves, bypass=bypass, pd=pd)
-    spice.ngspice(corner.folder, "startup", deck)
+    spice.ngspice(corner.folder, "startup", deck, cached=True)
     return startup_read(corner.folder / "startup.txt", vdd)
 
 
 def startup_read(path, vdd):
     data = read_wrdata(path, ["v(ring_out)"])
     return startup_figures(model.crossings(data["time"], data["v(ring_out)"], vdd / 2))
+
+
+def at_own_temperature(corner, limits=spice.ROOT / "signoff" / "bowra.limits.toml"):
+    """Whether the run is at its corner's own temperature, where the table rows are judged. The
+    rows that follow temperature are judged at -40 and 125 C within each corner as well."""
+    try:
+        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+        return abs(float(corners[corner.name]["temp"]) - corner.temp_c) < 1e-6
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no temperature for corner {corner.name} in {limits}: {error!r}") from None
 
 
 def write_tuning(path, grid, table):
@@ -139,12 +150,14 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     grid = ring_curve.fine_grid()
-    # The model's table is compared over the held span only. At fast and 125 C the slow bands run
-    # under 0.15 GHz at 0 V, so the table's hold at 0 V can end before a whole period.
+    # The model's table is compared over the held span only, and only at the corner's own
+    # temperature, where the model bench measures it. At fast and 125 C the slow bands run under
+    # 0.15 GHz at 0 V, so the table's hold at 0 V can end before a whole period.
     table_grid = [level for level in model.table_grid(corner.vdd) if grid[0] - 1e-9 <= level <= grid[-1] + 1e-9]
+    compare = at_own_temperature(corner)
     held, table, startup = spice.in_pairs([
         lambda: ring_curve.held_table(corner, grid),
-        lambda: model.ring_table(corner, table_grid, chains=SIMULATIONS),
+        lambda: model.ring_table(corner, table_grid) if compare else None,
         lambda: startup_run(corner),
     ], workers=3)
     curves = {band: curve for band, (curve, _) in held.items()}
@@ -152,9 +165,11 @@ def main():
     figures = tuning_figures(curves, grid, corner.vdd)
     figures["lag_ns"] = max(lag for _, lag in held.values()) * 1e9
     figures.update(startup)
-    figures["table_mid_error_pct"], figures["table_w_error_pct"] = table_errors(curves, grid, table, table_grid, corner.vdd)
     write_tuning(corner.folder / "ring_tuning.txt", grid, curves)
-    write_tuning(corner.folder / "model_table.txt", table_grid, table)
+    if compare:
+        figures["table_mid_error_pct"], figures["table_w_error_pct"] = table_errors(curves, grid, table, table_grid,
+                                                                                    corner.vdd)
+        write_tuning(corner.folder / "model_table.txt", table_grid, table)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime

@@ -1,11 +1,15 @@
 """The ring's tuning curve as the loop has it, for the ring bench and the loop bench's settling run."""
 
+import functools
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
-from spice import BenchError, in_pairs, ngspice, read_wrdata  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, in_pairs, read_wrdata  # noqa: E402
+
+ngspice = functools.partial(spice.ngspice, cached=True)
 
 # The controller sets the static lines at the mid tap with bypass high and closes the loop with
 # bypass low. The lines then hold what they had while vctrl moves to the lock point.

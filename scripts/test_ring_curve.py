@@ -157,6 +157,38 @@ class TableErrors(unittest.TestCase):
             ring.table_errors(held, self.grid, {0: [1e9] * len(self.coarse)}, self.coarse, 1.2)
 
 
+class OwnTemperature(unittest.TestCase):
+    LIMITS = """
+[[corner]]
+name = "tt"
+temp = 25
+
+[[corner]]
+name = "slow"
+temp = 125
+"""
+
+    def check(self, name, temp, text=LIMITS):
+        with tempfile.TemporaryDirectory() as folder:
+            limits = Path(folder) / "limits.toml"
+            limits.write_text(text)
+            return ring.at_own_temperature(model.Corner(folder, 1.2, temp, name), limits)
+
+    def test_own_and_other_temperatures(self):
+        self.assertTrue(self.check("tt", 25.0))
+        self.assertFalse(self.check("tt", -40.0))
+        self.assertTrue(self.check("slow", 125.0))
+        self.assertFalse(self.check("slow", 25.0))
+
+    def test_unknown_corner_or_garbled_limits_fail(self):
+        with self.assertRaises(BenchError):
+            self.check("nokit", 25.0)
+        with self.assertRaises(BenchError):
+            self.check("tt", 25.0, "[[corner]]\nname = \"tt\"\n")
+        with self.assertRaises(BenchError):
+            self.check("tt", 25.0, "[[corner]\nname = tt")
+
+
 class Startup(unittest.TestCase):
     def edges(self, early, settled, after):
         edges, time = [], 6e-9
