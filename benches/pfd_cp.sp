@@ -81,11 +81,16 @@ xpump_static vdd 0 up_static upb_static dn_static dnb_static en code2 code1 code
 vsense_static pump_out_static out_static 0
 rhold_static hold out_static 50
 xlpf_static out_static vz_static 0 lpf
+* end of the second pump
 
 .option chgtol=1e-16
 
 .control
 set num_threads=1
+
+* A mismatch sample reads the static phase error alone and runs without the second pump
+* (benches/pfd_cp.py sets full to 0).
+let full = 1
 
 * results, made before the first run so that they persist
 * Measured values carry a dot in their names and are not taken as figures.
@@ -151,137 +156,144 @@ while code_index lt 3
     * window ends at code 3, then the static currents
     * Static phase error is taken at five voltages only, to hold a run near four minutes.
     let spe_run = (point eq 0) or (point eq 3) or (point eq 6) or (point eq 9) or (point eq npoints - 1)
-    let dz_run = (code_index eq 1) and ((point eq 0) or (point eq npoints - 1))
-    let t_pair = 0
-    alterparam t0 = 100n
-    alterparam tdz = 100n
-    if spe_run
-      let t_pair = 20n
-      alterparam t0 = 0
-    end
-    if dz_run
-      let t_pair = 80n
-      alterparam tdz = 0
-    end
-    alterparam tpair = $&t_pair
-    let t_stop = t_pair + 6.2n
-    reset
-    tran 300p $&t_stop 0
-    meas tran level.vdd find v(vdd) at=0.5n
-    let half = level.vdd/2
-
-    * static currents: up - dn with both on, then up alone
-    let t_start = t_pair + 4n
-    let t_end = t_pair + 5n
-    meas tran read.net avg i(vsense_static) from=$&t_start to=$&t_end
-    let t_start = t_pair + 5.8n
-    let t_end = t_pair + 6.1n
-    meas tran read.up avg i(vsense_static) from=$&t_start to=$&t_end
-    let i_up = read.up
-    let i_dn = read.up - read.net
-    let i_mean = (i_up + i_dn)/2
-    let mismatch = abs(read.net)/abs(i_mean)
-    if i_mean lt 5u
-      * a dead or inverted pump reads as 100%
-      let mismatch = 1
-    end
-    if mismatch gt mismatch_worst
-      let mismatch_worst = mismatch
-    end
-    let icp_sum[code_index] = icp_sum[code_index] + i_mean
-
-    if spe_run
-      * charge per cycle at 10 ps either way, leakage included
-      meas tran meter.a find v(charge) at=0
-      meas tran meter.b find v(charge) at=10n
-      meas tran meter.c find v(charge) at=20n
-      let q_lag = (meter.b - meter.a)*1p
-      let q_lead = (meter.c - meter.b)*1p
-      let q_zero = (q_lag + q_lead)/2
-      let offset = 10p - 20p*q_lag/(q_lag - q_lead)
-      if q_lag - q_lead lt 0.1f
-        * less than a quarter of the smallest code's gain, or the wrong sign
-        let offset = 1n
+    let dz_run = full and (code_index eq 1) and ((point eq 0) or (point eq npoints - 1))
+    if full or spe_run
+      let t_pair = 0
+      alterparam t0 = 100n
+      alterparam tdz = 100n
+      if spe_run
+        let t_pair = 20n
+        alterparam t0 = 0
       end
-      if abs(offset) gt spe_worst
-        let spe_worst = abs(offset)
+      if dz_run
+        let t_pair = 80n
+        alterparam tdz = 0
+      end
+      alterparam tpair = $&t_pair
+      let t_stop = t_pair + 6.2n
+      if full eq 0
+        let t_stop = t_pair + 0.2n
+      end
+      reset
+      tran 300p $&t_stop 0
+      meas tran level.vdd find v(vdd) at=0.5n
+      let half = level.vdd/2
+
+      if full
+        * static currents: up - dn with both on, then up alone
+        let t_start = t_pair + 4n
+        let t_end = t_pair + 5n
+        meas tran read.net avg i(vsense_static) from=$&t_start to=$&t_end
+        let t_start = t_pair + 5.8n
+        let t_end = t_pair + 6.1n
+        meas tran read.up avg i(vsense_static) from=$&t_start to=$&t_end
+        let i_up = read.up
+        let i_dn = read.up - read.net
+        let i_mean = (i_up + i_dn)/2
+        let mismatch = abs(read.net)/abs(i_mean)
+        if i_mean lt 5u
+          * a dead or inverted pump reads as 100%
+          let mismatch = 1
+        end
+        if mismatch gt mismatch_worst
+          let mismatch_worst = mismatch
+        end
+        let icp_sum[code_index] = icp_sum[code_index] + i_mean
       end
 
-      * reset overlap in both frames
-      let frame = 0
-      while frame lt 2
-        let t_start = 10n*frame
-        meas tran edge.up_rise when v(up)=$&half rise=1 td=$&t_start
-        meas tran edge.up_fall when v(up)=$&half fall=1 td=$&t_start
-        meas tran edge.dn_rise when v(dn)=$&half rise=1 td=$&t_start
-        meas tran edge.dn_fall when v(dn)=$&half fall=1 td=$&t_start
-        let overlap = min(edge.up_fall, edge.dn_fall) - max(edge.up_rise, edge.dn_rise)
-        if overlap lt reset_min
-          let reset_min = overlap
+      if spe_run
+        * charge per cycle at 10 ps either way, leakage included
+        meas tran meter.a find v(charge) at=0
+        meas tran meter.b find v(charge) at=10n
+        meas tran meter.c find v(charge) at=20n
+        let q_lag = (meter.b - meter.a)*1p
+        let q_lead = (meter.c - meter.b)*1p
+        let q_zero = (q_lag + q_lead)/2
+        let offset = 10p - 20p*q_lag/(q_lag - q_lead)
+        if q_lag - q_lead lt 0.1f
+          * less than a quarter of the smallest code's gain, or the wrong sign
+          let offset = 1n
         end
-        if overlap gt reset_max
-          let reset_max = overlap
+        if abs(offset) gt spe_worst
+          let spe_worst = abs(offset)
         end
-        let reset_sum = reset_sum + overlap
-        let reset_count = reset_count + 1
-        let frame = frame + 1
-      end
-    end
 
-    * dead zone: charge at each skew, less the zero-skew charge, against the static current
-    if dz_run
-      let j = 1
-      while j lt 4
-        let skew = 1p
-        if j eq 2
-          let skew = 2p
-        end
-        if j eq 3
-          let skew = 5p
-        end
-        let t_start = 10n*(2*j)
-        let t_end = t_start + 10n
-        meas tran meter.a find v(charge) at=$&t_start
-        meas tran meter.b find v(charge) at=$&t_end
-        let t_start = t_end + 10n
-        meas tran meter.c find v(charge) at=$&t_start
-        let ratio = ((meter.b - meter.a)*1p - q_zero)/(i_up*skew)
-        if ratio lt 0.5
-          if skew gt dead_zone
-            let dead_zone = skew
+        * reset overlap in both frames
+        let frame = 0
+        while frame lt 2
+          let t_start = 10n*frame
+          meas tran edge.up_rise when v(up)=$&half rise=1 td=$&t_start
+          meas tran edge.up_fall when v(up)=$&half fall=1 td=$&t_start
+          meas tran edge.dn_rise when v(dn)=$&half rise=1 td=$&t_start
+          meas tran edge.dn_fall when v(dn)=$&half fall=1 td=$&t_start
+          let overlap = min(edge.up_fall, edge.dn_fall) - max(edge.up_rise, edge.dn_rise)
+          if overlap lt reset_min
+            let reset_min = overlap
           end
-        end
-        let ratio = (q_zero - (meter.c - meter.b)*1p)/(i_dn*skew)
-        if ratio lt 0.5
-          if skew gt dead_zone
-            let dead_zone = skew
+          if overlap gt reset_max
+            let reset_max = overlap
           end
+          let reset_sum = reset_sum + overlap
+          let reset_count = reset_count + 1
+          let frame = frame + 1
         end
-        let j = j + 1
       end
-      let ratio = (q_lag - q_zero)/(i_up*10p)
-      if ratio lt 0.5
-        let dead_zone = 10p
-      end
-      let ratio = (q_zero - q_lead)/(i_dn*10p)
-      if ratio lt 0.5
-        let dead_zone = 10p
-      end
-    end
 
-    * phase window at 0.60 V and code 3: lag side in the lag frame, lead side in the lead frame
-    if (code_index eq 1) and (point eq 6)
-      meas tran edge.ref when v(ref)=$&half rise=1 td=0
-      meas tran edge.fb when v(fb)=$&half rise=1 td=0
-      meas tran edge.sample when v(xpfd.ref_win)=$&half rise=1 td=0
-      meas tran edge.up_q when v(xpfd.up_q)=$&half fall=1 td=0
-      let win_lag = (edge.sample - edge.ref) - (edge.up_q - edge.fb)
-      meas tran edge.ref when v(ref)=$&half rise=1 td=10n
-      meas tran edge.fb when v(fb)=$&half rise=1 td=10n
-      meas tran edge.sample when v(xpfd.fb_win)=$&half rise=1 td=10n
-      meas tran edge.dn_q when v(xpfd.dn_q)=$&half fall=1 td=10n
-      let win_lead = (edge.sample - edge.fb) - (edge.dn_q - edge.ref)
-      let window = win_lag + win_lead
+      * dead zone: charge at each skew, less the zero-skew charge, against the static current
+      if dz_run
+        let j = 1
+        while j lt 4
+          let skew = 1p
+          if j eq 2
+            let skew = 2p
+          end
+          if j eq 3
+            let skew = 5p
+          end
+          let t_start = 10n*(2*j)
+          let t_end = t_start + 10n
+          meas tran meter.a find v(charge) at=$&t_start
+          meas tran meter.b find v(charge) at=$&t_end
+          let t_start = t_end + 10n
+          meas tran meter.c find v(charge) at=$&t_start
+          let ratio = ((meter.b - meter.a)*1p - q_zero)/(i_up*skew)
+          if ratio lt 0.5
+            if skew gt dead_zone
+              let dead_zone = skew
+            end
+          end
+          let ratio = (q_zero - (meter.c - meter.b)*1p)/(i_dn*skew)
+          if ratio lt 0.5
+            if skew gt dead_zone
+              let dead_zone = skew
+            end
+          end
+          let j = j + 1
+        end
+        let ratio = (q_lag - q_zero)/(i_up*10p)
+        if ratio lt 0.5
+          let dead_zone = 10p
+        end
+        let ratio = (q_zero - q_lead)/(i_dn*10p)
+        if ratio lt 0.5
+          let dead_zone = 10p
+        end
+      end
+
+      * phase window at 0.60 V and code 3: lag side in the lag frame, lead side in the lead frame
+      if (code_index eq 1) and (point eq 6)
+        meas tran edge.ref when v(ref)=$&half rise=1 td=0
+        meas tran edge.fb when v(fb)=$&half rise=1 td=0
+        meas tran edge.sample when v(xpfd.ref_win)=$&half rise=1 td=0
+        meas tran edge.up_q when v(xpfd.up_q)=$&half fall=1 td=0
+        let win_lag = (edge.sample - edge.ref) - (edge.up_q - edge.fb)
+        meas tran edge.ref when v(ref)=$&half rise=1 td=10n
+        meas tran edge.fb when v(fb)=$&half rise=1 td=10n
+        meas tran edge.sample when v(xpfd.fb_win)=$&half rise=1 td=10n
+        meas tran edge.dn_q when v(xpfd.dn_q)=$&half fall=1 td=10n
+        let win_lead = (edge.sample - edge.fb) - (edge.dn_q - edge.ref)
+        let window = win_lag + win_lead
+      end
     end
 
     let point = point + 1
@@ -301,15 +313,17 @@ let icp_code0_ua = icp_sum[0]/npoints*1e6
 let icp_code3_ua = icp_sum[1]/npoints*1e6
 let icp_code7_ua = icp_sum[2]/npoints*1e6
 echo static_phase_error_ps = $&static_phase_error_ps
-echo mismatch_max_pct = $&mismatch_max_pct
-echo dead_zone_ps = $&dead_zone_ps
 echo reset_width_ps = $&reset_width_ps
 echo reset_width_min_ps = $&reset_width_min_ps
 echo reset_width_max_ps = $&reset_width_max_ps
 echo pwin_window_ps = $&pwin_window_ps
-echo icp_code0_ua = $&icp_code0_ua
-echo icp_code3_ua = $&icp_code3_ua
-echo icp_code7_ua = $&icp_code7_ua
+if full
+  echo mismatch_max_pct = $&mismatch_max_pct
+  echo dead_zone_ps = $&dead_zone_ps
+  echo icp_code0_ua = $&icp_code0_ua
+  echo icp_code3_ua = $&icp_code3_ua
+  echo icp_code7_ua = $&icp_code7_ua
+end
 .endc
 
 .end
