@@ -139,7 +139,11 @@ Correction sign at tt
    At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but the loop still rang from the pump's enable, so fb was 15.9 ps early at the last on-time edge, and 40 ps of lead left it 2.2 ps early rather than late at the first lead edge. The offset takes the open-loop drift into account (1.7 ps a cycle), not that ringing. Listed.
 
 CI time
-   The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts. The 45 minutes allowed are not reached (listed).
+   The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts.
+
+   Most of that was the same simulation run more than once. The loop bench measured every block as the model bench does, the ring bench ran the model's table again, two of its nine conditions (slow at 125 C and fast at -40 C) are the corners themselves, and the C1 fault ran every block deck of the model bench again although only the filter changed. The benches now share one simulation cache (``benches/spice.py``, under ``build/spice_cache``). A deck's results are kept under a hash of what ngspice reads for it, that is the deck without comments, each include replaced by what it holds, .spiceinit and the subcircuits the deck instantiates, so a patched or redrawn cell reruns exactly the decks that use it. A deck that reads a file the hash cannot see (d_cosim, a file source) is refused. With the model bench's runs kept, the loop bench at tt found all 66 of its block decks in the cache and took 8.3 minutes against 13, with the same figures to every printed digit, and the ring bench at tt found its 16 table runs (signoff sim at 031364e, schematic). Of the model bench's 77 decks at tt, 26 use the filter and rerun under the C1 fault. The ring bench now reads the model's table at the corner's own temperature only, where its rows are judged.
+
+   pfd_cp's mismatch samples ran the whole deck, though only the static phase error is judged on samples. It is now a command bench (``benches/pfd_cp.py``) around the same deck, and a sample runs the five static-phase-error points of each code without the second pump. A sample takes 45 s of CPU against 139 s for the whole deck at tt, and the two samples read 20.16 and 13.73 ps against 20.13 and 13.70 ps with the whole deck (signoff sim at 9469bdb, schematic). The 0.03 ps comes from the second pump's gates leaving the en and code lines.
 
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
