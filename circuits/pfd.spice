@@ -6,20 +6,36 @@ xref_buf ref ref_ck ref_ckm vdd vss pfd_clkbuf
 xfb_buf fb fb_ck fb_ckm vdd vss pfd_clkbuf
 
 * up and dn flip-flops
-xup_ff ref_ck ref_ckm rst rstb up_q vdd vss pfd_flop
-xdn_ff fb_ck fb_ckm rst rstb dn_q vdd vss pfd_flop
+xup_ff ref_ck rst up_q up_qb vdd vss pfd_flop
+xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 
-* reset path, en low holds both flip-flops reset
-* The reset delay is the gate delay of this loop alone (about 240 ps at tt), so no delay line is added.
-* xboth is small because it loads q. rst drives four NOR inputs, two of them 2.5 um, hence the 6 um NAND.
-xboth up_q dn_q both_n vdd vss pfd_nand2 w=2u
-xrst both_n en rst vdd vss pfd_nand2 w=6u
-xrstb rst rstb vdd vss pfd_inv wn=1u wp=2u
+* reset start
+* The ramp starts from a NAND of inverters on qb. A series pair gated by both qb turned on about
+* 20 ps later when the two slow qb edges arrived together.
+xup_set up_qb up_set vdd vss pfd_inv wn=1u wp=2u
+xdn_set dn_qb dn_set vdd vss pfd_inv wn=1u wp=2u
+xstart up_set dn_set start vdd vss pfd_nand2 w=3u wp=2u
+
+* reset ramp
+* ramp rises through the resistor into the cap_cmim while start is low, and is pulled down once either
+* qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes.
+* The resistor is rhigh because its negative temperature coefficient shortens the RC at slow (125 C)
+* and lengthens it at fast (-40 C), against the gates in the loop, which spread the other way.
+xrc_p rd start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xr rd ramp vss rhigh w=0.5u l=1.11u b=0
+xc ramp vss cap_cmim w=2u l=2u
+* release, minimum width because its speed only sets the blind zone
+xrc_n ramp start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* reset driver, en low holds both flip-flops reset
+* 8/1 um, so the sense inverter trips low on the ramp
+xsense ramp sense vdd vss pfd_inv wn=8u wp=1u
+xrst_drv sense en rst vdd vss pfd_nand2 w=5u wp=16u
 
 * complementary outputs to the pump switches
-* A pulse that ends before q and the buffer behind it have settled comes out short, so the lagging
-* output lost up to 40 ps against the leading one and the gain near lock was 1.4. The 3/6 um inverter
-* keeps the buffer's load off q. The buffer then runs on q inverted, so its out and outb ports swap.
+* A pulse that ends before q and the buffer behind it have settled comes out short, so the gain near
+* lock rises. The 3/6 um inverter keeps the buffer's load off q. The buffer then runs on q inverted,
+* so its out and outb ports swap.
 xup_inv up_q up_qn vdd vss pfd_inv wn=3u wp=6u
 xdn_inv dn_q dn_qn vdd vss pfd_inv wn=3u wp=6u
 xup_out up_qn upb up vdd vss pfd_outbuf
@@ -28,11 +44,13 @@ xdn_out dn_qn dnb dn vdd vss pfd_outbuf
 * phase window
 * Each sampler takes its own output one window after its own input edge, and pwin is high when both
 * were already low. The window delay is an RC, so it spreads less over the corners than gates would.
+* The samplers watch up_qn and dn_qn, because their pass gates on q slowed its settling.
 xref_win ref_ckm ref_win vdd vss pfd_window
 xfb_win fb_ckm fb_win vdd vss pfd_window
-xup_smp up_q ref_win up_late vdd vss pfd_dff
-xdn_smp dn_q fb_win dn_late vdd vss pfd_dff
-xpwin up_late dn_late pwin vdd vss pfd_nor2
+xup_smp up_qn ref_win up_early vdd vss pfd_dff
+xdn_smp dn_qn fb_win dn_early vdd vss pfd_dff
+xpwin_n up_early dn_early pwin_n vdd vss pfd_nand2 w=0.5u wp=0.5u
+xpwin pwin_n pwin vdd vss pfd_inv wn=0.5u wp=1u
 
 * wire loads
 cw_up up vss 3f
@@ -40,6 +58,7 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_rst rst vss 2f
+cw_ramp ramp vss 1f
 .ends pfd
 
 .subckt pfd_inv a y vdd vss wn=0.5u wp=1u l=0.13u
@@ -47,22 +66,14 @@ xn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.29u} ad={wn*0.29u} ps={2*
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
 .ends pfd_inv
 
-.subckt pfd_nand2 a b y vdd vss w=1u
-xna y a mid vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.15u} ps={2*(w+0.29u)} pd={2*w+0.3u}
-xnb mid b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.15u} ad={w*0.29u} ps={2*w+0.3u} pd={2*(w+0.29u)}
-xpa y a vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-xpb y b vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
+.subckt pfd_nand2 a b y vdd vss w=1u wp=1u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
+xna y a mid vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.15u} ad={w*0.29u} ps={2*w+0.3u} pd={2*(w+0.29u)}
+xnb mid b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.15u} ps={2*(w+0.29u)} pd={2*w+0.3u}
 .ends pfd_nand2
 
-.subckt pfd_nor2 a b y vdd vss w=0.5u
-xna y a vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-xnb y b vss vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)}
-xpa mid a vdd vdd sg13_lv_pmos w={4*w} l=0.13u ng=1 as={w*1.16u} ad={w*0.6u} ps={2*(4*w+0.29u)} pd={8*w+0.3u}
-xpb y b mid vdd sg13_lv_pmos w={4*w} l=0.13u ng=1 as={w*0.6u} ad={w*1.16u} ps={8*w+0.3u} pd={2*(4*w+0.29u)}
-.ends pfd_nor2
-
-* ck drives the slave, and ckm, one stage later, opens the master only after the slave has closed.
-* 1/2 um stages, a fanout of about four into the flip-flop and the window line.
+* ck clocks the flip-flop and ckm starts the window line. 1/2 um stages, a fanout of about four.
 .subckt pfd_clkbuf in ck ckm vdd vss
 xi1 in inb vdd vss pfd_inv wn=1u wp=2u
 xi2 inb ck vdd vss pfd_inv wn=1u wp=2u
@@ -70,29 +81,31 @@ xi3 ck ckm vdd vss pfd_inv wn=0.5u wp=1u
 cw_ck ck vss 1f
 .ends pfd_clkbuf
 
-* resettable flip-flop with D tied high, static master and slave
-* Both latches take rb as well as r, so a short self-timed reset pulse always clears them. Minimum
-* length throughout, PMOS as wide as the series NMOS. The output NOR is 2.5 um, so q is fully high
-* before a reset that follows soon after its own clock edge.
-.subckt pfd_flop ck ckm r rb q vdd vss
-* master, mb = not(rb and (m or ckm)), m = nor(r, mb)
-xm1n1 mb rb m1a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xm1n2 m1a m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm1n3 m1a ckm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm1p1 mb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm1p2 m1b m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xm1p3 mb ckm m1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xm2 r mb m vdd vss pfd_nor2
-* slave, qb = not(rb and (q or (ck and m))), q = nor(r, qb)
-xs1n1 qb rb s1a vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.44p ad=0.23p ps=3.58u pd=1.8u
-xs1n2 s1a q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs1n3 s1a ck s1c vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.23p ad=0.23p ps=1.8u pd=1.8u
-xs1n4 s1c m vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.23p ad=0.44p ps=1.8u pd=3.58u
-xs1p1 qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs1p2 s1b q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
-xs1p3 qb ck s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs1p4 qb m s1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
-xs2 r qb q vdd vss pfd_nor2 w=2.5u
+* edge-triggered flip-flop with D tied high, reset acting on q through xqr
+* armed is charged while ck is low and r is low, and the ck edge then pulls qb low. r clears q at once
+* through xqr, and armed and qb follow behind it. The 0.3/0.5 um keepers hold armed and qb wherever
+* they would float, and lose to every driven edge.
+.subckt pfd_flop ck r q qb vdd vss
+* armed node, 1 um, it only has to settle within half a period
+xap1 a1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.15p ps=2.58u pd=1.3u
+xap2 armed r a1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.15p ad=0.29p ps=1.3u pd=2.58u
+xan armed r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xak armed qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* qb, low from the clock edge until reset, 2 um for a quick qb fall into the reset pull-up
+xbp qb armed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xbn1 qb ck b1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.3p ps=4.58u pd=2.3u
+xbn2 b1 armed vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.3p ad=0.58p ps=2.3u pd=4.58u
+xbk qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xbkn qb q vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* q = nor(qb, r)
+* The 5 um series pull-up settles q well inside the shortest pulse, and the 4 um reset device wins
+* against it while r is still rising.
+xqn q qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xqr q r vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xqp1 q1 r vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=0.75p ps=10.58u pd=5.3u
+xqp2 q qb q1 vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=0.75p ad=1.45p ps=5.3u pd=10.58u
 .ends pfd_flop
 
 * q to up and upb
