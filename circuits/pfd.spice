@@ -122,10 +122,11 @@ xk2 outb out vdd vss pfd_inv wn=0.3u wp=0.6u
 .ends pfd_outbuf
 
 * window delay
-* 29 um of 0.5 um rppd (about 15 kohm) into 54 fF sets a window near 0.6 ns at tt.
+* 34 um of 0.5 um rppd (about 18 kohm) into 54 fF. The line is 5 um longer than with the latch
+* flip-flops, because q now falls later after its reset and the samplers see it through its inverter.
 .subckt pfd_window in out vdd vss
 xi1 in w1 vdd vss pfd_inv wn=0.5u wp=1u
-xr w1 w2 vss rppd w=0.5u l=29u b=0
+xr w1 w2 vss rppd w=0.5u l=34u b=0
 xc w2 vss cap_cmim w=6u l=6u
 xi2 w2 w3 vdd vss pfd_inv wn=0.5u wp=1u
 xi3 w3 out vdd vss pfd_inv wn=0.5u wp=1u
