@@ -20,7 +20,8 @@ xstart up_set dn_set start vdd vss pfd_nand2 w=3u wp=2u
 * ramp rises through the resistor into the cap_cmim while start is low, and is pulled down once either
 * qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes.
 * The resistor is rhigh because its negative temperature coefficient shortens the RC at slow (125 C)
-* and lengthens it at fast (-40 C), against the gates in the loop, which spread the other way.
+* and lengthens it at fast (-40 C), against the gates in the loop. At the crossings (slow at -40 C,
+* fast at 125 C) it works with the gates instead, and the reset is about 307 and 130 ps there.
 xrc_p rd start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xr rd ramp vss rhigh w=0.5u l=1.11u b=0
 xc ramp vss cap_cmim w=2u l=2u

@@ -481,7 +481,7 @@ pfd_cp bench cost
    Each of the 36 operating points is one transient, and most of the time goes into the four input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone, for 258 to 289 s of CPU a corner.
 
 One-device reset, candidates (R30)
-   The PFD in the tree still resets through its latches, so its reset is 332 to 336 ps at slow (listed). The candidates below reset q through one device and take the delay from an rppd and cap_cmim ramp. They were built and run beside the tree's PFD and are not in it yet, because their gain near lock misses 0.95 to 1.05 and none has run in the whole transistor loop.
+   The PFD's flip-flops reset q through one device and take the reset delay from a resistor and cap_cmim ramp, in place of the latch flip-flops whose reset was 332 to 336 ps at slow. The entries below follow the candidates in order, and the cell that is in the tree is described in One-device reset in the tree (R30). None of them has run in the whole transistor loop yet.
 
 Sense gates behind the reset RC
    The first flip-flops with a one-device reset took their delay from an RC pulled down through the rppd by an NMOS pair on both q, sensed by a NAND with en. The NAND tripped near 0.48 V on the slow tail of the RC, and the reset was 425 ps at tt and 556 ps at slow. Turning the ramp to rise from the inverted q through a PMOS pair, with a sense NOR and a driver, still gave 495 ps at tt, because the ramp was slow where the NOR tripped. Starting the ramp from qb, which falls one stage before q, gave 357, 473 and 269 ps at tt, slow and fast with 8 um of rppd, and 85, 124 and 59 ps with the RC cut to its smallest, so the gates alone left no RC that met both ends (model bench's reset deck at the mid tap, run through a scratch configuration, schematic).
