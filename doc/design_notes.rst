@@ -579,6 +579,87 @@ Reset start slowed by coincident qb edges (R30)
 
    Four mismatch samples at tt gave a static phase error of 4.8 to 24.6 ps, resets of 186.2 to 199.1 ps, pump match of 0.28 to 0.53% and a dead zone of 0 to 1 ps (pfd_cp bench with signoff's default seed, schematic).
 
+Gain near lock set by the output chain (R30)
+   At 20 ps of skew both pulses end on the same rst edge, so the reset's start delay cancels in up - dn, and the gain's excess comes from the lagging side's own path. In the last candidate at slow, q and the outputs rose exactly one skew apart, but the lagging output fell about 2.6 ps sooner than the leading one, measured against the pair at zero skew. Of that, q's own fall gave 0.5 ps, the 2/4 um inverter on q 1.5 ps and the output buffer 0.5 ps, because every node on the lagging side had 20 ps less to settle before the reset. Copies of the pfd_widths deck with internal nodes saved (slow, schematic) gave these gains, each change on top of the one before:
+
+   ==========================================================  =======  ============================
+   Change                                                      slow     pulse at zero skew, slow
+   ==========================================================  =======  ============================
+   last candidate                                              1.137    247 ps
+   window samplers on up_qn and dn_qn instead of q             1.087    263 ps
+   3/6 um inverter on q                                        1.071    249 ps
+   4 um pull-ups and a 3 um reset device in q's NOR            1.031    267 ps
+   ==========================================================  =======  ============================
+
+   The samplers' pass gates most likely slowed q by charging their master node from it. With the second and third changes the gain was 1.038 at tt and 1.026 at fast. Larger output stages (a 4/8 um inverter on q, a 2/4 um first buffer stage and a 2/4 um pass gate) gave 1.092 at slow, because they loaded q and up_qn in turn. The cell in the tree has 5 um pull-ups and a 4 um reset device. A sharper rst helps as well: a 5/18 um rst driver in place of the 3/9 um one gave 1.024 against 1.032 at slow, with 5 ps more width (same deck).
+
+Reset spread with an rppd ramp (R30)
+   The stronger q stage put more of the reset loop into gates. In the deck above the rppd ramp's segment spread 1.39 between slow and fast and each gate stage 1.8 to 2.0, so 267 ps at zero skew at slow came with 167 ps at fast, and no rppd length left margin at both ends. The kit's rhigh falls by 2300 ppm/K, so from the slow corner (125 C) to the fast one (-40 C) its resistance spreads about 1.14, where rppd's spreads 1.26 (the kit's corner sheet resistances and coefficients). With 1.6 um of 0.5 um rhigh in place of 8.5 um of rppd the pulses spread 1.49 (274 ps at slow, 184 ps at fast, same deck). The cell now uses 1.11 um.
+
+   The same coefficient works with the gates at the temperature crossings. The model bench's reset deck (scratch configuration, schematic) gives:
+
+   ===========================================  =======  =======  ==========  ==========
+   Reset (ps)                                   slow     fast     slow -40 C  fast 125 C
+   ===========================================  =======  =======  ==========  ==========
+   last candidate, 8.5 um rppd                  244.7    157.2    263.4       147.1
+   cell in the tree, 1.11 um rhigh              243.6    159.9    307.3       130.5
+   the same cell with 5.8 um of rppd            235.9    144.4    245.6       140.0
+   ===========================================  =======  =======  ==========  ==========
+
+   The rows judge the reset at tt, slow and fast alone, where the cell meets them. At slow and -40 C the blind zone is longer, and at fast and 125 C the pump may not turn fully on near lock, which no bench has looked at. Listed.
+
+Slow release after en
+   With the sense NOR and a 5/18 um driver, rst fell 0.9 ns after en rose at slow, because the NOR's 1 um series pull-ups charged 23 um of driver gates. pfd_cp raises en 0.8 ns before its first edge, so neither flip-flop was armed in the first cycle, and the bench read a static phase error of 1000 ps (its reading for no charge) and a dead zone of 10 ps at slow (pfd_cp, slow, schematic). en now goes straight into the NAND that drives rst, behind an 8/1 um sense inverter on the ramp.
+
+Other starts with the new q stage
+   A PMOS pair gated by both qb, as in the first candidate, gave 1.141 at slow with 6 um devices and 1.052 with 3 um ones (at 259 and 316 ps). A ramp pulled down through rhigh by a NOR of both qb and sensed by the rst NAND itself spread only 1.36 (359 ps at slow, 264 ps at fast), but the NAND that sensed the slow ramp took 126 ps at slow to raise rst, and the gain was 1.037 at slow and 1.033 at fast (copies of the pfd_widths deck, schematic). Neither was taken further.
+
+Dead zone read at 1 ps
+   The dead zone reads 1 ps at one or two corners in every run of this cell and of the ones just before it, and which corners moves with changes that cannot touch the pulses (the window line's length moved it from slow alone to tt and slow). The widths themselves are linear through zero: up - dn less the skew was 2.0, 2.1, 2.2, 2.3 and 2.5 ps at -5, -2, 0, 2 and 5 ps of skew at slow (pfd_widths deck with those skews, schematic). The charges are not. A copy of pfd_cp's dead-zone frames at slow, 0.30 V and code 3 with a 5 ps step limit (the cell with the 29 um window line) gave 1.64 and 0.56 of the pump current at 1 ps of lag and lead, 1.34 and 0.82 at 2 ps and 1.19 and 0.98 at 5 ps, so the charge near zero sits about 0.5 ps above the line through the 10 ps pair. The bend is in the pump's charge, because up, dn, upb and dnb are all linear through zero. At 1 ps that leaves the lead side near the 0.5 threshold, and the bench's own step decides it. Listed.
+
+One-device reset in the tree (R30)
+   Each flip-flop is the first candidate's dynamic stage. armed is charged while ck and rst are low, the ck edge pulls qb low, and q = NOR(qb, rst) with 5 um series pull-ups and a 4 um reset device (xqr), which alone clears q. A 1/2 um inverter on each qb feeds a 3/2 um NAND, whose output turns on a 3 um PMOS that charges the ramp through 1.11 um of 0.5 um rhigh into a 2 by 2 um cap_cmim. An 8/1 um inverter senses the ramp, and a 5/16 um NAND of its output and en drives rst, so en low holds both flip-flops reset. Either qb rising pulls the ramp down again through the 1 um release device. q drives a 3/6 um inverter, which feeds the output buffer and the window sampler, and pwin is the AND of the two samplers. Because q now falls later after the reset and the samplers see it one inverter on, the window line is 34 um of rppd instead of 29 um. The cell has 136 devices, and its ports and the nodes the benches probe (up_q, dn_q, ref_win and fb_win) are unchanged. Loads on q and qb are the same in both flip-flops.
+
+   .. list-table:: pfd_cp bench (schematic, no mismatch), the model bench's pfd_widths and pwin window function (scratch configuration, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Reset width min to max (ps)
+        - 198.1 to 202.5
+        - 238.5 to 244.1
+        - 155.5 to 158.7
+      * - Dead zone (ps)
+        - 1
+        - 1
+        - 0
+      * - Pump match (%)
+        - 0.15
+        - 0.86
+        - 0.16
+      * - Static phase error (ps)
+        - 8.2
+        - 10.0
+        - 9.9
+      * - Gain near lock
+        - 1.014
+        - 1.042
+        - 1.011
+      * - pwin window, pfd_cp (ps)
+        - 1626
+        - 2079
+        - 1268
+      * - pwin window, model bench (ps)
+        - 1350
+        - not run
+        - not run
+
+   The reset rows are met with 5.5 ps to spare at fast and 5.9 ps at slow, and the gain near lock is within 0.95 to 1.05 at every corner, with 0.008 to spare at slow. The dead zone row is met, but the reading is 1 ps at tt and slow (see Dead zone read at 1 ps). pfd_cp reads its window from up_q's fall, while the samplers now see up_qn, so its window figure is about 280 ps wider than the model bench's at tt and no longer the one the samplers give.
+
+   Four mismatch samples at tt gave a static phase error of 6.4 to 18.5 ps, resets of 193.0 to 202.4 ps, pump match of 0.27 to 0.53% and a dead zone of 0 to 2 ps, with two samples at 2 ps (pfd_cp bench with signoff's default seed, schematic). A copy of sample 3's dead-zone frames at 0.30 V read 0 ps with a 5 ps step limit (0.58, 0.77 and 0.88 of the pump current on the lead side at 1, 2 and 5 ps, against -0.45, 0.30 and 0.85 at the bench's own step), so these readings share the cause above.
+
 Loop offset budget
 ------------------
 
