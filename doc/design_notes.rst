@@ -606,7 +606,7 @@ Reset spread with an rppd ramp (R30)
    the same cell with 5.8 um of rppd            235.9    144.4    245.6       140.0
    ===========================================  =======  =======  ==========  ==========
 
-   The rows judge the reset at tt, slow and fast alone, where the cell meets them. At slow and -40 C the blind zone is longer, and at fast and 125 C the pump may not turn fully on near lock, which no bench has looked at. Listed.
+   At tt the cell's reset is 223.9, 203.1 and 178.7 ps at -40, 25 and 125 C (same deck). The rows judge the reset at tt, slow and fast alone, where the cell meets them. At slow and -40 C the blind zone is longer, and at fast and 125 C the pump may not turn fully on near lock, which no bench has looked at. Listed.
 
 Slow release after en
    With the sense NOR and a 5/18 um driver, rst fell 0.9 ns after en rose at slow, because the NOR's 1 um series pull-ups charged 23 um of driver gates. pfd_cp raises en 0.8 ns before its first edge, so neither flip-flop was armed in the first cycle, and the bench read a static phase error of 1000 ps (its reading for no charge) and a dead zone of 10 ps at slow (pfd_cp, slow, schematic). en now goes straight into the NAND that drives rst, behind an 8/1 um sense inverter on the ramp.
