@@ -13,7 +13,7 @@ from spice import BenchError, deck_head, env  # noqa: E402
 DECK = Path(__file__).resolve().parent / "pfd_cp.sp"
 SECOND_PUMP = ("* second pump for the static currents, switches driven from the bench", "* end of the second pump")
 FULL = "let full = 1"
-SAMPLE_FIGURES = ("static_phase_error_ps", "reset_width_ps", "reset_width_min_ps", "reset_width_max_ps", "pwin_window_ps")
+SAMPLE_FIGURES = ("static_phase_error_ps", "static_phase_error_signed_ps", "reset_width_ps", "reset_width_min_ps", "reset_width_max_ps", "pwin_window_ps")
 FIGURES = SAMPLE_FIGURES + ("mismatch_max_pct", "dead_zone_ps", "icp_code0_ua", "icp_code3_ua", "icp_code7_ua")
 
 

@@ -2,36 +2,79 @@ PFD and charge pump: pump currents, static phase error and dead zone over the pu
 
 .param vhold=0.575 bit2=0 bit1=1 bit0=1
 .param sk0=10p sk1=-10p sk2=1p sk3=-1p sk4=2p sk5=-2p sk6=5p sk7=-5p
-.param t0=0 tdz=0 tpair=80n
+.param t0=0 tdz=0 tpair=80n dcal=0
 
 * supplies and bias
 vvdd vdd 0 {vdd}
 xbias vdd 0 0 iref_pump iref_amp iref_ring bias
 xring_load iref_ring iref_ring vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* ref and fb through 100 ohm with 100 ps edges
-* Cycle k starts at t0 + 10k ns (cycles 2 to 7 tdz later). ref rises 1 ns into it and fb follows
-* by skK, positive when fb lags.
+* ref through 100 ohm with 100 ps edges, with the controller's pwin synchroniser clocked by it
+* Cycle k starts at t0 + 10k ns (cycles 2 to 7 tdz later). fb rises on the ring clock edge 1 ns into
+* it, and ref moves by skK, positive when fb lags. dcal is the clock-to-fb delay less the ref
+* path's, found by the first run, and the skews are read back at the PFD's pins.
 vref ref_src 0 pwl(0 0
-+ {t0+1n} 0 {t0+1.1n} {vdd} {t0+6n} {vdd} {t0+6.1n} 0
-+ {t0+11n} 0 {t0+11.1n} {vdd} {t0+16n} {vdd} {t0+16.1n} 0
-+ {t0+tdz+21n} 0 {t0+tdz+21.1n} {vdd} {t0+tdz+26n} {vdd} {t0+tdz+26.1n} 0
-+ {t0+tdz+31n} 0 {t0+tdz+31.1n} {vdd} {t0+tdz+36n} {vdd} {t0+tdz+36.1n} 0
-+ {t0+tdz+41n} 0 {t0+tdz+41.1n} {vdd} {t0+tdz+46n} {vdd} {t0+tdz+46.1n} 0
-+ {t0+tdz+51n} 0 {t0+tdz+51.1n} {vdd} {t0+tdz+56n} {vdd} {t0+tdz+56.1n} 0
-+ {t0+tdz+61n} 0 {t0+tdz+61.1n} {vdd} {t0+tdz+66n} {vdd} {t0+tdz+66.1n} 0
-+ {t0+tdz+71n} 0 {t0+tdz+71.1n} {vdd} {t0+tdz+76n} {vdd} {t0+tdz+76.1n} 0)
-vfb fb_src 0 pwl(0 0
-+ {t0+1n+sk0} 0 {t0+1.1n+sk0} {vdd} {t0+6n+sk0} {vdd} {t0+6.1n+sk0} 0
-+ {t0+11n+sk1} 0 {t0+11.1n+sk1} {vdd} {t0+16n+sk1} {vdd} {t0+16.1n+sk1} 0
-+ {t0+tdz+21n+sk2} 0 {t0+tdz+21.1n+sk2} {vdd} {t0+tdz+26n+sk2} {vdd} {t0+tdz+26.1n+sk2} 0
-+ {t0+tdz+31n+sk3} 0 {t0+tdz+31.1n+sk3} {vdd} {t0+tdz+36n+sk3} {vdd} {t0+tdz+36.1n+sk3} 0
-+ {t0+tdz+41n+sk4} 0 {t0+tdz+41.1n+sk4} {vdd} {t0+tdz+46n+sk4} {vdd} {t0+tdz+46.1n+sk4} 0
-+ {t0+tdz+51n+sk5} 0 {t0+tdz+51.1n+sk5} {vdd} {t0+tdz+56n+sk5} {vdd} {t0+tdz+56.1n+sk5} 0
-+ {t0+tdz+61n+sk6} 0 {t0+tdz+61.1n+sk6} {vdd} {t0+tdz+66n+sk6} {vdd} {t0+tdz+66.1n+sk6} 0
-+ {t0+tdz+71n+sk7} 0 {t0+tdz+71.1n+sk7} {vdd} {t0+tdz+76n+sk7} {vdd} {t0+tdz+76.1n+sk7} 0)
++ {t0+1n+dcal-sk0} 0 {t0+1.1n+dcal-sk0} {vdd} {t0+6n+dcal-sk0} {vdd} {t0+6.1n+dcal-sk0} 0
++ {t0+11n+dcal-sk1} 0 {t0+11.1n+dcal-sk1} {vdd} {t0+16n+dcal-sk1} {vdd} {t0+16.1n+dcal-sk1} 0
++ {t0+tdz+21n+dcal-sk2} 0 {t0+tdz+21.1n+dcal-sk2} {vdd} {t0+tdz+26n+dcal-sk2} {vdd} {t0+tdz+26.1n+dcal-sk2} 0
++ {t0+tdz+31n+dcal-sk3} 0 {t0+tdz+31.1n+dcal-sk3} {vdd} {t0+tdz+36n+dcal-sk3} {vdd} {t0+tdz+36.1n+dcal-sk3} 0
++ {t0+tdz+41n+dcal-sk4} 0 {t0+tdz+41.1n+dcal-sk4} {vdd} {t0+tdz+46n+dcal-sk4} {vdd} {t0+tdz+46.1n+dcal-sk4} 0
++ {t0+tdz+51n+dcal-sk5} 0 {t0+tdz+51.1n+dcal-sk5} {vdd} {t0+tdz+56n+dcal-sk5} {vdd} {t0+tdz+56.1n+dcal-sk5} 0
++ {t0+tdz+61n+dcal-sk6} 0 {t0+tdz+61.1n+dcal-sk6} {vdd} {t0+tdz+66n+dcal-sk6} {vdd} {t0+tdz+66.1n+dcal-sk6} 0
++ {t0+tdz+71n+dcal-sk7} 0 {t0+tdz+71.1n+dcal-sk7} {vdd} {t0+tdz+76n+dcal-sk7} {vdd} {t0+tdz+76.1n+dcal-sk7} 0)
 rref ref_src ref 100
-rfb fb_src fb 100
+xsync_ref_p sync_ref_clkneg ref vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsync_ref_n sync_ref_clkneg ref 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+cw_sync_ref_clkneg sync_ref_clkneg 0 3f
+
+* ring clock through 100 ohm and a copy of the ring's output buffer, with outdiv's clock input
+* The clock is held high except for two 1 GHz cycles, one that raises fb and one two cycles later
+* that drops it, because a free-running clock costs each run about three times the time points.
+* fb keeps fbdiv's width of two ring cycles, which the phase window needs at slow. With count low
+* and the clock high, fbdiv's output flip-flop holds fb low statically.
+vclk_high clk_high 0 {vdd}
+vclk_1 clk_1 clk_high pulse(0 {-vdd} {t0+0.45n} 100p 100p 0.4n 10n)
+vclk_2 clk_src clk_1 pulse(0 {-vdd} {t0+2.45n} 100p 100p 0.4n 10n)
+rclk clk_src clk_in 100
+xring_buf1p clk_mid clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xring_buf1n clk_mid clk_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xring_buf2p div_clk clk_mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xring_buf2n div_clk clk_mid 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+cw_ring_mid clk_mid 0 1f
+cw_ring_out div_clk 0 17f
+xoclk1 div_clk oclkb vdd 0 copy_inv wn=1 wp=2
+xoclk2 oclkb oclki vdd 0 copy_inv wn=2 wp=4
+cw_oclki oclki 0 3f
+
+* fb from fbdiv's clock buffer and output stage
+* The other nine flip-flops on fbdiv's internal clock are 44 fF of gate. The bench's netlist holds
+* only the bias, PFD, pump and filter cells, so fbdiv_out, its clock buffer and outdiv's inputs are
+* copied below, device for device.
+xclk1 div_clk clkb vdd 0 copy_inv wn=1 wp=2
+xclk2 clkb clki vdd 0 copy_inv wn=4.5 wp=9
+cw_clki clki 0 8f
+cw_clki_flops clki 0 44f
+vcount count_src 0 pwl(0 0
++ {t0+0.35n} 0 {t0+0.45n} {vdd} {t0+2.35n} {vdd} {t0+2.45n} 0
++ {t0+10.35n} 0 {t0+10.45n} {vdd} {t0+12.35n} {vdd} {t0+12.45n} 0
++ {t0+tdz+20.35n} 0 {t0+tdz+20.45n} {vdd} {t0+tdz+22.35n} {vdd} {t0+tdz+22.45n} 0
++ {t0+tdz+30.35n} 0 {t0+tdz+30.45n} {vdd} {t0+tdz+32.35n} {vdd} {t0+tdz+32.45n} 0
++ {t0+tdz+40.35n} 0 {t0+tdz+40.45n} {vdd} {t0+tdz+42.35n} {vdd} {t0+tdz+42.45n} 0
++ {t0+tdz+50.35n} 0 {t0+tdz+50.45n} {vdd} {t0+tdz+52.35n} {vdd} {t0+tdz+52.45n} 0
++ {t0+tdz+60.35n} 0 {t0+tdz+60.45n} {vdd} {t0+tdz+62.35n} {vdd} {t0+tdz+62.45n} 0
++ {t0+tdz+70.35n} 0 {t0+tdz+70.45n} {vdd} {t0+tdz+72.35n} {vdd} {t0+tdz+72.45n} 0)
+rcount count_src count 1k
+vdiv_rst div_rst_src 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
+rdiv_rst div_rst_src div_rst 1k
+xfbdiv_out count clki div_rst fb vdd 0 copy_fbdiv_out
+
+* fb's loads: outdiv's sync input, the controller's fb synchroniser and the route
+cw_fb_cell fb 0 4f
+cw_fb_top fb 0 10f
+xosync fb vdd osync_x copy_sync_input
+xsync_fb_p sync_fb_clkneg fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsync_fb_n sync_fb_clkneg fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+cw_sync_fb_clkneg sync_fb_clkneg 0 3f
 
 * static controls
 ven en_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
@@ -46,6 +89,12 @@ rcode0 code0_src code0 1k
 * phase detector and pump, output held through 50 ohm with the filter still on it
 xpfd vdd 0 ref fb en up upb dn dnb pwin pfd
 xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp pump_out pump
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+cw_iref_pump iref_pump 0 8f
+cw_iref_amp iref_amp 0 8f
 vsense pump_out out 0
 vhold hold 0 {vhold}
 rhold hold out 50
@@ -83,6 +132,41 @@ rhold_static hold out_static 50
 xlpf_static out_static vz_static 0 lpf
 * end of the second pump
 
+* copies of fbdiv's inverter, its fbdiv_out stage and outdiv's sync input
+.subckt copy_inv a y vdd vss wn=0.4 wp=0.8
+xmp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.29p} ad={wp*0.29p} ps={2*(wp+0.29)*1u} pd={2*(wp+0.29)*1u}
+xmn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.29p} ad={wn*0.29p} ps={2*(wn+0.29)*1u} pd={2*(wn+0.29)*1u}
+.ends
+
+.subckt copy_fbdiv_out d clk rst fb vdd vss
+xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm4 p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm5 y clk p vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm6 y x b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm7 b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm8 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xm9 qb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm10 qb y c vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm11 c clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xm12 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xm13 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
+xfb1 q fbb vdd vss copy_inv wn=0.6 wp=1.2
+xfb2 fbb fb vdd vss copy_inv wn=1.6 wp=3.2
+.ends
+
+* outdiv's sync flip-flop input stage (its clock held low) and the load-window NAND input
+.subckt copy_sync_input d vdd x
+xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm2 x 0 a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 x d 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmpa y d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmpb y 0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmna y d m1 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmnb m1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+.ends
+
 .option chgtol=1e-16
 
 .control
@@ -95,6 +179,7 @@ let full = 1
 * results, made before the first run so that they persist
 * Measured values carry a dot in their names and are not taken as figures.
 let spe_worst = 0
+let spe_signed = 0
 let mismatch_worst = 0
 let dead_zone = 0
 let reset_min = 1
@@ -117,7 +202,7 @@ let t_stop = 0
 let half = 0
 let q_lag = 0
 let q_lead = 0
-let q_zero = 0
+let q_ref = 0
 let offset = 0
 let i_up = 0
 let i_dn = 0
@@ -129,6 +214,23 @@ let ratio = 0
 let j = 0
 let win_lag = 0
 let win_lead = 0
+let s_lag = 0
+let s_lead = 0
+let s_ref = 0
+let s_skew = 0
+let q_cycle = 0
+let dcal_value = 0
+let zero_setting = 0
+let setting = 0
+
+* clock-to-fb delay against the ref path, from the first cycle
+tran 300p 3n 0
+meas tran level.vdd find v(vdd) at=0.5n
+let half = level.vdd/2
+meas tran cal.ref when v(ref)=$&half rise=1
+meas tran cal.fb when v(fb)=$&half rise=1
+let dcal_value = cal.fb - cal.ref - 10p
+alterparam dcal = $&dcal_value
 
 while code_index lt 3
   if code_index eq 0
@@ -152,8 +254,7 @@ while code_index lt 3
     let v_point = 0.30 + 0.05*point
     alterparam vhold = $&v_point
 
-    * cycles: 10 ps either way at 0.30, 0.45, 0.60, 0.75 and 0.85 V, the dead-zone skews at both
-    * window ends at code 3, then the static currents
+    * cycles: 10 ps either way at 0.30, 0.45, 0.60, 0.75 and 0.85 V, then the static currents
     * Static phase error is taken at five voltages only, to hold a run near four minutes.
     let spe_run = (point eq 0) or (point eq 3) or (point eq 6) or (point eq 9) or (point eq npoints - 1)
     let dz_run = full and (code_index eq 1) and ((point eq 0) or (point eq npoints - 1))
@@ -164,10 +265,6 @@ while code_index lt 3
       if spe_run
         let t_pair = 20n
         alterparam t0 = 0
-      end
-      if dz_run
-        let t_pair = 80n
-        alterparam tdz = 0
       end
       alterparam tpair = $&t_pair
       let t_stop = t_pair + 6.2n
@@ -202,20 +299,30 @@ while code_index lt 3
       end
 
       if spe_run
-        * charge per cycle at 10 ps either way, leakage included
+        * charge per cycle at 10 ps either way, leakage included, against the skew at the pins
         meas tran meter.a find v(charge) at=0
         meas tran meter.b find v(charge) at=10n
         meas tran meter.c find v(charge) at=20n
+        meas tran pin.ref when v(ref)=$&half rise=1 td=0
+        meas tran pin.fb when v(fb)=$&half rise=1 td=0
+        let s_lag = pin.fb - pin.ref
+        meas tran pin.ref when v(ref)=$&half rise=1 td=10n
+        meas tran pin.fb when v(fb)=$&half rise=1 td=10n
+        let s_lead = pin.fb - pin.ref
         let q_lag = (meter.b - meter.a)*1p
         let q_lead = (meter.c - meter.b)*1p
-        let q_zero = (q_lag + q_lead)/2
-        let offset = 10p - 20p*q_lag/(q_lag - q_lead)
+        let offset = s_lag - q_lag*(s_lag - s_lead)/(q_lag - q_lead + 1e-30)
         if q_lag - q_lead lt 0.1f
           * less than a quarter of the smallest code's gain, or the wrong sign
           let offset = 1n
         end
+        if (s_lag lt 5p) or (s_lead gt -5p)
+          * the skews at the pins are not on either side of zero
+          let offset = 1n
+        end
         if abs(offset) gt spe_worst
           let spe_worst = abs(offset)
+          let spe_signed = offset
         end
 
         * reset overlap in both frames
@@ -239,47 +346,6 @@ while code_index lt 3
         end
       end
 
-      * dead zone: charge at each skew, less the zero-skew charge, against the static current
-      if dz_run
-        let j = 1
-        while j lt 4
-          let skew = 1p
-          if j eq 2
-            let skew = 2p
-          end
-          if j eq 3
-            let skew = 5p
-          end
-          let t_start = 10n*(2*j)
-          let t_end = t_start + 10n
-          meas tran meter.a find v(charge) at=$&t_start
-          meas tran meter.b find v(charge) at=$&t_end
-          let t_start = t_end + 10n
-          meas tran meter.c find v(charge) at=$&t_start
-          let ratio = ((meter.b - meter.a)*1p - q_zero)/(i_up*skew)
-          if ratio lt 0.5
-            if skew gt dead_zone
-              let dead_zone = skew
-            end
-          end
-          let ratio = (q_zero - (meter.c - meter.b)*1p)/(i_dn*skew)
-          if ratio lt 0.5
-            if skew gt dead_zone
-              let dead_zone = skew
-            end
-          end
-          let j = j + 1
-        end
-        let ratio = (q_lag - q_zero)/(i_up*10p)
-        if ratio lt 0.5
-          let dead_zone = 10p
-        end
-        let ratio = (q_zero - q_lead)/(i_dn*10p)
-        if ratio lt 0.5
-          let dead_zone = 10p
-        end
-      end
-
       * phase window at 0.60 V and code 3: lag side in the lag frame, lead side in the lead frame
       if (code_index eq 1) and (point eq 6)
         meas tran edge.ref when v(ref)=$&half rise=1 td=0
@@ -294,6 +360,100 @@ while code_index lt 3
         let win_lead = (edge.sample - edge.fb) - (edge.dn_q - edge.ref)
         let window = win_lag + win_lead
       end
+
+      * dead zone at both window ends, code 3, in a run of its own
+      * The frames are centred on the skew setting that gives zero charge in the pair above, and
+      * cycles 0 and 1 run at that setting, so cycle 1 gives the reference charge and skew. The
+      * interpolated zero was up to 2 ps off at slow, where fb's input buffer bends the charge.
+      if dz_run
+        let zero_setting = -10p + (offset - s_lead)*20p/(s_lag - s_lead)
+        alterparam sk0 = $&zero_setting
+        alterparam sk1 = $&zero_setting
+        let setting = zero_setting + 1p
+        alterparam sk2 = $&setting
+        let setting = zero_setting - 1p
+        alterparam sk3 = $&setting
+        let setting = zero_setting + 2p
+        alterparam sk4 = $&setting
+        let setting = zero_setting - 2p
+        alterparam sk5 = $&setting
+        let setting = zero_setting + 5p
+        alterparam sk6 = $&setting
+        let setting = zero_setting - 5p
+        alterparam sk7 = $&setting
+        alterparam tdz = 0
+        alterparam tpair = 200n
+        reset
+        tran 300p 80n 0
+
+        meas tran meter.a find v(charge) at=10n
+        meas tran meter.b find v(charge) at=20n
+        meas tran pin.ref when v(ref)=$&half rise=1 td=10n
+        meas tran pin.fb when v(fb)=$&half rise=1 td=10n
+        let q_ref = (meter.b - meter.a)*1p
+        let s_ref = pin.fb - pin.ref
+
+        * each skew against the reference cycle, as read at the pins
+        * A skew that is not on its side of the reference fails the figure.
+        let j = 1
+        while j lt 4
+          let skew = 1p
+          if j eq 2
+            let skew = 2p
+          end
+          if j eq 3
+            let skew = 5p
+          end
+          let t_start = 10n*(2*j)
+          let t_end = t_start + 10n
+          meas tran meter.a find v(charge) at=$&t_start
+          meas tran meter.b find v(charge) at=$&t_end
+          meas tran pin.ref when v(ref)=$&half rise=1 td=$&t_start
+          meas tran pin.fb when v(fb)=$&half rise=1 td=$&t_start
+          let s_skew = pin.fb - pin.ref - s_ref
+          let q_cycle = (meter.b - meter.a)*1p
+          if s_skew le 0
+            let dead_zone = 1n
+          else
+            let ratio = (q_cycle - q_ref)/(i_up*s_skew)
+            if (ratio lt 0.5) and (skew gt dead_zone)
+              let dead_zone = skew
+            end
+          end
+          let t_start = t_end + 10n
+          meas tran meter.c find v(charge) at=$&t_start
+          meas tran pin.ref when v(ref)=$&half rise=1 td=$&t_end
+          meas tran pin.fb when v(fb)=$&half rise=1 td=$&t_end
+          let s_skew = s_ref - (pin.fb - pin.ref)
+          let q_cycle = (meter.c - meter.b)*1p
+          if s_skew le 0
+            let dead_zone = 1n
+          else
+            let ratio = (q_ref - q_cycle)/(i_dn*s_skew)
+            if (ratio lt 0.5) and (skew gt dead_zone)
+              let dead_zone = skew
+            end
+          end
+          let j = j + 1
+        end
+        let ratio = (q_lag - q_ref)/(i_up*(s_lag - s_ref))
+        if (ratio lt 0.5) and (dead_zone lt 10p)
+          let dead_zone = 10p
+        end
+        let ratio = (q_ref - q_lead)/(i_dn*(s_ref - s_lead))
+        if (ratio lt 0.5) and (dead_zone lt 10p)
+          let dead_zone = 10p
+        end
+
+        alterparam sk0 = 10p
+        alterparam sk1 = -10p
+        alterparam sk2 = 1p
+        alterparam sk3 = -1p
+        alterparam sk4 = 2p
+        alterparam sk5 = -2p
+        alterparam sk6 = 5p
+        alterparam sk7 = -5p
+      end
     end
 
     let point = point + 1
@@ -303,6 +463,7 @@ end
 
 * figures
 let static_phase_error_ps = spe_worst*1e12
+let static_phase_error_signed_ps = spe_signed*1e12
 let mismatch_max_pct = mismatch_worst*100
 let dead_zone_ps = dead_zone*1e12
 let reset_width_min_ps = reset_min*1e12
@@ -313,6 +474,7 @@ let icp_code0_ua = icp_sum[0]/npoints*1e6
 let icp_code3_ua = icp_sum[1]/npoints*1e6
 let icp_code7_ua = icp_sum[2]/npoints*1e6
 echo static_phase_error_ps = $&static_phase_error_ps
+echo static_phase_error_signed_ps = $&static_phase_error_signed_ps
 echo reset_width_ps = $&reset_width_ps
 echo reset_width_min_ps = $&reset_width_min_ps
 echo reset_width_max_ps = $&reset_width_max_ps

@@ -30,6 +30,12 @@ class SampleDeck(unittest.TestCase):
         text = pfd_cp.sample_deck(pfd_cp.DECK.read_text())
         self.assertNotIn("static", "\n".join(line for line in text.split("\n") if line and line[0] in "xXvVrR"))
 
+    def test_a_sample_keeps_the_loop_drive(self):
+        text = pfd_cp.sample_deck(pfd_cp.DECK.read_text())
+        for kept in ("xfbdiv_out count clki div_rst fb vdd 0 copy_fbdiv_out", "xosync fb vdd osync_x copy_sync_input",
+                     "alterparam dcal = $&dcal_value", ".subckt copy_fbdiv_out"):
+            self.assertIn(kept, text)
+
     def test_missing_or_doubled_markers_fail(self):
         for broken in (DECK.replace("* end of the second pump\n", ""), DECK.replace("let full = 1\n", ""),
                        DECK + "let full = 1\n",
@@ -44,6 +50,14 @@ class Figures(unittest.TestCase):
     def test_known_values(self):
         found = pfd_cp.figures(self.LOG, ("static_phase_error_ps", "reset_width_ps"))
         self.assertEqual(found, {"static_phase_error_ps": 3.8288, "reset_width_ps": 236.14})
+
+    def test_signed_error_keeps_its_sign(self):
+        log = self.LOG + "static_phase_error_signed_ps = -3.8288\n"
+        found = pfd_cp.figures(log, ("static_phase_error_ps", "static_phase_error_signed_ps"))
+        self.assertEqual(found["static_phase_error_signed_ps"], -3.8288)
+        self.assertIn("static_phase_error_signed_ps", pfd_cp.SAMPLE_FIGURES)
+        with self.assertRaises(BenchError):
+            pfd_cp.figures(self.LOG, ("static_phase_error_ps", "static_phase_error_signed_ps"))
 
     def test_missing_twice_or_garbled_fail(self):
         for log in (self.LOG.replace("reset_width_ps = 2.3614e+02\n", ""),
