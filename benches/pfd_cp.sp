@@ -1,7 +1,7 @@
 PFD and charge pump: pump currents, static phase error and dead zone over the pump window
 
 .param vhold=0.575 bit2=0 bit1=1 bit0=1
-.param sk0=10p sk1=-10p sk2=1p sk3=-1p sk4=2p sk5=-2p sk6=5p sk7=-5p
+.param sk0=10p sk1=-10p sk2=1p sk3=-1p sk4=2p sk5=-2p sk6=5p sk7=-5p sk8=10p sk9=-10p
 .param t0=0 tdz=0 tpair=80n dcal=0
 
 * supplies and bias
@@ -10,7 +10,7 @@ xbias vdd 0 0 iref_pump iref_amp iref_ring bias
 xring_load iref_ring iref_ring vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * ref through 100 ohm with 100 ps edges, with the controller's pwin synchroniser clocked by it
-* Cycle k starts at t0 + 10k ns (cycles 2 to 7 tdz later). fb rises on the ring clock edge 1 ns into
+* Cycle k starts at t0 + 10k ns (cycles 2 to 9 tdz later). fb rises on the ring clock edge 1 ns into
 * it, and ref moves by skK, positive when fb lags. dcal is the clock-to-fb delay less the ref
 * path's, found by the first run, and the skews are read back at the PFD's pins.
 vref ref_src 0 pwl(0 0
@@ -21,7 +21,9 @@ vref ref_src 0 pwl(0 0
 + {t0+tdz+41n+dcal-sk4} 0 {t0+tdz+41.1n+dcal-sk4} {vdd} {t0+tdz+46n+dcal-sk4} {vdd} {t0+tdz+46.1n+dcal-sk4} 0
 + {t0+tdz+51n+dcal-sk5} 0 {t0+tdz+51.1n+dcal-sk5} {vdd} {t0+tdz+56n+dcal-sk5} {vdd} {t0+tdz+56.1n+dcal-sk5} 0
 + {t0+tdz+61n+dcal-sk6} 0 {t0+tdz+61.1n+dcal-sk6} {vdd} {t0+tdz+66n+dcal-sk6} {vdd} {t0+tdz+66.1n+dcal-sk6} 0
-+ {t0+tdz+71n+dcal-sk7} 0 {t0+tdz+71.1n+dcal-sk7} {vdd} {t0+tdz+76n+dcal-sk7} {vdd} {t0+tdz+76.1n+dcal-sk7} 0)
++ {t0+tdz+71n+dcal-sk7} 0 {t0+tdz+71.1n+dcal-sk7} {vdd} {t0+tdz+76n+dcal-sk7} {vdd} {t0+tdz+76.1n+dcal-sk7} 0
++ {t0+tdz+81n+dcal-sk8} 0 {t0+tdz+81.1n+dcal-sk8} {vdd} {t0+tdz+86n+dcal-sk8} {vdd} {t0+tdz+86.1n+dcal-sk8} 0
++ {t0+tdz+91n+dcal-sk9} 0 {t0+tdz+91.1n+dcal-sk9} {vdd} {t0+tdz+96n+dcal-sk9} {vdd} {t0+tdz+96.1n+dcal-sk9} 0)
 rref ref_src ref 100
 xsync_ref_p sync_ref_clkneg ref vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xsync_ref_n sync_ref_clkneg ref 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -62,7 +64,9 @@ vcount count_src 0 pwl(0 0
 + {t0+tdz+40.35n} 0 {t0+tdz+40.45n} {vdd} {t0+tdz+42.35n} {vdd} {t0+tdz+42.45n} 0
 + {t0+tdz+50.35n} 0 {t0+tdz+50.45n} {vdd} {t0+tdz+52.35n} {vdd} {t0+tdz+52.45n} 0
 + {t0+tdz+60.35n} 0 {t0+tdz+60.45n} {vdd} {t0+tdz+62.35n} {vdd} {t0+tdz+62.45n} 0
-+ {t0+tdz+70.35n} 0 {t0+tdz+70.45n} {vdd} {t0+tdz+72.35n} {vdd} {t0+tdz+72.45n} 0)
++ {t0+tdz+70.35n} 0 {t0+tdz+70.45n} {vdd} {t0+tdz+72.35n} {vdd} {t0+tdz+72.45n} 0
++ {t0+tdz+80.35n} 0 {t0+tdz+80.45n} {vdd} {t0+tdz+82.35n} {vdd} {t0+tdz+82.45n} 0
++ {t0+tdz+90.35n} 0 {t0+tdz+90.45n} {vdd} {t0+tdz+92.35n} {vdd} {t0+tdz+92.45n} 0)
 rcount count_src count 1k
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rdiv_rst div_rst_src div_rst 1k
@@ -364,7 +368,8 @@ while code_index lt 3
       * dead zone at both window ends, code 3, in a run of its own
       * The frames are centred on the skew setting that gives zero charge in the pair above, and
       * cycles 0 and 1 run at that setting, so cycle 1 gives the reference charge and skew. The
-      * interpolated zero was up to 2 ps off at slow, where fb's input buffer bends the charge.
+      * interpolated zero was up to 2 ps off at slow, where fb's input buffer bends the charge, and
+      * at fast the pair's lag cycle came within 2 ps of it, so the 10 ps check is made here too.
       if dz_run
         let zero_setting = -10p + (offset - s_lead)*20p/(s_lag - s_lead)
         alterparam sk0 = $&zero_setting
@@ -381,10 +386,14 @@ while code_index lt 3
         alterparam sk6 = $&setting
         let setting = zero_setting - 5p
         alterparam sk7 = $&setting
+        let setting = zero_setting + 10p
+        alterparam sk8 = $&setting
+        let setting = zero_setting - 10p
+        alterparam sk9 = $&setting
         alterparam tdz = 0
         alterparam tpair = 200n
         reset
-        tran 300p 80n 0
+        tran 300p 100.2n 0
 
         meas tran meter.a find v(charge) at=10n
         meas tran meter.b find v(charge) at=20n
@@ -396,13 +405,16 @@ while code_index lt 3
         * each skew against the reference cycle, as read at the pins
         * A skew that is not on its side of the reference fails the figure.
         let j = 1
-        while j lt 4
+        while j lt 5
           let skew = 1p
           if j eq 2
             let skew = 2p
           end
           if j eq 3
             let skew = 5p
+          end
+          if j eq 4
+            let skew = 10p
           end
           let t_start = 10n*(2*j)
           let t_end = t_start + 10n
@@ -436,14 +448,6 @@ while code_index lt 3
           end
           let j = j + 1
         end
-        let ratio = (q_lag - q_ref)/(i_up*(s_lag - s_ref))
-        if (ratio lt 0.5) and (dead_zone lt 10p)
-          let dead_zone = 10p
-        end
-        let ratio = (q_ref - q_lead)/(i_dn*(s_ref - s_lead))
-        if (ratio lt 0.5) and (dead_zone lt 10p)
-          let dead_zone = 10p
-        end
 
         alterparam sk0 = 10p
         alterparam sk1 = -10p
@@ -453,6 +457,8 @@ while code_index lt 3
         alterparam sk5 = -2p
         alterparam sk6 = 5p
         alterparam sk7 = -5p
+        alterparam sk8 = 10p
+        alterparam sk9 = -10p
       end
     end
 
