@@ -482,7 +482,7 @@ Reset delay by RC out of reach (R15)
    An rppd and cap_cmim RC spreads from 0.80 to 1.25 of its tt value between fast and slow, and gate delays from 0.72 to 1.43, while 150 to 250 ps allows a spread of 1.67. That leaves about 50 ps of gate delay in the loop at tt, and this flip-flop's fastest reset loop is about 220 ps. Three attempts in hand runs (schematic, q rising to q falling, fast, tt and slow): an RC into a P-heavy NAND driving the reset, 410, 531 and 694 ps; an RC into a small sense gate with two buffers, 411, 548 and 741 ps; the loop started from the slave's inner node through a NOR, RC, sense inverter and driver, 400, 530 and 713 ps, and with the RC cut to its smallest, 188, 257 and 370 ps. The gates alone exceed 250 ps at slow, so the PFD keeps its gate-only reset (218, 311 and 159 ps at tt, slow and fast, pfd_cp bench, schematic) until a flip-flop whose reset acts through one device is drawn. The miss is listed.
 
 pfd_cp bench cost
-   Each of the 36 operating points is one transient, and most of the time goes into the four input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone, for 258 to 289 s of CPU a corner.
+   Each of the 36 operating points is one transient, and most of the time goes into the input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone. With the loop's drive the copied clock path and fbdiv's output stage add time points around every fb edge, so the ring clock runs only for the cycle that raises fb and the one that drops it. A run took 294, 287 and 301 s of CPU at tt, slow and fast (pfd_cp at 61e5e56, schematic), against 140 s at tt with ref and fb from identical sources (pfd_cp at 10a7aef, schematic), and a mismatch sample at tt took 94 and 100 s against 45 s before (pfd_cp with two samples at 61e5e56, schematic). The machine was shared with other runs, so these times can be off by a few percent.
 
 One-device reset, candidates (R30)
    The PFD in the tree still resets through its latches, so its reset is 332 to 336 ps at slow (listed). The candidates below reset q through one device and take the delay from an rppd and cap_cmim ramp. They were built and run beside the tree's PFD and are not in it yet, because their gain near lock misses 0.95 to 1.05 and none has run in the whole transistor loop.
@@ -588,9 +588,9 @@ Loop offset budget
 
 In lock the loop sits where the pump's net charge over a reference cycle is zero, and the static offset is the ref-to-fb skew at the PFD's pins that gives it. Every figure here has one sign: positive when fb lags ref. That is the sign of the loop bench's ``static_offset_ps``, which is bowra-measure's ``final_ps``, the mean of the fb edge less the ref edge at vdd/2 over the last 300 ns of the run, and of pfd_cp's skews.
 
-The pfd_cp bench read 3.8, 11.2 and 5.3 ps at tt, slow and fast (worst magnitude over its grid), while the whole transistor loop settled at -18.6, -26.7 and +1.4 ps (CI run of e0196f9, schematic). The offset bench (``benches/offset.py``) splits the difference at the loop's own lock point, that is band 3, code 3 and 0.561 V at tt, band 1, code 5 and 0.520 V at slow, and band 4, code 2 and 0.599 V at fast. It runs four short decks:
+With ref and fb from identical 100 ohm sources the pfd_cp bench read 3.8, 11.2 and 5.3 ps at tt, slow and fast (worst magnitude over its grid), while the whole transistor loop settled at -18.6, -26.7 and +1.4 ps (both from the CI run of e0196f9, schematic). The offset bench (``benches/offset.py``) splits the difference at the loop's own lock point, that is band 3, code 3 and 0.561 V at tt, band 1, code 5 and 0.520 V at slow, and band 4, code 2 and 0.599 V at fast. It runs four short decks:
 
-* two PFD and pump copies side by side with the output held, one driven as pfd_cp drove them and one as the loop drives them (fb from fbdiv's output stage with its loads, ref with the controller's synchroniser on it), over three lag and lead pairs at ±10 ps, with the skew read at the pins;
+* two PFD and pump copies side by side with the output held, one driven from identical sources and one as the loop drives them (fb from fbdiv's output stage with its loads, ref with the controller's synchroniser on it), over three lag and lead pairs at ±10 ps, with the skew read at the pins;
 * the loop-driven copy again under the loop deck's simulator settings (``method=trap klu``, 25 ps steps, default ``chgtol``) with the ring clock running;
 * the off-state current into vctrl of the pump, the preset (vctrl and vz) and the ring's V-to-I, turned into ps as I T_ref / (Icp gain), where a current into vctrl makes fb lead;
 * the ring alone at the lock point, with bypass falling at 370 ns as it does at the close, for its drift over the loop's hold window. vctrl and vz must follow that drift, and the pump's net current for it, (C1 + C2) dV/dt, shows as an offset in the same way.
@@ -600,7 +600,7 @@ The budget, from the offset bench at commit c8fe465 at tt and slow and at c9698d
 ===========================================================  ======  ======  ======
 Term (ps)                                                    tt      slow    fast
 ===========================================================  ======  ======  ======
-pfd_cp's drive at the lock point, first lag and lead pair    -0.66   -2.85   +0.08
+Identical sources at the lock point, first pair               -0.66   -2.85   +0.08
 Pump state after five more cycles                            +0.05   +0.01   +0.15
 The loop's input edges                                       -2.93   -13.42  +5.38
 Preset off, into vctrl and vz                                0.00    -1.56   0.00
@@ -614,6 +614,26 @@ Not accounted for                                            -6.0    +1.1    -3.
 
 The pump's own off-state current (3 pA at tt, 0.18 nA at slow) is inside every charge reading, so it has no row. The PFD's gain near lock is 1.04, 1.07 and 1.08 with 26.5, 30.0 and 28.3 uA from the pump at tt, slow and fast, and it divides the current terms.
 
+pfd_cp now drives the PFD as the loop does, so its reading at the lock point holds the first three rows in one figure. Interpolated on its grid it reads -3.5, -17.8 and +5.3 ps at tt, slow and fast (pfd_cp at 61e5e56, schematic), against -3.54, -16.26 and +5.61 ps from those rows. With the remaining rows it gives the budget below. The settling run has a behavioural ring on a table, so the ring's drift is left out of its sum.
+
+===========================================================  ======  ======  ======
+Term (ps)                                                    tt      slow    fast
+===========================================================  ======  ======  ======
+pfd_cp at the lock point (pfd_cp at 61e5e56)                 -3.5    -17.8   +5.3
+Preset off, into vctrl and vz                                0.00    -1.56   0.00
+Ring V-to-I input                                            0.00    0.00    0.00
+Ring drift over the hold window                              -1.74   -4.96   -0.89
+The loop deck's simulator settings                           -7.32   -5.06   -0.02
+Sum for the whole loop                                       -12.6   -29.4   +4.4
+Whole loop (CI run of e0196f9, schematic)                    -18.6   -26.7   +1.4
+Not accounted for, whole loop                                -6.0    +2.7    -3.0
+Sum for the settling run, without the ring's drift           -10.8   -24.4
+Settling run (loop bench at f00981e, schematic)              -5.3    -26.7
+Not accounted for, settling run                              +5.5    -2.3
+===========================================================  ======  ======  ======
+
+At slow both loops sit within 3 ps of the budget. At tt the whole loop is 6 ps beyond it, and the settling run agrees with pfd_cp without the simulator term (1.8 ps apart at the lock point), so that term, measured on the whole loop's deck, most likely does not carry over to the settling run's. Which of the two is right at tt is open until the loop deck tightens ``chgtol``.
+
 The input edges are the largest physical term at slow. fbdiv's 1.6/3.2 um output inverter drives about 25 fF of PFD, outdiv sync input, synchroniser and route, so fb rises in 52 ps (20 to 80%) at tt, 72 ps at slow and 38 ps at fast, while ref rises in 60 ps through its 100 ohm. The PFD's fb input buffer then takes 1.3 ps longer than its ref buffer at tt and 11.6 ps longer at slow, and fb must arrive that much earlier. At fast it is 5.5 ps quicker, and fb arrives later. That accounts for 1.3 of the 2.9 ps at tt, 11.6 of the 13.4 ps at slow and 5.5 of the 5.4 ps at fast.
 
 Over the window 800 to 1100 ns after bypass falls the ring still speeds up by 212, 554 and 171 ppm/us at tt, slow and fast, with a gain of 1.01, 0.87 and 1.29 GHz/V at the lock point. The likely cause is the static lines settling through their filters (an RC of about 0.5 us) once bypass opens, so the loop's figure is not yet fully static at the end of its run.
@@ -623,24 +643,28 @@ The simulator term is numerical, not a property of the circuit. With the default
 The offset bench takes the lock points from the loop's run, so the budget on a new PFD is rerun with ``signoff sim signoff/bowra.toml offset --corner tt,slow -j 1``, which costs 450 to 550 s of CPU a corner. When the loop is rerun, its band, code, vctrl and offset go into the bench's table.
 
 pfd_cp with the loop's drive
-   A pfd_cp that drives the PFD as the loop does was built and run, and is not in the tree yet, for the cost and the dead-zone reading below. fb came from a device-for-device copy of fbdiv_out behind fbdiv's clock buffer, clocked through a copy of the ring's output buffer, with outdiv's sync input, the controller's synchroniser clock input and the route on it. ref came through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carried bowra_top's wire loads. Each run started with one short cycle that found the clock-to-fb delay against the ref path. The skews were then read back at the pins, and the zero-charge skew and the dead zone used the skews as read, which were within about 0.5 ps of their settings. The clock ran only for the cycle that raises fb and the one that drops it two cycles later, to keep the cost down. The figures below are from runs of that deck without mismatch samples, on the PFD before its reset redesign (pfd_cp, schematic); the 20-sample run was not made.
+   pfd_cp drives the PFD as the loop does. fb comes from a device-for-device copy of fbdiv_out behind fbdiv's clock buffer, clocked through a copy of the ring's output buffer with outdiv's clock input on it, and fb carries outdiv's sync input, the controller's synchroniser clock input and the route. ref comes through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carry bowra_top's wire loads. The bench's netlist holds only the bias, PFD, pump and filter cells, so the fbdiv stages are copied rather than placed. Each run starts with one short cycle that finds the clock-to-fb delay against the ref path, and every skew is read back at the PFD's pins, where it lands within 0.6 ps of its setting. The bench also prints the worst static phase error with its sign (``static_phase_error_signed_ps``).
 
-   ==============================  =============  =============  =============
-   Figure                          tt             slow           fast
-   ==============================  =============  =============  =============
-   Static phase error, worst       -5.8 ps        -19.4 ps       +12.1 ps
-   The same, old drive (e0196f9)   3.8 ps         11.2 ps        5.3 ps
-   Dead zone                       0 ps           2 ps           1 ps
-   Reset width                     236 to 237 ps  332 to 338 ps  170 to 175 ps
-   Phase window                    1282 ps        1577 ps        1007 ps
-   Pump match, worst               0.15%          0.86%          0.16%
-   CPU time of one run             388 s          409 s          470 s
-   ==============================  =============  =============  =============
+   ==============================================  =============  =============  =============
+   Figure                                          tt             slow           fast
+   ==============================================  =============  =============  =============
+   Static phase error, worst                       -5.9 ps        -19.5 ps       +11.9 ps
+   Static phase error at the loop's lock point     -3.5 ps        -17.8 ps       +5.3 ps
+   Static phase error, identical sources           3.8 ps         11.2 ps        5.3 ps
+   Dead zone                                       0 ps           0 ps           0 ps
+   Reset width                                     235.7 to       331.2 to       169.9 to
+                                                   236.8 ps       337.8 ps       174.6 ps
+   Phase window                                    1283 ps        1577 ps        1006 ps
+   Pump match, worst                               0.15%          0.86%          0.16%
+   CPU time of one run                             294 s          287 s          301 s
+   ==============================================  =============  =============  =============
 
-   The old drive gave no sign, so only the magnitudes compare. At the loop's own lock point the new drive reads -3.5 ps at tt and -16.3 ps at slow (offset bench), 15.1 and 10.4 ps from the loop. The budget above holds that difference: the ring's drift, the preset's leakage at slow, the loop deck's simulator settings and, at tt, 6 ps not accounted for. A run cost 388 to 470 s of CPU against 258 to 289 s, because the copied clock path and output stage add time points around every fb edge, which is 45 to 70 CPU-minutes more in CI with the 20 mismatch samples. pfd_cp therefore keeps its drive from identical sources for now, and the 5 ps agreement with the loop is listed.
+   The figures are from pfd_cp at 61e5e56 (schematic, no mismatch). The lock-point row is interpolated on pfd_cp's grid of codes 0, 3 and 7 at 0.30 to 0.85 V, at code 3 and 0.561 V at tt, code 5 and 0.520 V at slow and code 2 and 0.599 V at fast. The identical-source row has no sign and comes from pfd_cp at 10a7aef at tt and the CI run of e0196f9 at slow and fast. The pump match, dead zone and static phase error rows are met at every corner, and the reset rows at tt and fast. At slow the tree's PFD resets in 337.8 ps, over 250 ps, which is the known miss of its latch reset. Two mismatch samples at tt read a static phase error of -4.6 and +10.8 ps, resets of 228.3 to 249.1 ps and a phase window of 1296 to 1326 ps (pfd_cp at 61e5e56 with signoff's default seed, schematic).
+
+   Against the loop, pfd_cp at tt is within 0.6 ps of the settling run's -5.3 ps (loop bench at f00981e) at its worst point and 1.8 ps at the lock point, inside the 5 ps of R27. At slow it reads 7.2 ps (worst) to 8.9 ps (lock point) short of the -26.7 ps that both the settling run and the whole loop (CI run of e0196f9) settle at, and at tt it is 12.7 to 15.1 ps short of the whole loop's -18.6 ps. Those differences stand in the loop offset budget below. For the whole loop they are the loop deck's simulator settings (-7.3 ps at tt, -5.1 ps at slow), the ring's drift over the hold window (-1.7 and -5.0 ps), the preset's off-state current at slow (-1.6 ps) and, at tt, 6.0 ps not accounted for (2.7 ps the other way at slow). The settling run has no drifting ring. At slow its difference is the simulator settings and the preset with 2.3 ps left over, while at tt it already agrees with pfd_cp, so the simulator term measured on the whole loop's deck does not show in it. The miss of the 5 ps at slow is listed.
 
 Dead zone read at the loop's drive
-   With that drive the dead zone read 2 ps at slow against the 1 ps row, and 1 ps at fast, where it read 0 before. The charge between each lag and lead cycle of the dead-zone frames still follows the pump current (0.91 to 1.75 of it at 1, 2 and 5 ps), so the PFD has no dead zone there. Each side is judged against the zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the lead cycle of that pair sits near the PFD's internal zero, where the charge most likely bends. The interpolated zero is off by about 0.04 fC, which is 2 ps at 22 uA. The skews as read also come out 0.6 to 0.8 ps short of their settings at slow. The frames should be centred on the measured zero-charge skew, with a cycle at that skew for the reference charge, before that drive goes into the tree.
+   A first run of this drive read a dead zone of 2 ps at slow against the 1 ps row, and 1 ps at fast, while the charge of every frame followed the pump current. Each side was judged against a zero-skew charge interpolated from the ±10 ps pair, and with fb's slower input buffer the charge bends near the PFD's internal zero, so the interpolated zero was off by about 0.04 fC, which is 2 ps at 22 uA. The dead-zone frames now run in a transient of their own, centred on the skew setting that gives zero charge in the pair, and two cycles at that setting come first, so the second gives the reference charge and skew. At fast the zero sits at +8.3 ps, within 2 ps of the pair's lag cycle, and the 10 ps check against that cycle read 0.35 of the pump current and a dead zone of 10 ps (pfd_cp at fa4a97d, fast, schematic). The ±10 ps cycles are therefore part of the centred frames as well. The reference cycle carries -0.014, -0.023 and +0.027 fC at tt, slow and fast, so the zero read from the pair is within 1 ps of the one a settled cycle gives. Every frame at 1, 2, 5 and 10 ps then gives 0.81 to 1.80 of the pump current at both window ends, and the dead zone reads 0 at every corner (pfd_cp at 61e5e56, schematic).
 
 fb one ring cycle wide
    A first cut dropped fb after one ring cycle to save clock edges. At slow the phase window's RC delay (about 1.4 ns) outlasted the pulse, so fb_win never rose and the window figure could not be read (pfd_cp, slow, schematic). fb is two ring cycles wide again, as fbdiv makes it.
