@@ -350,18 +350,19 @@ while code_index lt 3
         end
       end
 
-      * phase window at 0.60 V and code 3: lag side in the lag frame, lead side in the lead frame
+      * phase window at 0.60 V and code 3: lag side in the lag frame, lead side in the lead frame, each
+      * against the inverted q that its sampler watches
       if (code_index eq 1) and (point eq 6)
         meas tran edge.ref when v(ref)=$&half rise=1 td=0
         meas tran edge.fb when v(fb)=$&half rise=1 td=0
         meas tran edge.sample when v(xpfd.ref_win)=$&half rise=1 td=0
-        meas tran edge.up_q when v(xpfd.up_q)=$&half fall=1 td=0
-        let win_lag = (edge.sample - edge.ref) - (edge.up_q - edge.fb)
+        meas tran edge.up_qn when v(xpfd.up_qn)=$&half rise=1 td=0
+        let win_lag = (edge.sample - edge.ref) - (edge.up_qn - edge.fb)
         meas tran edge.ref when v(ref)=$&half rise=1 td=10n
         meas tran edge.fb when v(fb)=$&half rise=1 td=10n
         meas tran edge.sample when v(xpfd.fb_win)=$&half rise=1 td=10n
-        meas tran edge.dn_q when v(xpfd.dn_q)=$&half fall=1 td=10n
-        let win_lead = (edge.sample - edge.fb) - (edge.dn_q - edge.ref)
+        meas tran edge.dn_qn when v(xpfd.dn_qn)=$&half rise=1 td=10n
+        let win_lead = (edge.sample - edge.fb) - (edge.dn_qn - edge.ref)
         let window = win_lag + win_lead
       end
 
