@@ -117,6 +117,22 @@ def clock_window_waves(shift=0.0, droop=0.05, reset=(78e-9, 79e-9)):
             "v(rstc)": pulses(time, [reset])}
 
 
+class RingInput(unittest.TestCase):
+    def test_devices_from_the_ring(self):
+        text = settling.ring_input_subckt()
+        lines = text.splitlines()
+        self.assertEqual(lines[0], ".subckt ring_input vdd vss vctrl iref_ring pd bypass")
+        self.assertEqual(lines[-1], ".ends")
+        self.assertEqual([line.split()[0] for line in lines[1:-1]], list(settling.RING_INPUT_DEVICES))
+        follower = next(line for line in lines if line.startswith("xm1 "))
+        self.assertEqual(follower.split()[1:5], ["vd1", "vctrl", "vs", "vss"])
+
+    def test_missing_or_doubled_devices_fail(self):
+        for name in ("ring_missing_devices.spice", "ring_device_twice.spice", "absent.spice"):
+            with self.subTest(name=name), self.assertRaises(BenchError):
+                settling.ring_input_subckt(CASES / name)
+
+
 class ClockWindow(unittest.TestCase):
     def test_edge_difference(self):
         figures = settling.clock_window_figures(clock_window_waves(shift=0.6e-12), 1.2, minimum_edges=5)

@@ -89,12 +89,51 @@ class PhaseFigures(unittest.TestCase):
         self.assertFalse(ten_cycles.phase_figures(swapped, errors, OFFSET)["sign_ok"])
         self.assertTrue(ten_cycles.phase_figures(times, errors, OFFSET)["moves_ok"])
 
+    def test_residual_and_margin(self):
+        # lead: 5 ps, three cycles of 3 ps drift, then the offset; lag: the lead's pull, six cycles of
+        # drift and the lag's offset, so fb would have been 2 ps late there without it
+        found = ten_cycles.phase_figures(*sequence(), OFFSET)
+        self.assertAlmostEqual(found["lead"]["residual"] / PS, 14, places=6)
+        self.assertAlmostEqual(found["lag"]["residual"] / PS, 11, places=6)
+        self.assertAlmostEqual(found["margin"], 40 / 14, places=6)
+        found = ten_cycles.phase_figures(*sequence(lead_pull=-40 * PS), OFFSET)
+        self.assertAlmostEqual(found["lag"]["residual"] / PS, -17, places=6)
+        self.assertAlmostEqual(found["margin"], 40 / 17, places=6)
+
+    def test_moves_as_placed(self):
+        # the reference placed against fb's predicted edge moves by other amounts than the offset
+        times, errors = sequence()
+        lead, lag = dict(ten_cycles.PHASES)["lead"], dict(ten_cycles.PHASES)["lag"]
+        delays = {"zero": 0.0, "lead": -55 * PS, "lag": 35 * PS}
+        placed = times[:lead] + [time - 15 * PS for time in times[lead:lag]] + [time - 5 * PS for time in times[lag:]]
+        self.assertFalse(ten_cycles.phase_figures(placed, errors, OFFSET)["moves_ok"])
+        self.assertTrue(ten_cycles.phase_figures(placed, errors, OFFSET, delays)["moves_ok"])
+        self.assertFalse(ten_cycles.phase_figures(times, errors, OFFSET, delays)["moves_ok"])
+
     def test_wrong_length_fails(self):
         times, errors = sequence()
         with self.assertRaises(BenchError):
             ten_cycles.phase_figures(times, errors[:-1], OFFSET)
         with self.assertRaises(BenchError):
             ten_cycles.phase_figures([], [], OFFSET)
+
+
+class ReferenceDelays(unittest.TestCase):
+    LOG = "fb_first 2.15194E-07\nref_delay lead 2.5513e-07\nnoise\nref_delay lag 2.8523e-07\n"
+
+    def test_known_log(self):
+        delays = ten_cycles.reference_delays(self.LOG, 215.194e-9)
+        self.assertAlmostEqual(delays["zero"] / PS, 225194 - 50, places=3)
+        self.assertAlmostEqual(delays["lead"] / PS, 255130, places=3)
+        self.assertAlmostEqual(delays["lag"] / PS, 285230, places=3)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(BenchError):
+            ten_cycles.reference_delays(self.LOG.replace("ref_delay lag", "ref_delay lap"), 215e-9)
+        with self.assertRaises(BenchError):
+            ten_cycles.reference_delays(self.LOG.replace("2.8523e-07", "2.85x3e-07"), 215e-9)
+        with self.assertRaises(BenchError):
+            ten_cycles.reference_delays("", 215e-9)
 
 
 if __name__ == "__main__":

@@ -21,17 +21,34 @@ WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "
          "v(lock_lost)")
 
 
-def ring_input(folder, vdd, band, level):
-    """DC current and capacitance that the ring's V-to-I puts on vctrl at level, bypass low."""
-    params = dict(zip(("band3", "band2", "band1", "band0"), model_bench.bits(band, 4)))
-    params["level"] = level
-    head = deck_head("ring input on vctrl", vdd)
-    lines = [f".param {name}={value}" for name, value in params.items()]
-    log = ngspice(folder, "settling_ring_input", head + "\n".join(lines) + "\n" + (BODY / "ring_input.sp").read_text())
-    values = model_bench.echoed(log, ["input_current", "input_cap"])
-    if not 0 < values["input_cap"] < 5e-12:
-        raise BenchError(f"the ring's input capacitance reads {values['input_cap']:.3g} F")
-    return values["input_current"], values["input_cap"]
+# The ring's devices that load vctrl and the bias lines, copied from the ring's netlist by name: the
+# V-to-I with its tuning diodes, the follower's bias filter and its bypass switches, the reference
+# diode and the control inverters. The stages and the static lines stay behavioural.
+RING_INPUT_DEVICES = (
+    "xpdp", "xpdn", "xbyp", "xbyn", "xmref", "xmtc", "xmtb",
+    "xrfb", "xcfb", "xbsfp", "xbsfn", "xdfp", "xdfn", "cw_iquiet",
+    "xmib", "xmibsw", "xm1", "xm2", "xm3", "xrt", "xmbl", "xm1off",
+    "xdtn", "xmtcopy", "xdtp", "xtoffn", "xtoffp", "cw_ptune", "cw_ntune",
+)
+
+
+def ring_input_subckt(netlist=ROOT / "circuits" / "ring.spice"):
+    """The ring's input devices as the subcircuit ring_input (vdd vss vctrl iref_ring pd bypass)."""
+    path = Path(netlist)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in RING_INPUT_DEVICES:
+            if words[0] in found:
+                raise BenchError(f"{path} places {words[0]} twice")
+            found[words[0]] = line
+    missing = [name for name in RING_INPUT_DEVICES if name not in found]
+    if missing:
+        raise BenchError(f"{path} holds none of {', '.join(missing)}")
+    body = "\n".join(found[name] for name in RING_INPUT_DEVICES)
+    return f".subckt ring_input vdd vss vctrl iref_ring pd bypass\n{body}\n.ends\n"
 
 
 def oscillator_model(name, grid, curve, delay="9p"):
@@ -47,14 +64,15 @@ def oscillator_model(name, grid, curve, delay="9p"):
             f"+ duty_cycle=0.5 init_phase=0 rise_delay={delay} fall_delay={delay}\n")
 
 
-def settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap):
-    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9, "ring_lag": lag, "ring_current": ring_current,
-              "ring_cap": ring_cap, "ring_edge": RING_EDGE, "logic_edge": LOGIC_EDGE}
+def settling_deck(vdd, band, grid, curve, lag):
+    params = {"t_ramp": T_RAMP, "t_reset": T_RESET, "t_ref": 1e-9, "ring_lag": lag, "ring_edge": RING_EDGE,
+              "logic_edge": LOGIC_EDGE}
     control = loop.close_control(vdd, f"{TIME_STEP:.4g}", "settling_waves.txt", WAVES)
     lines = [f".param {name}={value:.6g}" for name, value in params.items()]
     head = deck_head(f"BOWRA settling run, behavioural ring in band {band} and fbdiv counter", vdd, loop.STDCELLS)
     body = (BODY / "settling.sp").read_text()
-    return head + "\n".join(lines) + "\n" + oscillator_model("ring_model", grid, curve) + body + "\n".join(control) + "\n"
+    return (head + "\n".join(lines) + "\n" + oscillator_model("ring_model", grid, curve) + ring_input_subckt() + body
+            + "\n".join(control) + "\n")
 
 
 def cpu_seconds(folder, names):
@@ -85,24 +103,20 @@ def settling_run(folder, vdd, band, code, parameters, grid, curve):
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)
 
-    # d_osc against a known ramp, the ring's load on vctrl at its lock point, and the logic
+    # d_osc against a known ramp, and the logic
     osc_error = oscillator_check(work)
-    _, vlock = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)
-    ring_current, ring_cap = ring_input(work, vdd, band, vlock)
     loop.build_controller(work, band, code, "settling_cosim", ("counter", "ctrl_cosim"))
     window = clock_window_check(work, vdd)
 
     lag = oscillator_lag(parameters["ring.lag_s"], N * F_REF)
-    log = ngspice(work, "settling_loop", settling_deck(vdd, band, grid, curve, lag, ring_current, ring_cap),
-                  paused=True)
+    log = ngspice(work, "settling_loop", settling_deck(vdd, band, grid, curve, lag), paused=True)
     closes = [float(line.split()[1]) for line in log.splitlines() if line.startswith("loop_close ")]
     if len(closes) != 1:
         raise BenchError(f"the controller never closed the loop; see {work / 'settling_loop.log'}")
     figures = settling_figures(work, vdd, band, code, parameters, closes[0])
-    figures["ring_cap_ff"] = ring_cap * 1e15
     figures["osc_ramp_error_ps"] = osc_error
     figures.update(window)
-    figures["cpu_s"] = cpu_seconds(work, ["osc_ramp", "settling_ring_input", "settling_clock_window", "settling_loop"])
+    figures["cpu_s"] = cpu_seconds(work, ["osc_ramp", "settling_clock_window", "settling_loop"])
     return figures
 
 

@@ -52,17 +52,14 @@ xpump vdd 0 up upb dn dnb pump_en code2 code1 code0 iref_pump iref_amp vctrl pum
 xlpf vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset
 
-* the ring's reference diode, its load on iref_ring
-xring_ref iref_ring iref_ring vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.16p ps=13.16u pd=8.58u
+* the ring's V-to-I and bias input on transistors, its load on vctrl and iref_ring
+xring_input vdd 0 vctrl iref_ring pd bypass ring_input
 
 * behavioural ring
-* The lag is buffered so that it draws nothing from vctrl. The ring's own input current and
-* capacitance on vctrl, measured at its lock point, stand beside it.
+* The lag is buffered so that it draws nothing from vctrl, where the ring's input devices stand.
 elag lag_in 0 vctrl 0 1
 rlag lag_in vctrl_lagged 1k
 clag vctrl_lagged 0 {ring_lag / 1k}
-iring_input vctrl 0 {ring_current}
-cring_input vctrl 0 {ring_cap}
 aring vctrl_lagged ring_d ring_model
 
 * ring clock into fbdiv's clock path, held low outside the counter's window

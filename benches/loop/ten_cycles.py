@@ -15,6 +15,7 @@ N = 10
 
 # reference edges of the chip run, counted from the first, at which each phase begins
 PHASES = (("zero", 0), ("lead", 3), ("lag", 6))
+OFFSET_PHASES = ("lead", "lag")
 CYCLES = 10
 
 # pin timing, shared by every deck so that the ring's static lines see the same history
@@ -43,11 +44,15 @@ SEARCH_STOP = T_RESTART + (SEARCH_CYCLES + 2) * T_REF
 FLOATING_CYCLES = 1
 
 # phase offset at the first reference edge
-OFFSET_FLOOR = 40e-12
+OFFSET_FLOOR = 100e-12
 OFFSET_PER_DRIFT = 5
 
 # the reference is moved this long before a phase's first edge
 MOVE_BEFORE_EDGE = 3e-9
+
+# fb's last edges before a move, read from this long before each, while fb is low
+PREDICTION_EDGES = 3
+FB_WAIT = 2e-9
 
 # spur and power window, counted from the first reference edge
 LAST_CYCLES = (6.5 * T_REF, 9.5 * T_REF)
@@ -186,6 +191,26 @@ def reference_moves(offset):
     return {"zero": 0.0, "lead": -offset, "lag": offset}
 
 
+def fb_edge_lines(name, threshold):
+    """Control lines that run on to fb's next rise and set name to its time at threshold."""
+    return ["delete all", f"stop when v(fb) > {threshold}", "resume",
+            "let last = length(time) - 1",
+            "let t_a = time[last - 1]",
+            "let t_b = time[last]",
+            "let v_a = v(fb)[last - 1]",
+            "let v_b = v(fb)[last]",
+            f"let {name} = t_a + ({threshold} - v_a) * (t_b - t_a) / (v_b - v_a)"]
+
+
+def prediction():
+    """fb's next edge from its last ones (fb_1 the latest), on a straight line or a parabola."""
+    if PREDICTION_EDGES == 2:
+        return "2 * fb_1 - fb_2"
+    if PREDICTION_EDGES == 3:
+        return "3 * fb_1 - 3 * fb_2 + fb_3"
+    raise BenchError(f"no prediction from {PREDICTION_EDGES} fb edges")
+
+
 def chip_run(corner, band, code, vstart, offset, tag="chip"):
     """bowra_top from the supply ramp with vctrl and vz at vstart, with the reference on time from
     fb's second edge after the restart and then moved by offset ahead of that place and behind it."""
@@ -208,27 +233,27 @@ def chip_run(corner, band, code, vstart, offset, tag="chip"):
         "alter rpre = 1e12",
         f"stop when time > {T_RESTART:.6e}",
         "resume",
-        "delete all",
-        f"stop when v(fb) > {threshold}",
-        "resume",
-        "let last = length(time) - 1",
-        "let t_a = time[last - 1]",
-        "let t_b = time[last]",
-        "let v_a = v(fb)[last - 1]",
-        "let v_b = v(fb)[last]",
-        f"let fb_first = t_a + ({threshold} - v_a) * (t_b - t_a) / (v_b - v_a)",
+        *fb_edge_lines("fb_first", threshold),
         f"let on_time = fb_first + {T_REF} - {EDGE / 2}",
         "echo fb_first $&fb_first",
+        "let ref_delay = on_time",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]",
     ]
 
-    # Later moves come while the reference is low in both its old and new places, a few ns before
-    # the phase's first edge, because a move across a high pulse would cut it or add an edge.
-    for phase, edge in PHASES:
-        control.append(f"let ref_delay = on_time + ({moves[phase]:.6e})")
-        if edge > 0:
-            control += [f"let move_at = on_time + {edge * T_REF - MOVE_BEFORE_EDGE:.6e}", "delete all",
-                        "stop when time > $&move_at", "resume"]
-        control.append(f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]")
+    # Each offset phase places the reference against fb's next edge as its last edges predict it,
+    # not against the on-time place, because the loop still rings from the pump's enable and moves
+    # fb by up to 60 ps a cycle there. fb's edges are read while the reference is low, a few ns
+    # before the phase's first edge, and the move is made then, so no pulse is cut.
+    for phase, edge in PHASES[1:]:
+        for back in range(PREDICTION_EDGES, 0, -1):
+            control += [f"let fb_wait = on_time + {(edge - back) * T_REF - FB_WAIT:.6e}", "delete all",
+                        "stop when time > $&fb_wait", "resume", *fb_edge_lines(f"fb_{back}", threshold)]
+        control += [f"let move_at = on_time + {edge * T_REF - MOVE_BEFORE_EDGE:.6e}", "delete all",
+                    "stop when time > $&move_at", "resume",
+                    f"let fb_next = {prediction()}",
+                    f"let ref_delay = fb_next - {edge * T_REF + EDGE / 2:.6e} + ({moves[phase]:.6e})",
+                    f"echo ref_delay {phase} $&ref_delay",
+                    f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]"]
     control += ["delete all", "resume", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
 
     text = deck("BOWRA ten reference cycles from lock", vdd, "ten_cycles.sp", drivers, extra, control,
@@ -237,7 +262,24 @@ def chip_run(corner, band, code, vstart, offset, tag="chip"):
     found = [line.split() for line in log.splitlines() if line.startswith("fb_first ")]
     if len(found) != 1 or len(found[0]) != 2:
         raise BenchError(f"{name}: fbdiv's first edge after the restart was not found; see {corner.folder / name}.log")
-    return Path(corner.folder) / f"{name}.txt", float(found[0][1])
+    fb_first = float(found[0][1])
+    return Path(corner.folder) / f"{name}.txt", fb_first, reference_delays(log, fb_first)
+
+
+def reference_delays(log, fb_first):
+    """The reference's delay in each phase, as the run placed it, from the run's log."""
+    delays = {"zero": fb_first + T_REF - EDGE / 2}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "ref_delay" and words[1] in OFFSET_PHASES:
+            try:
+                delays[words[1]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"unparsed reference line '{line}'") from None
+    missing = [phase for phase, _ in PHASES if phase not in delays]
+    if missing:
+        raise BenchError(f"the chip run's log gives no reference delay for {', '.join(missing)}")
+    return delays
 
 
 def measure(*args):
@@ -262,10 +304,11 @@ def cpu_by_part(folder):
     return parts
 
 
-def phase_figures(times, errors, offset):
+def phase_figures(times, errors, offset, delays=None):
     """First error, first-cycle correction and last error of each phase from the run's reference edges
     and phase errors (fb minus reference). The correction is the change over a phase's first cycle
-    less the change over the last on-time cycle."""
+    less the change over the last on-time cycle. delays are the reference's delays as the run placed
+    them in each phase, by default the on-time place moved by the offset."""
     if len(errors) != CYCLES or len(times) != CYCLES:
         raise BenchError(f"{len(times)} reference edges and {len(errors)} phase errors, not {CYCLES}")
     starts = dict(PHASES)
@@ -278,10 +321,16 @@ def phase_figures(times, errors, offset):
                         "correction": (errors[edge + 1] - errors[edge]) - on_time_change}
 
     # The moves are checked on the reference's own edges, because the loop's response to the enable
-    # still moves fb by up to 26 ps a cycle when the lead phase starts.
-    moves = reference_moves(offset)
+    # still moves fb by up to 60 ps a cycle when the lead phase starts.
+    moves = reference_moves(offset) if delays is None else delays
     found["moves_ok"] = all(abs(times[edge] - times[edge - 1] - T_REF - (moves[phase] - moves[before]))
                             < offset / 4 for (before, _), (phase, edge) in zip(PHASES, PHASES[1:]))
+
+    # what fb's first error in each offset phase would have been without the offset
+    for phase in OFFSET_PHASES:
+        found[phase]["residual"] = errors[starts[phase]] + reference_moves(offset)[phase]
+    worst = max(abs(found[phase]["residual"]) for phase in OFFSET_PHASES)
+    found["margin"] = offset / max(worst, 1e-15)
 
     # fb is late when the reference leads, so the pump must pull fb earlier there and later when it lags
     found["sign_ok"] = (found["moves_ok"] and errors[lead] > 0 > errors[lag]
@@ -289,7 +338,7 @@ def phase_figures(times, errors, offset):
     return found
 
 
-def cycle_figures(corner, waves, fb_first, offset):
+def cycle_figures(corner, waves, fb_first, offset, delays=None):
     """Figures of the chip run, with its phase error sequence."""
     vdd = corner.vdd
     threshold = vdd / 2
@@ -325,7 +374,7 @@ def cycle_figures(corner, waves, fb_first, offset):
 
     return {
         "errors": errors,
-        "phases": phase_figures(times, errors, offset),
+        "phases": phase_figures(times, errors, offset, delays),
         "count_errors": sum(1 for count in counts if count != N),
         "spur_dbc": spur["spur_dbc"],
         "power_mw": -supply["average"] * vdd * 1e3,
@@ -358,8 +407,9 @@ def ten_cycle_run(corner, band, code, vctrl_guess=None):
 
     # One run carries the three phases, so the 200 ns of supply ramp, bias start-up and bypass are
     # paid once. Three runs side by side cost three times the CPU for the same checks.
-    waves, fb_first = chip_run(corner, band, code, vstart, offset)
-    return ten_cycle_figures(corner, best, len(runs), step, vstart, offset, cycle_figures(corner, waves, fb_first, offset))
+    waves, fb_first, delays = chip_run(corner, band, code, vstart, offset)
+    return ten_cycle_figures(corner, best, len(runs), step, vstart, offset,
+                             cycle_figures(corner, waves, fb_first, offset, delays))
 
 
 def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, run):
@@ -394,6 +444,9 @@ def ten_cycle_figures(corner, best, search_runs, step, vstart, offset, run):
         "drift_ps_per_cycle": drift * 1e12,
         "drift_worst_ps_per_cycle": drift_worst * 1e12,
         "offset_ps": offset * 1e12,
+        "residual_ps_lead": phases["lead"]["residual"] * 1e12,
+        "residual_ps_lag": phases["lag"]["residual"] * 1e12,
+        "offset_margin": phases["margin"],
         "cpu_search_s": parts["search"],
         "cpu_floating_s": parts["floating"],
         "cpu_chip_s": parts["chip"],
