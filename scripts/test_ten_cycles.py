@@ -119,21 +119,21 @@ class PhaseFigures(unittest.TestCase):
 
 
 class ReferenceDelays(unittest.TestCase):
-    LOG = "fb_first 2.15194E-07\nref_delay lead 2.5513e-07\nnoise\nref_delay lag 2.8523e-07\n"
+    LOG = "fb_first 2.15194E-07\nref_move lead -1.41932E-10\nnoise\nref_move lag 8.52311e-11\n"
 
     def test_known_log(self):
-        delays = ten_cycles.reference_delays(self.LOG, 215.194e-9)
-        self.assertAlmostEqual(delays["zero"] / PS, 225194 - 50, places=3)
-        self.assertAlmostEqual(delays["lead"] / PS, 255130, places=3)
-        self.assertAlmostEqual(delays["lag"] / PS, 285230, places=3)
+        delays = ten_cycles.reference_delays(self.LOG)
+        self.assertEqual(delays["zero"], 0.0)
+        self.assertAlmostEqual(delays["lead"] / PS, -141.932, places=6)
+        self.assertAlmostEqual(delays["lag"] / PS, 85.2311, places=6)
 
     def test_missing_or_garbled_fails(self):
         with self.assertRaises(BenchError):
-            ten_cycles.reference_delays(self.LOG.replace("ref_delay lag", "ref_delay lap"), 215e-9)
+            ten_cycles.reference_delays(self.LOG.replace("ref_move lag", "ref_move lap"))
         with self.assertRaises(BenchError):
-            ten_cycles.reference_delays(self.LOG.replace("2.8523e-07", "2.85x3e-07"), 215e-9)
+            ten_cycles.reference_delays(self.LOG.replace("8.52311e-11", "8.52x11e-11"))
         with self.assertRaises(BenchError):
-            ten_cycles.reference_delays("", 215e-9)
+            ten_cycles.reference_delays("")
 
 
 if __name__ == "__main__":

@@ -252,7 +252,8 @@ def chip_run(corner, band, code, vstart, offset, tag="chip"):
                     "stop when time > $&move_at", "resume",
                     f"let fb_next = {prediction()}",
                     f"let ref_delay = fb_next - {edge * T_REF + EDGE / 2:.6e} + ({moves[phase]:.6e})",
-                    f"echo ref_delay {phase} $&ref_delay",
+                    "let ref_move = ref_delay - on_time",
+                    f"echo ref_move {phase} $&ref_move",
                     f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF} ]"]
     control += ["delete all", "resume", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
 
@@ -262,16 +263,16 @@ def chip_run(corner, band, code, vstart, offset, tag="chip"):
     found = [line.split() for line in log.splitlines() if line.startswith("fb_first ")]
     if len(found) != 1 or len(found[0]) != 2:
         raise BenchError(f"{name}: fbdiv's first edge after the restart was not found; see {corner.folder / name}.log")
-    fb_first = float(found[0][1])
-    return Path(corner.folder) / f"{name}.txt", fb_first, reference_delays(log, fb_first)
+    return Path(corner.folder) / f"{name}.txt", float(found[0][1]), reference_delays(log)
 
 
-def reference_delays(log, fb_first):
-    """The reference's delay in each phase, as the run placed it, from the run's log."""
-    delays = {"zero": fb_first + T_REF - EDGE / 2}
+def reference_delays(log):
+    """The reference's delay in each phase from its on-time place, as the run placed it, from the
+    run's log. ngspice echoes six digits, so the delays are logged against the on-time place."""
+    delays = {"zero": 0.0}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "ref_delay" and words[1] in OFFSET_PHASES:
+        if len(words) == 3 and words[0] == "ref_move" and words[1] in OFFSET_PHASES:
             try:
                 delays[words[1]] = float(words[2])
             except ValueError:
