@@ -27,7 +27,7 @@ Slow corner pulls in too slowly
    At slow, band 0 reaches 1.0 GHz only at 0.695 V, so from the mid tap (0.546 V) the ring starts 15% slow. The error falls from 3.4 ns with a time constant of about 220 ns and is still 38 ps at the end of the 1000 ns run. The bench then prints no settling time, so the row fails for want of it, and the miss is listed. A ring whose fastest band sits higher at slow, or a longer run, would cure it.
 
 Settling run with a behavioural ring
-   CI runs the loop in two shorter runs in place of the whole transistor loop. The settling run (benches/loop/settling.py) keeps the bench's supply ramp, reference, reset, register master and controller RTL, with bias, PFD, pump, filter and preset on transistors. The ring is XSPICE's d_osc on one band's curve against vctrl, behind a buffered RC lag, with the ring's own input capacitance and current on vctrl measured at its lock point (54 fF and 0.9 pA at tt). fbdiv's counter and rst synchroniser are a small SystemVerilog model (benches/loop/counter.sv) that shares one Verilated d_cosim library with the controller, because a second vlnggen library in the same ngspice run crashed it (both define the same class names). fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors behind the counter, with the clock gates of the nine flip-flops it replaces, outdiv's sync input gates, the controller's synchroniser and both cw_fb wires on fb, so fb's edge into the PFD is the loop's. The counter changes count on the ring's falling edge, half a cycle from the edges that sample it, and puts the first fb edge N ring cycles after div_rst falls, as fbdiv does.
+   CI runs the loop in two shorter runs in place of the whole transistor loop. The settling run (benches/loop/settling.py) keeps the bench's supply ramp, reference, reset, register master and controller RTL, with bias, PFD, pump, filter and preset on transistors. The ring is XSPICE's d_osc on one band's curve against vctrl, behind a buffered RC lag. The ring's input stays on transistors as the load on vctrl and iref_ring: the V-to-I with its tuning diodes, the follower's bias filter with its bypass switches, the reference diode and the control inverters, copied by instance name from the ring's netlist. fbdiv's counter and rst synchroniser are a small SystemVerilog model (benches/loop/counter.sv) that shares one Verilated d_cosim library with the controller, because a second vlnggen library in the same ngspice run crashed it (both define the same class names). fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors behind the counter, with the clock gates of the nine flip-flops it replaces, outdiv's sync input gates, the controller's synchroniser and both cw_fb wires on fb, so fb's edge into the PFD is the loop's. The counter changes count on the ring's falling edge, half a cycle from the edges that sample it, and puts the first fb edge N ring cycles after div_rst falls, as fbdiv does.
 
    d_osc reads its control once a half cycle, three quarters of the way through, so it runs about an eighth of a period ahead of a continuous ring. On a lagged ramp from 0.7 to 1.3 GHz it ended 62 ps early. We add 1/(8 f) at the lock frequency to the lag, and on a ramp from 0.9 to 1.1 GHz through 1.5 ns the edges then stay within 2.1 ps of the closed-form phase (osc_ramp deck, tt). Every settling run repeats this check and prints its worst edge error (osc_ramp_error_ps). In the tt run below, the table with the lag, driven by the run's own vctrl, gives every fb period from 50 ns before the close to 90 ns after it within 0.001 ring cycles.
 
@@ -91,13 +91,13 @@ Ten reference cycles from lock
    Phase   Reference edges         Reference
    ======  ======================  ================================================
    zero    0 to 2                  on time
-   lead    3 to 5                  the offset ahead of its on-time place (fb late)
-   lag     6 to 9                  the offset behind its on-time place (fb early)
+   lead    3 to 5                  the offset ahead of fb's predicted edge (fb late)
+   lag     6 to 9                  the offset behind fb's predicted edge (fb early)
    ======  ======================  ================================================
 
-   Each move is made with alter 3 ns before the phase's first edge, while the reference is low in both its old and new places, so no pulse is cut. The offset is 40 ps or five times the worst open-loop period error of the search, whichever is larger. The PFD and pump are enabled 5 ns before the first edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. Spur and power are read over edges 6.5 to 9.5.
+   The loop still rings from the pump's enable when the offset phases start, so fb's edges wander from their on-time places by tens of ps (up to 100 ps at slow). Each offset phase therefore places the reference against fb's next edge as a parabola through fb's last three edges predicts it. fb's edges are read and the move is made with alter 3 ns before the phase's first edge, while the reference is low in both its old and new places, so no pulse is cut. The offset is 100 ps or five times the worst open-loop period error of the search, whichever is larger. The run prints each offset phase's residual (its first error less the offset, that is the prediction's error) and the offset's margin over the larger residual (offset_margin), which the design review asks to be at least 5 (finding R35). The PFD and pump are enabled 5 ns before the first edge, and out_en rises with them and falls after 9.5 cycles, so outdiv's enable timing and its first and last pulses are seen on transistors. Spur and power are read over edges 6.5 to 9.5.
 
-   The pump's correction is read over the first cycle of each offset phase, as the change in phase error over that cycle less the change over the last on-time cycle (edges 1 to 2). It must be negative in the lead phase and positive in the lag phase, the first lead error must be positive and the first lag error negative, and each move must show on the reference's own edges within a quarter of the offset. The moves are not checked on fb's errors, because the loop's ringing after pump_en moves those by up to 26 ps a cycle. The on-time cycles are needed because the first pulses after pump_en move fb whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle, so a correction read against the open-loop ring alone had the wrong sign in the lead.
+   The pump's correction is read over the first cycle of each offset phase, as the change in phase error over that cycle less the change over the last on-time cycle (edges 1 to 2). It must be negative in the lead phase and positive in the lag phase, the first lead error must be positive and the first lag error negative, and each move must show on the reference's own edges within a quarter of the offset of where the run placed it. The moves are not checked on fb's errors, because the loop's ringing after pump_en moves those by up to 60 ps a cycle. The on-time cycles are needed because the first pulses after pump_en move fb whatever the offset. At fast, fb came about 28 ps later than the open-loop ring predicts in the first cycle, so a correction read against the open-loop ring alone had the wrong sign in the lead.
 
    Until this revision the chip ran three times side by side, once with each sign of the offset from the first edge and once on time, for 1553 to 2223 s of CPU a corner. About 60% of each chip run was the same 200 ns of supply ramp, bias start-up and bypass, so one run with three phases pays for it once. The search runs now stop once fb's six periods are read instead of at 345 ns, and the floating-filter deck stops one cycle after the first reference edge instead of three.
 
@@ -133,10 +133,17 @@ A row that took another row's temperatures
    The rows ring_table_mid and ring_table_w went into signoff/bowra.toml just above a comment that was followed by ring_bypass_step's ``at = {temp = [-40, 125]}``. TOML gives a key to the table above it, so in the run of .ci/run at 6f1a415 ring_table_w was judged at -40 and 125 C and failed at slow and -40 C (3.36%), while ring_bypass_step was judged at the corners alone. The key now sits inside ring_bypass_step's table.
 
 Settling run against the model at tt
-   The model's step differs from the settling run by 35.9% at tt, 11.7% at slow and 16.0% at fast (loop bench at f00981e), where the whole transistor loop met 20% at every corner. At tt the settling run's phase error falls faster after the close and undershoots to -183 ps where the model reaches -130 ps, and the settling run's release step at the close is -11.1 mV against the -12.5 mV that the model bench measures with the ring's V-to-I on vctrl. A smaller step leaves the behavioural ring faster than the model's, which fits the deeper undershoot. The behavioural ring's load (a capacitor and a current measured at its lock point) does not carry the V-to-I's share of the release charge. Listed.
+   The model's step differed from the settling run by 35.9% at tt, 11.7% at slow and 16.0% at fast (loop bench at f00981e), where the whole transistor loop met 20% at every corner. At tt the settling run's phase error falls faster after the close than the model's, by 15, 9, 7 and 6 ps over the first four cycles, and undershoots to -155 ps where the model reaches -98 ps. That is the model's ring running about 0.15% slower just after the close.
+
+   The release step is not the cause. In the settling run vctrl sits 11.2 mV below its level before the close 9 ns after it, just before the first pump pulse, and the model bench's release deck reads 11.2 mV at the same time after its release. Only 30 to 40 ns later, once R has shared the charge between C1 and C2, does that deck read the 12.5 mV that it gives the model. The figure of -11.1 mV for the settling run was read before that sharing. The behavioural ring's old load on vctrl (54 fF and 0.9 pA, measured at the lock point) did miss part of the ring's input, so the ring's V-to-I, its tuning diodes and the follower's bias filter with its bypass switches now stand on vctrl and iref_ring on transistors, copied from the ring's netlist. On the tt deck of that run, rerun by hand, this brought the step error from 35.9 to 31.0% and the undershoot to -142 ps, and left the static offset within 0.1 ps and the deck's CPU within 5%. The loop bench then read STEP_FIGURES. The rest of the difference is not traced. The settling run's ring follows the ring bench's held curve, whose Kvco at the mid tap is 2% below the model table's, and it has neither the ring's step when bypass falls nor the creep of its static lines after it, both of which the whole loop has. Listed.
 
 Correction sign at tt
-   At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but the loop still rang from the pump's enable, so fb was 15.9 ps early at the last on-time edge, and 40 ps of lead left it 2.2 ps early rather than late at the first lead edge. The offset takes the open-loop drift into account (1.7 ps a cycle), not that ringing. Listed.
+   At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but 40 ps of lead left fb 2.2 ps early rather than late at the first lead edge. The loop rings from the pump's enable as it pulls in to its static offset, and fb had moved by -42 ps from its on-time place by the first lead edge and by -59 ps by the first lag edge (-36 and -100 ps at slow and +17 and -57 ps at fast, loop bench at f00981e, schematic). The offset took only the open-loop drift into account (1.7 ps a cycle). Enabling the pump 70 ns earlier, while vctrl is still held, changed those edges by under 1 ps (chip deck, tt, schematic), so the ringing is the loop's and not the pump's start.
+
+   The offset phases now place the reference against fb's predicted edge, and the offset is 100 ps. On the same runs a parabola through fb's last three on-time edges predicts the first lead edge within 1.4, 4.3 and 18.7 ps at tt, slow and fast, where a straight line through two misses by 12.8, 16.4 and 39.4 ps. The 100 ps keeps five times the worst of these. The chip deck at tt with the new placement read residuals of -1.3 and -5.9 ps and a margin of 16.8, corrections of -32.0 and +27.5 ps and a spur of -50.6 dBc (chip deck by hand, tt, schematic). TEN_FIGURES
+
+Static offset against the whole loop at tt
+   The settling run's static offset was -5.3 ps at tt against the whole loop's -18.6 ps (CI run of e0196f9), and 0.04 ps from it at slow. The loop offset budget below accounts for the whole loop's offset at tt as -3.5 ps from the PFD, the pump and the input edges, which the settling run has on transistors, -1.7 ps from the ring's drift over the hold window, -7.3 ps from the loop deck's simulator settings and -6.0 ps not accounted for. The settling run reproduces the first group. Its offset does not move with the whole loop's 25 ps step limit (-5.27 against -5.33 ps), and with ``chgtol=1e-16`` it moves to -3.48 ps, so its own numerical term is about 1.9 ps against the whole loop's 7.3 ps (the tt deck of the f00981e run, rerun by hand, schematic). So about 13 ps of the 13.3 ps come from the whole loop's numerics and the part not accounted for, and only 1.7 ps from the ring's drift, which the behavioural ring does not have. A drift fitted to the ring would bring the settling run about 1.7 ps closer at tt and move it about 5 ps away at slow, where it now agrees, so it was not added. R34 stays missed at tt until the whole loop is rerun with ``chgtol=1e-16``. Listed.
 
 CI time
    The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts. The 45 minutes allowed are not reached (listed).
