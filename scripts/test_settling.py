@@ -119,7 +119,7 @@ def clock_window_waves(shift=0.0, droop=0.05, reset=(78e-9, 79e-9)):
 
 class RingInput(unittest.TestCase):
     def test_devices_from_the_ring(self):
-        text = settling.ring_input_subckt()
+        text = settling.ring_input_subckt(ROOT / "circuits" / "ring.spice")
         lines = text.splitlines()
         self.assertEqual(lines[0], ".subckt ring_input vdd vss vctrl iref_ring pd bypass")
         self.assertEqual(lines[-1], ".ends")
@@ -128,7 +128,7 @@ class RingInput(unittest.TestCase):
         self.assertEqual(follower.split()[1:5], ["vd1", "vctrl", "vs", "vss"])
 
     def test_missing_or_doubled_devices_fail(self):
-        for name in ("ring_missing_devices.spice", "ring_device_twice.spice", "absent.spice"):
+        for name in ("ring_missing_devices.spice", "ring_device_twice.spice", "ring_elsewhere.spice", "absent.spice"):
             with self.subTest(name=name), self.assertRaises(BenchError):
                 settling.ring_input_subckt(CASES / name)
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import model as model_bench  # noqa: E402
 from loop import F_REF, N, SETTLE_TOLERANCE, T_AFTER_CLOSE, T_RAMP, T_RESET, T_WINDOW  # noqa: E402
-from spice import ROOT, BenchError, deck_head, ngspice, read_wrdata, spiceinit  # noqa: E402
+from spice import ROOT, BenchError, deck_head, env, ngspice, read_wrdata, spiceinit  # noqa: E402
 
 BODY = ROOT / "benches" / "loop"
 
@@ -21,9 +21,9 @@ WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "
          "v(lock_lost)")
 
 
-# The ring's devices that load vctrl and the bias lines, copied from the ring's netlist by name: the
-# V-to-I with its tuning diodes, the follower's bias filter and its bypass switches, the reference
-# diode and the control inverters. The stages and the static lines stay behavioural.
+# The ring's devices that load vctrl and the bias lines, copied by name from the ring in the netlist
+# under judgement: the V-to-I with its tuning diodes, the follower's bias filter and its bypass
+# switches, the reference diode and the control inverters. The stages and static lines stay behavioural.
 RING_INPUT_DEVICES = (
     "xpdp", "xpdn", "xbyp", "xbyn", "xmref", "xmtc", "xmtb",
     "xrfb", "xcfb", "xbsfp", "xbsfn", "xdfp", "xdfn", "cw_iquiet",
@@ -32,21 +32,25 @@ RING_INPUT_DEVICES = (
 )
 
 
-def ring_input_subckt(netlist=ROOT / "circuits" / "ring.spice"):
+def ring_input_subckt(netlist=None):
     """The ring's input devices as the subcircuit ring_input (vdd vss vctrl iref_ring pd bypass)."""
-    path = Path(netlist)
+    path = Path(env("SIGNOFF_NETLIST") if netlist is None else netlist)
     if not path.exists():
         raise BenchError(f"{path} is missing")
-    found = {}
+    found, inside = {}, False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0] in RING_INPUT_DEVICES:
+        if words[:2] == [".subckt", "ring"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0] in RING_INPUT_DEVICES:
             if words[0] in found:
-                raise BenchError(f"{path} places {words[0]} twice")
+                raise BenchError(f"{path} places {words[0]} twice in the ring")
             found[words[0]] = line
     missing = [name for name in RING_INPUT_DEVICES if name not in found]
     if missing:
-        raise BenchError(f"{path} holds none of {', '.join(missing)}")
+        raise BenchError(f"the ring in {path} holds none of {', '.join(missing)}")
     body = "\n".join(found[name] for name in RING_INPUT_DEVICES)
     return f".subckt ring_input vdd vss vctrl iref_ring pd bypass\n{body}\n.ends\n"
 

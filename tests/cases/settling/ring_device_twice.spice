@@ -1,4 +1,5 @@
 * ring input devices with the follower placed twice
+.subckt ring vdd vss vctrl band3 band2 band1 band0 iref_ring pd bypass out
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xbyp bypassb bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -29,3 +30,4 @@ xtoffn ntune pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 xtoffp ptune pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 cw_ptune ptune vss 5f
 cw_ntune ntune vss 5f
+.ends
