@@ -135,15 +135,29 @@ A row that took another row's temperatures
 Settling run against the model at tt
    The model's step differed from the settling run by 35.9% at tt, 11.7% at slow and 16.0% at fast (loop bench at f00981e), where the whole transistor loop met 20% at every corner. At tt the settling run's phase error falls faster after the close than the model's, by 15, 9, 7 and 6 ps over the first four cycles, and undershoots to -155 ps where the model reaches -98 ps. That is the model's ring running about 0.15% slower just after the close.
 
-   The release step is not the cause. In the settling run vctrl sits 11.2 mV below its level before the close 9 ns after it, just before the first pump pulse, and the model bench's release deck reads 11.2 mV at the same time after its release. Only 30 to 40 ns later, once R has shared the charge between C1 and C2, does that deck read the 12.5 mV that it gives the model. The figure of -11.1 mV for the settling run was read before that sharing. The behavioural ring's old load on vctrl (54 fF and 0.9 pA, measured at the lock point) did miss part of the ring's input, so the ring's V-to-I, its tuning diodes and the follower's bias filter with its bypass switches now stand on vctrl and iref_ring on transistors, copied from the ring's netlist. On the tt deck of that run, rerun by hand, this brought the step error from 35.9 to 31.0% and the undershoot to -142 ps, and left the static offset within 0.1 ps and the deck's CPU within 5%. The loop bench then read STEP_FIGURES. The rest of the difference is not traced. The settling run's ring follows the ring bench's held curve, whose Kvco at the mid tap is 2% below the model table's, and it has neither the ring's step when bypass falls nor the creep of its static lines after it, both of which the whole loop has. Listed.
+   The release step is not the cause. In the settling run vctrl sits 11.2 mV below its level before the close 9 ns after it, just before the first pump pulse, and the model bench's release deck reads 11.2 mV at the same time after its release. Only 30 to 40 ns later, once R has shared the charge between C1 and C2, does that deck read the 12.5 mV that it gives the model. The figure of -11.1 mV for the settling run was read before that sharing. The behavioural ring's old load on vctrl (54 fF and 0.9 pA, measured at the lock point) did miss part of the ring's input, so the ring's V-to-I, its tuning diodes and the follower's bias filter with its bypass switches now stand on vctrl and iref_ring on transistors, copied from the ring's netlist. The step error is now 31.0, 10.4 and 10.7% at tt, slow and fast, and the tt undershoot -142 ps (loop bench at 1c45d5e, schematic). The settling run's CPU moved by under 2% (470.6, 438.4 and 505.0 s against 468.5, 444.1 and 497.4 s). The rest of the difference is not traced. The settling run's ring follows the ring bench's held curve, whose Kvco at the mid tap is 2% below the model table's, and it has neither the ring's step when bypass falls nor the creep of its static lines after it, both of which the whole loop has. Listed.
 
 Correction sign at tt
    At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but 40 ps of lead left fb 2.2 ps early rather than late at the first lead edge. The loop rings from the pump's enable as it pulls in to its static offset, and fb had moved by -42 ps from its on-time place by the first lead edge and by -59 ps by the first lag edge (-36 and -100 ps at slow and +17 and -57 ps at fast, loop bench at f00981e, schematic). The offset took only the open-loop drift into account (1.7 ps a cycle). Enabling the pump 70 ns earlier, while vctrl is still held, changed those edges by under 1 ps (chip deck, tt, schematic), so the ringing is the loop's and not the pump's start.
 
-   The offset phases now place the reference against fb's predicted edge, and the offset is 100 ps. On the same runs a parabola through fb's last three on-time edges predicts the first lead edge within 1.4, 4.3 and 18.7 ps at tt, slow and fast, where a straight line through two misses by 12.8, 16.4 and 39.4 ps. The 100 ps keeps five times the worst of these. The chip deck at tt with the new placement read residuals of -1.3 and -5.9 ps and a margin of 16.8, corrections of -32.0 and +27.5 ps and a spur of -50.6 dBc (chip deck by hand, tt, schematic). TEN_FIGURES
+   The offset phases now place the reference against fb's predicted edge, and the offset is 100 ps. On the same runs a parabola through fb's last three on-time edges predicts the first lead edge within 1.4, 4.3 and 18.7 ps at tt, slow and fast, where a straight line through two misses by 12.8, 16.4 and 39.4 ps. The 100 ps keeps five times the worst of these. The table gives the ten-cycle run before and after (loop bench at f00981e and at 1c45d5e, schematic). The sign check now passes at every corner with a margin of at least 6.5. The run's CPU is 3 to 8% lower. The chip run is as long as before, so that is within the spread that the machine's load gives.
+
+   ==============================  ============  ============  ============  ============  ============  ============
+   Ten-cycle run                   tt before     tt after      slow before   slow after    fast before   fast after
+   ==============================  ============  ============  ============  ============  ============  ============
+   Offset (ps)                     40            100           40            100           40            100
+   First error, lead and lag (ps)  -2.2, -99.2   98.7, -105.9  7.0, -143.0   99.7, -89.3   56.7, -97.1   85.9, -115.5
+   Residual, lead and lag (ps)                   -1.3, -5.9                  -0.3, +10.7                 -14.1, -15.5
+   Offset margin                                 16.8                        9.4                         6.5
+   Correction, lead and lag (ps)   -8.0, +32.4   -32.0, +27.5  -23.8, +26.5  -46.0, +9.5   -71.3, +13.2  -72.0, +19.0
+   Correction of the right sign    0             1             1             1             1             1
+   Spur on clk_out (dBc)           -49.4         -50.6         -47.2         -48.0         -46.0         -49.0
+   First and last pulse (%)        100.5, 100.3  100.4, 100.6  100.0, 100.1  100.1, 100.1  101.0, 100.4  100.5, 100.1
+   CPU of the run (s)              565.2         529.0         678.3         626.8         743.8         724.6
+   ==============================  ============  ============  ============  ============  ============  ============
 
 Static offset against the whole loop at tt
-   The settling run's static offset was -5.3 ps at tt against the whole loop's -18.6 ps (CI run of e0196f9), and 0.04 ps from it at slow. The loop offset budget below accounts for the whole loop's offset at tt as -3.5 ps from the PFD, the pump and the input edges, which the settling run has on transistors, -1.7 ps from the ring's drift over the hold window, -7.3 ps from the loop deck's simulator settings and -6.0 ps not accounted for. The settling run reproduces the first group. Its offset does not move with the whole loop's 25 ps step limit (-5.27 against -5.33 ps), and with ``chgtol=1e-16`` it moves to -3.48 ps, so its own numerical term is about 1.9 ps against the whole loop's 7.3 ps (the tt deck of the f00981e run, rerun by hand, schematic). So about 13 ps of the 13.3 ps come from the whole loop's numerics and the part not accounted for, and only 1.7 ps from the ring's drift, which the behavioural ring does not have. A drift fitted to the ring would bring the settling run about 1.7 ps closer at tt and move it about 5 ps away at slow, where it now agrees, so it was not added. R34 stays missed at tt until the whole loop is rerun with ``chgtol=1e-16``. Listed.
+   The settling run's static offset was -5.3 ps at tt against the whole loop's -18.6 ps (CI run of e0196f9), and 0.04 ps from it at slow. The loop offset budget below accounts for the whole loop's offset at tt as -3.5 ps from the PFD, the pump and the input edges, which the settling run has on transistors, -1.7 ps from the ring's drift over the hold window, -7.3 ps from the loop deck's simulator settings and -6.0 ps not accounted for. The settling run reproduces the first group. Its offset does not move with the whole loop's 25 ps step limit (-5.27 against -5.33 ps), and with ``chgtol=1e-16`` it moves to -3.48 ps, so its own numerical term is about 1.9 ps against the whole loop's 7.3 ps (the tt deck of the f00981e run, rerun by hand, schematic). So about 13 ps of the 13.3 ps come from the whole loop's numerics and the part not accounted for, and only 1.7 ps from the ring's drift, which the behavioural ring does not have. A drift fitted to the ring would bring the settling run about 1.7 ps closer at tt and move it about 5 ps away at slow, where it now agrees, so it was not added. With the ring's input on transistors the settling run reads -5.2 ps at tt and -26.9 ps at slow (loop bench at 1c45d5e, schematic), 13.4 and 0.2 ps from the whole loop, so R34 is still missed at tt. A whole loop with ``chgtol=1e-16`` would show how much of the gap is numerical. It has not been run. Listed.
 
 CI time
    The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts. The 45 minutes allowed are not reached (listed).
