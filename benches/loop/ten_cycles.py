@@ -213,7 +213,8 @@ def prediction():
 
 def chip_run(corner, band, code, vstart, offset, tag="chip"):
     """bowra_top from the supply ramp with vctrl and vz at vstart, with the reference on time from
-    fb's second edge after the restart and then moved by offset ahead of that place and behind it."""
+    fb's second edge after the restart and then offset ahead of fb's predicted edge and behind it.
+    Returns the waves, fb's first edge and the reference's delays from reference_delays."""
     vdd = corner.vdd
     threshold = vdd / 2
     name = f"ten_cycles_{tag}"
