@@ -500,7 +500,7 @@ Charge readings rounded to 0.1 fC
    The pump's leakage through the charge meter's 1 Tohm parked the meter node far from zero in the operating point, so the 1 ps dead-zone charge read zero and dead_zone_ps read 1 at slow. An ``.ic`` holding the node at zero fixed it (0 at slow).
 
 Reset delay by RC out of reach (R15)
-   An rppd and cap_cmim RC spreads from 0.80 to 1.25 of its tt value between fast and slow, and gate delays from 0.72 to 1.43, while 150 to 250 ps allows a spread of 1.67. That leaves about 50 ps of gate delay in the loop at tt, and this flip-flop's fastest reset loop is about 220 ps. Three attempts in hand runs (schematic, q rising to q falling, fast, tt and slow): an RC into a P-heavy NAND driving the reset, 410, 531 and 694 ps; an RC into a small sense gate with two buffers, 411, 548 and 741 ps; the loop started from the slave's inner node through a NOR, RC, sense inverter and driver, 400, 530 and 713 ps, and with the RC cut to its smallest, 188, 257 and 370 ps. The gates alone exceed 250 ps at slow, so the PFD keeps its gate-only reset (218, 311 and 159 ps at tt, slow and fast, pfd_cp bench, schematic) until a flip-flop whose reset acts through one device is drawn. The miss is listed.
+   An rppd and cap_cmim RC spreads from 0.80 to 1.25 of its tt value between fast and slow, and gate delays from 0.72 to 1.43, while 150 to 250 ps allows a spread of 1.67. That leaves about 50 ps of gate delay in the loop at tt, and this flip-flop's fastest reset loop is about 220 ps. Three attempts in hand runs (schematic, q rising to q falling, fast, tt and slow): an RC into a P-heavy NAND driving the reset, 410, 531 and 694 ps; an RC into a small sense gate with two buffers, 411, 548 and 741 ps; the loop started from the slave's inner node through a NOR, RC, sense inverter and driver, 400, 530 and 713 ps, and with the RC cut to its smallest, 188, 257 and 370 ps. The gates alone exceed 250 ps at slow, so the PFD kept its gate-only reset (218, 311 and 159 ps at tt, slow and fast, pfd_cp bench, schematic) until the flip-flops below, whose reset acts on q through one device, replaced it.
 
 pfd_cp bench cost
    Each of the 36 operating points is one transient, and most of the time goes into the input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone. With the loop's drive the copied clock path and fbdiv's output stage add time points around every fb edge, so the ring clock runs only for the cycle that raises fb and the one that drops it. A run took 294, 287 and 301 s of CPU at tt, slow and fast (pfd_cp at 61e5e56, schematic), against 140 s at tt with ref and fb from identical sources (pfd_cp at 10a7aef, schematic), and a mismatch sample at tt took 94 and 100 s (pfd_cp at 61e5e56 with two samples, schematic) against 47 s with identical sources (pfd_cp at 10a7aef with two samples, schematic). The machine was shared with other runs, so these times can be off by a few percent.
