@@ -681,7 +681,7 @@ One-device reset in the tree (R30)
         - not run
         - not run
 
-   The reset rows are met with 5.5 ps to spare at fast and 5.9 ps at slow, and the gain near lock is within 0.95 to 1.05 at every corner, with 0.008 to spare at slow. The dead zone row is met, but the reading is 1 ps at tt and slow (see Dead zone read at 1 ps). pfd_cp reads its window from up_q's fall, while the samplers now see up_qn, so its window figure is about 280 ps wider than the model bench's at tt and no longer the one the samplers give.
+   The reset rows are met with 5.5 ps to spare at fast and 5.9 ps at slow, and the gain near lock is within 0.95 to 1.05 at every corner, with 0.008 to spare at slow. The dead zone row is met, but the reading is 1 ps at tt and slow (see Dead zone read at 1 ps). pfd_cp read its window from up_q's fall, while the samplers now see up_qn, so its window figure in the table is about 280 ps wider than the model bench's at tt. The bench now reads the rise of up_qn and dn_qn.
 
    Four mismatch samples at tt gave a static phase error of 6.4 to 18.5 ps, resets of 193.0 to 202.4 ps, pump match of 0.27 to 0.53% and a dead zone of 0 to 2 ps, with two samples at 2 ps (pfd_cp bench with signoff's default seed, schematic). A copy of sample 3's dead-zone frames at 0.30 V read 0 ps with a 5 ps step limit (0.58, 0.77 and 0.88 of the pump current on the lead side at 1, 2 and 5 ps, against -0.45, 0.30 and 0.85 at the bench's own step), so these readings share the cause above.
 
