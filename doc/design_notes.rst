@@ -166,6 +166,8 @@ CI time
 
    pfd_cp's mismatch samples ran the whole deck, though only the static phase error is judged on samples. It is now a command bench (``benches/pfd_cp.py``) around the same deck, and a sample runs the five static-phase-error points of each code without the second pump. A sample takes 45 s of CPU against 139 s for the whole deck at tt, and the two samples read 20.16 and 13.73 ps against 20.13 and 13.70 ps with the whole deck (signoff sim at 9469bdb, schematic). The 0.03 ps comes from the second pump's gates leaving the en and code lines.
 
+   With both changes, and with pfd_cp driven as the loop drives the PFD (about twice the CPU a run), the run of .ci/run on a clean clone of 671e4da took 2605 s: the spec check 1993 s and the faults 572 s, of which the C1 fault took 137 s against 791 s. The model benches took about 20 minutes each and the loop benches 16 to 19 minutes. fbdiv's three runs started last, because signoff starts runs in the order of the rows and the locked rows come first, so they set the spec check's last 6 minutes.
+
 vctrl drained during the supply ramp
    The first ten-cycle decks set vctrl and vz with .ic alone. While vdd is near zero the preset's PMOS switches conduct into the unpowered ladder, so vctrl fell from 0.564 to 0.508 V during the ramp at tt, and a higher start kept only about half of its extra (0.619 V gave 0.535 V; floating-filter deck, tt, schematic). The bench now holds vctrl through 100 ohm until 190 ns and then lifts the resistor with alter, so only the bypass and pump_en steps are left to make up.
 
@@ -506,7 +508,7 @@ pfd_cp bench cost
    Each of the 36 operating points is one transient, and most of the time goes into the input edges of each cycle, about 700 solver iterations a cycle, with ``chgtol=1e-16`` for 0.01 fC of charge accuracy. Static phase error is therefore taken at five voltages and the dead zone at code 3 alone. With the loop's drive the copied clock path and fbdiv's output stage add time points around every fb edge, so the ring clock runs only for the cycle that raises fb and the one that drops it. A run took 294, 287 and 301 s of CPU at tt, slow and fast (pfd_cp at 61e5e56, schematic), against 140 s at tt with ref and fb from identical sources (pfd_cp at 10a7aef, schematic), and a mismatch sample at tt took 94 and 100 s (pfd_cp at 61e5e56 with two samples, schematic) against 47 s with identical sources (pfd_cp at 10a7aef with two samples, schematic). The machine was shared with other runs, so these times can be off by a few percent.
 
 One-device reset, candidates (R30)
-   The PFD's flip-flops reset q through one device and take the reset delay from a resistor and cap_cmim ramp, in place of the latch flip-flops whose reset was 332 to 336 ps at slow. The entries below follow the candidates in order, and the cell that is in the tree is described in One-device reset in the tree (R30). None of them has run in the whole transistor loop yet.
+   The PFD's flip-flops reset q through one device and take the reset delay from a resistor and cap_cmim ramp, in place of the latch flip-flops whose reset was 332 to 336 ps at slow. The entries below follow the candidates in order, and the cell that is in the tree is described in One-device reset in the tree (R30). That cell has run in the whole transistor loop at tt, slow and fast (make loops at b6b333c, schematic, figures in the README).
 
 Sense gates behind the reset RC
    The first flip-flops with a one-device reset took their delay from an RC pulled down through the rppd by an NMOS pair on both q, sensed by a NAND with en. The NAND tripped near 0.48 V on the slow tail of the RC, and the reset was 425 ps at tt and 556 ps at slow. Turning the ramp to rise from the inverted q through a PMOS pair, with a sense NOR and a driver, still gave 495 ps at tt, because the ramp was slow where the NOR tripped. Starting the ramp from qb, which falls one stage before q, gave 357, 473 and 269 ps at tt, slow and fast with 8 um of rppd, and 85, 124 and 59 ps with the RC cut to its smallest, so the gates alone left no RC that met both ends (model bench's reset deck at the mid tap, run through a scratch configuration, schematic).

@@ -216,7 +216,7 @@ Findings of the review of the controller, model and quiet ring
      - pfd_cp read 3.8, 11.2 and 5.3 ps of static phase error while the loop settled at -18.6, -26.7 and +1.4 ps.
      - Hides the fixed sampling phase
      - A project row on the loop's static offset, the difference budgeted term by term, pfd_cp driven as the loop drives it.
-     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner; see README). The offset bench (make offset) splits the whole loop's -18.6 and -26.7 ps at tt and slow into the loop's input edges (-2.9 and -13.4 ps, fb's slower edge through the PFD's input buffer), the ring's drift over the hold window (-1.7 and -5.0 ps), the preset's leakage at slow (-1.6 ps), the loop deck's default chgtol (about -7 and -5 ps, numerical) and the PFD and pump as pfd_cp drives them (-0.7 and -2.9 ps), and leaves -6.0 ps at tt and +1.1 ps at slow unexplained (offset bench, schematic; table in design_notes.rst). A pfd_cp driven as the loop drives it read within 15.1 and 10.4 ps of the loop at tt and slow, not 5, and cost 1.5 to 1.8 times as much, so pfd_cp keeps its old drive for now. Listed.
+     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -4.1, -23.9 and +5.4 ps at tt, slow and fast (run of .ci/run at 671e4da, schematic). The offset bench (make offset) splits the whole loop's -18.6 and -26.7 ps at tt and slow, on the PFD before its reset redesign, into the loop's input edges (-2.9 and -13.4 ps, fb's slower edge through the PFD's input buffer), the ring's drift over the hold window (-1.7 and -5.0 ps), the preset's leakage at slow (-1.6 ps), the loop deck's default chgtol (about -7 and -5 ps, numerical) and the PFD and pump from identical sources (-0.7 and -2.9 ps), and leaves -6.0 ps at tt and +1.1 ps at slow unexplained (offset bench, schematic; table in design_notes.rst). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop's -22.6 ps (make loops at b6b333c), so R27's 5 ps is met at slow. At tt it reads +6.7 ps against the whole loop's -18.8 ps, and the budget's terms for that difference were taken on the earlier PFD and are not rerun yet. Listed.
    * - R28
      - The model extends the ring's 1/f2 level at 1 MHz to every offset, so the filtered static lines' noise is overstated near the loop's bandwidth.
      - Misleads the jitter row's redesign
@@ -226,17 +226,17 @@ Findings of the review of the controller, model and quiet ring
      - The whole transistor loop takes about 80 minutes of one core at fast, so CI ran 105 minutes with priorities set by hand and later failed on a clean clone.
      - Puts every landing at risk of CI's time-out
      - In CI the specification's two runs stand in for the whole loop, which stays the main job outside CI; the locked rows stand longest bench first.
-     - The loop bench in CI runs the settling run and the ten-cycle run side by side after its block measurement, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The settling run cost 444 to 846 s of CPU a corner and the ten-cycle run 550 to 1000 s (loop bench in the run of .ci/run at 6f1a415 and by signoff sim at f00981e, schematic). .ci/run prints each stage's wall time and signoff's five longest runs. The run of .ci/run on a clean clone of 6f1a415 took 5149 s (86 minutes), with the settling run stopping at slow and fast on d_osc's extrapolation (mended since at f00981e, where the loop bench ran whole at tt, slow and fast), over the 45 minutes allowed (README, listed). The whole loop was not rerun, because no circuit changed (its last record is the CI run of e0196f9).
+     - The loop bench in CI runs the settling run and the ten-cycle run side by side, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The benches share one simulation cache keyed on all that ngspice reads for a deck, so the loop bench takes its block measurement from the model bench, the ring bench its table and its repeated conditions, and a fault run reruns only the decks of the patched cell; pfd_cp's mismatch samples run the static phase error alone. The run of .ci/run on a clean clone of 671e4da with an empty HOME took 2605 s (43 minutes) on 8 cores and ended SIGNOFF OPEN, with the spec check at 1993 s and the faults at 572 s (README). The whole loop took 1895, 2017 and 2728 s of one core at tt, slow and fast (make loops at b6b333c, schematic) and is recorded in the README.
    * - R30
      - R15's RC reset delay could not be built, because the flip-flop resets through its master and slave gates (311 to 336 ps at slow).
      - Lengthens the blind zone at slow
      - A flip-flop whose reset acts on q through one device, so the RC sets most of the delay and the gain near lock stays 1.
-     - Not fixed in the tree. Two candidate flip-flops that reset q through one NMOS behind an rppd and cap_cmim ramp meet pfd_reset_low and pfd_reset_high at every corner (191 to 196, 240 to 242 and 153 to 156 ps at tt, slow and fast for the second), with the pump match, static phase error and a dead zone of at most 1 ps, but their gain near lock is 1.07, 1.14 and 1.04 against 0.95 to 1.05 (pfd_cp bench and the model bench's width functions, schematic; design_notes.rst). The tree keeps the buffered PFD (gain 1.05, reset 332 to 336 ps at slow). Listed.
+     - Fixed. Each flip-flop clears q through one 4 um NMOS, and the reset delay comes from a ramp charged through 1.11 um of rhigh into a 2 by 2 um cap_cmim, sensed by an inverter and a NAND with en. The window samplers watch the inverted q, so q's settling is not loaded, and q's NOR has 5 um pull-ups. The reset is 198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast (pfd_cp in the run of .ci/run at 671e4da, schematic), and a project row (pfd_gain_near_lock) holds the gain near lock within 0.95 to 1.05, which it meets with 1.014, 1.042 and 1.011 (model bench, same run). The dead zone reads 1, 0 and 0 ps against the 1 ps row. At the temperature crossings the reset is 307 ps at slow and -40 C and 131 ps at fast and 125 C (model bench's reset deck, schematic), which no row judges yet (listed under the crossings). The cell ran in the whole transistor loop at every corner (make loops at b6b333c).
    * - R31
      - The ring bench swept the ring with bypass low from the operating point, and disagreed with the model's table and the loop by 35 to 40 mV of lock vctrl.
      - Row 1 and the ring rows judged on a curve the loop does not have
      - The ring bench measures the ring as the loop runs it, and the cause is written down.
-     - Cause: in the operating point the .ic holds the ring still, and with bypass low each filtered static line sits off its raw line by the stages' gate leakage through the 208 kohm filter resistor, so the old bench swept a ring that ran 4.7% fast at tt. The model's table had its own fault at the bottom of W, where its up ramp started below the V-to-I's turn-on. The ring bench is now a command bench that sets the lines at the mid tap with bypass high and holds them, with the dividers' clock buffers and loads, and computes the model's table in the same run. Its curve gives lock points of 0.559, 0.516 and 0.597 V against the loop's 0.561, 0.520 and 0.599 V. Rows ring_table_mid (1%) and ring_table_w (3%) hold the two tables together at tt, slow and fast (see README); at slow and -40 C they part by 1.07 and 3.36% (ring bench, schematic). The lines still creep after bypass falls (listed).
+     - Cause: in the operating point the .ic holds the ring still, and with bypass low each filtered static line sits off its raw line by the stages' gate leakage through the 208 kohm filter resistor, so the old bench swept a ring that ran 4.7% fast at tt. The model's table had its own fault at the bottom of W, where its up ramp started below the V-to-I's turn-on. The ring bench is now a command bench that sets the lines at the mid tap with bypass high and holds them, with the dividers' clock buffers and loads, and computes the model's table in the same run. Its curve gives lock points of 0.559, 0.516 and 0.597 V against the loop's 0.561, 0.520 and 0.599 V. Rows ring_table_mid (1%) and ring_table_w (3%) hold the two tables together at tt, slow and fast, within 0.10 to 0.22% and 0.72 to 1.71% (run of .ci/run at 671e4da, schematic). At slow and -40 C, where the model bench does not run, they parted by 1.07 and 3.36% (run of .ci/run at 6f1a415), and the bench now compares them at each corner's own temperature only. The lines still creep after bypass falls (listed).
 
 Findings of the review of revision 3
 ------------------------------------
@@ -264,9 +264,9 @@ Findings of the review of revision 3
      - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
      - Hides the fixed sampling phase
      - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
-     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). Its static offset is -26.7 ps at slow and -5.3 ps at tt (loop bench at f00981e, schematic), against the whole loop's -26.7 and -18.6 ps (CI run of e0196f9), so R34's 5 ps is met at slow and missed at tt by 13.3 ps. Listed.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices also stay on transistors on vctrl. Its static offset is -23.9 ps at slow against the whole loop's -22.6 ps, 1.3 ps apart, and -4.1 ps at tt against -18.8 ps, 14.7 ps apart (run of .ci/run at 671e4da and make loops at b6b333c, schematic), so R34's 5 ps is met at slow and missed at tt. In the whole loop at tt fb drifts by about 15 ps after 1 us as the ring's static lines creep, which the behavioural ring does not have, and the loop deck's default chgtol is worth several ps more. Listed.
    * - R35
      - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
      - Lets a wrong sign or a broken enable pass CI
      - The run starts from a vctrl found open-loop on the transistor ring, with offsets of both signs, and raises and clears out_en through its output cell.
-     - The ten-cycle run searches vctrl on the open-loop transistor ring until fb is within 0.1% of 10 ns, starts the whole chip there with the filter floating, and in one run keeps the reference on time for three edges, then 40 ps ahead, then 40 ps behind, each move made with alter on fbdiv's own edges; out_en is raised and cleared through its kit buffer. At slow and fast fb counted 10 ring cycles every period, both corrections had the right sign (-23.8 and +26.5 ps, -71.3 and +13.2 ps), the spur was -47.2 and -46.0 dBc and the first and last pulses 100.0 to 101.0% (loop bench at f00981e, schematic). At tt both corrections had the right sign (-8.0 and +32.4 ps), but the loop still rang by about 16 ps from the pump's enable, so the lead phase began with fb early and the sign check failed (run of .ci/run at 6f1a415). Listed.
+     - The ten-cycle run searches vctrl on the open-loop transistor ring until fb is within 0.1% of 10 ns, starts the whole chip there with the filter floating, and in one run keeps the reference on time for three edges, then places it 100 ps ahead of and 100 ps behind fb's next edge as a parabola through fb's last three edges predicts it, so the loop's own ringing after the pump's enable cannot mask the offset; out_en is raised and cleared through its kit buffer. A project row (loop_offset_margin) holds the offset at least five times the larger residual: 16.1, 10.6 and 6.1 at tt, slow and fast. fb counted 10 ring cycles every period and both corrections had the right sign at every corner (-33.5 and +26.2 ps at tt, -43.0 and +3.6 ps at slow, -73.8 and +17.8 ps at fast), the spur was -50.5, -48.4 and -46.9 dBc and the first and last pulses 100.1 to 101.1% (run of .ci/run at 671e4da, schematic).
