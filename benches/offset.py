@@ -24,12 +24,12 @@ T_HOLD = (800e-9, 1100e-9)
 T_STEP = T_BYPASS + 1100e-9
 STEP_V = 0.01
 
-# Band, code and settled vctrl of the whole transistor loop, and its static offset (loop bench,
-# schematic, CI run of e0196f9). Rerun the loop and update these when a block on vctrl changes.
+# Band, code and settled vctrl of the whole transistor loop, and its static offset (make loops at
+# b6b333c, schematic). Rerun the loop and update these when a block on vctrl changes.
 LOCK = {
-    "tt": (3, 3, 0.561, -18.6),
-    "slow": (1, 5, 0.520, -26.7),
-    "fast": (4, 2, 0.599, 1.4),
+    "tt": (3, 4, 0.561, -18.8),
+    "slow": (1, 5, 0.520, -22.6),
+    "fast": (4, 2, 0.599, -1.7),
 }
 
 
