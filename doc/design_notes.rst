@@ -137,6 +137,8 @@ Settling run against the model at tt
 
    The release step is not the cause. In the settling run vctrl sits 11.2 mV below its level before the close 9 ns after it, just before the first pump pulse, and the model bench's release deck reads 11.2 mV at the same time after its release. Only 30 to 40 ns later, once R has shared the charge between C1 and C2, does that deck read the 12.5 mV that it gives the model. The figure of -11.1 mV for the settling run was read before that sharing. The behavioural ring's old load on vctrl (54 fF and 0.9 pA, measured at the lock point) did miss part of the ring's input, so the ring's V-to-I, its tuning diodes and the follower's bias filter with its bypass switches now stand on vctrl and iref_ring on transistors, copied from the ring's netlist. The step error is now 31.0, 10.4 and 10.7% at tt, slow and fast, and the tt undershoot -142 ps (loop bench at 1c45d5e, schematic). The settling run's CPU moved by under 2% (470.6, 438.4 and 505.0 s against 468.5, 444.1 and 497.4 s). The rest of the difference is not traced. The settling run's ring follows the ring bench's held curve, whose Kvco at the mid tap is 2% below the model table's, and it has neither the ring's step when bypass falls nor the creep of its static lines after it, both of which the whole loop has. Listed.
 
+   On the new PFD the settling run closes at tt with fb 95.4 ps late, where the whole loop closes with it 309.7 ps early, because the behavioural ring runs fb at 9.842 ns open loop against the transistor ring's 9.867 ns and that 0.25% adds up over the cycles before the close (run of .ci/run at 671e4da and make loops at b6b333c, schematic). From there the settling run swings to -143.5 ps and the model to -100.3 ps, and the rms difference is 30.3% of the settling run's rms error. In the whole loop the model follows the transistors within 7 ps on the way from -309.7 ps to +22 ps (4.7%). The two runs start from steps that differ in sign and size, so they exercise the loop differently, and the settling run's step is mostly the ring's 1.6% open-loop frequency error being pulled in. Listed.
+
 Correction sign at tt
    At tt the ten-cycle run's check on the sign of the pump's correction failed in the run of .ci/run at 6f1a415 and again at f00981e. Both corrections had the right sign (-8.0 ps for the lead, +32.4 ps for the lag), but 40 ps of lead left fb 2.2 ps early rather than late at the first lead edge. The loop rings from the pump's enable as it pulls in to its static offset, and fb had moved by -42 ps from its on-time place by the first lead edge and by -59 ps by the first lag edge (-36 and -100 ps at slow and +17 and -57 ps at fast, loop bench at f00981e, schematic). The offset took only the open-loop drift into account (1.7 ps a cycle). Enabling the pump 70 ns earlier, while vctrl is still held, changed those edges by under 1 ps (chip deck, tt, schematic), so the ringing is the loop's and not the pump's start.
 
