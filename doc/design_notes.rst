@@ -740,6 +740,25 @@ Not accounted for, settling run                              +5.5    -2.3
 
 At slow both loops sit within 3 ps of the budget. At tt the whole loop is 6 ps beyond it, and the settling run agrees with pfd_cp without the simulator term (1.8 ps apart at the lock point), so that term, measured on the whole loop's deck, most likely does not carry over to the settling run's. Which of the two is right at tt is open until the loop deck tightens ``chgtol``.
 
+On the PFD with the one-device reset the whole loop settles at -18.8, -22.6 and -1.7 ps (make loops at b6b333c, schematic), and the offset bench at its lock points (band 3, code 4 and 0.561 V at tt, band 1, code 5 and 0.520 V at slow; ``make offset`` at b206f9a, schematic) gives:
+
+===========================================================  ======  ======
+Term (ps)                                                    tt      slow
+===========================================================  ======  ======
+Identical sources at the lock point, first pair              -1.55   -1.76
+Pump state after five more cycles                            -0.01   -0.30
+The loop's input edges                                       -1.53   -11.36
+Preset off, into vctrl and vz                                0.00    -1.53
+Ring V-to-I input                                            0.00    0.00
+Ring drift over the hold window                              -1.53   -4.85
+The loop deck's simulator settings                           -13.00  +3.85
+Sum                                                          -17.62  -15.95
+Whole loop (make loops at b6b333c, schematic)                -18.8   -22.6
+Not accounted for                                            -1.2    -6.7
+===========================================================  ======  ======
+
+With this PFD the simulator term carries almost all of the whole loop's offset at tt, and the budget closes within 1.2 ps there. At slow it moved sign and 6.7 ps are left. The PFD's gain near lock from the charge at the lock point is 1.004 at tt and 1.095 at slow, with 31.0 and 30.0 uA from the pump. pfd_cp with the loop's drive reads -21.5 ps at slow (its worst over the grid) against the whole loop's -22.6 ps, and +6.7 ps at tt (run of .ci/run at 671e4da), where its worst lies away from the lock point. A whole loop with ``chgtol=1e-16`` in its deck is the check of the simulator term.
+
 The input edges are the largest physical term at slow. fbdiv's 1.6/3.2 um output inverter drives about 25 fF of PFD, outdiv sync input, synchroniser and route, so fb rises in 52 ps (20 to 80%) at tt, 72 ps at slow and 38 ps at fast, while ref rises in 60 ps through its 100 ohm. The PFD's fb input buffer then takes 1.3 ps longer than its ref buffer at tt and 11.6 ps longer at slow, and fb must arrive that much earlier. At fast it is 5.5 ps quicker, and fb arrives later. That accounts for 1.3 of the 2.9 ps at tt, 11.6 of the 13.4 ps at slow and 5.5 of the 5.4 ps at fast.
 
 Over the window 800 to 1100 ns after bypass falls the ring still speeds up by 212, 554 and 171 ppm/us at tt, slow and fast, with a gain of 1.01, 0.87 and 1.29 GHz/V at the lock point. The likely cause is the static lines settling through their filters (an RC of about 0.5 us) once bypass opens, so the loop's figure is not yet fully static at the end of its run.
