@@ -161,6 +161,12 @@ Correction sign at tt
 Static offset against the whole loop at tt
    The settling run's static offset was -5.3 ps at tt against the whole loop's -18.6 ps (CI run of e0196f9), and 0.04 ps from it at slow. The loop offset budget below accounts for the whole loop's offset at tt as -3.5 ps from the PFD, the pump and the input edges, which the settling run has on transistors, -1.7 ps from the ring's drift over the hold window, -7.3 ps from the loop deck's simulator settings and -6.0 ps not accounted for. The settling run reproduces the first group. Its offset does not move with the whole loop's 25 ps step limit (-5.27 against -5.33 ps), and with ``chgtol=1e-16`` it moves to -3.48 ps, so its own numerical term is about 1.9 ps against the whole loop's 7.3 ps (the tt deck of the f00981e run, rerun by hand, schematic). So about 13 ps of the 13.3 ps come from the whole loop's numerics and the part not accounted for, and only 1.7 ps from the ring's drift, which the behavioural ring does not have. A drift fitted to the ring would bring the settling run about 1.7 ps closer at tt and move it about 5 ps away at slow, where it now agrees, so it was not added. With the ring's input on transistors the settling run reads -5.2 ps at tt and -26.9 ps at slow (loop bench at 1c45d5e, schematic), 13.4 and 0.2 ps from the whole loop, so R34 is still missed at tt. A whole loop with ``chgtol=1e-16`` would show how much of the gap is numerical. It has not been run. Listed.
 
+Static offset moved by clk_out
+   The whole loop's static offset is read over the last 300 ns of its run, after the controller has raised out_en at 1001 ns. At tt fb sat at -1.6 ps from ref over 950 to 1000 ns and then moved to -19 ps within 200 ns of out_en rising, and at fast it moved from +6.1 to -1.8 ps (make loops at b6b333c, schematic). At slow the loop was still settling when out_en rose. The settling run leaves outdiv out, so clk_out never switches its 200 fF there, and its -4.1 ps at tt (run of .ci/run at 671e4da) lies 2.5 ps from the whole loop before out_en and 14.7 ps from it after. That is the R34 gap at tt. How clk_out's switching moves the offset (the shared supply and ground, or the ring's load) is not isolated yet. Putting outdiv on transistors in the settling run needs the ring clock at all times, which the clock window was built to avoid, so it is listed.
+
+Charge tolerance in the loop decks
+   The offset bench put 13 ps of the whole loop's offset at tt on the loop deck's default ``chgtol``. The whole loop with ``chgtol=1e-16`` (signoff sim loop_whole with the deck of 5682d23, schematic) settled at -22.4 ps at tt against -18.8 ps, so the short deck did not reproduce that term. The tighter tolerance also moved the ring's open-loop fb period from 9.867 to 9.854 ns, and with it the close from 309.7 ps early to 151.7 ps late, so the step from the close was a third as large and the model's step against it read 51.4% against 4.7%. The run took 4488 s of CPU against 1895 s. The whole loop's deck now keeps ``chgtol=1e-16``, as pfd_cp does. The settling run with the same tolerance read -2.95 ps at tt against -4.06 ps and 29.9% against 30.3%, but took 1092 s of CPU against 467 s (loop bench with that line changed, schematic), so CI's settling run keeps the default and about 1 ps of numerical error in its offset.
+
 CI time
    The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts.
 
