@@ -73,6 +73,4 @@ cw_pump_en pump_en 0 10f
 cw_div_rst div_rst 0 10f
 cw_out_en out_en 0 10f
 
-* The default chgtol let each pump pulse's charge err by about 0.2 fC, worth 13 ps of static offset
-* at tt (offset bench), so the charge tolerance is pfd_cp's.
-.options method=trap klu chgtol=1e-16
+.options method=trap klu
