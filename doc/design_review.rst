@@ -264,7 +264,7 @@ Findings of the review of revision 3
      - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
      - Hides the fixed sampling phase
      - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
-     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices also stay on transistors on vctrl. Its static offset is -23.9 ps at slow against the whole loop's -22.6 ps, 1.3 ps apart, and -4.1 ps at tt against -18.8 ps, 14.7 ps apart (run of .ci/run at 671e4da and make loops at b6b333c, schematic), so R34's 5 ps is met at slow and missed at tt. In the whole loop at tt fb drifts by about 15 ps after 1 us as the ring's static lines creep, which the behavioural ring does not have, and the loop deck's default chgtol is worth several ps more. Listed.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices also stay on transistors on vctrl. Its static offset is -23.9 ps at slow against the whole loop's -22.6 ps, 1.3 ps apart, and -4.1 ps at tt against -18.8 ps, 14.7 ps apart (run of .ci/run at 671e4da and make loops at b6b333c, schematic), so R34's 5 ps is met at slow and missed at tt. In the whole loop at tt fb sits at -1.6 ps until out_en rises at 1001 ns and then moves to -19 ps as clk_out starts switching, and the settling run leaves outdiv out, so the two agree within 2.5 ps before out_en and not after. A whole loop with chgtol=1e-16 read -22.4 and -36.2 ps at tt and slow, so the whole loop's offset also carries 4 to 14 ps of numerical uncertainty (design_notes.rst). Listed.
    * - R35
      - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
      - Lets a wrong sign or a broken enable pass CI
