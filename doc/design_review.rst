@@ -216,8 +216,7 @@ Findings of the review of the controller, model and quiet ring
      - pfd_cp read 3.8, 11.2 and 5.3 ps of static phase error while the loop settled at -18.6, -26.7 and +1.4 ps.
      - Hides the fixed sampling phase
      - A project row on the loop's static offset, the difference budgeted term by term, pfd_cp driven as the loop drives it.
-     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -4.1, -23.9 and +5.4 ps at tt, slow and fast (run of .ci/run at 671e4da, schematic). The offset bench (make offset) splits the whole loop's -18.6 and -26.7 ps at tt and slow, on the PFD before its reset redesign, into the loop's input edges (-2.9 and -13.4 ps, fb's slower edge through the PFD's input buffer), the ring's drift over the hold window (-1.7 and -5.0 ps), the preset's leakage at slow (-1.6 ps), the loop deck's default chgtol (about -7 and -5 ps, numerical) and the PFD and pump from identical sources (-0.7 and -2.9 ps), and leaves -6.0 ps at tt and +1.1 ps at slow unexplained (offset bench, schematic; table in design_notes.rst). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop's -22.6 ps (make loops at b6b333c), so R27's 5 ps is met at slow. At tt it reads +6.7 ps against the whole loop's -18.8 ps, and the budget's terms for that difference were taken on the earlier PFD and are not rerun yet. Listed.
-   * - R28
+     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -4.1, -23.9 and +5.4 ps at tt, slow and fast (run of .ci/run at 671e4da, schematic). The offset bench (make offset) splits the whole loop's -18.8 and -22.6 ps at tt and slow (make loops at b6b333c) into the PFD and pump from identical sources (-1.6 and -1.8 ps), the loop's input edges (-1.5 and -11.4 ps, fb's slower edge through the PFD's input buffer at slow), the preset's leakage at slow (-1.5 ps), the ring's drift over the hold window (-1.5 and -4.9 ps) and a short deck's estimate of the loop deck's default chgtol (-13.0 and +3.9 ps), and leaves -1.2 and -6.7 ps unexplained (offset bench at b206f9a, schematic; table in design_notes.rst). A whole loop with chgtol=1e-16 did not bear the chgtol estimate out (-22.4 and -36.2 ps), and at tt the whole loop's offset moves by -17 ps once out_en lets clk_out switch. pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop, and at tt the loop-driven copy at the lock point reads -3.1 ps, 1.5 ps from the whole loop before out_en rises. Listed until the shift after out_en and the numerical term are understood.   * - R28
      - The model extends the ring's 1/f2 level at 1 MHz to every offset, so the filtered static lines' noise is overstated near the loop's bandwidth.
      - Misleads the jitter row's redesign
      - The ring's phase noise enters the model as a spectrum, each source through its own filter.
