@@ -165,7 +165,7 @@ Static offset moved by clk_out
    The whole loop's static offset is read over the last 300 ns of its run, after the controller has raised out_en at 1001 ns. At tt fb sat at -1.6 ps from ref over 950 to 1000 ns and then moved to -19 ps within 200 ns of out_en rising, and at fast it moved from +6.1 to -1.8 ps (make loops at b6b333c, schematic). At slow the loop was still settling when out_en rose. The settling run leaves outdiv out, so clk_out never switches its 200 fF there, and its -4.1 ps at tt (run of .ci/run at 671e4da) lies 2.5 ps from the whole loop before out_en and 14.7 ps from it after. That is the R34 gap at tt. How clk_out's switching moves the offset (the shared supply and ground, or the ring's load) is not isolated yet. Putting outdiv on transistors in the settling run needs the ring clock at all times, which the clock window was built to avoid, so it is listed.
 
 Charge tolerance in the loop decks
-   The offset bench put 13 ps of the whole loop's offset at tt on the loop deck's default ``chgtol``. The whole loop with ``chgtol=1e-16`` (signoff sim loop_whole with that option in its deck, at the circuits of b6b333c, schematic) settled at -22.4 ps at tt against -18.8 ps and at -36.2 ps at slow against -22.6 ps, so the short deck did not reproduce that term. The tighter tolerance also moved the ring's open-loop fb period from 9.867 to 9.854 ns, and with it the close from 309.7 ps early to 151.7 ps late, so the step from the close was a third as large and the model's step against it read 51.4% against 4.7%. At slow the hold was 19.6 ps against 10.0 ps and the step 12.7% against 5.9%. The runs took 4488 and 3651 s of CPU against 1895 and 2017 s. So the loop's static offset carries a numerical uncertainty of 4 ps at tt and 14 ps at slow, larger than the offset bench said, and the whole loop's deck keeps the default tolerance, with which its record was taken, until that is understood (listed). The settling run with the same tolerance read -2.95 ps at tt against -4.06 ps and 29.9% against 30.3%, but took 1092 s of CPU against 467 s (loop bench with that line changed, schematic), so CI's settling run keeps the default and about 1 ps of numerical error in its offset.
+   The offset bench put 13 ps of the whole loop's offset at tt on the loop deck's default ``chgtol``. The whole loop with ``chgtol=1e-16`` (signoff sim loop_whole with that option in its deck, at the circuits of b6b333c, schematic) settled at -22.4 ps at tt against -18.8 ps, at -36.2 ps at slow against -22.6 ps and at -9.1 ps at fast against -1.7 ps, so the short deck did not reproduce that term. The tighter tolerance also moved the ring's open-loop fb period from 9.867 to 9.854 ns, and with it the close from 309.7 ps early to 151.7 ps late, so the step from the close was a third as large and the model's step against it read 51.4% against 4.7%. At slow the hold was 19.6 ps against 10.0 ps and the step 12.7% against 5.9%, and at fast the close moved from 491.6 ps late to 1.9 ps early and the step read 15.4% against 4.2%. The runs took 4488, 3651 and 5322 s of CPU against 1895, 2017 and 2728 s. So the loop's static offset carries a numerical uncertainty of 4 ps at tt, 14 ps at slow and 7 ps at fast, larger than the offset bench said, and the whole loop's deck keeps the default tolerance, with which its record was taken, until that is understood (listed). The settling run with the same tolerance read -2.95 ps at tt against -4.06 ps and 29.9% against 30.3%, but took 1092 s of CPU against 467 s (loop bench with that line changed, schematic), so CI's settling run keeps the default and about 1 ps of numerical error in its offset.
 
 CI time
    The run of .ci/run at 6f1a415 on a clean clone took 5149 s. The three model benches took 69 minutes each beside everything else, the loop benches up to 36 minutes (about 30 CPU-minutes of block measurement each, then the settling run and the ten-cycle run side by side), the spec check 4294 s and the faults 792 s. The ring bench at nine conditions (611 to 1017 s of CPU each) and pfd_cp with its 23 runs are the other large parts.
