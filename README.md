@@ -57,7 +57,7 @@ The whole transistor loop, with every block on transistors and the controller's 
 | Power (mW) | 5.61 | 4.67 | 6.74 |
 | CPU of the run (s) | 1895 | 2017 | 2728 |
 
-The lock transients are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step misses the 20% row at tt, where the whole loop meets it (4.7%). Its error falls faster than the model's over the first cycles after the close, and the cause is not traced yet (listed). The settling run's static offset lies 1.3 ps from the whole loop's at slow and 14.7 ps from it at tt. At tt the whole loop sits at -1.6 ps until out_en rises at 1001 ns and moves to -19 ps as clk_out starts switching its 200 fF, which the settling run, with outdiv left out, does not see (listed). The whole loop with ngspice's charge tolerance tightened to 1e-16 settled at -22.4 and -36.2 ps at tt and slow, so its static offset carries a numerical uncertainty of 4 to 14 ps that is not understood yet (listed, design notes).
+The lock transients are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step misses the 20% row at tt, where the whole loop meets it (4.7%). Its error falls faster than the model's over the first cycles after the close, and the cause is not traced yet (listed). The settling run's static offset lies 1.3 ps from the whole loop's at slow and 14.7 ps from it at tt. At tt the whole loop sits at -1.6 ps until out_en rises at 1001 ns and moves to -19 ps as clk_out starts switching its 200 fF, which the settling run, with outdiv left out, does not see (listed). The whole loop with ngspice's charge tolerance tightened to 1e-16 settled at -22.4, -36.2 and -9.1 ps at tt, slow and fast, so its static offset carries a numerical uncertainty of 4 to 14 ps that is not understood yet (listed, design notes).
 
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
