@@ -44,16 +44,16 @@ xring_buf2p div_clk clk_mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0
 xring_buf2n div_clk clk_mid 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 cw_ring_mid clk_mid 0 1f
 cw_ring_out div_clk 0 17f
-xoclk1 div_clk oclkb vdd 0 copy_inv wn=1 wp=2
-xoclk2 oclkb oclki vdd 0 copy_inv wn=2 wp=4
+xoclk1 div_clk oclkb vdd 0 outdiv_inv wn=1 wp=2
+xoclk2 oclkb oclki vdd 0 outdiv_inv wn=2 wp=4
 cw_oclki oclki 0 3f
 
 * fb from fbdiv's clock buffer and output stage
-* The other nine flip-flops on fbdiv's internal clock are 44 fF of gate. The bench's netlist holds
-* only the bias, PFD, pump and filter cells, so fbdiv_out, its clock buffer and outdiv's inputs are
-* copied below, device for device.
-xclk1 div_clk clkb vdd 0 copy_inv wn=1 wp=2
-xclk2 clkb clki vdd 0 copy_inv wn=4.5 wp=9
+* fbdiv_out and fbdiv's clock buffer are placed from the cells, so they follow fbdiv.spice. The other
+* nine flip-flops on fbdiv's internal clock are 44 fF of gate, and outdiv's sync input stage is
+* copied below as fb's load, because outdiv has no subcircuit for it alone.
+xclk1 div_clk clkb vdd 0 fbdiv_inv wn=1 wp=2
+xclk2 clkb clki vdd 0 fbdiv_inv wn=4.5 wp=9
 cw_clki clki 0 8f
 cw_clki_flops clki 0 44f
 vcount count_src 0 pwl(0 0
@@ -70,7 +70,7 @@ vcount count_src 0 pwl(0 0
 rcount count_src count 1k
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rdiv_rst div_rst_src div_rst 1k
-xfbdiv_out count clki div_rst fb vdd 0 copy_fbdiv_out
+xfbdiv_out count clki div_rst fb vdd 0 fbdiv_out
 
 * fb's loads: outdiv's sync input, the controller's fb synchroniser and the route
 cw_fb_cell fb 0 4f
@@ -135,30 +135,6 @@ vsense_static pump_out_static out_static 0
 rhold_static hold out_static 50
 xlpf_static out_static vz_static 0 lpf
 * end of the second pump
-
-* copies of fbdiv's inverter, its fbdiv_out stage and outdiv's sync input
-.subckt copy_inv a y vdd vss wn=0.4 wp=0.8
-xmp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.29p} ad={wp*0.29p} ps={2*(wp+0.29)*1u} pd={2*(wp+0.29)*1u}
-xmn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.29p} ad={wn*0.29p} ps={2*(wn+0.29)*1u} pd={2*(wn+0.29)*1u}
-.ends
-
-.subckt copy_fbdiv_out d clk rst fb vdd vss
-xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xm4 p rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xm5 y clk p vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xm6 y x b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-xm7 b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-xm8 y rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xm9 qb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm10 qb y c vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xm11 c clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xm12 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xm13 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
-xfb1 q fbb vdd vss copy_inv wn=0.6 wp=1.2
-xfb2 fbb fb vdd vss copy_inv wn=1.6 wp=3.2
-.ends
 
 * outdiv's sync flip-flop input stage (its clock held low) and the load-window NAND input
 .subckt copy_sync_input d vdd x

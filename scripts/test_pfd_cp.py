@@ -32,8 +32,8 @@ class SampleDeck(unittest.TestCase):
 
     def test_a_sample_keeps_the_loop_drive(self):
         text = pfd_cp.sample_deck(pfd_cp.DECK.read_text())
-        for kept in ("xfbdiv_out count clki div_rst fb vdd 0 copy_fbdiv_out", "xosync fb vdd osync_x copy_sync_input",
-                     "alterparam dcal = $&dcal_value", ".subckt copy_fbdiv_out", "let dz_run = full and"):
+        for kept in ("xfbdiv_out count clki div_rst fb vdd 0 fbdiv_out", "xosync fb vdd osync_x copy_sync_input",
+                     "alterparam dcal = $&dcal_value", ".subckt copy_sync_input", "let dz_run = full and"):
             self.assertIn(kept, text)
 
     def test_missing_or_doubled_markers_fail(self):
