@@ -774,7 +774,7 @@ The simulator term is numerical, not a property of the circuit. With the default
 The offset bench takes the lock points from the loop's run, so the budget on a new PFD is rerun with ``signoff sim signoff/bowra.toml offset --corner tt,slow -j 1``, which costs 450 to 550 s of CPU a corner. When the loop is rerun, its band, code, vctrl and offset go into the bench's table.
 
 pfd_cp with the loop's drive
-   pfd_cp drives the PFD as the loop does. fb comes from fbdiv_out itself behind fbdiv's clock buffer, placed from the cells (a device-for-device copy at first, replaced at 3dd068b's successor with the same figures at tt to every printed digit, signoff sim pfd_cp, schematic), clocked through a copy of the ring's output buffer with outdiv's clock input on it, and fb carries outdiv's sync input, the controller's synchroniser clock input and the route. ref comes through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carry bowra_top's wire loads. The bench's netlist holds only the bias, PFD, pump and filter cells, so the fbdiv stages are copied rather than placed. Each run starts with one short cycle that finds the clock-to-fb delay against the ref path, and every skew is read back at the PFD's pins, where it lands within 0.6 ps of its setting. The bench also prints the worst static phase error with its sign (``static_phase_error_signed_ps``).
+   pfd_cp drives the PFD as the loop does. fb comes from fbdiv_out itself behind fbdiv's clock buffer, placed from the cells (a device-for-device copy at first, replaced at 9244c8a with the same figures at tt to every printed digit, signoff sim pfd_cp, schematic), clocked through a copy of the ring's output buffer with outdiv's clock input on it, and fb carries outdiv's sync input, the controller's synchroniser clock input and the route. ref comes through 100 ohm with the pwin synchroniser's clock input on it, and the PFD's outputs carry bowra_top's wire loads. The bench's netlist holds only the bias, PFD, pump and filter cells, so the fbdiv stages are copied rather than placed. Each run starts with one short cycle that finds the clock-to-fb delay against the ref path, and every skew is read back at the PFD's pins, where it lands within 0.6 ps of its setting. The bench also prints the worst static phase error with its sign (``static_phase_error_signed_ps``).
 
    ==============================================  =============  =============  =============
    Figure                                          tt             slow           fast
