@@ -126,6 +126,9 @@ class RingInput(unittest.TestCase):
         self.assertEqual([line.split()[0] for line in lines[1:-1]], list(settling.RING_INPUT_DEVICES))
         follower = next(line for line in lines if line.startswith("xm1 "))
         self.assertEqual(follower.split()[1:5], ["vd1", "vctrl", "vs", "vss"])
+        # the static lines' bypass switches load the bypass pin as on the chip
+        switch = next(line for line in lines if line.startswith("xbspn "))
+        self.assertEqual(switch.split()[1:5], ["pstat", "bypass", "pstat_raw", "vss"])
 
     def test_missing_or_doubled_devices_fail(self):
         for name in ("ring_missing_devices.spice", "ring_device_twice.spice", "ring_elsewhere.spice", "absent.spice"):

@@ -21,14 +21,22 @@ WAVES = ("v(ref)", "v(fb)", "v(vctrl)", "v(pwin)", "v(pump_en)", "v(div_rst)", "
          "v(lock_lost)")
 
 
-# The ring's devices that load vctrl and the bias lines, copied by name from the ring in the netlist
-# under judgement: the V-to-I with its tuning diodes, the follower's bias filter and its bypass
-# switches, the reference diode and the control inverters. The stages and static lines stay behavioural.
+# The ring's devices that load vctrl, the bias lines and the bypass pin, copied by name from the ring
+# in the netlist under judgement: the V-to-I with its tuning diodes, the follower's bias filter and its
+# bypass switches, the reference diode, the control inverters, and the static lines with their
+# reference, filters and bypass switches. The stages stay behavioural. Without the static lines'
+# switches on it, bypass fell faster than on the chip, and the preset's release left vz 1.1 mV higher
+# at tt than the model bench's release deck, which has the whole ring.
 RING_INPUT_DEVICES = (
     "xpdp", "xpdn", "xbyp", "xbyn", "xmref", "xmtc", "xmtb",
     "xrfb", "xcfb", "xbsfp", "xbsfn", "xdfp", "xdfn", "cw_iquiet",
     "xmib", "xmibsw", "xm1", "xm2", "xm3", "xrt", "xmbl", "xm1off",
     "xdtn", "xmtcopy", "xdtp", "xtoffn", "xtoffp", "cw_ptune", "cw_ntune",
+    "xrs", "xrsil", "xrk1", "xrk2", "xmz", "xmzs", "xmf", "xmfoff", "xccy",
+    "xmk1", "xmk2", "xmk3", "xmkoff",
+    "xdsn", "xmsc", "xdsp", "xrfp", "xrfn", "xcfp", "xcfn",
+    "xbspp", "xbspn", "xbsnn", "xbsnp", "xdpp", "xdpn", "xdnn", "xdnp",
+    "xsoffp", "xsoffp2", "xsoffn", "xsoffn2", "cw_pstat", "cw_nstat",
 )
 
 
