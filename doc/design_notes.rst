@@ -139,7 +139,7 @@ Settling run against the model at tt
 
    On the new PFD the settling run closes at tt with fb 95.4 ps late, where the whole loop closes with it 309.7 ps early, because the behavioural ring runs fb at 9.842 ns open loop against the transistor ring's 9.867 ns and that 0.25% adds up over the cycles before the close (run of .ci/run at 671e4da and make loops at b6b333c, schematic). From there the settling run swings to -143.5 ps and the model to -100.3 ps, and the rms difference is 30.3% of the settling run's rms error. In the whole loop the model follows the transistors within 7 ps on the way from -309.7 ps to +22 ps (4.7%). The two runs start from steps that differ in sign and size, so they exercise the loop differently, and the settling run's step is mostly the ring's 1.6% open-loop frequency error being pulled in. Listed.
 
-   The cause was the release. With vz saved, the settling run of the CI run of 671e4da (its tt deck rerun by hand to 300 ns past the close, schematic) showed vz falling only 11.47 mV when the preset let go, against 12.55 mV in the model bench's release deck and in the model, and staying there: 1.1 mV, about 23 fC on C1, which the loop then pulls in over many cycles. vctrl itself, read 9 ns after the close, looked alike in both (-11.2 mV), because it had not yet relaxed to vz, so the first check above missed it. The release deck with the loop's band and code reads the same -12.55 mV, so neither mattered. What differed was the bypass pin: in the settling run it drove only the ring's input devices, not the static lines' bypass switches (about 30 um of gate with their dummies), so it fell sooner against sel than on the chip, and the preset's switches left a different share of their charge on vz. With the static lines, their reference, filters and switches copied from the ring as well, the same deck's vz falls 12.64 mV. The model's step seeded from the first run with -11.47 mV in place of the bench's step read 7.3% against the settling run, where it had read 30.3%. The settling run now carries those devices, and reads 10.0% at tt, with settling at 380 ns, hold 1.9 ps p-p and a static offset of -3.9 ps (loop bench at tt, signoff sim at the commit that added them, schematic; 490 s of CPU for the settling run against 467 s).
+   The cause was the release. With vz saved, the settling run of the CI run of 671e4da (its tt deck rerun by hand to 300 ns past the close, schematic) showed vz falling only 11.47 mV when the preset let go, against 12.55 mV in the model bench's release deck and in the model, and staying there: 1.1 mV, about 23 fC on C1, which the loop then pulls in over many cycles. vctrl itself, read 9 ns after the close, looked alike in both (-11.2 mV), because it had not yet relaxed to vz, so the first check above missed it. The release deck with the loop's band and code reads the same -12.55 mV, so neither mattered. What differed was the bypass pin: in the settling run it drove only the ring's input devices, not the static lines' bypass switches (about 30 um of gate with their dummies), so it fell sooner against sel than on the chip, and the preset's switches left a different share of their charge on vz. With the static lines, their reference, filters and switches copied from the ring as well, the same deck's vz falls 12.64 mV. The model's step seeded from the first run with -11.47 mV in place of the bench's step read 7.3% against the settling run, where it had read 30.3%. The settling run now carries those devices, and reads 10.0% at tt, with settling at 380 ns, hold 1.9 ps p-p and a static offset of -3.9 ps (loop bench at tt, signoff sim at 8a63956, schematic; 490 s of CPU for the settling run against 467 s).
 
    A second change was tried and dropped. Splitting the model's release into a step on vz and a larger one on vctrl that relaxes through R, with the area of vctrl's excess from the release deck (30.0 mV ns at tt), moved the step error by under 0.1% (30.29 against 30.33% on the same run), because the model's seed takes up what happens before the first edge.
 
