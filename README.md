@@ -13,7 +13,7 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 671e4da with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `make loops` at commit b6b333c, whose circuits are those of 671e4da. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `make loops` at commit b6b333c, whose circuits are those of 671e4da. signoff/pending gives the reason for every miss.
 
 The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
@@ -32,10 +32,10 @@ The loop bench measures every block at the corner, lets the controller's RTL cal
 | 6. Phase margin | at least 50 degrees | 58.9 | 59.3 | 58.8 | model | met |
 | 7. Lock time from reset release, worst N | at most 5 us | 4.03 | 4.28 | 3.89 | model | met |
 | 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.62 | 4.70 | 6.73 | loop (ten-cycle run), schematic | met |
-| Loop settles within 20 ps from the close | at most 2000 ns | 410 | 710 | 370 | loop (settling run), schematic | met |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 2.7 | 14.0 | 0.5 | loop (settling run), schematic | met |
-| Static offset in lock, ref to fb | within 50 ps | -4.1 | -23.9 | +5.4 | loop (settling run), schematic | met |
-| Model against the transistors on the step from the close | at most 20% | 30.3 | 9.7 | 11.0 | loop (settling run) and model | missed at tt |
+| Loop settles within 20 ps from the close | at most 2000 ns | 380 | 710 | 390 | loop (settling run), schematic | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.9 | 13.2 | 0.9 | loop (settling run), schematic | met |
+| Static offset in lock, ref to fb | within 50 ps | -3.9 | -23.4 | +5.4 | loop (settling run), schematic | met |
+| Model against the transistors on the step from the close | at most 20% | 10.0 | 6.3 | 2.2 | loop (settling run) and model | met |
 | fb counts N ring cycles, correction of the right sign | 0 errors, both signs | 0, both | 0, both | 0, both | loop (ten-cycle run), schematic | met |
 | Offset over the residual it left, ten-cycle run | at least 5 | 16.1 | 10.6 | 6.1 | loop (ten-cycle run), schematic | met |
 | PFD gain near lock | 0.95 to 1.05 | 1.014 | 1.042 | 1.011 | model (from the PFD's measured widths) | met |
@@ -57,7 +57,7 @@ The whole transistor loop, with every block on transistors and the controller's 
 | Power (mW) | 5.61 | 4.67 | 6.74 |
 | CPU of the run (s) | 1895 | 2017 | 2728 |
 
-The lock transients are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step misses the 20% row at tt, where the whole loop meets it (4.7%). Its error falls faster than the model's over the first cycles after the close, and the cause is not traced yet (listed). The settling run's static offset lies 1.3 ps from the whole loop's at slow and 14.7 ps from it at tt. At tt the whole loop sits at -1.6 ps until out_en rises at 1001 ns and moves to -19 ps as clk_out starts switching its 200 fF, which the settling run, with outdiv left out, does not see (listed). The whole loop with ngspice's charge tolerance tightened to 1e-16 settled at -22.4, -36.2 and -9.1 ps at tt, slow and fast, so its static offset carries a numerical uncertainty of 4 to 14 ps that is not understood yet (listed, design notes).
+The lock transients are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 0.8 ps from the whole loop's at slow and 14.9 ps from it at tt. At tt the whole loop sits at -1.6 ps until out_en rises at 1001 ns and moves to -19 ps as clk_out starts switching. Decks of bowra_top on transistors started in lock show that shift to be numerical: about -8 ps with ngspice's default tolerances and under 0.8 ps with reltol 1e-4 and chgtol 1e-16, while without outdiv switching the default deck reads -3.8 ps, within 0.1 ps of the settling run (listed, design notes). The whole loop with ngspice's charge tolerance alone tightened to 1e-16 settled at -22.4, -36.2 and -9.1 ps at tt, slow and fast, so at the default tolerances its static offset carries 5 to 14 ps of numerical error; a whole loop at the tighter ones costs about six times the CPU and has not been run (listed).
 
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
@@ -65,15 +65,15 @@ The PFD's flip-flops now reset q through one device, with the delay from an rhig
 
 ## CI
 
-`.ci/run` prints the wall time of each stage and of the whole run, and signoff's five longest runs. The run of commit 671e4da on a clean clone took 2605 s (43 minutes) on 8 cores with nothing else running and ended SIGNOFF OPEN: build 15 s, unit tests 24 s, sign-off 2566 s, of which the spec check took 1993 s and the faults 572 s (all three faults were caught). Its five longest runs were:
+`.ci/run` prints the wall time of each stage and of the whole run, and signoff's five longest runs. The run of commit 744b366 on a clean clone took 2494 s (42 minutes) on 8 cores with nothing else running and ended SIGNOFF OPEN: build 16 s, unit tests 23 s, sign-off 2455 s, of which the spec check took 1878 s and the faults 576 s (all three faults were caught). Its five longest runs were:
 
 | Run | Wall time (s) |
 |---|---|
-| model bench, tt | 1189 |
-| model bench, slow | 1182 |
-| model bench, fast | 1179 |
-| loop bench, fast | 1155 |
-| loop bench, slow | 1073 |
+| model bench, tt | 1149 |
+| model bench, fast | 1145 |
+| model bench, slow | 1143 |
+| loop bench, fast | 1056 |
+| loop bench, slow | 1044 |
 
 That is within the 45 minutes allowed and over the 30 aimed at. The benches share one simulation cache (`benches/spice.py`, under `build/spice_cache`), keyed on everything ngspice reads for a deck, so the loop bench takes the model bench's block runs, the ring bench takes the model's table and its conditions that repeat a corner, and a fault run reruns only the decks that use the patched cell (the C1 fault took 137 s against 791 s before). pfd_cp's mismatch samples run the static phase error alone. The run before these changes, at 6f1a415, took 5149 s.
 
