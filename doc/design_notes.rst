@@ -168,7 +168,7 @@ Static offset against the whole loop at tt
 Static offset moved by clk_out
    The whole loop's static offset is read over the last 300 ns of its run, after the controller has raised out_en at 1001 ns. At tt fb sat at -1.6 ps from ref over 950 to 1000 ns and then moved to -19 ps within 200 ns of out_en rising, and at fast it moved from +6.1 to -1.8 ps (make loops at b6b333c, schematic). At slow the loop was still settling when out_en rose. The settling run leaves outdiv out, so clk_out never switches its 200 fF there, and its -4.1 ps at tt (run of .ci/run at 671e4da) lies 2.5 ps from the whole loop before out_en and 14.7 ps from it after. That is the R34 gap at tt. How clk_out's switching moves the offset (the shared supply and ground, or the ring's load) is not isolated yet. Putting outdiv on transistors in the settling run needs the ring clock at all times, which the clock window was built to avoid, so it is listed.
 
-   The shift is numerical. Four decks of bowra_top on transistors, started in lock as the ten-cycle run starts (band 3, code 4, vctrl 0.5647 V at tt, the reference kept on time to 0.95 or 1.05 us, out_en raised at 550 ns or never; hand runs at 08ccac7, schematic), gave:
+   The shift is numerical. Four decks of bowra_top on transistors, started in lock as the ten-cycle run starts (band 3, code 4, vctrl 0.5647 V at tt, the reference kept on time to 0.95 or 1.05 us, out_en raised at 550 ns or never; hand runs at 08ccac7, the last two rows at f1d685c, with the same circuits, schematic), gave:
 
    =====================================  ============  ============  ======================
    Deck settings                          out_en never  out_en at     CPU a run (s)
@@ -177,11 +177,15 @@ Static offset moved by clk_out
    Default (reltol 1e-3, chgtol 1e-14)    -3.2 ps       -10.9 ps      650 (1.05 us)
    chgtol 1e-16                           -14.9 ps      -23.6 ps      1460 to 1490 (1.05 us)
    reltol 1e-4 and chgtol 1e-16           -16.7 ps      -16.2 ps      3530 to 3560 (0.95 us)
+   reltol 1e-4                            -7.8 ps       -7.6 ps       1260 to 1330 (1.05 us)
+   reltol 3e-4                            -9.6 ps       -8.8 ps       800 to 860 (1.05 us)
    =====================================  ============  ============  ======================
 
    (offset at the reference edge near 945 ns.) With the default settings clk_out moved the offset by about -8 ps within 100 ns of out_en and left it wandering by 2 to 4 ps from cycle to cycle, and with chgtol alone by about -7 ps. With reltol 1e-4 as well the two runs stay within 0.8 ps of each other from out_en to the end. So outdiv's switching does not move the loop's offset; what it moves is the time steps, and with them the charge that the default tolerances lose or gain on vctrl in each pump pulse. The same settings also move the start: with the tighter ones the bypass and pump_en steps left vctrl 0.7 mV lower than with the default ones, and the loop swung to -110 ps rather than -42 ps and had not settled by 0.95 us, so these decks give no settled offset at the tighter settings. Without outdiv switching, the default deck's -3.8 ps lies within 0.1 ps of the settling run's -3.9 ps (loop bench at 8a63956), which has fbdiv's output stage and loads on transistors. The open-loop transistor ring with vctrl held through 100 ohm ran at the same frequency within 0.03 MHz with out_en raised at 700 ns or never (hand runs, tt, schematic).
 
-   So the whole loop's -18.8 ps at tt after out_en carries this numerical shift, and R34 is missed there against a figure that the default tolerances do not resolve. A whole loop with reltol 1e-4 and chgtol 1e-16 would cost about six times the CPU, about 3 hours a corner at tt, and has not been run. Listed.
+   reltol alone does it: at 1e-4 and at 3e-4 the runs with and without out_en end within 0.7 ps of each other, and 3e-4 costs 1.3 times the CPU of the default. The whole loop's deck now sets reltol 3e-4 (88d833a). The settling run, which has no outdiv, moves by 1.1 ps at tt (-2.7 against -3.9 ps) and 0.2 ps at slow (-23.1 against -23.4 ps) with it (its decks from the run of .ci/run at 744b366, rerun by hand), so CI keeps the default there.
+
+   The whole loop with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) settles at -14.4 ps at tt and -25.8 ps at slow, 10.5 and 2.4 ps from the settling run's -3.9 and -23.4 ps (run of .ci/run at 744b366), so R34 is now met at slow and still missed at tt. What is left at tt is the ring's creep: over the last 300 ns vctrl falls 1.59 mV/us at tt and 0.48 mV/us at slow, so the ring's frequency at a given vctrl still rises, and the loop follows it with fb ahead by the charge that moves C1 (22.7 pF times the slope, over the pump's 31 uA, each 10 ns cycle): -11.6 ps at tt and -3.5 ps at slow. Less that term the whole loop reads -2.8 ps at tt and -22.3 ps at slow, 1.1 ps from the settling run at both. The settling run's behavioural ring has no creep, and the creep is a fault of the ring (ring_static_line_creep), so the gap at tt stays listed until the ring holds its lines.
 
 Charge tolerance in the loop decks
    The offset bench put 13 ps of the whole loop's offset at tt on the loop deck's default ``chgtol``. The whole loop with ``chgtol=1e-16`` (signoff sim loop_whole with that option in its deck, at the circuits of b6b333c, schematic) settled at -22.4 ps at tt against -18.8 ps, at -36.2 ps at slow against -22.6 ps and at -9.1 ps at fast against -1.7 ps, so the short deck did not reproduce that term. The tighter tolerance also moved the ring's open-loop fb period from 9.867 to 9.854 ns, and with it the close from 309.7 ps early to 151.7 ps late, so the step from the close was a third as large and the model's step against it read 51.4% against 4.7%. At slow the hold was 19.6 ps against 10.0 ps and the step 12.7% against 5.9%, and at fast the close moved from 491.6 ps late to 1.9 ps early and the step read 15.4% against 4.2%. The runs took 4488, 3651 and 5322 s of CPU against 1895, 2017 and 2728 s. So the loop's static offset carries a numerical uncertainty of 4 ps at tt, 14 ps at slow and 7 ps at fast, larger than the offset bench said, and the whole loop's deck keeps the default tolerance, with which its record was taken, until that is understood (listed). The settling run with the same tolerance read -2.95 ps at tt against -4.06 ps and 29.9% against 30.3%, but took 1092 s of CPU against 467 s (loop bench with that line changed, schematic), so CI's settling run keeps the default and about 1 ps of numerical error in its offset.

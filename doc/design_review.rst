@@ -216,7 +216,7 @@ Findings of the review of the controller, model and quiet ring
      - pfd_cp read 3.8, 11.2 and 5.3 ps of static phase error while the loop settled at -18.6, -26.7 and +1.4 ps.
      - Hides the fixed sampling phase
      - A project row on the loop's static offset, the difference budgeted term by term, pfd_cp driven as the loop drives it.
-     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -3.9, -23.4 and +5.4 ps at tt, slow and fast (run of .ci/run at 744b366, schematic). The offset bench (make offset) splits the whole loop's -18.8 and -22.6 ps at tt and slow (make loops at b6b333c) into the PFD and pump from identical sources (-1.6 and -1.8 ps), the loop's input edges (-1.5 and -11.4 ps, fb's slower edge through the PFD's input buffer at slow), the preset's leakage at slow (-1.5 ps), the ring's drift over the hold window (-1.5 and -4.9 ps) and a short deck's estimate of the loop deck's default chgtol (-13.0 and +3.9 ps), and leaves -1.2 and -6.7 ps unexplained (offset bench at b206f9a, schematic; table in design_notes.rst). A whole loop with chgtol=1e-16 did not bear the chgtol estimate out (-22.4 and -36.2 ps), and at tt the whole loop's offset moves by -17 ps once out_en lets clk_out switch, a move that decks of bowra_top started in lock show to be numerical (under 0.8 ps with reltol 1e-4 and chgtol 1e-16). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop, and at tt the loop-driven copy at the lock point reads -3.1 ps, 1.5 ps from the whole loop before out_en rises. Listed until the shift after out_en and the numerical term are understood.
+     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -3.9, -23.4 and +5.4 ps at tt, slow and fast (run of .ci/run at 744b366, schematic). The offset bench (make offset) splits the whole loop's -18.8 and -22.6 ps at tt and slow (make loops at b6b333c) into the PFD and pump from identical sources (-1.6 and -1.8 ps), the loop's input edges (-1.5 and -11.4 ps, fb's slower edge through the PFD's input buffer at slow), the preset's leakage at slow (-1.5 ps), the ring's drift over the hold window (-1.5 and -4.9 ps) and a short deck's estimate of the loop deck's default chgtol (-13.0 and +3.9 ps), and leaves -1.2 and -6.7 ps unexplained (offset bench at b206f9a, schematic; table in design_notes.rst). A whole loop with chgtol=1e-16 did not bear the chgtol estimate out (-22.4 and -36.2 ps), and at tt the whole loop's offset moves by -17 ps once out_en lets clk_out switch, a move that decks of bowra_top started in lock show to be numerical (under 1 ps with reltol 3e-4, which the whole loop's deck now sets; with it the whole loop reads -14.4 and -25.8 ps at tt and slow, of which -11.6 and -3.5 ps follow the ring's static-line creep). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop, and at tt the loop-driven copy at the lock point reads -3.1 ps, 1.5 ps from the whole loop before out_en rises. Listed until the shift after out_en and the numerical term are understood.
    * - R28
      - The model extends the ring's 1/f2 level at 1 MHz to every offset, so the filtered static lines' noise is overstated near the loop's bandwidth.
      - Misleads the jitter row's redesign
@@ -226,7 +226,7 @@ Findings of the review of the controller, model and quiet ring
      - The whole transistor loop takes about 80 minutes of one core at fast, so CI ran 105 minutes with priorities set by hand and later failed on a clean clone.
      - Puts every landing at risk of CI's time-out
      - In CI the specification's two runs stand in for the whole loop, which stays the main job outside CI; the locked rows stand longest bench first.
-     - The loop bench in CI runs the settling run and the ten-cycle run side by side, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The benches share one simulation cache keyed on all that ngspice reads for a deck, so the loop bench takes its block measurement from the model bench, the ring bench its table and its repeated conditions, and a fault run reruns only the decks of the patched cell; pfd_cp's mismatch samples run the static phase error alone. The run of .ci/run on a clean clone of 744b366 with an empty HOME took 2494 s (42 minutes) on 8 cores and ended SIGNOFF OPEN, with the spec check at 1878 s and the faults at 576 s (README). The settling run's model step reads 10.0, 6.3 and 2.2% at tt, slow and fast in that run, since the settling run carries the ring's static lines and their bypass switches on the bypass pin (it read 30.3% at tt without them). The whole loop took 1895, 2017 and 2728 s of one core at tt, slow and fast (make loops at b6b333c, schematic) and is recorded in the README.
+     - The loop bench in CI runs the settling run and the ten-cycle run side by side, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The benches share one simulation cache keyed on all that ngspice reads for a deck, so the loop bench takes its block measurement from the model bench, the ring bench its table and its repeated conditions, and a fault run reruns only the decks of the patched cell; pfd_cp's mismatch samples run the static phase error alone. The run of .ci/run on a clean clone of 744b366 with an empty HOME took 2494 s (42 minutes) on 8 cores and ended SIGNOFF OPEN, with the spec check at 1878 s and the faults at 576 s (README). The settling run's model step reads 10.0, 6.3 and 2.2% at tt, slow and fast in that run, since the settling run carries the ring's static lines and their bypass switches on the bypass pin (it read 30.3% at tt without them). The whole loop took 2421, 1950 and 2843 s of one core at tt, slow and fast with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) and is recorded in the README.
    * - R30
      - R15's RC reset delay could not be built, because the flip-flop resets through its master and slave gates (311 to 336 ps at slow).
      - Lengthens the blind zone at slow
@@ -264,7 +264,7 @@ Findings of the review of revision 3
      - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
      - Hides the fixed sampling phase
      - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
-     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices and its static lines with their bypass switches also stay on transistors. Its static offset is -23.4 ps at slow against the whole loop's -22.6 ps, 0.8 ps apart, and -3.9 ps at tt against -18.8 ps, 14.9 ps apart (run of .ci/run at 744b366 and make loops at b6b333c, schematic), so R34's 5 ps is met at slow and missed at tt. In the whole loop at tt fb sits at -1.6 ps until out_en rises at 1001 ns and then moves to -19 ps as clk_out starts switching. Decks of bowra_top on transistors started in lock show that move to be numerical: about -8 ps with ngspice's default tolerances, under 0.8 ps with reltol 1e-4 and chgtol 1e-16, and -3.8 ps without outdiv switching at the default ones, within 0.1 ps of the settling run (design_notes.rst). A whole loop at the tighter tolerances, about six times the CPU, has not been run. Listed.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices and its static lines with their bypass switches also stay on transistors. Its static offset is -23.4 ps at slow and -3.9 ps at tt (run of .ci/run at 744b366, schematic). The whole loop, whose deck now sets reltol 3e-4 because at the default tolerance clk_out's switching moved its offset by about -8 ps through the time steps alone (decks of bowra_top started in lock, design_notes.rst), settles at -25.8 ps at slow and -14.4 ps at tt (signoff sim loop_whole with the deck of 88d833a, schematic), 2.4 and 10.5 ps from the settling run, so R34's 5 ps is met at slow and missed at tt. At tt the whole loop's vctrl still falls 1.59 mV/us over its last 300 ns as the ring's static lines creep, and the loop follows with -11.6 ps of offset; less that term it reads -2.8 ps, 1.1 ps from the settling run, whose behavioural ring has no creep. Listed with the ring's creep.
    * - R35
      - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
      - Lets a wrong sign or a broken enable pass CI

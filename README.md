@@ -13,7 +13,7 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `make loops` at commit b6b333c, whose circuits are those of 671e4da. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
 
 The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
@@ -44,20 +44,20 @@ The loop bench measures every block at the corner, lets the controller's RTL cal
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
 | Routing and slack of the controller's flow | | | | | flow | not built |
 
-The whole transistor loop, with every block on transistors and the controller's RTL from reset release (`make loops` at b6b333c, schematic):
+The whole transistor loop, with every block on transistors and the controller's RTL from reset release (signoff sim loop_whole with the deck of 88d833a, reltol 3e-4, whose circuits are those of 744b366, schematic):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band and code chosen on the model | 3, 4 | 1, 5 | 4, 2 |
-| Settling within 20 ps from the close (ns) | 400 | 650 | 460 |
-| Hold, last 300 ns p-p (ps) | 3.4 | 10.0 | 6.1 |
-| Static offset in lock (ps) | -18.8 | -22.6 | -1.7 |
-| Model against the transistors on the step (%) | 4.7 | 5.9 | 4.2 |
-| Spur on clk_out (dBc) | -54.7 | -51.4 | -58.3 |
-| Power (mW) | 5.61 | 4.67 | 6.74 |
-| CPU of the run (s) | 1895 | 2017 | 2728 |
+| Settling within 20 ps from the close (ns) | 330 | 660 | 410 |
+| Hold, last 300 ns p-p (ps) | 2.0 | 10.4 | 2.7 |
+| Static offset in lock (ps) | -14.4 | -25.8 | +1.1 |
+| Model against the transistors on the step (%) | 6.2 | 6.7 | 3.5 |
+| Spur on clk_out (dBc) | -53.6 | -51.9 | -57.6 |
+| Power (mW) | 5.61 | 4.66 | 6.72 |
+| CPU of the run (s) | 2421 | 1950 | 2843 |
 
-The lock transients are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 0.8 ps from the whole loop's at slow and 14.9 ps from it at tt. At tt the whole loop sits at -1.6 ps until out_en rises at 1001 ns and moves to -19 ps as clk_out starts switching. Decks of bowra_top on transistors started in lock show that shift to be numerical: about -8 ps with ngspice's default tolerances and under 0.8 ps with reltol 1e-4 and chgtol 1e-16, while without outdiv switching the default deck reads -3.8 ps, within 0.1 ps of the settling run (listed, design notes). The whole loop with ngspice's charge tolerance alone tightened to 1e-16 settled at -22.4, -36.2 and -9.1 ps at tt, slow and fast, so at the default tolerances its static offset carries 5 to 14 ps of numerical error; a whole loop at the tighter ones costs about six times the CPU and has not been run (listed).
+The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with -11.6 ps of offset, and less that term the whole loop reads -2.8 ps, 1.1 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
@@ -83,7 +83,7 @@ Two commands do all the set-up on a fresh machine with the chip tools of this wo
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the whole transistor loop from reset release at one corner with the controller's RTL in ngspice (bench `loop_whole`, `signoff sim signoff/bowra.toml loop_whole --corner tt`, 32 to 45 minutes of one core) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner, and `make loops` runs the three side by side. |
+| `make loop` | The main job: the whole transistor loop from reset release at one corner with the controller's RTL in ngspice (bench `loop_whole`, `signoff sim signoff/bowra.toml loop_whole --corner tt`, 33 to 48 minutes of one core) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner, and `make loops` runs the three side by side. |
 | `make test` | The test command: the build, the unit tests (measurement code, loop model, the benches' own measurement code), then `signoff run` whole on every configuration in `signoff/`, its five longest runs, and the list of what is not met yet. It prints the wall time of each stage. CI runs it through `.ci/run`. |
 
 Other targets: `make model` (the model bench at one corner), `make offset` (the loop's static offset term by term at tt and slow), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
