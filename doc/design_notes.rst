@@ -185,7 +185,7 @@ Static offset moved by clk_out
 
    reltol alone does it: at 1e-4 and at 3e-4 the runs with and without out_en end within 0.7 ps of each other, and 3e-4 costs 1.3 times the CPU of the default. The whole loop's deck now sets reltol 3e-4 (88d833a). The settling run, which has no outdiv, moves by 1.1 ps at tt (-2.7 against -3.9 ps) and 0.2 ps at slow (-23.1 against -23.4 ps) with it (its decks from the run of .ci/run at 744b366, rerun by hand), so CI keeps the default there.
 
-   The whole loop with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) settles at -14.4 ps at tt and -25.8 ps at slow, 10.5 and 2.4 ps from the settling run's -3.9 and -23.4 ps (run of .ci/run at 744b366), so R34 is now met at slow and still missed at tt. What is left at tt is the ring's creep: over the last 300 ns vctrl falls 1.59 mV/us at tt and 0.48 mV/us at slow, so the ring's frequency at a given vctrl still rises, and the loop follows it with fb ahead by the charge that moves C1 (22.7 pF times the slope, over the pump's 31 uA, each 10 ns cycle): -11.6 ps at tt and -3.5 ps at slow. Less that term the whole loop reads -2.8 ps at tt and -22.3 ps at slow, 1.1 ps from the settling run at both. The settling run's behavioural ring has no creep, and the creep is a fault of the ring (ring_static_line_creep), so the gap at tt stays listed until the ring holds its lines.
+   The whole loop with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) settles at -14.4 ps at tt and -25.8 ps at slow, 10.5 and 2.4 ps from the settling run's -3.9 and -23.4 ps (run of .ci/run at 744b366), so R34 is now met at slow and still missed at tt. What is left at tt is the ring's creep: over the last 300 ns vctrl falls 1.59 mV/us at tt and 0.48 mV/us at slow, so the ring's frequency at a given vctrl still rises, and the loop follows it with fb ahead by the charge that moves the filter each 10 ns cycle (C1 and C2, 23.0 pF at tt and 25.3 pF at slow from the model bench, times the slope, over the pump's 31 and 30 uA): -11.8 ps at tt and -4.0 ps at slow. Less that term the whole loop reads -2.6 ps at tt and -21.8 ps at slow, 1.3 and 1.6 ps from the settling run. The settling run's behavioural ring has no creep, and the creep is a fault of the ring (ring_static_line_creep), so the gap at tt stays listed until the ring holds its lines.
 
 Charge tolerance in the loop decks
    The offset bench put 13 ps of the whole loop's offset at tt on the loop deck's default ``chgtol``. The whole loop with ``chgtol=1e-16`` (signoff sim loop_whole with that option in its deck, at the circuits of b6b333c, schematic) settled at -22.4 ps at tt against -18.8 ps, at -36.2 ps at slow against -22.6 ps and at -9.1 ps at fast against -1.7 ps, so the short deck did not reproduce that term. The tighter tolerance also moved the ring's open-loop fb period from 9.867 to 9.854 ns, and with it the close from 309.7 ps early to 151.7 ps late, so the step from the close was a third as large and the model's step against it read 51.4% against 4.7%. At slow the hold was 19.6 ps against 10.0 ps and the step 12.7% against 5.9%, and at fast the close moved from 491.6 ps late to 1.9 ps early and the step read 15.4% against 4.2%. The runs took 4488, 3651 and 5322 s of CPU against 1895, 2017 and 2728 s. So the loop's static offset carries a numerical uncertainty of 4 ps at tt, 14 ps at slow and 7 ps at fast, larger than the offset bench said, and the whole loop's deck keeps the default tolerance, with which its record was taken, until that is understood (listed). The settling run with the same tolerance read -2.95 ps at tt against -4.06 ps and 29.9% against 30.3%, but took 1092 s of CPU against 467 s (loop bench with that line changed, schematic), so CI's settling run keeps the default and about 1 ps of numerical error in its offset.

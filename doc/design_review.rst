@@ -216,7 +216,7 @@ Findings of the review of the controller, model and quiet ring
      - pfd_cp read 3.8, 11.2 and 5.3 ps of static phase error while the loop settled at -18.6, -26.7 and +1.4 ps.
      - Hides the fixed sampling phase
      - A project row on the loop's static offset, the difference budgeted term by term, pfd_cp driven as the loop drives it.
-     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -3.9, -23.4 and +5.4 ps at tt, slow and fast (run of .ci/run at 744b366, schematic). The offset bench (make offset) splits the whole loop's -18.8 and -22.6 ps at tt and slow (make loops at b6b333c) into the PFD and pump from identical sources (-1.6 and -1.8 ps), the loop's input edges (-1.5 and -11.4 ps, fb's slower edge through the PFD's input buffer at slow), the preset's leakage at slow (-1.5 ps), the ring's drift over the hold window (-1.5 and -4.9 ps) and a short deck's estimate of the loop deck's default chgtol (-13.0 and +3.9 ps), and leaves -1.2 and -6.7 ps unexplained (offset bench at b206f9a, schematic; table in design_notes.rst). A whole loop with chgtol=1e-16 did not bear the chgtol estimate out (-22.4 and -36.2 ps), and at tt the whole loop's offset moves by -17 ps once out_en lets clk_out switch, a move that decks of bowra_top started in lock show to be numerical (under 1 ps with reltol 3e-4, which the whole loop's deck now sets; with it the whole loop reads -14.4 and -25.8 ps at tt and slow, of which -11.6 and -3.5 ps follow the ring's static-line creep). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop, and at tt the loop-driven copy at the lock point reads -3.1 ps, 1.5 ps from the whole loop before out_en rises. Listed until the shift after out_en and the numerical term are understood.
+     - The loop bench prints the static offset in lock from the settling run (row loop_static_offset, 50 ps either way at every corner): -3.9, -23.4 and +5.4 ps at tt, slow and fast (run of .ci/run at 744b366, schematic). The offset bench (make offset) splits the whole loop's -18.8 and -22.6 ps at tt and slow (make loops at b6b333c) into the PFD and pump from identical sources (-1.6 and -1.8 ps), the loop's input edges (-1.5 and -11.4 ps, fb's slower edge through the PFD's input buffer at slow), the preset's leakage at slow (-1.5 ps), the ring's drift over the hold window (-1.5 and -4.9 ps) and a short deck's estimate of the loop deck's default chgtol (-13.0 and +3.9 ps), and leaves -1.2 and -6.7 ps unexplained (offset bench at b206f9a, schematic; table in design_notes.rst). A whole loop with chgtol=1e-16 did not bear the chgtol estimate out (-22.4 and -36.2 ps), and at tt the whole loop's offset moves by -17 ps once out_en lets clk_out switch, a move that decks of bowra_top started in lock show to be numerical (under 1 ps with reltol 3e-4, which the whole loop's deck now sets; with it the whole loop reads -14.4 and -25.8 ps at tt and slow, of which about -11.8 and -4.0 ps follow the ring's static-line creep). pfd_cp now drives the PFD as the loop does, fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer with their loads, with the skews read at the pins and the dead-zone frames centred on the measured zero. Its worst static phase error, -21.5 ps at slow, lies 1.1 ps from the whole loop, and at tt the loop-driven copy at the lock point reads -3.1 ps, 1.5 ps from the whole loop before out_en rises. Listed until the shift after out_en and the numerical term are understood.
    * - R28
      - The model extends the ring's 1/f2 level at 1 MHz to every offset, so the filtered static lines' noise is overstated near the loop's bandwidth.
      - Misleads the jitter row's redesign
@@ -264,7 +264,7 @@ Findings of the review of revision 3
      - The settling run's behavioural dividers would replace fbdiv's retiming flip-flop and output stage, which set part of the static offset.
      - Hides the fixed sampling phase
      - fbdiv's clock buffer, retiming flip-flop and output stage stay on transistors with their loads behind the behavioural counter.
-     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices and its static lines with their bypass switches also stay on transistors. Its static offset is -23.4 ps at slow and -3.9 ps at tt (run of .ci/run at 744b366, schematic). The whole loop, whose deck now sets reltol 3e-4 because at the default tolerance clk_out's switching moved its offset by about -8 ps through the time steps alone (decks of bowra_top started in lock, design_notes.rst), settles at -25.8 ps at slow and -14.4 ps at tt (signoff sim loop_whole with the deck of 88d833a, schematic), 2.4 and 10.5 ps from the settling run, so R34's 5 ps is met at slow and missed at tt. At tt the whole loop's vctrl still falls 1.59 mV/us over its last 300 ns as the ring's static lines creep, and the loop follows with -11.6 ps of offset; less that term it reads -2.8 ps, 1.1 ps from the settling run, whose behavioural ring has no creep. Listed with the ring's creep.
+     - The settling run keeps fbdiv's clock buffer, retiming flip-flop and output stage with fb's loads on transistors behind a behavioural counter in d_cosim, and lets ring edges through to them only around each fb pulse (a check in every run holds fb's edges within 1 ps of the free-running path). The ring's input devices and its static lines with their bypass switches also stay on transistors. Its static offset is -23.4 ps at slow and -3.9 ps at tt (run of .ci/run at 744b366, schematic). The whole loop, whose deck now sets reltol 3e-4 because at the default tolerance clk_out's switching moved its offset by about -8 ps through the time steps alone (decks of bowra_top started in lock, design_notes.rst), settles at -25.8 ps at slow and -14.4 ps at tt (signoff sim loop_whole with the deck of 88d833a, schematic), 2.4 and 10.5 ps from the settling run, so R34's 5 ps is met at slow and missed at tt. At tt the whole loop's vctrl still falls 1.59 mV/us over its last 300 ns as the ring's static lines creep, and the loop follows with about -11.8 ps of offset; less that term it reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep. Listed with the ring's creep.
    * - R35
      - A ten-cycle run started at the settling run's vctrl would inherit the ring table's error, and no CI run would see outdiv load its enable.
      - Lets a wrong sign or a broken enable pass CI

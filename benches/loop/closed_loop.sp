@@ -74,6 +74,6 @@ cw_div_rst div_rst 0 10f
 cw_out_en out_en 0 10f
 
 * reltol 3e-4: with the default 1e-3 the loop's static offset moved by about -8 ps when clk_out
-* started switching, from the changed time steps alone; at 3e-4 it moves by under 1 ps, for about
-* 1.3 times the CPU (decks of bowra_top started in lock at tt, design notes)
+* started switching, from the changed time steps alone; at 3e-4 it moves by under 1 ps (decks of
+* bowra_top started in lock at tt, design notes), and the whole loop takes 1.0 to 1.3 times the CPU
 .options method=trap klu reltol=3e-4

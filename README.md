@@ -15,7 +15,7 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
 
-The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
+The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The whole transistor loop, with every block on transistors and the controller's 
 | Power (mW) | 5.61 | 4.66 | 6.72 |
 | CPU of the run (s) | 2421 | 1950 | 2843 |
 
-The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with -11.6 ps of offset, and less that term the whole loop reads -2.8 ps, 1.1 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
+The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
