@@ -6,8 +6,7 @@
 xbias vdd vss pd iref_pump iref_amp iref_ring bias
 
 * phase detector and pump
-xpfd vdd vss ref fb pfd_en up upb dn dnb pwin pfd
-xpump vdd vss up upb dn dnb pump_en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd vss ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 
 * filter and preset
 xlpf vctrl vz vss lpf
@@ -24,10 +23,6 @@ xoutdiv vdd vss ring_out div_rst out_en fb clk_out outdiv
 cw_vctrl vctrl vss 15f
 cw_ring_out ring_out vss 12f
 cw_fb fb vss 10f
-cw_up up vss 4f
-cw_upb upb vss 4f
-cw_dn dn vss 4f
-cw_dnb dnb vss 4f
 cw_iref_pump iref_pump vss 8f
 cw_iref_amp iref_amp vss 8f
 cw_iref_ring iref_ring vss 8f
