@@ -247,6 +247,17 @@ def cached_run(folder, name, text, run):
         return body
 
 
+def inner(instance, path, cell="pfd_pump"):
+    """A net inside an instance of cell, named as the netlist in $SIGNOFF_NETLIST holds it. Once the
+    cell is extracted it is flat, and its net xpump/x is xpump_x, as signoff renames it."""
+    text = Path(env("SIGNOFF_NETLIST")).read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
+    if body is None:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    flat = not re.search(r"(?im)^x\S*\s(?:.*\s)?(?!sg13_|rppd|rhigh|rsil|cap_)[a-z]\w*\s*$", body.group(0))
+    return f"{instance}.{path.replace('.', '_') if flat else path}"
+
+
 def deck_head(title, vdd, *includes):
     lines = [f"* {title}", f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     lines += [f".include {path}" for path in includes]
