@@ -2,7 +2,6 @@
 """BOWRA model bench: every block measured at the corner, then the loop model's figures."""
 
 import bisect
-import functools
 import importlib.util
 import math
 import resource
@@ -14,8 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from spice import BenchError, bits, deck_head, env, in_pairs, read_wrdata  # noqa: E402
 
-# every block deck is cached, so the loop and ring benches reuse the model bench's runs
-ngspice = functools.partial(spice.ngspice, cached=True)
+ngspice = spice.ngspice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "model"
@@ -936,11 +934,10 @@ def load_jitter_bench():
 
     # Its runs share the bench's limit of simultaneous simulations, ahead of the others, because
     # they form the bench's longest chain. No other bench waits for them, so in sign-off they yield
-    # the cores to the loop bench, which shares this bench's block runs through the cache. A module
-    # that already runs through spice.ngspice is limited.
+    # the cores to the loop bench. A module that already runs through spice.ngspice is limited.
     unlimited = jitter.ngspice
     if unlimited is spice.ngspice:
-        jitter.ngspice = lambda *args, **keywords: spice.ngspice(*args, priority=1, cached=True, nice=10, **keywords)
+        jitter.ngspice = lambda *args, **keywords: spice.ngspice(*args, priority=1, nice=10, **keywords)
         return jitter
 
     def limited(*args, **keywords):
