@@ -218,10 +218,11 @@ xswdnx x gdn_dump sn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 as=0.435p ad=0.435
 * x carries both idle currents, so the op-amp sets Iup = Idn at the present vout. 2 pF keeps x within
 * 25 mV over a 1 ns one-sided pulse at 48 uA. The 40 kohm and 2 pF give the loop its zero near 2 MHz,
 * below its crossover.
-xcx x vss cap_cmim w=36u l=36u
+* The generator draws at most 30 um a side, so each 2 pF cap is four 18 um units.
+xcx x vss cap_cmim w=18u l=18u m=4
 xamp x out bpt iref_amp vdd vss pump_amp
 xrz bpt bpz vss rppd w=0.5u l=76u b=0
-xcc bpz vdd cap_cmim w=36u l=36u
+xcc bpz vdd cap_cmim w=18u l=18u m=4
 
 .ends pump
 

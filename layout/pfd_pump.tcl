@@ -1,0 +1,560 @@
+# pfd_pump layout, built by layout/build.sh into build/layout
+#
+# Devices come from the kit's generators and sit in rows, each row inside its own tap ring.
+# Every pin leaves its device on Metal2, gates and upper resistor ends upwards and sources and
+# drains downwards, into a channel above or below the row that holds one Metal3 track per net.
+# A net met in more than one channel gets one Metal4 column with a via on each of its tracks.
+# Capacitor plates come down to their channel on Metal4 as well.
+
+set out [pwd]
+drc off
+snap internal
+load pfd_pump
+
+set pitch 0.5
+set gap 0.6
+set capgap 2.0
+
+# netlist
+set rows {}
+proc row {name kind} {
+    global rows cur
+    lappend rows $name
+    set ::rowkind($name) $kind
+    set ::devs($name) {}
+    set cur $name
+}
+proc dev {name gen params pins} {
+    global cur
+    lappend ::devs($cur) [list $name $gen $params $pins]
+}
+proc nmos {name w l d g s {nf 1}} {
+    dev $name sg13_lv_nmos [list w $w l $l nf $nf] [list d $d g $g s $s]
+}
+proc pmos {name w l d g s {nf 1}} {
+    dev $name sg13_lv_pmos [list w $w l $l nf $nf] [list d $d g $g s $s]
+}
+proc res {name gen w l nx a b} {
+    dev $name $gen [list w $w l $l nx $nx snake [expr {$nx > 1}] bar 0] [list a $a b $b]
+}
+proc mim {name w l n top bot} {
+    dev $name cap_cmim [list w $w l $l nx 1 ny $n] [list top $top bot $bot]
+}
+
+# A gate puts its nmos into the row named by ::nrow and its pmos into ::prow.
+proc inn {args} {global cur nrow; set c $cur; set cur $nrow; nmos {*}$args; set cur $c}
+proc inp {args} {global cur prow; set c $cur; set cur $prow; pmos {*}$args; set cur $c}
+proc inv {name a y wn wp {l 0.13}} {
+    inn $name/n $wn $l $y $a vss
+    inp $name/p $wp $l $y $a vdd
+}
+proc nand2 {name a b y w wp} {
+    inn $name/na $w 0.13 $y $a $name/mid
+    inn $name/nb $w 0.13 $name/mid $b vss
+    inp $name/pa $wp 0.13 $y $a vdd
+    inp $name/pb $wp 0.13 $y $b vdd
+}
+proc nor2 {name a b y wn wp} {
+    inn $name/na $wn 0.13 $y $a vss
+    inn $name/nb $wn 0.13 $y $b vss
+    inp $name/pa $wp 0.13 $name/mid $a vdd
+    inp $name/pb $wp 0.13 $y $b $name/mid
+}
+
+proc clkbuf {name in ck ckm} {
+    inv $name/i1 $in $name/inb 1 2
+    inv $name/i2 $name/inb $ck 1 2
+    inv $name/i3 $ck $ckm 0.5 1
+}
+
+proc flop {name ck r q qb} {
+    set a1 $name/a1; set armed $name/armed; set b1 $name/b1; set q1 $name/q1
+    inp $name/ap1 1 0.13 $a1 $ck vdd
+    inp $name/ap2 1 0.13 $armed $r $a1
+    inn $name/an 1 0.13 $armed $r vss
+    inp $name/ak 0.3 0.5 $armed $qb vdd
+    inp $name/bp 2 0.13 $qb $armed vdd
+    inn $name/bn1 2 0.13 $qb $ck $b1
+    inn $name/bn2 2 0.13 $b1 $armed vss
+    inp $name/bk 0.3 0.5 $qb $q vdd
+    inn $name/bkn 0.3 0.5 $qb $q vss
+    inn $name/qn 2 0.13 $q $qb vss
+    inn $name/qr 4 0.13 $q $r vss
+    inp $name/qp1 5 0.13 $q1 $r vdd
+    inp $name/qp2 5 0.13 $q $qb $q1
+}
+
+proc outbuf {name q out outb} {
+    inv $name/i1 $q $name/qi 1.5 3
+    inv $name/i2 $name/qi $out 3 6
+    inn $name/tn 1 0.13 $q vdd $name/qp
+    inp $name/tp 2 0.13 $q vss $name/qp
+    inv $name/i3 $name/qp $outb 3 6
+    inv $name/k1 $out $outb 0.3 0.6
+    inv $name/k2 $outb $out 0.3 0.6
+}
+
+proc window {name in out} {
+    inv $name/i1 $in $name/w1 0.5 1
+    inv $name/i2 $name/w2 $name/w3 0.5 1
+    inv $name/i3 $name/w3 $out 0.5 1
+}
+
+proc sampler {name d ck q} {
+    set ckb $name/ckb; set m1 $name/m1; set m2 $name/m2; set m3 $name/m3
+    set s1 $name/s1; set s3 $name/s3
+    inv $name/ckb $ck $ckb 0.5 1
+    inn $name/t1n 0.5 0.13 $d $ckb $m1
+    inp $name/t1p 0.5 0.13 $d $ck $m1
+    inv $name/m1 $m1 $m2 0.5 1
+    inv $name/mk $m2 $m3 0.3 0.3 0.26
+    inn $name/t2n 0.3 0.13 $m3 $ck $m1
+    inp $name/t2p 0.3 0.13 $m3 $ckb $m1
+    inn $name/t3n 0.5 0.13 $m2 $ck $s1
+    inp $name/t3p 0.5 0.13 $m2 $ckb $s1
+    inv $name/s1 $s1 $q 0.5 1
+    inv $name/sk $q $s3 0.3 0.3 0.26
+    inn $name/t4n 0.3 0.13 $s3 $ckb $s1
+    inp $name/t4p 0.3 0.13 $s3 $ck $s1
+}
+
+# PFD rows
+row pfd_n n
+row pfd_p p
+set nrow pfd_n
+set prow pfd_p
+
+clkbuf ref_buf ref ref_ck ref_ckm
+flop up_ff ref_ck rst up_q up_qb
+inv up_set up_qb up_set 1 2
+inv up_inv up_q up_qn 3 6
+outbuf up_out up_qn upb up
+
+nand2 start up_set dn_set start 3 2
+inv dn_set dn_qb dn_set 1 2
+set cur pfd_p
+pmos rc_p 3 0.13 rd start vdd
+set cur pfd_n
+res r rhigh 0.5 1.11 1 rd ramp
+nmos rc_n 1 0.13 ramp start vss
+mim c 2 2 1 ramp vss
+inv sense ramp sense 8 1
+nand2 rst_drv sense pfd_en rst 5 16
+
+outbuf dn_out dn_qn dnb dn
+inv dn_inv dn_q dn_qn 3 6
+flop dn_ff fb_ck rst dn_q dn_qb
+clkbuf fb_buf fb fb_ck fb_ckm
+
+window ref_win ref_ckm ref_win
+sampler up_smp up_qn ref_win up_early
+nand2 pwin_n up_early dn_early pwin_n 0.5 0.5
+inv pwin pwin_n pwin 0.5 1
+sampler dn_smp dn_qn fb_win dn_early
+window fb_win fb_ckm fb_win
+
+# pump rows
+row pump_n n
+row pump_p p
+set nrow pump_n
+set prow pump_p
+
+# decoder
+set cur pump_n
+foreach {n g} {t1n0 code0 t1n1 code1 t1n2 code2} {nmos $n 0.5 0.13 t1b $g vss}
+set cur pump_p
+pmos t1p0 0.5 0.13 t1a code0 vdd
+pmos t1p1 0.5 0.13 t1c code1 t1a
+pmos t1p2 0.5 0.13 t1b code2 t1c
+set cur pump_n
+nmos t2n1 0.5 0.13 t2b code1 vss
+nmos t2n2 0.5 0.13 t2b code2 vss
+nmos t3n2 0.5 0.13 t3b code2 vss
+nmos t3n1 0.5 0.13 t3b code1 t3a
+nmos t3n0 0.5 0.13 t3a code0 vss
+set cur pump_p
+pmos t2p1 0.5 0.13 t2a code1 vdd
+pmos t2p2 0.5 0.13 t2b code2 t2a
+pmos t3p2 0.5 0.13 t3c code2 vdd
+pmos t3p1 0.5 0.13 t3b code1 t3c
+pmos t3p0 0.5 0.13 t3b code0 t3c
+inv t4 code2 t4b 0.5 0.5
+set cur pump_n
+nmos t5n2 0.5 0.13 t5b code2 t5a
+nmos t5n1 0.5 0.13 t5a code1 vss
+nmos t5n0 0.5 0.13 t5a code0 vss
+nmos t6n2 0.5 0.13 t6b code2 t6a
+nmos t6n1 0.5 0.13 t6a code1 vss
+nmos t7n2 0.5 0.13 t7b code2 t7a
+nmos t7n1 0.5 0.13 t7a code1 t7c
+nmos t7n0 0.5 0.13 t7c code0 vss
+set cur pump_p
+pmos t5p2 0.5 0.13 t5b code2 vdd
+pmos t5p1 0.5 0.13 t5c code1 vdd
+pmos t5p0 0.5 0.13 t5b code0 t5c
+pmos t6p2 0.5 0.13 t6b code2 vdd
+pmos t6p1 0.5 0.13 t6b code1 vdd
+pmos t7p2 0.5 0.13 t7b code2 vdd
+pmos t7p1 0.5 0.13 t7b code1 vdd
+pmos t7p0 0.5 0.13 t7b code0 vdd
+inv enb pump_en enb 0.5 1
+
+# leg switches, then the DAC mirrored about the reference diode
+set cur pump_p
+pmos sw0 1 0.13 dac vss dac0
+foreach k {1 2 3 4 5 6 7} {pmos sw$k 1 0.13 dac t${k}b dac$k}
+foreach {k m} {7 5 6 5 5 4 4 4 3 3 2 2 1 2 0 12} {pmos leg${k}a 0.5 1 dac$k iref_pump vdd $m}
+pmos prefa 0.5 1 iref_pump iref_pump vdd 12
+pmos prefb 0.5 1 iref_pump iref_pump vdd 12
+foreach {k m} {0 12 1 2 2 3 3 2 4 3 5 4 6 4 7 5} {pmos leg${k}b 0.5 1 dac$k iref_pump vdd $m}
+
+# up source, fixed part around its mirror diode, trim part beside
+pmos pupfa 3 1 sp bpf vdd 4
+pmos pbpf 3 1 bpf bpf vdd 5
+pmos pupfb 3 1 sp bpf vdd 3
+pmos pupt 3 1 sp bpt vdd 3
+
+# dn source and its mirrors, mirrored about the middle
+set cur pump_n
+nmos ndna 1 1 sn dac vss 4
+nmos nupa 1 1 bpf dac vss 2
+nmos nrefa 1 1 dac dac vss 2
+nmos nrefb 1 1 dac dac vss 2
+nmos nupb 1 1 bpf dac vss 2
+nmos ndnb 1 1 sn dac vss 4
+
+# switch drivers and switches
+nand2 gup_out up pump_en gup_out 2 4
+nand2 gup_dump upb vdd gup_dump 2 4
+nor2 gdn_out dnb enb gdn_out 0.5 4
+nor2 gdn_dump dn vss gdn_dump 0.5 4
+set cur pump_p
+pmos swup 3 0.13 out gup_out sp
+pmos swupx 3 0.13 x gup_dump sp
+set cur pump_n
+nmos swdn 1.5 0.13 out gdn_out sn
+nmos swdnx 1.5 0.13 x gdn_dump sn
+
+# op-amp, pairs and loads split in halves and interleaved
+set cur pump_p
+pmos amp/pa 2 1 iref_amp iref_amp vdd 4
+pmos amp/pt 2 1 amp/tp iref_amp vdd
+pmos amp/pn 2 1 amp/nb iref_amp vdd
+pmos amp/l1a 2 1 amp/an amp/an vdd
+pmos amp/l2a 2 1 bpt amp/an vdd
+pmos amp/l2b 2 1 bpt amp/an vdd
+pmos amp/l1b 2 1 amp/an amp/an vdd
+pmos amp/p1a 2 1 amp/f1 x amp/tp
+pmos amp/p2a 2 1 amp/f2 out amp/tp
+pmos amp/p2b 2 1 amp/f2 out amp/tp
+pmos amp/p1b 2 1 amp/f1 x amp/tp
+set cur pump_n
+nmos amp/na 1 1 amp/nb amp/nb vss
+nmos amp/nt 1 1 amp/tn amp/nb vss
+nmos amp/n1a 2 1 amp/an x amp/tn
+nmos amp/n2a 2 1 bpt out amp/tn
+nmos amp/n2b 2 1 bpt out amp/tn
+nmos amp/n1b 2 1 amp/an x amp/tn
+nmos amp/f1 0.5 2 amp/f1 amp/f1 vss
+nmos amp/g1 0.5 2 bpt amp/f1 vss
+nmos amp/f2 0.5 2 amp/f2 amp/f2 vss
+nmos amp/g2 0.5 2 amp/an amp/f2 vss
+
+# passives
+row passive n
+# Long resistors are two straight halves in series, because the generator's bent ones do not
+# extract as one resistor.
+foreach w {ref_win fb_win} {
+    res $w/ra rppd 0.5 17 1 $w/w1 $w/rm
+    res $w/rb rppd 0.5 17 1 $w/w2 $w/rm
+    mim $w/c 6 6 1 $w/w2 vss
+}
+mim cdac 26 26 1 dac vss
+mim cbpf 26 26 1 bpf vdd
+mim cxa 18 18 2 x vss
+mim cxb 18 18 2 x vss
+res rza rppd 0.5 38 1 bpt rzm
+res rzb rppd 0.5 38 1 bpz rzm
+mim cca 18 18 2 bpz vdd
+mim ccb 18 18 2 bpz vdd
+
+set ports {vdd vss ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp out pwin}
+
+# drawing helpers, all in um
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+proc via {layer x y {h 0.1}} {rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]}
+proc bbox {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+proc labelpos {inst label} {
+    findlabel $inst/$label
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# Each row is placed apart first, so no two equal devices fall on one spot, and moved into place
+# once the channels are sized.
+set id 0
+foreach r $rows {
+    set x 3.0
+    set y0 [expr {-1000.0 * ([lsearch $rows $r] + 1)}]
+    set top 0
+    set ::inst($r) {}
+    foreach d $::devs($r) {
+        lassign $d name gen params conn
+        set use d[incr id]
+        set ::devname($use) $name
+        if {$gen eq "cap_cmim"} {set x [expr {$x + $capgap}]}
+        box $x $y0 $x $y0
+        magic::gencell sg13g2::$gen $use {*}$params {*}[expr {$gen in {sg13_lv_nmos sg13_lv_pmos} ? {guard 0 topc 1 botc 0} : {}}]
+        lassign [bbox $use] bx0 by0 bx1 by1
+        if {$by0 != $y0 || $bx0 != $x} {
+            select cell $use
+            move to $x $y0
+            select clear
+            lassign [bbox $use] bx0 by0 bx1 by1
+        }
+        lappend ::inst($r) [list $use $gen $params $conn]
+        set x [expr {$bx1 + ($gen eq "cap_cmim" ? $capgap : $gap)}]
+        if {$by1 - $y0 > $top} {set top [expr {$by1 - $y0}]}
+    }
+    set ::rowy($r) $y0
+    set ::width($r) [expr {$x + 1.0}]
+    set ::height($r) $top
+}
+
+# pins of one placed device at row y = 0: {net up|down x y kind}
+proc pins {use gen params pins} {
+    set p {}
+    if {$gen in {sg13_lv_nmos sg13_lv_pmos}} {
+        set nf [dict get $params nf]
+        if {$nf == 1} {
+            lassign [labelpos $use D] x0 y
+            lassign [labelpos $use S] x1 y
+            lassign [labelpos $use G] gx gy
+            set sd $x1
+        } else {
+            lassign [labelpos $use D0] x0 y
+            lassign [labelpos $use S1] x1 y
+            lassign [labelpos $use G0] gx gy
+        }
+        set step [expr {$x1 - $x0}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [dict get $pins [expr {$k % 2 ? "s" : "d"}]]
+            lappend p [list $net down [expr {$x0 + $k*$step}] $y m2]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend p [list [dict get $pins g] up [expr {$gx + $k*$step}] $gy m2]
+        }
+    } elseif {$gen in {rppd rhigh}} {
+        lassign [bbox $use] bx0 by0 bx1 by1
+        set yc [expr {($by0 + $by1)/2.0}]
+        foreach {lab key} {R1 a R2 b} {
+            lassign [labelpos $use $lab] x y
+            lappend p [list [dict get $pins $key] [expr {$y > $yc ? "up" : "down"}] $x $y m2]
+        }
+    } else {
+        lassign [bbox $use] bx0 by0 bx1 by1
+        # a column's top plates are joined, so the lowest one is taken
+        set cx [expr {($bx0 + $bx1) / 2.0}]
+        set cy [expr {$by0 + ($by1 - $by0) / (2.0 * [dict get $params ny])}]
+        lappend p [list [dict get $pins bot] down [expr {$bx0 - 1.0}] [expr {$by0 + 0.7}] capbot]
+        lappend p [list [dict get $pins top] down $cx [expr {$by0 - 2.7}] captop $cy]
+    }
+    return $p
+}
+
+foreach r $rows {
+    set ::pins($r) {}
+    foreach i $::inst($r) {
+        foreach p [pins {*}$i] {
+            lset p 3 [expr {[lindex $p 3] - $::rowy($r)}]
+            if {[lindex $p 4] eq "captop"} {lset p 5 [expr {[lindex $p 5] - $::rowy($r)}]}
+            lappend ::pins($r) [concat $p [lindex $i 0]]
+        }
+    }
+    set tap [expr {$::rowkind($r) eq "p" ? "vdd" : "vss"}]
+    lappend ::pins($r) [list $tap down 1.0 ring ring ring]
+}
+
+# channels: one track per net, below (b) and above (a) each row
+proc tracks {r side} {
+    set nets {}
+    foreach p $::pins($r) {
+        if {[lindex $p 1] eq ($side eq "b" ? "down" : "up") && [lsearch $nets [lindex $p 0]] < 0} {
+            lappend nets [lindex $p 0]
+        }
+    }
+    return [lsort $nets]
+}
+
+set y 0.0
+foreach r $rows {
+    set rw [expr {$::rowkind($r) eq "p" ? 1.0 : 0.6}]
+    set ::chb($r) [tracks $r b]
+    set ::cha($r) [tracks $r a]
+    set ::chb_y($r) [expr {$y + 0.7}]
+    set y [expr {$y + 0.9 + $pitch * [llength $::chb($r)]}]
+    if {[lsearch -index 4 $::pins($r) captop] >= 0} {
+        set y [expr {max($y, $::chb_y($r) + $pitch * [llength $::chb($r)] + 3.5)}]
+    }
+    set ::ring0($r) [expr {$y + 0.6}]
+    set ::base($r) [expr {$::ring0($r) + $rw + 0.7}]
+    set ::ring1($r) [expr {$::base($r) + $::height($r) + 0.7}]
+    set y [expr {$::ring1($r) + $rw + 0.6}]
+    set ::cha_y($r) [expr {$y + 0.3}]
+    set y [expr {$y + 0.5 + $pitch * [llength $::cha($r)]}]
+    set ::ringw($r) $rw
+}
+set cellheight [expr {$y + 1.0}]
+set cellwidth 0
+foreach r $rows {set cellwidth [expr {max($cellwidth, $::width($r))}]}
+
+foreach r $rows {
+    foreach i $::inst($r) {
+        select cell [lindex $i 0]
+        move n [expr {$::base($r) - $::rowy($r)}]
+        select clear
+    }
+}
+
+# tap ring of each row, nwell over the pmos rows
+foreach r $rows {
+    set rw $::ringw($r)
+    set x0 0.5
+    set x1 [expr {$::width($r) - 0.5}]
+    set y0 $::ring0($r)
+    set y1 [expr {$::ring1($r) + $rw}]
+    if {$::rowkind($r) eq "p"} {
+        set diff nsubdiff; set cont nsubdiffcont
+        rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    } else {
+        set diff psubdiff; set cont psubdiffcont
+    }
+    set h [expr {$rw / 2.0}]
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 [expr {$y0 + $rw}] \
+                               $x0 [expr {$y1 - $rw}] $x1 $y1 \
+                               $x0 $y0 [expr {$x0 + $rw}] $y1 \
+                               [expr {$x1 - $rw}] $y0 $x1 $y1] {
+        rect $diff $a0 $b0 $a1 $b1
+        rect metal1 [expr {$a0 + 0.05}] [expr {$b0 + 0.05}] [expr {$a1 - 0.05}] [expr {$b1 - 0.05}]
+    }
+    foreach {a0 b0 a1 b1} [list [expr {$x0 + $rw}] [expr {$y0 + $h - 0.08}] [expr {$x1 - $rw}] [expr {$y0 + $h + 0.08}] \
+                               [expr {$x0 + $rw}] [expr {$y1 - $h - 0.08}] [expr {$x1 - $rw}] [expr {$y1 - $h + 0.08}] \
+                               [expr {$x0 + $h - 0.08}] [expr {$y0 + $rw}] [expr {$x0 + $h + 0.08}] [expr {$y1 - $rw}] \
+                               [expr {$x1 - $h - 0.08}] [expr {$y0 + $rw}] [expr {$x1 - $h + 0.08}] [expr {$y1 - $rw}]] {
+        rect $cont $a0 $b0 $a1 $b1
+    }
+}
+
+# drops to the channels; the net's x span in each channel, and Metal4 already taken
+set m4 {}
+foreach r $rows {
+    foreach p $::pins($r) {
+        lassign $p net dir x py kind
+        set list [expr {$dir eq "down" ? $::chb($r) : $::cha($r)}]
+        set k [lsearch $list $net]
+        set ty [expr {($dir eq "down" ? $::chb_y($r) : $::cha_y($r)) + $pitch * $k}]
+        set ch $r/[expr {$dir eq "down" ? "b" : "a"}]
+        lappend ::span($ch/$net) $x
+        set ::track($ch/$net) $ty
+        lappend ::chans($net) $ch
+        if {$kind eq "m2"} {
+            set py [expr {$py + $::base($r)}]
+            if {$dir eq "down"} {
+                rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $py
+            } else {
+                rect metal2 [expr {$x - 0.1}] $py [expr {$x + 0.1}] [expr {$ty + 0.15}]
+            }
+            via via2 $x $ty
+        } elseif {$kind eq "ring"} {
+            set x [expr {0.5 + $::ringw($r) / 2.0}]
+            set vy [expr {$::ring0($r) + $::ringw($r) / 2.0}]
+            lset ::span($ch/$net) end $x
+            via via1 $x $vy
+            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
+            via via2 $x $ty
+        } elseif {$kind eq "capbot"} {
+            set b $::base($r)
+            set vy [expr {$py + $b}]
+            rect metal5 [expr {$x - 0.5}] [expr {$vy - 0.5}] [expr {$x + 1.3}] [expr {$vy + 0.5}]
+            via via4 $x $vy
+            rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
+            via via3 $x $ty
+            lappend m4 [list $x [expr {$ty - 0.15}] [expr {$vy + 0.15}]]
+        } else {
+            set b $::base($r)
+            set cy [expr {[lindex $p 5] + $b}]
+            set vy [expr {$py + $b}]
+            rect metal6 [expr {$x - 0.82}] [expr {$b - 4.1}] [expr {$x + 0.82}] $cy
+            rect metal5 [expr {$x - 0.5}] [expr {$b - 4.1}] [expr {$x + 0.5}] [expr {$b - 2.0}]
+            via via5 $x [expr {$b - 3.4}] 0.31
+            via via4 $x [expr {$b - 2.6}]
+            rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$b - 2.45}]
+            via via3 $x $ty
+            lappend m4 [list $x [expr {$ty - 0.15}] [expr {$b - 2.45}]]
+        }
+    }
+}
+
+# Metal4 columns, as close to the net's pins as a free x allows
+proc m4free {x y0 y1} {
+    foreach s $::m4 {
+        lassign $s sx s0 s1
+        if {abs($sx - $x) < 0.5 && $y0 < $s1 + 0.3 && $y1 > $s0 - 0.3} {return 0}
+    }
+    return 1
+}
+foreach net [lsort [array names chans]] {
+    set chs [lsort -unique $::chans($net)]
+    if {[llength $chs] < 2} continue
+    set ys {}
+    set xs {}
+    foreach ch $chs {
+        lappend ys $::track($ch/$net)
+        set xs [concat $xs $::span($ch/$net)]
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set xs [lsort -real $xs]
+    set xm [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch + 0.25}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$xm + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * $pitch}]
+        if {$x > 0.3 && $x < $::cellwidth - 0.3 && [m4free $x $y0 $y1]} break
+    }
+    if {$k == 2000} {error "no Metal4 column left for $net"}
+    lappend m4 [list $x $y0 $y1]
+    rect metal4 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    foreach ch $chs {
+        via via3 $x $::track($ch/$net)
+        lappend ::span($ch/$net) $x
+    }
+}
+
+# Metal3 tracks, at least 1 um long so they never fall under the minimum area
+foreach key [array names span] {
+    set xs [lsort -real $::span($key)]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    set x1 [expr {max([lindex $xs end] + 0.25, $x0 + 1.0)}]
+    set ty $::track($key)
+    rect metal3 $x0 [expr {$ty - 0.13}] $x1 [expr {$ty + 0.13}]
+}
+
+# port labels on the first track of each port net
+foreach net $ports {
+    set ch [lindex [lsort $::chans($net)] 0]
+    set x [lindex [lsort -real $::span($ch/$net)] 0]
+    box $x $::track($ch/$net) $x $::track($ch/$net)
+    label $net n metal3
+}
+
+select top cell
+puts "pfd_pump: [format %.2f $cellwidth] x [format %.2f $cellheight] um, [array size devname] devices"
+gds write $out/pfd_pump.gds
+quit -noprompt
