@@ -37,7 +37,7 @@ xdut vdd_div 0 div_clk n3 n2 n1 n0 div_rst div_fb fbdiv
 * The synchroniser is the kit's sg13g2_dfrbp_1, whose CLK pin drives one
 * inverter. The deck's own includes are dropped, so that inverter is copied
 * here with about 3 fF of the cell's inner clock net.
-xpfd vdd 0 0 div_fb 0 up upb dn dnb pwin pfd
+xpfd_pump vdd 0 0 div_fb 0 0 0 0 0 iref_pump iref_amp 0 pwin pfd_pump
 xout vdd 0 div_clk div_rst 0 div_fb out_idle outdiv
 xsync_p sync_clkneg div_fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xsync_n sync_clkneg div_fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u

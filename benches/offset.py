@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import ROOT, BenchError, bits, deck_head, env, ngspice, read_wrdata, spiceinit  # noqa: E402
+from spice import ROOT, BenchError, bits, deck_head, env, inner, ngspice, read_wrdata, spiceinit  # noqa: E402
 from model import crossings, line_fit  # noqa: E402
 
 BODY = ROOT / "benches" / "offset"
@@ -97,8 +97,8 @@ def edges_deck(vdd, code, vhold, numerics="bench"):
             control += [
                 f"meas tran ref_{tag} when v(ref_{copy})={threshold} rise=1 td={start}",
                 f"meas tran fb_{tag} when v(fb_{copy})={threshold} rise=1 td={start}",
-                f"meas tran refck_{tag} when v(xpfd_{copy}.ref_ck)={threshold} rise=1 td={start}",
-                f"meas tran fbck_{tag} when v(xpfd_{copy}.fb_ck)={threshold} rise=1 td={start}",
+                f"meas tran refck_{tag} when v({inner(f'xpfd_pump_{copy}', 'xpfd.ref_ck')})={threshold} rise=1 td={start}",
+                f"meas tran fbck_{tag} when v({inner(f'xpfd_pump_{copy}', 'xpfd.fb_ck')})={threshold} rise=1 td={start}",
                 f"meas tran qa_{tag} find v(charge_{copy}) at={start}",
                 f"meas tran qb_{tag} find v(charge_{copy}) at={end}",
                 f"meas tran refrise_{tag} trig v(ref_{copy}) val={low} rise=1 td={start} "

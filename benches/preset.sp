@@ -18,11 +18,10 @@ xfilter vctrl vz 0 lpf
 vlow low_drive 0 0
 vhigh high_drive 0 {vdd}
 rpd low_drive pd 1k
-rup low_drive up 1k
-rdn low_drive dn 1k
-rupb high_drive upb 1k
-rdnb high_drive dnb 1k
-ren low_drive en 1k
+rref low_drive ref 1k
+rfb low_drive fb 1k
+rpfd_en low_drive pfd_en 1k
+rpump_en low_drive pump_en 1k
 rcode2 low_drive code2 1k
 rcode1 low_drive code1 1k
 rcode0 low_drive code0 1k
@@ -31,7 +30,7 @@ rband2 high_drive band2 1k
 rband1 high_drive band1 1k
 rband0 high_drive band0 1k
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd 0 ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 
 * routing between the cells, as estimated in bowra_top

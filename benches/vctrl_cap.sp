@@ -8,11 +8,10 @@ vhigh high_drive 0 {vdd}
 ven en_drive 0 0
 vcode code_drive 0 0
 rpd low_drive pd 1k
-rup low_drive up 1k
-rdn low_drive dn 1k
-rupb high_drive upb 1k
-rdnb high_drive dnb 1k
-ren en_drive en 1k
+rref low_drive ref 1k
+rfb low_drive fb 1k
+rpfd_en en_drive pfd_en 1k
+rpump_en en_drive pump_en 1k
 rcode2 code_drive code2 1k
 rcode1 code_drive code1 1k
 rcode0 code_drive code0 1k
@@ -25,7 +24,7 @@ rsel0 low_drive sel0 1k
 rbypass low_drive bypass 1k
 
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd 0 ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 xfilter vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset

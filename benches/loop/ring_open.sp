@@ -3,10 +3,8 @@
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 rpd pd 0 1k
 
-* bias, with diode loads in place of the pump and its op-amp
+* bias
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
-xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * vctrl from the bench's source (vctl, written with the run) through 100 ohm
 rctl ctl vctrl 100
@@ -16,9 +14,9 @@ xfbdiv vdd 0 ring_out n3 n2 n1 n0 div_rst fb fbdiv
 xoutdiv vdd 0 ring_out div_rst out_en fb clk_out outdiv
 xload clk_out 0 cap_cmim w=11.55u l=11.55u
 
-* fb's loads: the PFD held off and the controller's synchroniser
+* fb's loads: the PFD and pump held off, and the controller's synchroniser
 rref_low ref 0 1k
-xpfd vdd 0 ref fb pfd_en up upb dn dnb pwin pfd
+xpfd_pump vdd 0 ref fb pfd_en 0 0 0 0 iref_pump iref_amp 0 pwin pfd_pump
 xsync_fb sync_fb_q sync_fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 
 cw_vctrl vctrl 0 15f

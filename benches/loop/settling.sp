@@ -47,8 +47,7 @@ xdrv_out_en out_en out_en_q vdd 0 sg13g2_buf_1
 
 * analog blocks on transistors, placed as in bowra_top
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
-xpfd vdd 0 ref fb pfd_en up upb dn dnb pwin pfd
-xpump vdd 0 up upb dn dnb pump_en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd 0 ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 xlpf vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset
 
@@ -96,10 +95,6 @@ xsync_pwin sync_pwin_q sync_pwin_qn ref pwin vdd vdd 0 sg13g2_dfrbp_1
 cw_vctrl vctrl 0 15f
 cw_ring_out ring_out 0 12f
 cw_fb fb 0 10f
-cw_up up 0 4f
-cw_upb upb 0 4f
-cw_dn dn 0 4f
-cw_dnb dnb 0 4f
 cw_iref_pump iref_pump 0 8f
 cw_iref_amp iref_amp 0 8f
 cw_iref_ring iref_ring 0 8f

@@ -15,18 +15,13 @@ xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 * charge on vctrl depends on it.
 rref_low ref 0 1k
 rfb_low fb 0 1k
-xpfd vdd 0 ref fb pfd_en up upb dn dnb pwin pfd
-xpump vdd 0 up upb dn dnb pump_en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd 0 ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 xlpf vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset
 xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 
 cw_vctrl vctrl 0 15f
 cw_ring_out ring_out 0 12f
-cw_up up 0 4f
-cw_upb upb 0 4f
-cw_dn dn 0 4f
-cw_dnb dnb 0 4f
 cw_iref_pump iref_pump 0 8f
 cw_iref_amp iref_amp 0 8f
 cw_iref_ring iref_ring 0 8f

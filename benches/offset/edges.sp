@@ -5,6 +5,8 @@ vvdd vdd 0 {vdd}
 * static controls
 ven en_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 ren en_source en 1k
+voff off_source 0 0
+roff off_source pfd_off 1k
 vcode2 code2_source 0 {bit2*vdd}
 rcode2 code2_source code2 1k
 vcode1 code1_source 0 {bit1*vdd}
@@ -18,8 +20,7 @@ rref_a ref_a_source ref_a 100
 rfb_a fb_a_source fb_a 100
 xbias_a vdd 0 0 iref_pump_a iref_amp_a iref_ring_a bias
 xring_load_a iref_ring_a iref_ring_a vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpfd_a vdd 0 ref_a fb_a en up_a upb_a dn_a dnb_a pwin_a pfd
-xpump_a vdd 0 up_a upb_a dn_a dnb_a en code2 code1 code0 iref_pump_a iref_amp_a pump_out_a pump
+xpfd_pump_a vdd 0 ref_a fb_a en en code2 code1 code0 iref_pump_a iref_amp_a pump_out_a pwin_a pfd_pump
 vsense_a pump_out_a out_a 0
 rhold_a hold out_a 50
 xlpf_a out_a vz_a 0 lpf
@@ -67,8 +68,7 @@ cw_sync_fb_clkneg sync_fb_clkneg 0 3f
 * copy b: phase detector, pump and charge meter as in copy a
 xbias_b vdd 0 0 iref_pump_b iref_amp_b iref_ring_b bias
 xring_load_b iref_ring_b iref_ring_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpfd_b vdd 0 ref_b fb_b en up_b upb_b dn_b dnb_b pwin_b pfd
-xpump_b vdd 0 up_b upb_b dn_b dnb_b en code2 code1 code0 iref_pump_b iref_amp_b pump_out_b pump
+xpfd_pump_b vdd 0 ref_b fb_b en en code2 code1 code0 iref_pump_b iref_amp_b pump_out_b pwin_b pfd_pump
 vsense_b pump_out_b out_b 0
 rhold_b hold out_b 50
 xlpf_b out_b vz_b 0 lpf
@@ -79,15 +79,17 @@ rcharge_b charge_b 0 1e12
 * pump current at the lock point, both switches on and then up alone, as in pfd_cp
 xbias_s vdd 0 0 iref_pump_s iref_amp_s iref_ring_s bias
 xring_load_s iref_ring_s iref_ring_s vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* The merged cell can't hold both switches on, so its switch nets are forced over the PFD's output
+* stages, held in reset, through 1 ohm, which keeps the switch gates within a few mV of the rails.
 vup_s up_s_source 0 pwl(0 0 {tpair+1n} 0 {tpair+1.1n} {vdd})
-rup_s up_s_source up_s 100
+rup_s up_s_source xpfd_pump_s.up 1
 vupb_s upb_s_source 0 pwl(0 {vdd} {tpair+1n} {vdd} {tpair+1.1n} 0)
-rupb_s upb_s_source upb_s 100
+rupb_s upb_s_source xpfd_pump_s.upb 1
 vdn_s dn_s_source 0 pwl(0 0 {tpair+1n} 0 {tpair+1.1n} {vdd} {tpair+5.5n} {vdd} {tpair+5.6n} 0)
-rdn_s dn_s_source dn_s 100
+rdn_s dn_s_source xpfd_pump_s.dn 1
 vdnb_s dnb_s_source 0 pwl(0 {vdd} {tpair+1n} {vdd} {tpair+1.1n} 0 {tpair+5.5n} 0 {tpair+5.6n} {vdd})
-rdnb_s dnb_s_source dnb_s 100
-xpump_s vdd 0 up_s upb_s dn_s dnb_s en code2 code1 code0 iref_pump_s iref_amp_s pump_out_s pump
+rdnb_s dnb_s_source xpfd_pump_s.dnb 1
+xpfd_pump_s vdd 0 pfd_off pfd_off pfd_off en code2 code1 code0 iref_pump_s iref_amp_s pump_out_s pwin_s pfd_pump
 vsense_s pump_out_s out_s 0
 rhold_s hold out_s 50
 xlpf_s out_s vz_s 0 lpf

@@ -11,11 +11,10 @@ vband2 band2_drive 0 {band2*vdd}
 vband1 band1_drive 0 {band1*vdd}
 vband0 band0_drive 0 {band0*vdd}
 rpd low_drive pd 1k
-rup low_drive up 1k
-rdn low_drive dn 1k
-rupb high_drive upb 1k
-rdnb high_drive dnb 1k
-ren high_drive en 1k
+rref low_drive ref 1k
+rfb low_drive fb 1k
+rpfd_en high_drive pfd_en 1k
+rpump_en high_drive pump_en 1k
 rsel1 low_drive sel1 1k
 rsel0 low_drive sel0 1k
 rbypass low_drive bypass 1k
@@ -29,8 +28,8 @@ rband0 band0_drive band0 1k
 
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
 
-* pump enabled with up and dn off, as between pulses in lock
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl_pump pump
+* PFD and pump enabled with no edges, so up and dn are off as between pulses in lock
+xpfd_pump vdd 0 ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp vctrl_pump pwin pfd_pump
 vprobe_pump vctrl_pump 0 {vhold}
 
 * ring running from the loop's band, bypass low
