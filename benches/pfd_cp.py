@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ import spice  # noqa: E402
 from spice import BenchError, deck_head, env  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "pfd_cp.sp"
-SECOND_PUMP = ("* second pump for the static currents, switches driven from the bench", "* end of the second pump")
+SECOND_PUMP = ("* second pump for the static currents, switches forced over its PFD", "* end of the second pump")
+INNER = re.compile(r"\{\{(\w+):([\w.]+)\}\}")
 FULL = "let full = 1"
 SAMPLE_FIGURES = ("static_phase_error_ps", "static_phase_error_signed_ps", "reset_width_ps", "reset_width_min_ps", "reset_width_max_ps", "pwin_window_ps")
 FIGURES = SAMPLE_FIGURES + ("mismatch_max_pct", "dead_zone_ps", "icp_code0_ua", "icp_code3_ua", "icp_code7_ua")
@@ -33,6 +35,16 @@ def sample_deck(text):
         raise BenchError("pfd_cp.sp ends its second pump before it starts")
     lines[only_once(lines, FULL)] = lines[only_once(lines, FULL)].replace(FULL, "let full = 0")
     return "\n".join(lines[:first] + lines[last + 1:])
+
+
+def inner_nets(text, name=spice.inner):
+    """Each {{instance:path}} in the deck as name(instance, path) gives it for the netlist."""
+    found = {(instance, path) for instance, path in INNER.findall(text)}
+    names = {key: name(*key) for key in found}
+    text = INNER.sub(lambda match: names[match.group(1), match.group(2)], text)
+    if "{{" in text or "}}" in text:
+        raise BenchError("pfd_cp.sp holds a '{{' or '}}' that names no net as {{instance:path}}")
+    return text
 
 
 def figures(log, names):
@@ -62,7 +74,7 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     spice.spiceinit(folder, extra=())
     title, _, body = DECK.read_text().partition("\n")
-    body = sample_deck(body) if sample else body
+    body = inner_nets(sample_deck(body) if sample else body)
     log = spice.ngspice(folder, "pfd_cp", deck_head(title, vdd) + body)
     for name, value in figures(log, SAMPLE_FIGURES if sample else FIGURES).items():
         print(f"{name} = {value:.6g}")

@@ -91,12 +91,9 @@ vcode0 code0_src 0 {bit0*vdd}
 rcode0 code0_src code0 1k
 
 * phase detector and pump, output held through 50 ohm with the filter still on it
-xpfd vdd 0 ref fb en up upb dn dnb pwin pfd
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp pump_out pump
-cw_up up 0 4f
-cw_upb upb 0 4f
-cw_dn dn 0 4f
-cw_dnb dnb 0 4f
+* Nets inside pfd_pump are written as instance:path in double braces, and benches/pfd_cp.py names
+* them as the netlist holds them, hierarchical in the schematic and flat once the cell is extracted.
+xpfd_pump vdd 0 ref fb en en code2 code1 code0 iref_pump iref_amp pump_out pwin pfd_pump
 cw_iref_pump iref_pump 0 8f
 cw_iref_amp iref_amp 0 8f
 vsense pump_out out 0
@@ -114,23 +111,30 @@ ccharge charge 0 1p
 rcharge charge 0 1e12
 .ic v(charge)=0
 
-* second pump for the static currents, switches driven from the bench
+* second pump for the static currents, switches forced over its PFD
 * Both switches turn on together at tpair + 1 ns. The dump node is then left floating at the
 * voltage the op-amp balanced it to, and the output takes exactly up - dn once the switch and mirror
 * kicks have died out. A one-sided pulse never settles, because the dump node droops under it.
 * dn turns off at tpair + 5.5 ns, and up alone sets the scale. Under mismatch this pump is a draw
 * of its own, apart from the one that sets the static phase error.
+* The PFD is held reset and the bench forces its four outputs. The sources are 1 ohm, because the
+* PFD's 3/6 um output stages pull against them with milliamps and the switch gates must sit at the rails.
 xbias_static vdd 0 0 iref_pump_static iref_amp_static iref_ring_static bias
 xring_load_static iref_ring_static iref_ring_static vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 vup_static up_static_src 0 pwl(0 0 {tpair+1n} 0 {tpair+1.1n} {vdd})
-rup_static up_static_src up_static 100
+rup_static up_static_src {{xpfd_pump_static:up}} 1
 vupb_static upb_static_src 0 pwl(0 {vdd} {tpair+1n} {vdd} {tpair+1.1n} 0)
-rupb_static upb_static_src upb_static 100
+rupb_static upb_static_src {{xpfd_pump_static:upb}} 1
 vdn_static dn_static_src 0 pwl(0 0 {tpair+1n} 0 {tpair+1.1n} {vdd} {tpair+5.5n} {vdd} {tpair+5.6n} 0)
-rdn_static dn_static_src dn_static 100
+rdn_static dn_static_src {{xpfd_pump_static:dn}} 1
 vdnb_static dnb_static_src 0 pwl(0 {vdd} {tpair+1n} {vdd} {tpair+1.1n} 0 {tpair+5.5n} 0 {tpair+5.6n} {vdd})
-rdnb_static dnb_static_src dnb_static 100
-xpump_static vdd 0 up_static upb_static dn_static dnb_static en code2 code1 code0 iref_pump_static iref_amp_static pump_out_static pump
+rdnb_static dnb_static_src {{xpfd_pump_static:dnb}} 1
+vlow_static low_static 0 0
+rpfd_en_static low_static pfd_en_static 1k
+rref_static low_static ref_static 1k
+rfb_static low_static fb_static 1k
+xpfd_pump_static vdd 0 ref_static fb_static pfd_en_static en code2 code1 code0 iref_pump_static iref_amp_static
++ pump_out_static pwin_static pfd_pump
 vsense_static pump_out_static out_static 0
 rhold_static hold out_static 50
 xlpf_static out_static vz_static 0 lpf
@@ -309,10 +313,10 @@ while code_index lt 3
         let frame = 0
         while frame lt 2
           let t_start = 10n*frame
-          meas tran edge.up_rise when v(up)=$&half rise=1 td=$&t_start
-          meas tran edge.up_fall when v(up)=$&half fall=1 td=$&t_start
-          meas tran edge.dn_rise when v(dn)=$&half rise=1 td=$&t_start
-          meas tran edge.dn_fall when v(dn)=$&half fall=1 td=$&t_start
+          meas tran edge.up_rise when v({{xpfd_pump:up}})=$&half rise=1 td=$&t_start
+          meas tran edge.up_fall when v({{xpfd_pump:up}})=$&half fall=1 td=$&t_start
+          meas tran edge.dn_rise when v({{xpfd_pump:dn}})=$&half rise=1 td=$&t_start
+          meas tran edge.dn_fall when v({{xpfd_pump:dn}})=$&half fall=1 td=$&t_start
           let overlap = min(edge.up_fall, edge.dn_fall) - max(edge.up_rise, edge.dn_rise)
           if overlap lt reset_min
             let reset_min = overlap
@@ -331,13 +335,13 @@ while code_index lt 3
       if (code_index eq 1) and (point eq 6)
         meas tran edge.ref when v(ref)=$&half rise=1 td=0
         meas tran edge.fb when v(fb)=$&half rise=1 td=0
-        meas tran edge.sample when v(xpfd.ref_win)=$&half rise=1 td=0
-        meas tran edge.up_qn when v(xpfd.up_qn)=$&half rise=1 td=0
+        meas tran edge.sample when v({{xpfd_pump:xpfd.ref_win}})=$&half rise=1 td=0
+        meas tran edge.up_qn when v({{xpfd_pump:xpfd.up_qn}})=$&half rise=1 td=0
         let win_lag = (edge.sample - edge.ref) - (edge.up_qn - edge.fb)
         meas tran edge.ref when v(ref)=$&half rise=1 td=10n
         meas tran edge.fb when v(fb)=$&half rise=1 td=10n
-        meas tran edge.sample when v(xpfd.fb_win)=$&half rise=1 td=10n
-        meas tran edge.dn_qn when v(xpfd.dn_qn)=$&half rise=1 td=10n
+        meas tran edge.sample when v({{xpfd_pump:xpfd.fb_win}})=$&half rise=1 td=10n
+        meas tran edge.dn_qn when v({{xpfd_pump:xpfd.dn_qn}})=$&half rise=1 td=10n
         let win_lead = (edge.sample - edge.fb) - (edge.dn_qn - edge.ref)
         let window = win_lag + win_lead
       end

@@ -1,16 +1,20 @@
 """Tests of the pfd_cp bench's sample deck and its figure reading."""
 
+import os
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import pfd_cp  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
-DECK = """xpfd vdd 0 ref fb en up upb dn dnb pwin pfd
-* second pump for the static currents, switches driven from the bench
-xpump_static vdd 0 up_static upb_static dn_static dnb_static en code2 code1 code0 a b out_static pump
+DECK = """xpfd_pump vdd 0 ref fb en en code2 code1 code0 a b out pwin pfd_pump
+* second pump for the static currents, switches forced over its PFD
+xpfd_pump_static vdd 0 ref_static fb_static low en code2 code1 code0 a b out_static pwin_static pfd_pump
 * end of the second pump
 .control
 let full = 1
@@ -21,8 +25,8 @@ let full = 1
 class SampleDeck(unittest.TestCase):
     def test_second_pump_out_and_full_cleared(self):
         text = pfd_cp.sample_deck(DECK)
-        self.assertNotIn("xpump_static", text)
-        self.assertIn("xpfd vdd", text)
+        self.assertNotIn("xpfd_pump_static", text)
+        self.assertIn("xpfd_pump vdd", text)
         self.assertIn("let full = 0", text)
         self.assertNotIn("let full = 1", text)
 
@@ -42,6 +46,41 @@ class SampleDeck(unittest.TestCase):
                        "* end of the second pump\n" + DECK.replace("* end of the second pump\n", "")):
             with self.assertRaises(BenchError):
                 pfd_cp.sample_deck(broken)
+
+
+class InnerNets(unittest.TestCase):
+    TEXT = "meas tran a when v({{xpfd_pump:up}})=0.6\nr1 src {{xpfd_pump_static:xpfd.up_qn}} 1\n"
+
+    def test_each_placeholder_named_once(self):
+        asked = []
+        text = pfd_cp.inner_nets(self.TEXT + "v({{xpfd_pump:up}})\n",
+                                 lambda instance, path: asked.append(path) or f"{instance}/{path}")
+        self.assertEqual(text, "meas tran a when v(xpfd_pump/up)=0.6\nr1 src xpfd_pump_static/xpfd.up_qn 1\n"
+                               "v(xpfd_pump/up)\n")
+        self.assertEqual(sorted(asked), ["up", "xpfd.up_qn"])
+
+    def test_schematic_and_flat_netlists(self):
+        for netlist, qn in ((ROOT / "circuits" / "pfd_pump.spice", "xpfd_pump_static.xpfd.up_qn"),
+                            (ROOT / "tests" / "cases" / "modelbench" / "pfd_pump_flat.spice", "xpfd_pump_static.xpfd_up_qn")):
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": str(netlist)}):
+                text = pfd_cp.inner_nets(self.TEXT, spice.inner)
+            self.assertIn("v(xpfd_pump.up)", text)
+            self.assertIn(f"src {qn} 1", text)
+
+    def test_the_product_deck_resolves_in_the_schematic(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": str(ROOT / "circuits" / "pfd_pump.spice")}):
+            for text in (pfd_cp.DECK.read_text(), pfd_cp.sample_deck(pfd_cp.DECK.read_text())):
+                resolved = pfd_cp.inner_nets(text, spice.inner)
+                self.assertIn("v(xpfd_pump.xpfd.ref_win)", resolved)
+                self.assertNotIn("v(up)", resolved)
+            full = pfd_cp.inner_nets(pfd_cp.DECK.read_text(), spice.inner)
+        for net in ("up", "upb", "dn", "dnb"):
+            self.assertIn(f"_src xpfd_pump_static.{net} 1\n", full)
+
+    def test_a_stray_brace_fails(self):
+        for broken in ("v({{xpfd_pump up}})", "v({{xpfd_pump:up})", "v(up}})"):
+            with self.assertRaises(BenchError):
+                pfd_cp.inner_nets(broken, lambda instance, path: f"{instance}.{path}")
 
 
 class Figures(unittest.TestCase):
