@@ -301,6 +301,7 @@ proc labelpos {inst label} {
 # Each row is placed apart first, so no two equal devices fall on one spot, and moved into place
 # once the channels are sized.
 set id 0
+set gens {}
 foreach r $rows {
     set x 3.0
     set y0 [expr {-1000.0 * ([lsearch $rows $r] + 1)}]
@@ -311,8 +312,15 @@ foreach r $rows {
         set use d[incr id]
         set ::devname($use) $name
         if {$gen eq "cap_cmim"} {set x [expr {$x + $capgap}]}
+        set extra {}
+        if {$gen in {sg13_lv_nmos sg13_lv_pmos}} {
+            # On a narrow device the gate contact's Metal1 and Metal2 come within the spacing rules
+            # of the drain and source ones, so it is moved away from the channel.
+            set extra {guard 0 topc 1 botc 0}
+            if {[dict get $params w] < 1.0} {lappend extra gate_to_polycont 0.42}
+        }
         box $x $y0 $x $y0
-        magic::gencell sg13g2::$gen $use {*}$params {*}[expr {$gen in {sg13_lv_nmos sg13_lv_pmos} ? {guard 0 topc 1 botc 0} : {}}]
+        magic::gencell sg13g2::$gen $use {*}$params {*}$extra
         lassign [bbox $use] bx0 by0 bx1 by1
         if {$by0 != $y0 || $bx0 != $x} {
             select cell $use
@@ -321,6 +329,7 @@ foreach r $rows {
             lassign [bbox $use] bx0 by0 bx1 by1
         }
         lappend ::inst($r) [list $use $gen $params $conn]
+        dict set ::gens $use $gen
         set x [expr {$bx1 + ($gen eq "cap_cmim" ? $capgap : $gap)}]
         if {$by1 - $y0 > $top} {set top [expr {$by1 - $y0}]}
     }
@@ -458,6 +467,7 @@ set m4 {}
 foreach r $rows {
     foreach p $::pins($r) {
         lassign $p net dir x py kind
+        set use [lindex $p end]
         set list [expr {$dir eq "down" ? $::chb($r) : $::cha($r)}]
         set k [lsearch $list $net]
         set ty [expr {($dir eq "down" ? $::chb_y($r) : $::cha_y($r)) + $pitch * $k}]
@@ -473,6 +483,14 @@ foreach r $rows {
                 rect metal2 [expr {$x - 0.1}] $py [expr {$x + 0.1}] [expr {$ty + 0.15}]
             }
             via via2 $x $ty
+            # Contact Metal1 on narrow devices and long gates is below the minimum area alone.
+            if {[string match sg13_* [dict get $::gens $use]]} {
+                if {$dir eq "up"} {
+                    rect metal1 [expr {$x - 0.15}] [expr {$py - 0.1}] [expr {$x + 0.15}] [expr {$py + 0.4}]
+                } else {
+                    rect metal1 [expr {$x - 0.15}] [expr {$py - 0.4}] [expr {$x + 0.15}] $py
+                }
+            }
         } elseif {$kind eq "ring"} {
             set x [expr {0.5 + $::ringw($r) / 2.0}]
             set vy [expr {$::ring0($r) + $::ringw($r) / 2.0}]
