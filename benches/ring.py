@@ -116,7 +116,7 @@ def startup_run(corner):
     saves = ["v(ring_out)"]
     deck = model.ring_deck(corner, "startup", 0, [(0.0, vmid), (STARTUP_STOP, vmid)], STARTUP_STOP, model.TABLE_STEP,
                            saves, bypass=bypass, pd=pd)
-    spice.ngspice(corner.folder, "startup", deck, cached=True)
+    spice.ngspice(corner.folder, "startup", deck)
     return startup_read(corner.folder / "startup.txt", vdd)
 
 

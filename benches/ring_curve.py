@@ -1,6 +1,5 @@
 """The ring's tuning curve as the loop has it, for the ring bench and the loop bench's settling run."""
 
-import functools
 import sys
 from pathlib import Path
 
@@ -8,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, in_pairs, read_wrdata  # noqa: E402
-
-ngspice = functools.partial(spice.ngspice, cached=True)
 
 # The controller sets the static lines at the mid tap with bypass high and closes the loop with
 # bypass low. The lines then hold what they had while vctrl moves to the lock point.
@@ -48,7 +45,7 @@ def held_band(corner, band, grid, tag="", tmax=model.TABLE_STEP):
     bypass = [(0.0, corner.vdd), (fall, corner.vdd), (fall + BYPASS_EDGE, 0.0), (stop, 0.0)]
     name = f"{tag}held_band{band}"
     saves = ["v(ring_out)", "v(vctrl)"]
-    ngspice(corner.folder, name, model.ring_deck(corner, name, band, list(zip(*plan)), stop, tmax, saves, bypass=bypass))
+    spice.ngspice(corner.folder, name, model.ring_deck(corner, name, band, list(zip(*plan)), stop, tmax, saves, bypass=bypass))
     data = read_wrdata(corner.folder / f"{name}.txt", saves)
     edges = model.crossings(data["time"], data["v(ring_out)"], corner.vdd / 2)
     try:

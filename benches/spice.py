@@ -1,14 +1,11 @@
 """ngspice plumbing shared by BOWRA's command benches."""
 
 import contextlib
-import fcntl
-import hashlib
 import heapq
 import itertools
 import math
 import os
 import re
-import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -78,19 +75,12 @@ def spiceinit(folder, extra=("set wr_singlescale", "set wr_vecnames")):
 PAUSE = "doAnalyses: pause requested"
 
 
-def ngspice(folder, name, text, priority=0, paused=False, cached=False, nice=0):
+def ngspice(folder, name, text, priority=0, paused=False, nice=0):
     """Runs a deck in folder and returns its log. A nice run yields the cores to the other benches'
     runs, and the figures do not depend on it."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    if cached:
-        return cached_run(folder, name, text, lambda: simulate(folder, name, priority, paused, nice))
-    return simulate(folder, name, priority, paused, nice)
-
-
-def simulate(folder, name, priority, paused, nice):
-    deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     with LIMIT.held(priority), open(log, "w") as out:
         # coreutils' nice execs ngspice in its own process, so wait4 still reads ngspice's CPU; a
@@ -112,145 +102,13 @@ def simulate(folder, name, priority, paused, nice):
     return body
 
 
-# Simulation cache
-#
-# The model, loop and ring benches measure the same blocks at the same corners, and a fault run
-# measures again every block that its patch leaves alone. A deck's results are therefore kept under
-# a hash of all that ngspice reads for it: .spiceinit, the deck with each include replaced by what it
-# holds (kit files by path), and the subcircuits it instantiates, with their own, from the cells,
-# all without comments.
-# A deck that reads any other file (d_cosim, a file source) is refused rather than cached.
-CACHE = Path(os.environ.get("BOWRA_SPICE_CACHE") or ROOT / "build" / "spice_cache")
-CACHE_FORMAT = b"bowra spice cache 1\n"
-UNHASHED = re.compile(r"d_cosim|simulation\s*=|file\s*=|^\s*(source|load|codemodel|osdi)\b", re.IGNORECASE)
-OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-INCLUDE = (".include", ".inc", ".lib")
-
-
-def logical_lines(text):
-    """Lines without comments and blanks, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    cells, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if name is not None or len(words) < 2:
-                raise BenchError(f"unreadable subcircuit line '{line}'")
-            name = words[1].lower()
-            cells[name] = [line]
-        elif head == ".ends":
-            if name is None:
-                raise BenchError("an .ends without its .subckt")
-            name = None
-        elif name is not None:
-            cells[name].append(line)
-    if name is not None:
-        raise BenchError(f"subcircuit {name} has no .ends")
-    return cells
-
-
-def instanced(lines):
-    """Subcircuit names of the X lines: the last word that is no parameter."""
-    used = set()
-    for line in lines:
-        if line[0] in "xX":
-            words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
-            if words:
-                used.add(words[-1].lower())
-    return used
-
-
-def deck_key(folder, text):
-    netlist = Path(env("SIGNOFF_NETLIST")).resolve()
-    kit = Path(env("PDK_ROOT")).resolve()
-    digest = hashlib.sha256(CACHE_FORMAT)
-    init = folder / ".spiceinit"
-    digest.update(init.read_bytes() if init.exists() else b"no .spiceinit\n")
-    read = []
-
-    def absorb(body, depth):
-        for line in body.splitlines():
-            words = line.split()
-            if words and words[0].lower() in INCLUDE and len(words) >= 2:
-                path = Path(words[1].strip("'\""))
-                path = (path if path.is_absolute() else folder / path).resolve()
-                if path == netlist:
-                    digest.update(b"cells\n")
-                elif kit in path.parents:
-                    digest.update(f"{words[0]} {path} {' '.join(words[2:])}\n".encode())
-                elif depth >= 4 or not path.exists():
-                    raise BenchError(f"the cache can't follow '{line.strip()}'")
-                else:
-                    absorb(path.read_text(errors="replace"), depth + 1)
-                continue
-            code = line.strip()
-            if not code or code.startswith("*"):
-                continue
-            if UNHASHED.search(code):
-                raise BenchError(f"a cached deck reads a file the cache can't hash: '{code}'")
-            digest.update(code.encode() + b"\n")
-            read.append(code)
-
-    absorb(text, 0)
-    cells = subcircuits(netlist.read_text(errors="replace"))
-    wanted, seen = instanced(logical_lines("\n".join(read))), set()
-    while wanted:
-        name = wanted.pop()
-        if name in seen or name not in cells:
-            continue
-        seen.add(name)
-        wanted |= instanced(cells[name][1:])
-    for name in sorted(seen):
-        digest.update("\n".join(cells[name]).encode() + b"\n")
-    return digest.hexdigest()
-
-
-def cached_run(folder, name, text, run):
-    outputs = OUTPUT.findall(text)
-    for output in outputs:
-        if any(char in output for char in "/${}") or output.startswith("."):
-            raise BenchError(f"{name}: the cache can't keep the output '{output}'")
-    key = deck_key(folder, text)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    entry = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_dir():
-            for output in outputs:
-                shutil.copyfile(entry / output, folder / output)
-            body = (entry / "log").read_text(errors="replace")
-            (folder / f"{name}.log").write_text(body)
-            with open(folder / "cached_runs.txt", "a") as record:
-                record.write(f"{name} {key}\n")
-            return body
-        body = run()
-        staging = CACHE / f"{key}.{os.getpid()}.{threading.get_ident()}"
-        shutil.rmtree(staging, ignore_errors=True)
-        staging.mkdir()
-        for output in outputs:
-            shutil.copyfile(folder / output, staging / output)
-        (staging / "log").write_text(body)
-        os.rename(staging, entry)
-        return body
-
-
 def inner(instance, path, cell="pfd_pump"):
     """A net inside an instance of cell, named as the netlist in $SIGNOFF_NETLIST holds it. Once the
     cell is extracted it is flat, and its net xpump/x is xpump_x, as signoff renames it."""
-    text = Path(env("SIGNOFF_NETLIST")).read_text(errors="replace")
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    if not netlist.exists():
+        raise BenchError(f"{netlist} is missing")
+    text = netlist.read_text(errors="replace")
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
     if body is None:
         raise BenchError(f"the netlist holds no subcircuit {cell}")
