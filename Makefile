@@ -6,8 +6,6 @@ BUILD := build/cmake
 CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
-# one simulation cache for every bench and fault run (benches/spice.py)
-export BOWRA_SPICE_CACHE := $(CURDIR)/build/spice_cache
 
 .PHONY: setup build unit test signoff loop loops loop-run offset model jitter logic loop-behavioural plots clean
 
@@ -31,14 +29,25 @@ test:
 	bash scripts/stage.sh unit $(MAKE) unit
 	bash scripts/stage.sh signoff $(MAKE) signoff
 
+# every configuration side by side, each one's log printed whole once it ends
 signoff: build
-	@for config in $(CONFIGS); do \
-		signoff run $$config || exit 1; \
+	@mkdir -p build/signoff_logs; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config:"; \
+		cat build/signoff_logs/$$name.log; \
 		echo "five longest runs of $$config:"; \
-		python3 scripts/longest_runs.py build/signoff/$$(basename $$config .toml) 5 || exit 1; \
-	done
-	@echo "signoff/pending, what is not met yet:"
-	@cat signoff/pending
+		python3 scripts/longest_runs.py build/signoff/$$name 5 || failed=1; \
+	done; \
+	echo "signoff/pending, what is not met yet:"; \
+	cat signoff/pending; \
+	exit $$failed
 
 # main job: the whole transistor loop from reset release at one corner, and its lock transient
 loop: build
