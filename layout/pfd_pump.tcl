@@ -12,8 +12,9 @@ snap internal
 load pfd_pump
 
 set pitch 0.5
-set gap 0.6
 set capgap 2.0
+# space after each kind of device; a pmos's own nwell already reaches 0.31 um past its diffusion
+set gaps {sg13_lv_nmos 0.35 sg13_lv_pmos 0.0 rppd 0.6 rhigh 0.6 cap_cmim 2.0}
 
 # netlist
 set rows {}
@@ -38,7 +39,7 @@ proc res {name gen w l nx a b} {
     dev $name $gen [list w $w l $l nx $nx snake [expr {$nx > 1}] bar 0] [list a $a b $b]
 }
 proc mim {name w l n top bot} {
-    dev $name cap_cmim [list w $w l $l nx 1 ny $n] [list top $top bot $bot]
+    dev $name cap_cmim [list w $w l $l nx 1 ny $n tconnect 0 bconnect 0] [list top $top bot $bot]
 }
 
 # A gate puts its nmos into the row named by ::nrow and its pmos into ::prow.
@@ -118,40 +119,61 @@ proc sampler {name d ck q} {
     inp $name/t4p 0.3 0.13 $s3 $ck $s1
 }
 
-# PFD rows
-row pfd_n n
-row pfd_p p
-set nrow pfd_n
-set prow pfd_p
-
-clkbuf ref_buf ref ref_ck ref_ckm
-flop up_ff ref_ck rst up_q up_qb
-inv up_set up_qb up_set 1 2
-inv up_inv up_q up_qn 3 6
-outbuf up_out up_qn upb up
-
-nand2 start up_set dn_set start 3 2
-inv dn_set dn_qb dn_set 1 2
-set cur pfd_p
-pmos rc_p 3 0.13 rd start vdd
-set cur pfd_n
-res r rhigh 0.5 1.11 1 rd ramp
-nmos rc_n 1 0.13 ramp start vss
-mim c 2 2 1 ramp vss
-inv sense ramp sense 8 1
-nand2 rst_drv sense pfd_en rst 5 16
-
-outbuf dn_out dn_qn dnb dn
-inv dn_inv dn_q dn_qn 3 6
-flop dn_ff fb_ck rst dn_q dn_qb
-clkbuf fb_buf fb fb_ck fb_ckm
-
+# window delays, samplers and the phase window flag
+row win_n n
+row win_p p
+set nrow win_n
+set prow win_p
+set cur win_n
+# Long resistors are two straight halves in series, because the generator's bent ones do not
+# extract as one resistor.
+foreach w {ref_win fb_win} {
+    res $w/ra rppd 0.5 17 1 $w/w1 $w/rm
+    res $w/rb rppd 0.5 17 1 $w/w2 $w/rm
+    mim $w/c 6 6 1 $w/w2 vss
+}
 window ref_win ref_ckm ref_win
 sampler up_smp up_qn ref_win up_early
 nand2 pwin_n up_early dn_early pwin_n 0.5 0.5
 inv pwin pwin_n pwin 0.5 1
 sampler dn_smp dn_qn fb_win dn_early
 window fb_win fb_ckm fb_win
+
+# flip-flops and the reset, the two sides mirrored about the reset ramp
+row core_n n
+row core_p p
+set nrow core_n
+set prow core_p
+clkbuf ref_buf ref ref_ck ref_ckm
+flop up_ff ref_ck rst up_q up_qb
+inv up_set up_qb up_set 1 2
+nand2 start up_set dn_set start 3 2
+set cur core_p
+pmos rc_p 3 0.13 rd start vdd
+set cur core_n
+res r rhigh 0.5 1.11 1 rd ramp
+nmos rc_n 1 0.13 ramp start vss
+mim c 2 2 1 ramp vss
+inv sense ramp sense 8 1
+nand2 rst_drv sense pfd_en rst 5 16
+inv dn_set dn_qb dn_set 1 2
+flop dn_ff fb_ck rst dn_q dn_qb
+clkbuf fb_buf fb fb_ck fb_ckm
+
+# output buffers beside the pump's switch drivers
+row out_n n
+row out_p p
+set nrow out_n
+set prow out_p
+inv up_inv up_q up_qn 3 6
+outbuf up_out up_qn upb up
+nand2 gup_out up pump_en gup_out 2 4
+nand2 gup_dump upb vdd gup_dump 2 4
+inv enb pump_en enb 0.5 1
+nor2 gdn_out dnb enb gdn_out 0.5 4
+nor2 gdn_dump dn vss gdn_dump 0.5 4
+outbuf dn_out dn_qn dnb dn
+inv dn_inv dn_q dn_qn 3 6
 
 # pump rows
 row pump_n n
@@ -197,7 +219,6 @@ pmos t6p1 0.5 0.13 t6b code1 vdd
 pmos t7p2 0.5 0.13 t7b code2 vdd
 pmos t7p1 0.5 0.13 t7b code1 vdd
 pmos t7p0 0.5 0.13 t7b code0 vdd
-inv enb pump_en enb 0.5 1
 
 # leg switches, then the DAC mirrored about the reference diode
 set cur pump_p
@@ -208,13 +229,15 @@ pmos prefa 0.5 1 iref_pump iref_pump vdd 12
 pmos prefb 0.5 1 iref_pump iref_pump vdd 12
 foreach {k m} {0 12 1 2 2 3 3 2 4 3 5 4 6 4 7 5} {pmos leg${k}b 0.5 1 dac$k iref_pump vdd $m}
 
-# up source, fixed part around its mirror diode, trim part beside
+# up source, fixed part around its mirror diode, trim part beside, then the switches
 pmos pupfa 3 1 sp bpf vdd 4
 pmos pbpf 3 1 bpf bpf vdd 5
 pmos pupfb 3 1 sp bpf vdd 3
 pmos pupt 3 1 sp bpt vdd 3
+pmos swup 3 0.13 out gup_out sp
+pmos swupx 3 0.13 x gup_dump sp
 
-# dn source and its mirrors, mirrored about the middle
+# dn source and its mirrors, mirrored about the middle, then the switches
 set cur pump_n
 nmos ndna 1 1 sn dac vss 4
 nmos nupa 1 1 bpf dac vss 2
@@ -222,16 +245,6 @@ nmos nrefa 1 1 dac dac vss 2
 nmos nrefb 1 1 dac dac vss 2
 nmos nupb 1 1 bpf dac vss 2
 nmos ndnb 1 1 sn dac vss 4
-
-# switch drivers and switches
-nand2 gup_out up pump_en gup_out 2 4
-nand2 gup_dump upb vdd gup_dump 2 4
-nor2 gdn_out dnb enb gdn_out 0.5 4
-nor2 gdn_dump dn vss gdn_dump 0.5 4
-set cur pump_p
-pmos swup 3 0.13 out gup_out sp
-pmos swupx 3 0.13 x gup_dump sp
-set cur pump_n
 nmos swdn 1.5 0.13 out gdn_out sn
 nmos swdnx 1.5 0.13 x gdn_dump sn
 
@@ -260,23 +273,14 @@ nmos amp/g1 0.5 2 bpt amp/f1 vss
 nmos amp/f2 0.5 2 amp/f2 amp/f2 vss
 nmos amp/g2 0.5 2 amp/an amp/f2 vss
 
-# passives
+# pump capacitors and the zero resistor, every cap a single unit so that no plates are bridged
 row passive n
-# Long resistors are two straight halves in series, because the generator's bent ones do not
-# extract as one resistor.
-foreach w {ref_win fb_win} {
-    res $w/ra rppd 0.5 17 1 $w/w1 $w/rm
-    res $w/rb rppd 0.5 17 1 $w/w2 $w/rm
-    mim $w/c 6 6 1 $w/w2 vss
-}
 mim cdac 26 26 1 dac vss
 mim cbpf 26 26 1 bpf vdd
-mim cxa 18 18 2 x vss
-mim cxb 18 18 2 x vss
+foreach k {a b c d} {mim cx$k 18 18 1 x vss}
 res rza rppd 0.5 38 1 bpt rzm
 res rzb rppd 0.5 38 1 bpz rzm
-mim cca 18 18 2 bpz vdd
-mim ccb 18 18 2 bpz vdd
+foreach k {a b c d} {mim cc$k 18 18 1 bpz vdd}
 
 set ports {vdd vss ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp out pwin}
 
@@ -330,11 +334,11 @@ foreach r $rows {
         }
         lappend ::inst($r) [list $use $gen $params $conn]
         dict set ::gens $use $gen
-        set x [expr {$bx1 + ($gen eq "cap_cmim" ? $capgap : $gap)}]
+        set x [expr {$bx1 + [dict get $gaps $gen]}]
         if {$by1 - $y0 > $top} {set top [expr {$by1 - $y0}]}
     }
     set ::rowy($r) $y0
-    set ::width($r) [expr {$x + 1.0}]
+    set ::width($r) [expr {$x + 2.3}]
     set ::height($r) $top
 }
 
@@ -510,7 +514,9 @@ foreach r $rows {
             set b $::base($r)
             set cy [expr {[lindex $p 5] + $b}]
             set vy [expr {$py + $b}]
-            rect metal6 [expr {$x - 0.82}] [expr {$b - 4.1}] [expr {$x + 0.82}] $cy
+            # The strip ends on the edge of the top plate's own TopMetal1. Painted over the
+            # plate's contact it would turn the contact into plain TopMetal1.
+            rect metal6 [expr {$x - 0.82}] [expr {$b - 4.1}] [expr {$x + 0.82}] [expr {$b + 0.95}]
             rect metal5 [expr {$x - 0.5}] [expr {$b - 4.1}] [expr {$x + 0.5}] [expr {$b - 2.0}]
             via via5 $x [expr {$b - 3.4}] 0.31
             via via4 $x [expr {$b - 2.6}]
@@ -572,7 +578,14 @@ foreach net $ports {
     label $net n metal3
 }
 
-select top cell
 puts "pfd_pump: [format %.2f $cellwidth] x [format %.2f $cellheight] um, [array size devname] devices"
 gds write $out/pfd_pump.gds
+
+# Magic's own rules, run after the GDS is written because the check leaves its own output style set
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+puts "Magic DRC: [drc list count total] errors"
+foreach {why boxes} [drc listall why] {puts "Magic DRC: [llength $boxes] of $why [lrange $boxes 0 7]"}
 quit -noprompt
