@@ -11,7 +11,7 @@ drc off
 snap internal
 load pfd_pump
 
-set pitch 0.5
+set pitch 0.8
 set capgap 2.0
 # space after each kind of device; a pmos's own nwell already reaches 0.31 um past its diffusion
 set gaps {sg13_lv_nmos 0.35 sg13_lv_pmos 0.0 rppd 0.6 rhigh 0.6 cap_cmim 2.0}
@@ -306,6 +306,7 @@ proc labelpos {inst label} {
 # once the channels are sized.
 set id 0
 set gens {}
+set devparams {}
 foreach r $rows {
     set x 3.0
     set y0 [expr {-1000.0 * ([lsearch $rows $r] + 1)}]
@@ -320,7 +321,7 @@ foreach r $rows {
         if {$gen in {sg13_lv_nmos sg13_lv_pmos}} {
             # On a narrow device the gate contact's Metal1 and Metal2 come within the spacing rules
             # of the drain and source ones, so it is moved away from the channel.
-            set extra {guard 0 topc 1 botc 0}
+            set extra {guard 0 topc 1 botc 0 viasrc 0 viadrn 0}
             if {[dict get $params w] < 1.0} {lappend extra gate_to_polycont 0.42}
         }
         box $x $y0 $x $y0
@@ -334,6 +335,7 @@ foreach r $rows {
         }
         lappend ::inst($r) [list $use $gen $params $conn]
         dict set ::gens $use $gen
+        dict set ::devparams $use $params
         set x [expr {$bx1 + [dict get $gaps $gen]}]
         if {$by1 - $y0 > $top} {set top [expr {$by1 - $y0}]}
     }
@@ -396,38 +398,112 @@ foreach r $rows {
     lappend ::pins($r) [list $tap down 1.0 ring ring ring]
 }
 
-# channels: one track per net, below (b) and above (a) each row
-proc tracks {r side} {
-    set nets {}
+# Channels. Each row has one below it (b) and one above it (a). The ring's own pin sits on the
+# ring's left side.
+set slotno 0
+foreach r $rows {
+    set ::slot($r/b) $slotno
+    set ::slot($r) [expr {$slotno + 1}]
+    set ::slot($r/a) [expr {$slotno + 2}]
+    incr slotno 3
     foreach p $::pins($r) {
-        if {[lindex $p 1] eq ($side eq "b" ? "down" : "up") && [lsearch $nets [lindex $p 0]] < 0} {
-            lappend nets [lindex $p 0]
+        lassign $p net dir x
+        if {[lindex $p 4] eq "ring"} {
+            set x [expr {0.5 + ($::rowkind($r) eq "p" ? 1.0 : 0.6) / 2.0}]
+        }
+        set ch $r/[expr {$dir eq "down" ? "b" : "a"}]
+        lappend ::span($ch/$net) $x
+        if {[lsearch [lindex [array get ::chans $net] 1] $ch] < 0} {lappend ::chans($net) $ch}
+    }
+}
+
+# Metal4: capacitor stubs first, then one column for each net met in more than one channel, as
+# close to the median of its pins as a free x allows. Two pieces clash when they are nearer than
+# one pitch and share a channel or a row.
+set m4 {}
+foreach r $rows {
+    foreach p $::pins($r) {
+        if {[lindex $p 4] in {capbot captop}} {
+            lappend m4 [list [lindex $p 2] $::slot($r/b) $::slot($r)]
         }
     }
-    return [lsort $nets]
+}
+proc m4free {x s0 s1} {
+    foreach seg $::m4 {
+        lassign $seg sx a b
+        if {abs($sx - $x) < 0.5 && $s0 <= $b && $s1 >= $a} {return 0}
+    }
+    return 1
+}
+set cellwidth 0
+foreach r $rows {set cellwidth [expr {max($cellwidth, $::width($r))}]}
+foreach net [lsort [array names chans]] {
+    set chs $::chans($net)
+    if {[llength $chs] < 2} continue
+    set slots {}
+    set xs {}
+    foreach ch $chs {
+        lappend slots $::slot($ch)
+        set xs [concat $xs $::span($ch/$net)]
+    }
+    set s0 [tcl::mathfunc::min {*}$slots]
+    set s1 [tcl::mathfunc::max {*}$slots]
+    set xs [lsort -real $xs]
+    set xm [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch + 0.25}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$xm + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * $pitch}]
+        if {$x > 0.3 && $x < $cellwidth - 0.3 && [m4free $x $s0 $s1]} break
+    }
+    if {$k == 2000} {error "no Metal4 column left for $net"}
+    lappend m4 [list $x $s0 $s1]
+    set ::column($net) $x
+    foreach ch $chs {lappend ::span($ch/$net) $x}
+}
+
+# Tracks, packed from the left: a net takes the lowest track that is free over its span. Every
+# piece is at least 1 um long, so none falls under the minimum area.
+foreach key [array names span] {
+    set xs [lsort -real $::span($key)]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    set ::extent($key) [list $x0 [expr {max([lindex $xs end] + 0.25, $x0 + 1.0)}]]
+}
+foreach r $rows {
+    foreach side {b a} {
+        set ch $r/$side
+        set keys {}
+        foreach key [array names extent $ch/*] {lappend keys [list $key {*}$::extent($key)]}
+        set ends {}
+        foreach item [lsort -real -index 1 $keys] {
+            lassign $item key x0 x1
+            for {set t 0} {$t < [llength $ends] && [lindex $ends $t] + 0.45 > $x0} {incr t} {}
+            if {$t == [llength $ends]} {lappend ends $x1} else {lset ends $t $x1}
+            set ::trackno($key) $t
+        }
+        set ::ntracks($ch) [llength $ends]
+    }
 }
 
 set y 0.0
 foreach r $rows {
     set rw [expr {$::rowkind($r) eq "p" ? 1.0 : 0.6}]
-    set ::chb($r) [tracks $r b]
-    set ::cha($r) [tracks $r a]
-    set ::chb_y($r) [expr {$y + 0.7}]
-    set y [expr {$y + 0.9 + $pitch * [llength $::chb($r)]}]
+    set ::ch_y($r/b) [expr {$y + 0.7}]
+    set y [expr {$y + 0.9 + $pitch * $::ntracks($r/b)}]
     if {[lsearch -index 4 $::pins($r) captop] >= 0} {
-        set y [expr {max($y, $::chb_y($r) + $pitch * [llength $::chb($r)] + 3.5)}]
+        set y [expr {max($y, $::ch_y($r/b) + $pitch * $::ntracks($r/b) + 3.5)}]
     }
     set ::ring0($r) [expr {$y + 0.6}]
     set ::base($r) [expr {$::ring0($r) + $rw + 0.7}]
     set ::ring1($r) [expr {$::base($r) + $::height($r) + 0.7}]
     set y [expr {$::ring1($r) + $rw + 0.6}]
-    set ::cha_y($r) [expr {$y + 0.3}]
-    set y [expr {$y + 0.5 + $pitch * [llength $::cha($r)]}]
+    set ::ch_y($r/a) [expr {$y + 0.3}]
+    set y [expr {$y + 0.5 + $pitch * $::ntracks($r/a)}]
     set ::ringw($r) $rw
 }
 set cellheight [expr {$y + 1.0}]
-set cellwidth 0
-foreach r $rows {set cellwidth [expr {max($cellwidth, $::width($r))}]}
+foreach key [array names trackno] {
+    regexp {^([^/]+/[ab])/} $key -> ch
+    set ::track($key) [expr {$::ch_y($ch) + $pitch * $::trackno($key)}]
+}
 
 foreach r $rows {
     foreach i $::inst($r) {
@@ -466,39 +542,37 @@ foreach r $rows {
     }
 }
 
-# drops to the channels; the net's x span in each channel, and Metal4 already taken
-set m4 {}
+# drops from the pins to their tracks
 foreach r $rows {
     foreach p $::pins($r) {
         lassign $p net dir x py kind
         set use [lindex $p end]
-        set list [expr {$dir eq "down" ? $::chb($r) : $::cha($r)}]
-        set k [lsearch $list $net]
-        set ty [expr {($dir eq "down" ? $::chb_y($r) : $::cha_y($r)) + $pitch * $k}]
         set ch $r/[expr {$dir eq "down" ? "b" : "a"}]
-        lappend ::span($ch/$net) $x
-        set ::track($ch/$net) $ty
-        lappend ::chans($net) $ch
+        set ty $::track($ch/$net)
         if {$kind eq "m2"} {
             set py [expr {$py + $::base($r)}]
-            if {$dir eq "down"} {
+            set mos [string match sg13_* [dict get $::gens $use]]
+            if {$dir eq "down" && $mos} {
+                # Sources and drains carry no Metal2 along the finger, which would couple to the
+                # neighbouring fingers, and leave from a via at the finger's lower end.
+                set w [dict get [dict get $::devparams $use] w]
+                set vy [expr {$py - max(0.0, ($w - 0.14) / 2.0 - 0.15)}]
+                rect metal1 [expr {$x - 0.15}] [expr {$vy - 0.4}] [expr {$x + 0.15}] [expr {max($py, $vy + 0.15)}]
+                via via1 $x $vy
+                rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
+            } elseif {$dir eq "down"} {
                 rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $py
             } else {
                 rect metal2 [expr {$x - 0.1}] $py [expr {$x + 0.1}] [expr {$ty + 0.15}]
             }
             via via2 $x $ty
-            # Contact Metal1 on narrow devices and long gates is below the minimum area alone.
-            if {[string match sg13_* [dict get $::gens $use]]} {
-                if {$dir eq "up"} {
-                    rect metal1 [expr {$x - 0.15}] [expr {$py - 0.1}] [expr {$x + 0.15}] [expr {$py + 0.4}]
-                } else {
-                    rect metal1 [expr {$x - 0.15}] [expr {$py - 0.4}] [expr {$x + 0.15}] $py
-                }
+            # a gate contact's Metal1 alone is below the minimum area on longer gates
+            if {$mos && $dir eq "up"} {
+                rect metal1 [expr {$x - 0.15}] [expr {$py - 0.1}] [expr {$x + 0.15}] [expr {$py + 0.4}]
             }
         } elseif {$kind eq "ring"} {
             set x [expr {0.5 + $::ringw($r) / 2.0}]
             set vy [expr {$::ring0($r) + $::ringw($r) / 2.0}]
-            lset ::span($ch/$net) end $x
             via via1 $x $vy
             rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
             via via2 $x $ty
@@ -509,7 +583,6 @@ foreach r $rows {
             via via4 $x $vy
             rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$vy + 0.15}]
             via via3 $x $ty
-            lappend m4 [list $x [expr {$ty - 0.15}] [expr {$vy + 0.15}]]
         } else {
             set b $::base($r)
             set cy [expr {[lindex $p 5] + $b}]
@@ -522,57 +595,30 @@ foreach r $rows {
             via via4 $x [expr {$b - 2.6}]
             rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$b - 2.45}]
             via via3 $x $ty
-            lappend m4 [list $x [expr {$ty - 0.15}] [expr {$b - 2.45}]]
         }
     }
 }
 
-# Metal4 columns, as close to the net's pins as a free x allows
-proc m4free {x y0 y1} {
-    foreach s $::m4 {
-        lassign $s sx s0 s1
-        if {abs($sx - $x) < 0.5 && $y0 < $s1 + 0.3 && $y1 > $s0 - 0.3} {return 0}
-    }
-    return 1
-}
-foreach net [lsort [array names chans]] {
-    set chs [lsort -unique $::chans($net)]
-    if {[llength $chs] < 2} continue
+# Metal4 columns and Metal3 tracks
+foreach net [array names column] {
+    set x $::column($net)
     set ys {}
-    set xs {}
-    foreach ch $chs {
+    foreach ch $::chans($net) {
         lappend ys $::track($ch/$net)
-        set xs [concat $xs $::span($ch/$net)]
-    }
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    set xs [lsort -real $xs]
-    set xm [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch + 0.25}]
-    for {set k 0} {$k < 2000} {incr k} {
-        set x [expr {$xm + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * $pitch}]
-        if {$x > 0.3 && $x < $::cellwidth - 0.3 && [m4free $x $y0 $y1]} break
-    }
-    if {$k == 2000} {error "no Metal4 column left for $net"}
-    lappend m4 [list $x $y0 $y1]
-    rect metal4 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
-    foreach ch $chs {
         via via3 $x $::track($ch/$net)
-        lappend ::span($ch/$net) $x
     }
+    rect metal4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
 }
-
-# Metal3 tracks, at least 1 um long so they never fall under the minimum area
-foreach key [array names span] {
-    set xs [lsort -real $::span($key)]
-    set x0 [expr {[lindex $xs 0] - 0.25}]
-    set x1 [expr {max([lindex $xs end] + 0.25, $x0 + 1.0)}]
+foreach key [array names extent] {
+    lassign $::extent($key) x0 x1
     set ty $::track($key)
     rect metal3 $x0 [expr {$ty - 0.13}] $x1 [expr {$ty + 0.13}]
 }
 
 # port labels on the first track of each port net
 foreach net $ports {
-    set ch [lindex [lsort $::chans($net)] 0]
+    set ch [lindex $::chans($net) 0]
     set x [lindex [lsort -real $::span($ch/$net)] 0]
     box $x $::track($ch/$net) $x $::track($ch/$net)
     label $net n metal3
