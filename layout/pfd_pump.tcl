@@ -283,6 +283,7 @@ res rzb rppd 0.5 38 1 bpz rzm
 foreach k {a b c d} {mim cc$k 18 18 1 bpz vdd}
 
 set ports {vdd vss ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp out pwin}
+set timing {up upb dn dnb rst ramp rd start sense ref_ck fb_ck}
 
 # drawing helpers, all in um
 proc rect {layer x0 y0 x1 y1} {
@@ -460,8 +461,9 @@ foreach net [lsort [array names chans]] {
     foreach ch $chs {lappend ::span($ch/$net) $x}
 }
 
-# Tracks, packed from the left: a net takes the lowest track that is free over its span. Every
-# piece is at least 1 um long, so none falls under the minimum area.
+# Tracks, packed from the left: a net takes the free track nearest the row over its span. The
+# PFD's timing nets are packed first, so that their drops are the shortest. Every piece is at
+# least 1 um long, so none falls under the minimum area.
 foreach key [array names span] {
     set xs [lsort -real $::span($key)]
     set x0 [expr {[lindex $xs 0] - 0.25}]
@@ -473,7 +475,12 @@ foreach r $rows {
         set keys {}
         foreach key [array names extent $ch/*] {lappend keys [list $key {*}$::extent($key)]}
         set ends {}
+        set first {}
+        set rest {}
         foreach item [lsort -real -index 1 $keys] {
+            if {[lindex [split [lindex $item 0] /] 2] in $::timing} {lappend first $item} else {lappend rest $item}
+        }
+        foreach item [concat $first $rest] {
             lassign $item key x0 x1
             for {set t 0} {$t < [llength $ends] && [lindex $ends $t] + 0.45 > $x0} {incr t} {}
             if {$t == [llength $ends]} {lappend ends $x1} else {lset ends $t $x1}
@@ -501,8 +508,9 @@ foreach r $rows {
 }
 set cellheight [expr {$y + 1.0}]
 foreach key [array names trackno] {
-    regexp {^([^/]+/[ab])/} $key -> ch
-    set ::track($key) [expr {$::ch_y($ch) + $pitch * $::trackno($key)}]
+    regexp {^([^/]+/([ab]))/} $key -> ch side
+    set t [expr {$side eq "b" ? $::ntracks($ch) - 1 - $::trackno($key) : $::trackno($key)}]
+    set ::track($key) [expr {$::ch_y($ch) + $pitch * $t}]
 }
 
 foreach r $rows {
