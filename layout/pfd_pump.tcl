@@ -1,10 +1,4 @@
-# pfd_pump layout, built by layout/build.sh into build/layout
-#
-# Devices come from the kit's generators and sit in rows, each row inside its own tap ring.
-# Every pin leaves its device on Metal2, gates and upper resistor ends upwards and sources and
-# drains downwards, into a channel above or below the row that holds one Metal3 track per net.
-# A net met in more than one channel gets one Metal4 column with a via on each of its tracks.
-# Capacitor plates come down to their channel on Metal4 as well.
+# pfd_pump layout, run by layout/build.sh in build/layout
 
 set out [pwd]
 drc off
@@ -35,8 +29,8 @@ proc nmos {name w l d g s {nf 1}} {
 proc pmos {name w l d g s {nf 1}} {
     dev $name sg13_lv_pmos [list w $w l $l nf $nf] [list d $d g $g s $s]
 }
-proc res {name gen w l nx a b} {
-    dev $name $gen [list w $w l $l nx $nx snake [expr {$nx > 1}] bar 0] [list a $a b $b]
+proc res {name gen w l a b} {
+    dev $name $gen [list w $w l $l nx 1 snake 0 bar 0] [list a $a b $b]
 }
 proc mim {name w l n top bot} {
     dev $name cap_cmim [list w $w l $l nx 1 ny $n tconnect 0 bconnect 0] [list top $top bot $bot]
@@ -128,8 +122,8 @@ set cur win_n
 # Long resistors are two straight halves in series, because the generator's bent ones do not
 # extract as one resistor.
 foreach w {ref_win fb_win} {
-    res $w/ra rppd 0.5 17 1 $w/w1 $w/rm
-    res $w/rb rppd 0.5 17 1 $w/w2 $w/rm
+    res $w/ra rppd 0.5 17 $w/w1 $w/rm
+    res $w/rb rppd 0.5 17 $w/w2 $w/rm
     mim $w/c 6 6 1 $w/w2 vss
 }
 window ref_win ref_ckm ref_win
@@ -151,7 +145,7 @@ nand2 start up_set dn_set start 3 2
 set cur core_p
 pmos rc_p 3 0.13 rd start vdd
 set cur core_n
-res r rhigh 0.5 1.11 1 rd ramp
+res r rhigh 0.5 1.11 rd ramp
 nmos rc_n 1 0.13 ramp start vss
 mim c 2 2 1 ramp vss
 inv sense ramp sense 8 1
@@ -278,8 +272,8 @@ row passive n
 mim cdac 26 26 1 dac vss
 mim cbpf 26 26 1 bpf vdd
 foreach k {a b c d} {mim cx$k 18 18 1 x vss}
-res rza rppd 0.5 38 1 bpt rzm
-res rzb rppd 0.5 38 1 bpz rzm
+res rza rppd 0.5 38 bpt rzm
+res rzb rppd 0.5 38 bpz rzm
 foreach k {a b c d} {mim cc$k 18 18 1 bpz vdd}
 
 set ports {vdd vss ref fb pfd_en pump_en code2 code1 code0 iref_pump iref_amp out pwin}
@@ -550,7 +544,9 @@ foreach r $rows {
     }
 }
 
-# drops from the pins to their tracks
+# Every pin leaves its device on Metal2, gates and upper resistor ends upwards and sources and
+# drains downwards, and meets its net's track in the channel on a via. Capacitor plates come
+# down on Metal4.
 foreach r $rows {
     foreach p $::pins($r) {
         lassign $p net dir x py kind
