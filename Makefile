@@ -7,7 +7,7 @@ CORNER ?= tt
 # the plots use Debian's matplotlib
 PLOT_PYTHON := /usr/bin/python3
 
-.PHONY: setup build unit test signoff loop loops loop-run offset model jitter logic loop-behavioural plots clean
+.PHONY: setup build layout layout-plot unit test signoff loop loops loop-run offset model jitter logic loop-behavioural plots clean
 
 # Debian packages the project uses, installed once, and the chip tools it needs
 setup:
@@ -18,6 +18,13 @@ build: setup
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j 4
 
+# the drawn PFD and pump, from its Magic script, and its picture
+layout: setup
+	bash layout/build.sh
+
+layout-plot: layout
+	$$PYTHON_EXE layout/plot.py
+
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 	bash benches/behavioural/run.sh test
@@ -25,12 +32,12 @@ unit: build
 
 # the test command: build, unit tests, then sign-off whole on every configuration
 test:
-	bash scripts/stage.sh build $(MAKE) build
+	bash scripts/stage.sh build $(MAKE) build layout
 	bash scripts/stage.sh unit $(MAKE) unit
 	bash scripts/stage.sh signoff $(MAKE) signoff
 
 # every configuration side by side, each one's log printed whole once it ends
-signoff: build
+signoff: build layout
 	@mkdir -p build/signoff_logs; \
 	pids=""; \
 	for config in $(CONFIGS); do \
