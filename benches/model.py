@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from spice import BenchError, bits, deck_head, env, in_pairs, read_wrdata  # noqa: E402
+from pfd_cp import inner_nets  # noqa: E402
 
 ngspice = spice.ngspice
 
@@ -61,13 +62,17 @@ LAG_SETTLE = 24e-9
 BYPASS_TIME = 20e-9
 STEPS_PER_CYCLE = 60
 
-# pump: pulses with the output held
+# pump: pulses through the PFD with the output held
 PUMP_POINTS = 12
+PUMP_ENABLE_AT = 0.5e-9
+PUMP_CLOCK_HIGH = 1e-9
 PUMP_UP_AT = 2e-9
 PUMP_DN_AT = 6e-9
 PUMP_PULSE = 2e-9
 PUMP_STOP = 9e-9
-PUMP_READ = (0.8e-9, 1.8e-9)
+# The PFD's clock buffer, flip-flop and switch drivers start the current about 0.33 ns after the
+# clock edge, so each read begins 1.1 ns after it and ends 0.4 ns before the next edge's reset.
+PUMP_READ = (1.1e-9, 1.9e-9)
 PUMP_LEAK_READ = (1.0e-9, 1.9e-9)
 
 # pump trim: one long up pulse, then the dump node's way back
@@ -400,10 +405,41 @@ def pump_grid(points=PUMP_POINTS):
     return [low + (high - low) * index / (points - 1) for index in range(points)]
 
 
+def pump_net(path):
+    """A net inside the pump decks' pfd_pump, as the netlist names it."""
+    return spice.inner("xpfd_pump", path)
+
+
+def pump_sources(vdd, up_at=None, dn_at=None, width=PUMP_PULSE):
+    """Sources of ref, fb and pfd_en for an up pulse from up_at and a dn pulse from dn_at, each width
+    long. ref starts up and fb ends it, and the reverse for dn. Without pulses the PFD stays reset."""
+    ref, fb = [], []
+    if up_at is not None:
+        ref.append(up_at)
+        fb.append(up_at + width)
+    if dn_at is not None:
+        if up_at is not None and dn_at < up_at + width + PUMP_CLOCK_HIGH + 200e-12:
+            raise BenchError(f"the dn pulse at {dn_at * 1e9:.2f} ns starts before the clocks of the up pulse are low")
+        fb.append(dn_at)
+        ref.append(dn_at + width)
+
+    def clock(rises):
+        if not rises:
+            return "dc 0"
+        points = [(0.0, 0.0)]
+        for rise in sorted(rises):
+            points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + PUMP_CLOCK_HIGH, vdd), (rise + PUMP_CLOCK_HIGH + 100e-12, 0.0)]
+        return pwl(points)
+
+    enable = pwl([(0.0, 0.0), (PUMP_ENABLE_AT, 0.0), (PUMP_ENABLE_AT + 100e-12, vdd)]) if ref else "dc 0"
+    return [f"vref ref_src 0 {clock(ref)}", f"vfb fb_src 0 {clock(fb)}", f"vpfd_en pfd_en_drive 0 {enable}"]
+
+
 def pump_deck(corner, name, code, levels):
     params = dict(zip(("code2", "code1", "code0"), bits(code, 3)))
-    params.update(t_up=PUMP_UP_AT, t_dn=PUMP_DN_AT, width=PUMP_PULSE, vout=levels[0])
+    params.update(vout=levels[0])
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
+    lines += pump_sources(corner.vdd, PUMP_UP_AT, PUMP_DN_AT)
     control = [".control", "option method=trap", "save i(vhold)"]
     for index, level in enumerate(levels):
         control += [f"alter vhold dc={level:.5f}", f"tran 20p {PUMP_STOP:.4g} 0 20p",
@@ -549,9 +585,10 @@ def pump_trim(corner, code, vout):
     """The trim loop at one code, from one long up pulse with out held at vout."""
     name = f"pump_trim{code}"
     params = dict(zip(("code2", "code1", "code0"), bits(code, 3)))
-    params.update(t_up=PUMP_UP_AT, t_dn=1.0, width=PUMP_PULSE, vout=vout)
+    params.update(vout=vout)
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
-    saves = ["i(vhold)", "v(xpump.x)"]
+    lines += pump_sources(corner.vdd, PUMP_UP_AT)
+    saves = ["i(vhold)", f"v({pump_net('xpump.x')})"]
     control = [".control", "option method=trap", f"save {' '.join(saves)}",
                f"tran {TRIM_STEP:.4g} {TRIM_STOP:.4g} 0 {TRIM_STEP:.4g}", f"wrdata {name}.txt {' '.join(saves)}",
                ".endc", ".end"]
@@ -559,7 +596,7 @@ def pump_trim(corner, code, vout):
     ngspice(corner.folder, name, text)
     data = read_wrdata(corner.folder / f"{name}.txt", saves)
     try:
-        return fit_trim(data["time"], data["i(vhold)"], data["v(xpump.x)"])
+        return fit_trim(data["time"], data["i(vhold)"], data[saves[1]])
     except BenchError as error:
         raise BenchError(f"pump trim, code {code}: {error}") from None
 
@@ -567,9 +604,10 @@ def pump_trim(corner, code, vout):
 def pump_dump_level(corner, code, vout):
     """The dump node's level with both switches off, where the op-amp settles between pulses."""
     params = dict(zip(("code2", "code1", "code0"), bits(code, 3)))
-    params.update(t_up=1.0, t_dn=1.0, width=PUMP_PULSE, vout=vout)
+    params.update(vout=vout)
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
-    control = [".control", "op", "let dump = v(xpump.x)", "echo dump_level $&dump", ".endc", ".end"]
+    lines += pump_sources(corner.vdd)
+    control = [".control", "op", f"let dump = v({pump_net('xpump.x')})", "echo dump_level $&dump", ".endc", ".end"]
     text = deck_head("pump idle level", corner.vdd) + "\n".join(lines) + "\n" + (DECKS / "pump.sp").read_text() + "\n".join(control) + "\n"
     log = ngspice(corner.folder, f"pump_idle{code}", text)
     found = [line.split()[1] for line in log.splitlines() if line.startswith("dump_level ")]
@@ -609,7 +647,8 @@ def pump_noise(corner, code, vout):
     lines = [f".param {key}={value:.9g}" for key, value in params.items()]
     control = [".control", f"noise v(out,hold) vhold {NOISE_GRID}", "setplot noise1",
                f"wrdata pump_noise{code}.txt onoise_spectrum", ".endc", ".end"]
-    text = deck_head("pump noise", corner.vdd) + "\n".join(lines) + "\n" + (DECKS / "pump_noise.sp").read_text() + "\n".join(control) + "\n"
+    body = inner_nets((DECKS / "pump_noise.sp").read_text())
+    text = deck_head("pump noise", corner.vdd) + "\n".join(lines) + "\n" + body + "\n".join(control) + "\n"
     ngspice(corner.folder, f"pump_noise{code}", text)
     data = read_wrdata(corner.folder / f"pump_noise{code}.txt", ["onoise_spectrum"])
     density = [value ** 2 for value in data["onoise_spectrum"]]
@@ -636,7 +675,7 @@ def pfd_deck(corner, name, fb_skews, tmax, vout):
     lines = [f".param vout={vout:.5f}",
              f"vref ref_src 0 {pwl([(time, level * vdd) for time, level in ref])}",
              f"vfb fb_src 0 {pwl([(time, level * vdd) for time, level in fb])}"]
-    saves = ["v(up)", "v(dn)", "v(pwin)"]
+    saves = [f"v({pump_net('up')})", f"v({pump_net('dn')})", "v(pwin)"]
     control = [".control", "option method=trap", f"save {' '.join(saves)}",
                f"tran {tmax:.4g} {2e-9 + count * period:.6e} 0 {tmax:.4g}",
                f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end"]
@@ -660,10 +699,11 @@ def overlap(up_rises, up_falls, dn_rises, dn_falls, after):
 def pfd_reset_width(corner, vout):
     name = "pfd_reset"
     ngspice(corner.folder, name, pfd_deck(corner, name, [0.0, 0.0], 10e-12, vout))
-    data = read_wrdata(corner.folder / f"{name}.txt", ["v(up)", "v(dn)"])
+    waves = [f"v({pump_net('up')})", f"v({pump_net('dn')})"]
+    data = read_wrdata(corner.folder / f"{name}.txt", waves)
     level = corner.vdd / 2
     after = 2e-9 + 1 / F_REF - 1e-9
-    edges = [crossings(data["time"], data[wave], level, direction) for wave in ("v(up)", "v(dn)") for direction in (+1, -1)]
+    edges = [crossings(data["time"], data[wave], level, direction) for wave in waves for direction in (+1, -1)]
     return overlap(*edges, after)
 
 
@@ -699,8 +739,9 @@ def pfd_widths(corner, vout):
     name = "pfd_widths"
     # The reset loop starts from a mid-rail operating point with en high, so the first cycle is dropped.
     ngspice(corner.folder, name, pfd_deck(corner, name, [0.0] + list(PFD_SKEWS), PFD_WIDTH_STEP, vout))
-    data = read_wrdata(corner.folder / f"{name}.txt", ["v(up)", "v(dn)"])
-    return pulse_widths(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2, PFD_SKEWS,
+    up, dn = f"v({pump_net('up')})", f"v({pump_net('dn')})"
+    data = read_wrdata(corner.folder / f"{name}.txt", [up, dn])
+    return pulse_widths(data["time"], data[up], data[dn], corner.vdd / 2, PFD_SKEWS,
                         start=2e-9 + 1 / F_REF)
 
 

@@ -2,9 +2,11 @@
 """Known-answer tests of the model bench's parsing and fitting (python3 -m unittest scripts/test_model_bench.py)."""
 
 import math
+import os
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -202,6 +204,48 @@ class Pump(unittest.TestCase):
     def test_reversed_pump_fails(self):
         with self.assertRaises(BenchError):
             bench.pump_currents(*self.pulses(-48e-6, -47e-6, 0.0))
+
+    @staticmethod
+    def rises(line, vdd=1.2):
+        """Times where a source line's pwl leaves 0 V for vdd."""
+        values = [float(word) for word in line.partition("pwl(")[2].rstrip(")").split()]
+        points = list(zip(values[::2], values[1::2]))
+        return [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 == 0 and v1 == vdd]
+
+    def test_pulses_through_the_pfd(self):
+        ref, fb, enable = bench.pump_sources(1.2, 2e-9, 6e-9, 2e-9)
+        self.assertTrue(ref.startswith("vref ref_src 0 pwl(") and fb.startswith("vfb fb_src 0 pwl("))
+        self.assertEqual([round(t * 1e12) for t in self.rises(ref)], [2000, 8000])
+        self.assertEqual([round(t * 1e12) for t in self.rises(fb)], [4000, 6000])
+        self.assertEqual([round(t * 1e12) for t in self.rises(enable)], [round(bench.PUMP_ENABLE_AT * 1e12)])
+        self.assertLess(bench.PUMP_ENABLE_AT, bench.PUMP_LEAK_READ[0])
+
+    def test_trim_pulse_is_up_alone(self):
+        ref, fb, _ = bench.pump_sources(1.2, 2e-9)
+        self.assertEqual([round(t * 1e12) for t in self.rises(ref)], [2000])
+        self.assertEqual([round(t * 1e12) for t in self.rises(fb)], [4000])
+
+    def test_idle_holds_the_pfd_reset(self):
+        self.assertEqual(bench.pump_sources(1.2), ["vref ref_src 0 dc 0", "vfb fb_src 0 dc 0", "vpfd_en pfd_en_drive 0 dc 0"])
+
+    def test_overlapping_pulses_fail(self):
+        with self.assertRaises(BenchError):
+            bench.pump_sources(1.2, 2e-9, 4.5e-9, 2e-9)
+
+    def test_decks_place_pfd_pump_alone(self):
+        for deck in sorted(bench.DECKS.glob("*.sp")):
+            cells = [[word for word in line.split() if "=" not in word][-1]
+                     for line in deck.read_text().splitlines() if line.lower().startswith("x")]
+            self.assertFalse({"pfd", "pump"} & set(cells), deck.name)
+
+    def test_dump_hold_named_for_the_netlist(self):
+        body = (bench.DECKS / "pump_noise.sp").read_text()
+        for netlist, dump in ((ROOT / "circuits" / "pfd_pump.spice", "xpfd_pump.xpump.x"),
+                              (CASES / "pfd_pump_flat.spice", "xpfd_pump.xpump_x")):
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": str(netlist)}):
+                text = bench.inner_nets(body)
+            self.assertIn(f"rdump {dump} dump_hold 1", text)
+            self.assertIn("rdn high_drive xpfd_pump.dn 1", text)
 
     def test_average_of_a_ramp(self):
         self.assertAlmostEqual(bench.average([0, 1, 2], [0, 1, 2], 0.5, 1.5), 1.0, delta=1e-12)

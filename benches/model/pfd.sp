@@ -1,4 +1,4 @@
-* PFD driving the pump, with the pump's bias cell
+* pfd_pump with its bias cell, ref and fb from the bench
 
 vvdd vdd 0 {vdd}
 xbias vdd 0 0 iref_pump iref_amp iref_ring bias
@@ -16,8 +16,7 @@ rcode2 low_drive code2 1k
 rcode1 high_drive code1 1k
 rcode0 high_drive code0 1k
 
-xpfd vdd 0 ref fb en up upb dn dnb pwin pfd
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp out pump
+xpfd_pump vdd 0 ref fb en en code2 code1 code0 iref_pump iref_amp out pwin pfd_pump
 
 * the loop filter's C2 and C1 on out, R between them
 vout_level out_level 0 {vout}
@@ -28,9 +27,5 @@ xlpf out vz 0 lpf
 * pwin goes to the controller's synchroniser, about one flip-flop input and its wire
 cpwin pwin 0 5f
 
-* wire loads between cells, as estimated in bowra_top
+* fb's wire in bowra_top
 cw_fb fb 0 10f
-cw_up up 0 4f
-cw_upb upb 0 4f
-cw_dn dn 0 4f
-cw_dnb dnb 0 4f

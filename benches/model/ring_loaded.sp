@@ -1,12 +1,10 @@
-* ring with its bias cell, driving fbdiv, outdiv and the PFD's fb input as in bowra_top
+* ring with its bias cell, driving fbdiv, outdiv and pfd_pump's fb input as in bowra_top
 
 * The supply ramps from zero. With vdd applied at once the operating point of the ring, the
 * dividers and the PFD held reset was found only by ngspice's transient operating point, which
 * at fast could run for most of an hour.
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 xbias vdd 0 0 iref_pump iref_amp iref_ring bias
-xload_pump iref_pump iref_pump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xload_amp iref_amp iref_amp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * static controls through 1 kohm
 vband3 band3_drive 0 {band3 * vdd}
@@ -41,7 +39,8 @@ xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 xfbdiv vdd 0 ring_out n3 n2 n1 n0 div_rst fb fbdiv
 xoutdiv vdd 0 ring_out div_rst out_en fb clk_out outdiv
 cload clk_out 0 200f
-xpfd vdd 0 0 fb 0 up upb dn dnb pwin pfd
+* PFD held reset and the pump off, its output on vctrl as in bowra_top
+xpfd_pump vdd 0 0 fb 0 0 0 0 0 iref_pump iref_amp vctrl pwin pfd_pump
 
 * wire loads between cells, as estimated in bowra_top
 cw_vctrl vctrl 0 15f

@@ -11,10 +11,9 @@ vsel1 sel1_drive 0 {sel1 * vdd}
 vsel0 sel0_drive 0 {sel0 * vdd}
 vbypass bypass_drive 0 {bypass * vdd}
 rpd low_drive pd 1k
-rup low_drive up 1k
-rdn low_drive dn 1k
-rupb high_drive upb 1k
-rdnb high_drive dnb 1k
+rref low_drive ref 1k
+rfb low_drive fb 1k
+rpfd_en low_drive pfd_en 1k
 ren en_drive en 1k
 rcode2 code_drive code2 1k
 rcode1 code_drive code1 1k
@@ -28,7 +27,7 @@ rsel0 sel0_drive sel0 1k
 rbypass bypass_drive bypass 1k
 
 xbias vdd 0 pd iref_pump iref_amp iref_ring bias
-xpump vdd 0 up upb dn dnb en code2 code1 code0 iref_pump iref_amp vctrl pump
+xpfd_pump vdd 0 ref fb pfd_en en code2 code1 code0 iref_pump iref_amp vctrl pwin pfd_pump
 xring vdd 0 vctrl band3 band2 band1 band0 iref_ring pd bypass ring_out ring
 xfilter vctrl vz 0 lpf
 xpreset vdd 0 sel1 sel0 bypass vctrl vz preset
