@@ -18,7 +18,7 @@ if ! grep -q "^pfd_pump: " magic.log || [ ! -s pfd_pump.gds ]; then
     echo "build.sh: Magic did not write pfd_pump.gds, see $out/magic.log" >&2
     exit 1
 fi
-grep "^pfd_pump: " magic.log
+grep "^pfd_pump: \|^Magic DRC: [0-9]" magic.log
 mv pfd_pump.gds pfd_pump_magic.gds
 
 # Magic leaves out EXTBlock (111/0) over rppd and rhigh, and nSD (7/0) over rhigh, so both are
