@@ -25,6 +25,7 @@ T_AFTER_CLOSE = 1100e-9
 T_LIMIT = 3000e-9
 T_WINDOW = 300e-9
 SETTLE_TOLERANCE = 20e-12
+DIVIDER_MARGIN = 1.1
 
 WAVES = ("v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vvdd)", "v(pwin)",
          "v(pump_en)", "v(div_rst)", "v(out_en)", "v(lock)", "v(lock_lost)")
@@ -124,10 +125,75 @@ def model_sequence(text, path):
     path.write_text("time phase_error\n" + "".join(f"{time:.9e} {error:.9e}\n" for time, error in rows))
 
 
+def block_parameters(corner):
+    """Every key of the model's parameter file at the corner, as the loop's runs at N = 10 need them.
+    The ring's lag and the divider's delay are taken at the N = 10 lock point alone, and no noise is
+    run. No loop figure reads the divider's headroom, so fbdiv runs once, at the ring's top frequency
+    with 10% to spare, and div.f_max_hz holds that frequency as a lower bound."""
+    grid = model_bench.table_grid(corner.vdd)
+    vmid = model_bench.TAP_MID * corner.vdd
+
+    def ring():
+        table = model_bench.ring_table(corner, grid)
+        band, vlock = model_bench.lock_point(table, grid, corner.vdd, N * F_REF)
+        top = DIVIDER_MARGIN * table[0][-1]
+        (lags, delay), counts = in_pairs([lambda: model_bench.ring_step_run(corner, band, N, vlock),
+                                          lambda: model_bench.divider_counts(corner, top)])
+        if not counts:
+            raise BenchError(f"fbdiv miscounts at {top / 1e9:.3f} GHz, 1.1 times the ring's top frequency")
+        return table, max(lags), delay, top
+
+    jobs = {
+        "ring": ring,
+        "pump": lambda: model_bench.pump_table(corner),
+        "trim": lambda: [model_bench.pump_trim(corner, code, vmid) for code in range(model_bench.CODES)],
+        "release": lambda: model_bench.preset_release(corner),
+        "reset": lambda: model_bench.pfd_reset_width(corner, vmid),
+        "widths": lambda: model_bench.pfd_widths(corner, vmid),
+        "window": lambda: model_bench.pwin_window(corner, vmid),
+        "filter": lambda: model_bench.filter_and_load(corner),
+        "taps": lambda: model_bench.preset_taps(corner),
+    }
+    results = dict(zip(jobs, in_pairs(list(jobs.values()), workers=len(jobs))))
+    table, lag, delay, divider = results["ring"]
+    r_filter, c1, c2_total, _ = results["filter"]
+    levels, up, dn, leak = results["pump"]
+
+    parameters = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp_c, "fref_hz": F_REF,
+                  "ring.vctrl_v": grid}
+    parameters.update({f"ring.band{band}.f_hz": table[band] for band in range(model_bench.BANDS)})
+    parameters["ring.lag_s"] = lag
+    parameters["pump.vout_v"] = levels
+    parameters.update({f"pump.code{code}.up_a": up[code] for code in range(model_bench.CODES)})
+    parameters.update({f"pump.code{code}.dn_a": dn[code] for code in range(model_bench.CODES)})
+    for code, (dump_c, proportional, integral, trim_lag) in enumerate(results["trim"]):
+        parameters.update({f"pump.code{code}.dump_f": dump_c, f"pump.code{code}.trim_a_per_v": proportional,
+                           f"pump.code{code}.trim_a_per_v_s": integral, f"pump.code{code}.trim_lag_s": trim_lag})
+    parameters.update({
+        "pump.leak_a": leak,
+        "pfd.reset_width_s": results["reset"],
+        "pfd.pwin_window_s": results["window"],
+        "div.delay_s": delay,
+        "div.f_max_hz": divider,
+        "lpf.r_ohm": r_filter,
+        "lpf.c1_f": c1,
+        "lpf.c2_f": c2_total,
+        "preset.low_v": results["taps"]["low"],
+        "preset.mid_v": results["taps"]["mid"],
+        "preset.high_v": results["taps"]["high"],
+        "preset.release_step_v": results["release"],
+        "pfd.skew_s": results["widths"][0],
+        "pfd.up_width_s": results["widths"][1],
+        "pfd.dn_width_s": results["widths"][2],
+    })
+    model_bench.check_table(parameters)
+    return parameters
+
+
 def calibrate(folder, corner):
-    """Every block measured at the corner, and the band and code that the controller's calibration
+    """The blocks measured at the corner, and the band and code that the controller's calibration
     chooses on the model at N = 10."""
-    parameters, _ = model_bench.measure(corner, noise=False)
+    parameters = block_parameters(corner)
     params = folder / "model_parameters.txt"
     params.write_text(model_bench.parameter_text(parameters, f"BOWRA loop model parameters at {corner.name}, "
                                                              "from the loop bench (schematic)"))
