@@ -159,18 +159,10 @@ row out_n n
 row out_p p
 set nrow out_n
 set prow out_p
-# The steering switches sit here too, so each driver's output reaches its switch gate in the
-# same short way on the up and dn sides.
 inv up_inv up_q up_qn 3 6
 outbuf up_out up_qn upb up
 nand2 gup_out up pump_en gup_out 2 4
 nand2 gup_dump upb vdd gup_dump 2 4
-set cur out_p
-pmos swup 3 0.13 out gup_out sp
-pmos swupx 3 0.13 x gup_dump sp
-set cur out_n
-nmos swdnx 1.5 0.13 x gdn_dump sn
-nmos swdn 1.5 0.13 out gdn_out sn
 inv enb pump_en enb 0.5 1
 nor2 gdn_out dnb enb gdn_out 0.5 4
 nor2 gdn_dump dn vss gdn_dump 0.5 4
@@ -231,13 +223,15 @@ pmos prefa 0.5 1 iref_pump iref_pump vdd 12
 pmos prefb 0.5 1 iref_pump iref_pump vdd 12
 foreach {k m} {0 12 1 2 2 3 3 2 4 3 5 4 6 4 7 5} {pmos leg${k}b 0.5 1 dac$k iref_pump vdd $m}
 
-# up source, fixed part around its mirror diode, trim part beside
+# up source, fixed part around its mirror diode, trim part beside, then the switches
 pmos pupfa 3 1 sp bpf vdd 4
 pmos pbpf 3 1 bpf bpf vdd 5
 pmos pupfb 3 1 sp bpf vdd 3
 pmos pupt 3 1 sp bpt vdd 3
+pmos swup 3 0.13 out gup_out sp
+pmos swupx 3 0.13 x gup_dump sp
 
-# dn source and its mirrors, mirrored about the middle
+# dn source and its mirrors, mirrored about the middle, then the switches
 set cur pump_n
 nmos ndna 1 1 sn dac vss 4
 nmos nupa 1 1 bpf dac vss 2
@@ -245,6 +239,8 @@ nmos nrefa 1 1 dac dac vss 2
 nmos nrefb 1 1 dac dac vss 2
 nmos nupb 1 1 bpf dac vss 2
 nmos ndnb 1 1 sn dac vss 4
+nmos swdn 1.5 0.13 out gdn_out sn
+nmos swdnx 1.5 0.13 x gdn_dump sn
 
 # op-amp, pairs and loads split in halves and interleaved
 set cur pump_p
