@@ -100,10 +100,15 @@ def pin_drivers(vdd, levels, pins):
     return "\n".join(lines) + "\n"
 
 
+# At the default reltol of 1e-3 the lead phase's correction read 2.6 ps and its residual 4.6 ps off
+# the same run at 3e-4 (tt), so every deck of the run takes 3e-4, at 3% more CPU in the chip run.
+RELTOL = 3e-4
+
+
 def deck(title, vdd, body, drivers, extra, control, includes=()):
     stdcells = Path(env("PDK_ROOT")) / STDCELLS
     head = deck_head(title, vdd, *includes, stdcells)
-    lines = [f".param t_ramp={T_RAMP}", *extra]
+    lines = [f".param t_ramp={T_RAMP}", f".options reltol={RELTOL}", *extra]
     return head + "\n".join(lines) + "\n" + drivers + (BODY / body).read_text() + "\n".join(control) + "\n.end\n"
 
 
