@@ -100,8 +100,8 @@ def pin_drivers(vdd, levels, pins):
     return "\n".join(lines) + "\n"
 
 
-# At the default reltol of 1e-3 the lead phase's correction read 2.6 ps and its residual 4.6 ps off
-# the same run at 3e-4 (tt), so every deck of the run takes 3e-4, at 3% more CPU in the chip run.
+# At the default reltol of 1e-3 the lead residual read 4.9 ps and the lag correction 3.1 ps off the
+# same run at 3e-4 (tt), so every deck of the run takes 3e-4, at 12% more CPU.
 RELTOL = 3e-4
 
 
