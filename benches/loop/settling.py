@@ -109,7 +109,7 @@ def cpu_seconds(folder, names):
 
 def settling_run(folder, vdd, band, code, parameters, grid, curve):
     """The loop from reset release to 1100 ns past the close with the behavioural ring on curve (Hz
-    against grid, V). parameters are the corner's model parameters as model_bench.measure gives them,
+    against grid, V). parameters are the corner's model parameters as the loop bench measures them,
     for the ring's lag and the model's step, which reads every band and code. Returns the figures."""
     work = Path(folder) / "settling"
     work.mkdir(parents=True, exist_ok=True)
