@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """pfd_cp bench: benches/pfd_cp.sp at the corner, and its static phase error alone in a mismatch sample."""
 
+import argparse
 import math
 import os
 import re
@@ -68,10 +69,18 @@ def figures(log, names):
     return found
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--static-phase-error", action="store_true",
+                        help="run the mismatch sample's deck and print only its figures")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    sample = options.static_phase_error or bool(os.environ.get("SIGNOFF_SEED"))
     spice.spiceinit(folder, extra=())
     title, _, body = DECK.read_text().partition("\n")
     body = inner_nets(sample_deck(body) if sample else body)

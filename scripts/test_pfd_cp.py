@@ -1,7 +1,10 @@
 """Tests of the pfd_cp bench's sample deck and its figure reading."""
 
+import contextlib
+import io
 import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -105,6 +108,45 @@ class Figures(unittest.TestCase):
                     self.LOG.replace("3.8288", "3.8 ps")):
             with self.assertRaises(BenchError):
                 pfd_cp.figures(log, ("static_phase_error_ps", "reset_width_ps"))
+
+
+class StaticPhaseError(unittest.TestCase):
+    LOG = "".join(f"{name} = {index + 1}\n" for index, name in enumerate(pfd_cp.FIGURES))
+
+    def run_bench(self, argv, seed=""):
+        decks = []
+
+        def ngspice(folder, name, text):
+            decks.append(text)
+            return self.LOG
+
+        with tempfile.TemporaryDirectory() as folder:
+            settings = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": seed,
+                        "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(ROOT / "circuits" / "pfd_pump.spice")}
+            printed = io.StringIO()
+            with mock.patch.dict(os.environ, settings), mock.patch.object(spice, "spiceinit"), \
+                    mock.patch.object(spice, "ngspice", ngspice), contextlib.redirect_stdout(printed):
+                pfd_cp.main(argv)
+        self.assertEqual(len(decks), 1)
+        names = [line.partition(" = ")[0] for line in printed.getvalue().splitlines()]
+        return decks[0], names
+
+    def test_the_switch_runs_the_sample_deck(self):
+        deck, names = self.run_bench(["--static-phase-error"])
+        self.assertEqual(names, list(pfd_cp.SAMPLE_FIGURES))
+        self.assertIn("let full = 0", deck)
+        self.assertNotIn("xpfd_pump_static", deck)
+
+    def test_a_seed_alone_runs_the_sample_deck(self):
+        deck, names = self.run_bench([], seed="7")
+        self.assertEqual(names, list(pfd_cp.SAMPLE_FIGURES))
+        self.assertNotIn("xpfd_pump_static", deck)
+
+    def test_without_either_the_full_deck_runs(self):
+        deck, names = self.run_bench([])
+        self.assertEqual(names, list(pfd_cp.FIGURES))
+        self.assertIn("let full = 1", deck)
+        self.assertIn("xpfd_pump_static", deck)
 
 
 if __name__ == "__main__":
