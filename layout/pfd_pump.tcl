@@ -118,20 +118,25 @@ row win_n n
 row win_p p
 set nrow win_n
 set prow win_p
-set cur win_n
 # Long resistors are two straight halves in series, because the generator's bent ones do not
-# extract as one resistor.
-foreach w {ref_win fb_win} {
-    res $w/ra rppd 0.5 17 $w/w1 $w/rm
-    res $w/rb rppd 0.5 17 $w/w2 $w/rm
-    mim $w/c 6 6 1 $w/w2 vss
+# extract as one resistor. Each window's cap sits in the pmos row above its resistor, so that
+# w2 reaches the cap and the next inverter's gates without crossing the tall resistor row.
+proc window_rc {name} {
+    global cur
+    set cur win_n
+    res $name/ra rppd 0.5 17 $name/w1 $name/rm
+    res $name/rb rppd 0.5 17 $name/w2 $name/rm
+    set cur win_p
+    mim $name/c 6 6 1 $name/w2 vss
 }
+window_rc ref_win
 window ref_win ref_ckm ref_win
 sampler up_smp up_qn ref_win up_early
 nand2 pwin_n up_early dn_early pwin_n 0.5 0.5
 inv pwin pwin_n pwin 0.5 1
 sampler dn_smp dn_qn fb_win dn_early
 window fb_win fb_ckm fb_win
+window_rc fb_win
 
 # flip-flops and the reset, the two sides mirrored about the reset ramp
 row core_n n
