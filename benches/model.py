@@ -69,7 +69,10 @@ PUMP_CLOCK_HIGH = 1e-9
 PUMP_UP_AT = 2e-9
 PUMP_DN_AT = 6e-9
 PUMP_PULSE = 2e-9
-PUMP_STOP = 9e-9
+PUMP_STOP = PUMP_DN_AT + PUMP_PULSE
+# Each level's run steps at most 100 ps with KLU. Against 20 ps and the sparse solver it read every
+# current at tt within 0.02%, at 40% less CPU.
+PUMP_STEP = 100e-12
 # The PFD's clock buffer, flip-flop and switch drivers start the current about 0.33 ns after the
 # clock edge, so each read begins 1.1 ns after it and ends 0.4 ns before the next edge's reset.
 PUMP_READ = (1.1e-9, 1.9e-9)
@@ -440,9 +443,9 @@ def pump_deck(corner, name, code, levels):
     params.update(vout=levels[0])
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     lines += pump_sources(corner.vdd, PUMP_UP_AT, PUMP_DN_AT)
-    control = [".control", "option method=trap", "save i(vhold)"]
+    control = [".control", "option method=trap", "option klu", "save i(vhold)"]
     for index, level in enumerate(levels):
-        control += [f"alter vhold dc={level:.5f}", f"tran 20p {PUMP_STOP:.4g} 0 20p",
+        control += [f"alter vhold dc={level:.5f}", f"tran {PUMP_STEP:.4g} {PUMP_STOP:.4g} 0 {PUMP_STEP:.4g}",
                     f"wrdata {name}_{index}.txt i(vhold)", "destroy all"]
     control += [".endc", ".end"]
     return deck_head(f"pump {name}", corner.vdd) + "\n".join(lines) + "\n" + (DECKS / "pump.sp").read_text() + "\n".join(control) + "\n"

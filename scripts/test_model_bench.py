@@ -191,9 +191,16 @@ class Pump(unittest.TestCase):
     def pulses(self, up, dn, leak):
         time = [0.0, bench.PUMP_UP_AT, bench.PUMP_UP_AT + 0.1e-9, bench.PUMP_UP_AT + bench.PUMP_PULSE,
                 bench.PUMP_UP_AT + bench.PUMP_PULSE + 0.1e-9, bench.PUMP_DN_AT, bench.PUMP_DN_AT + 0.1e-9,
-                bench.PUMP_DN_AT + bench.PUMP_PULSE, bench.PUMP_DN_AT + bench.PUMP_PULSE + 0.1e-9, bench.PUMP_STOP]
-        current = [leak, leak, up, up, leak, leak, -dn, -dn, leak, leak]
+                bench.PUMP_STOP]
+        current = [leak, leak, up, up, leak, leak, -dn, -dn]
         return time, current
+
+    def test_the_run_covers_every_read(self):
+        self.assertGreaterEqual(bench.PUMP_STOP, bench.PUMP_DN_AT + bench.PUMP_READ[1])
+        self.assertLessEqual(bench.PUMP_UP_AT + bench.PUMP_READ[1], bench.PUMP_DN_AT)
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}):
+            deck = bench.pump_deck(bench.Corner("/tmp", 1.2, 25.0, "tt"), "pump_code0", 0, [0.3, 0.6])
+        self.assertEqual(deck.count(f"tran {bench.PUMP_STEP:.4g} {bench.PUMP_STOP:.4g} "), 2)
 
     def test_known_currents(self):
         up, dn, leak = bench.pump_currents(*self.pulses(48e-6, 47e-6, -2e-9))
