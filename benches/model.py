@@ -70,8 +70,9 @@ PUMP_UP_AT = 2e-9
 PUMP_DN_AT = 6e-9
 PUMP_PULSE = 2e-9
 PUMP_STOP = PUMP_DN_AT + PUMP_PULSE
-# Each level's run steps at most 100 ps with KLU. Against 20 ps and the sparse solver it read every
-# current at tt within 0.02%, at 40% less CPU.
+# Each level's run steps at most 100 ps with KLU. Against 20 ps and the sparse solver it reads every
+# current at tt within 0.05%, at about 40% less CPU. Plain trapezoidal steps of 100 ps ring in the
+# current after the enable edge and read the 5 pA leak as -7 pA, so xmu 0.4 damps them.
 PUMP_STEP = 100e-12
 # The PFD's clock buffer, flip-flop and switch drivers start the current about 0.33 ns after the
 # clock edge, so each read begins 1.1 ns after it and ends 0.4 ns before the next edge's reset.
@@ -443,7 +444,7 @@ def pump_deck(corner, name, code, levels):
     params.update(vout=levels[0])
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     lines += pump_sources(corner.vdd, PUMP_UP_AT, PUMP_DN_AT)
-    control = [".control", "option method=trap", "option klu", "save i(vhold)"]
+    control = [".control", "option method=trap", "option xmu=0.4", "option klu", "save i(vhold)"]
     for index, level in enumerate(levels):
         control += [f"alter vhold dc={level:.5f}", f"tran {PUMP_STEP:.4g} {PUMP_STOP:.4g} 0 {PUMP_STEP:.4g}",
                     f"wrdata {name}_{index}.txt i(vhold)", "destroy all"]
