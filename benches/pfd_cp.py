@@ -18,6 +18,7 @@ INNER = re.compile(r"\{\{(\w+):([\w.]+)\}\}")
 FULL = "let full = 1"
 SAMPLE_FIGURES = ("static_phase_error_ps", "static_phase_error_signed_ps", "reset_width_ps", "reset_width_min_ps", "reset_width_max_ps", "pwin_window_ps")
 FIGURES = SAMPLE_FIGURES + ("mismatch_max_pct", "dead_zone_ps", "icp_code0_ua", "icp_code3_ua", "icp_code7_ua")
+SURROUNDING = ("bias", "lpf", "fbdiv", "outdiv")
 
 
 def only_once(lines, text):
@@ -46,6 +47,18 @@ def inner_nets(text, name=spice.inner):
     if "{{" in text or "}}" in text:
         raise BenchError("pfd_cp.sp holds a '{{' or '}}' that names no net as {{instance:path}}")
     return text
+
+
+def surroundings(netlist, circuits=spice.ROOT / "circuits"):
+    """Schematics of the cells around the PFD and pump that the netlist does not hold. The drawn
+    cell's own configuration lists pfd_pump alone, so that its row is judged on the layout, and
+    the bias, filter and divider stages that drive and load it come from their schematics."""
+    missing = [cell for cell in SURROUNDING if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist)]
+    paths = [circuits / f"{cell}.spice" for cell in missing]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return paths
 
 
 def figures(log, names):
@@ -84,7 +97,8 @@ def main(argv=None):
     spice.spiceinit(folder, extra=())
     title, _, body = DECK.read_text().partition("\n")
     body = inner_nets(sample_deck(body) if sample else body)
-    log = spice.ngspice(folder, "pfd_cp", deck_head(title, vdd) + body)
+    extra = surroundings(Path(env("SIGNOFF_NETLIST")).read_text(errors="replace"))
+    log = spice.ngspice(folder, "pfd_cp", deck_head(title, vdd, *extra) + body)
     for name, value in figures(log, SAMPLE_FIGURES if sample else FIGURES).items():
         print(f"{name} = {value:.6g}")
 

@@ -149,5 +149,24 @@ class StaticPhaseError(unittest.TestCase):
         self.assertIn("xpfd_pump_static", deck)
 
 
+class Surroundings(unittest.TestCase):
+    def test_cells_the_netlist_lacks_come_from_their_schematics(self):
+        netlist = ".subckt bias vdd vss\n.ends\n.SUBCKT lpf a b c\n.ends\n.subckt pfd_pump a\n.ends\n"
+        names = [path.name for path in pfd_cp.surroundings(netlist)]
+        self.assertEqual(names, ["fbdiv.spice", "outdiv.spice"])
+
+    def test_a_whole_netlist_needs_nothing(self):
+        netlist = "".join(f".subckt {cell} a\n.ends\n" for cell in pfd_cp.SURROUNDING)
+        self.assertEqual(pfd_cp.surroundings(netlist), [])
+
+    def test_a_prefix_is_no_match(self):
+        names = [path.name for path in pfd_cp.surroundings(".subckt bias_copy a\n.ends\n")]
+        self.assertIn("bias.spice", names)
+
+    def test_a_missing_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchError):
+            pfd_cp.surroundings("", circuits=Path(folder))
+
+
 if __name__ == "__main__":
     unittest.main()
