@@ -903,3 +903,86 @@ Ring noise far above its budget
 
 Ideal bias in the outdiv bench
    The outdiv bench fed the ring's iref_ring from an ideal 20 uA source, an ideal element between two of the IP's blocks. The bench now instantiates the bias cell with diode loads on its other outputs, as the ring bench does. At tt the duty moved by under 0.1% (outdiv bench, schematic).
+
+Benches without a shared cache
+------------------------------
+
+The simulation cache is gone. Every bench now simulates all that it prints in its own run folder, so the loop and ring benches measure their own blocks and a fault run simulates its whole bench again. We measured each bench at tt without the cache before choosing the cuts (signoff sim, schematic, 8 cores shared with other runs, at the circuits of 0505fa2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+     - Largest parts (s)
+   * - loop
+     - 2445
+     - block measurement 905 (ring table 343), settling run 701, ten-cycle run 810 (its two open-loop searches 400)
+   * - model
+     - 1416
+     - ring table 331, N = 10 and N = 6 steps 293, ring and pump noise 275, fbdiv search 180
+   * - ring, at its corner's own temperature
+     - 711
+     - held curves 303, the model's table for the comparison rows 330
+   * - ring, at another temperature
+     - about 381
+     - held curves and start-up
+   * - pfd_cp, whole deck
+     - 423
+     -
+   * - fbdiv
+     - about 500
+     - one deck
+   * - preset, ring_drift, vctrl_cap, bias
+     - 298, 38, 6, 4
+     -
+
+Added up over the corners, conditions, samples and faults this came to about 27,750 CPU-s for signoff/bowra.toml, 58 minutes on 8 fully busy cores, so we made these cuts. None of them changes a row or what a figure means.
+
+* The ring rows take their temperatures corner by corner (tt at -40 and 125 C, slow at -40 C, fast at 125 C), so the ring bench runs seven conditions, not nine. Each row that had ``at = {temp = [-40, 125]}`` is now four rows with the same limit.
+* The loop bench measures only what its runs need. It runs no noise deck, takes the ring's control lag and the divider delay at the N = 10 lock point alone, checks fbdiv once at 1.1 times the ring's top frequency instead of searching for its limit, and drops the model's N = 6 step. This saves about 260 s a corner.
+* The C1 fault is judged on a phase-margin row at tt (phase_margin_typical), so it reruns the model bench once rather than at three corners.
+* The pump table's decks, which now drive the switches through the PFD, step at most 100 ps with KLU and stop at the end of the dn pulse. At tt they take 130 s against 264 s, with every current within 0.05%.
+* The drawn cell's own configuration runs pfd_cp's static-phase-error deck alone, its one row. On the extracted cell at tt that is 181 s against 722 s for the whole deck.
+* The two configurations run side by side.
+
+Finding R40 asked for the jitter estimate in a bench of its own, so that the model bench would run no noise deck. The locked rows jitter and jitter_every_corner read model.jitter_ps, and bandwidth, phase margin and lock time are model figures too, so the noise has to stay in the bench named model. It costs 275 of the model bench's 1416 CPU-s, starts as soon as the ring table gives the lock point, and runs beside the block decks at nice 10. Moving the C1 fault to a tt row saves five times what splitting the noise out would have.
+
+Pump currents read inside the PFD's pulses
+   With the PFD and pump one cell, the model bench drives the switches through ref and fb, and the current now starts about 0.33 ns after the clock edge, behind the PFD's buffer, flip-flop and the switch drivers. The old read window, from 0.8 ns after the edge, took in about 0.2 ns of the simulator's trapezoidal ringing after the switch edge (model bench, tt, schematic). The window is now 1.1 to 1.9 ns after the edge and ends 0.4 ns before the next edge's reset. Code 7 at the mid tap moved from 48.063 to 48.124 uA, and against the pump-alone decks of 6df0a41 every table entry agrees within 0.09%.
+
+Leak read with the wrong sign at 100 ps steps
+   The first pump table run at a 100 ps step read the pump's leak as -7.0 pA against +5.5 pA, because plain trapezoidal integration rang after the enable edge (model bench, tt). ``xmu=0.4`` damps the ringing and reads +5.18 pA. At ``xmu=0.2`` the up currents moved by 0.12%, so we kept 0.4. The trim, idle-level and noise decks keep their 20 ps step, because at 50 ps the trim fit moved by 0.5 to 0.8%.
+
+Ten-cycle run at the default tolerance
+   At ngspice's default reltol the ten-cycle run's lead residual read -5.86 ps against -1.00 ps at reltol 3e-4, and its lag correction 24.31 ps against 27.38 ps, moves of 4.9 and 3.1 ps (loop bench at tt, schematic, both tolerances, finding R37). The offset margin read 16.41 against 14.47. Because that is more than 2 ps, CI's ten-cycle run now uses 3e-4 in every deck, for about 100 s more CPU a corner.
+
+The drawn PFD and pump
+----------------------
+
+layout/pfd_pump.tcl draws the PFD and pump as one cell from the kit's Magic generators. Devices of one kind sit in rows, each row inside its own tap ring, and every pin leaves its device on Metal2 into a channel above or below the row that holds one Metal3 track per net. A net met in more than one channel gets one Metal4 column. The DAC legs are split in halves mirrored about the reference diode, the dn mirrors are mirrored about the centre, the up source's fixed part sits either side of its diode, and the op-amp's pairs and loads are in ABBA order. The cell passes the kit's KLayout deck and netgen's LVS (signoff run signoff/pfd_pump.toml, at 69f2fcc). The entries below are the failures met on the way.
+
+Two copies of one cell on one spot
+   Magic refuses to place a generator cell on an exact copy of itself, which happened whenever two devices of one size were placed before their rows were spread. Each row is now placed apart first and then moved into place.
+
+Snake resistors
+   The generator's bent rppd extracted as short pieces with both ends shorted, so LVS found no rppd. Each long resistor is now two straight halves in series.
+
+Capacitor arrays
+   The generator joins the plates of a 2 by 2 cap_cmim only within each column, so LVS found floating units, and its bridges tripped Magic's MIM.e. The caps are now single units. The generator draws at most 30 um a side, so the pump's 36 um dump and compensation caps are four 18 um units each in the schematic too (the same area).
+
+Narrow devices
+   On the 0.3 and 0.5 um devices KLayout reported M1.b, M2.b and V1.b between the gate contact and the source and drain contacts, and M1.d on the contacts. The gate contact is moved off the channel on devices under 1 um wide and the contacts' Metal1 is grown to its least area.
+
+Magic's DRC before the GDS write
+   Running Magic's check first left its output style set, so the GDS lost pSD over the rppd bodies and LVS found no resistors. The check now runs after the write. Magic's own DRC still reports 16 MIM.e errors on the 18 and 26 um caps where the TopMetal1 strip leaves the top plate, which the kit's KLayout deck does not report (listed).
+
+Tap ring over the last PMOS and a short Via1 enclosure
+   With no gap, the tap ring overlapped the last device of a PMOS row, and a Via1 at the end of a narrow finger had too little Metal1 round it (V1.c). The ring sits 2.3 um past the row, and the Metal1 is grown 0.15 um past the via.
+
+Op-amp output on the wrong net
+   The layout first took the op-amp's output as out instead of bpt, and LVS showed extra devices on out.
+
+Wiring on the timing nets
+   With one track per net along 300 um rows, up, upb, dn and dnb carried 94 to 120 fF. Rows by function, tracks packed at 0.8 um pitch and the timing nets on the tracks nearest their rows brought them to 16 to 22 fF, still two to three times the 7 fF budget that the PFD's margins allow (finding R41). rst carries 40.4 fF against 2, mostly along the 16 um pull-up's drain, ramp 11.9 fF against 1, and fb_ck 21.2 fF against ref_ck's 13.4 fF. On the extracted cell pfd_cp reads 60.8, 74.8 and 71.6 ps of static phase error at tt, slow and fast against 50, reset widths of 271 to 343 ps against 150 to 250, and a pump match of 2.14% at tt (pfd_cp's whole deck, signoff sim on the layout of f021e48, extracted). Moving the steering switches beside their drivers evened their gate wiring, but the longer sp, sn, out and x moved the static phase error at tt from +59 to -168 ps, so it was reverted. Placing each window's resistor and cap beside its own inverters took w2 from 28 to 12 fF, after its window ran past the end of the run at slow. The switch drivers' nets are the most uneven: gup_out and gup_dump carry 44.4 and 42.7 fF against 16.2 and 15.7 fF on gdn_out and gdn_dump, and up_q 30.8 fF against dn_q's 19.9 fF (signoff extract at 69f2fcc), while the schematic matches the rise and fall of each pair into its switch gate. The channel routing cannot meet these budgets, because much of the capacitance is inside the devices' own drain strips and along the shared channels. The nets need local Metal1 wiring drawn by hand, and until then the layout key stays out of signoff/bowra.toml and the models configuration simulates the schematic (listed).
+

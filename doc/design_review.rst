@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. The first transistor loop and revision 2 of the plan were reviewed the same way (R11 to R23), and so were the controller, model and quiet ring and revision 3 (R24 to R35). Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
+The plan was broken by reading and hand calculation before any circuit was drawn, and a second reading of the plan added three cases. The first transistor loop and revision 2 of the plan were reviewed the same way (R11 to R23), and so were the controller, model and quiet ring and revision 3 (R24 to R35), and the PFD, ring bench and two-run CI (R36 to R41). Each finding below has a fix in the plan and a test or run that covers it. The result column says what has been run so far and what has not. Figures name the run that made them and whether they come from the schematic, the extracted layout or the model.
 
 Findings of the first review
 ----------------------------
@@ -270,3 +270,47 @@ Findings of the review of revision 3
      - Lets a wrong sign or a broken enable pass CI
      - The run starts from a vctrl found open-loop on the transistor ring, with offsets of both signs, and raises and clears out_en through its output cell.
      - The ten-cycle run searches vctrl on the open-loop transistor ring until fb is within 0.1% of 10 ns, starts the whole chip there with the filter floating, and in one run keeps the reference on time for three edges, then places it 100 ps ahead of and 100 ps behind fb's next edge as a parabola through fb's last three edges predicts it, so the loop's own ringing after the pump's enable cannot mask the offset; out_en is raised and cleared through its kit buffer. A project row (loop_offset_margin) holds the offset at least five times the larger residual: 16.1, 10.6 and 6.1 at tt, slow and fast. fb counted 10 ring cycles every period and both corrections had the right sign at every corner (-33.5 and +26.2 ps at tt, -43.0 and +3.6 ps at slow, -73.8 and +17.8 ps at fast), the spur was -50.5, -48.4 and -46.9 dBc and the first and last pulses 100.1 to 101.1% (run of .ci/run at 671e4da, schematic).
+
+Findings of the review of the PFD, ring bench and two-run CI
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R36
+     - A simulation cache under build/spice_cache let the loop bench, the ring bench and the fault runs take simulations that the model bench had run, so benches shared results.
+     - Breaks the independence of benches
+     - The cache and every path into it are removed. Each bench simulates all that it prints in its own folder and measures only what its figures need.
+     - No cache path is left in benches/, scripts/ or the Makefile. CI_RESULT
+   * - R37
+     - The ten-cycle run raised and cleared out_en at the default reltol, where the whole loop's offset had moved by about 8 ps.
+     - May blur the sign check
+     - Run once at both tolerances and use 3e-4 if the readings move by more than 2 ps.
+     - At tt the lead residual moved by 4.9 ps and the lag correction by 3.1 ps (loop bench, schematic, design notes), so CI's ten-cycle run now uses reltol 3e-4.
+   * - R38
+     - Without the cache CI's CPU grows by about 5100 CPU-s, past the 45-minute budget.
+     - Breaks the time budget
+     - Measure each bench's CPU first and make the cuts that fit.
+     - Each bench's CPU at tt without the cache and the cuts made are in the design notes ("Benches without a shared cache"). CI_TIME
+   * - R39
+     - Slow at 125 C and fast at -40 C repeated the corners in the ring bench.
+     - Wastes a sixth of the ring bench
+     - The ring rows take their temperatures corner by corner.
+     - signoff/bowra.toml's ring rows run seven conditions: tt at -40 and 125 C, slow at -40 C and fast at 125 C beside the three corners.
+   * - R40
+     - The C1 fault reran the whole model bench at three corners, noise decks included.
+     - Puts the longest bench on the faults' path
+     - The jitter estimate in a bench of its own.
+     - Not done as written, because the locked rows jitter and jitter_every_corner read model.jitter_ps, so the noise stays in the bench named model. The C1 fault is judged on a phase-margin row at tt instead (phase_margin_typical), one model bench run in place of three (design notes). FAULT_TIME
+   * - R41
+     - Wiring on up, upb, dn, dnb, rst and ramp moves the PFD's thin margins, and a netlist-only fault no longer reaches pfd_cp once the layout is extracted.
+     - Turns the drawn block into a CI failure
+     - A capacitance budget for those nets, checked before the layout key goes in, and circuit faults made alike in the netlist and the layout script.
+     - The budget is 7 fF on up, upb, dn and dnb, 2 fF on rst and 1 fF on ramp, the wire loads that the schematic carried. The drawn cell misses it (16 to 22 fF on the switch nets, 40 fF on rst, 12 fF on ramp, signoff extract at 69f2fcc), and pfd_cp on the extracted cell reads 60.5 ps of static phase error at tt against 50 (signoff sim on the layout of 69f2fcc), so the layout key is not in signoff/bowra.toml and the models configuration still simulates the schematic. Listed. The pump's op-amp swap is now made alike in circuits/pfd_pump.spice and layout/pfd_pump.tcl, and the drawn cell's circuit fault (the dn source halved in both) waits on its row. PUMP_FAULT
+

@@ -15,8 +15,6 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
 
-The loop bench measures every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
-
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
 | 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.393 | 0.354 | 0.382 | ring, schematic | met |
@@ -59,6 +57,8 @@ The whole transistor loop, with every block on transistors and the controller's 
 
 The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
+The loop bench measures what its runs need of every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
+
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
 The PFD's flip-flops now reset q through one device, with the delay from an rhigh and cap_cmim ramp, and pfd_cp drives the PFD as the loop does (fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer, with its loads). At the temperature crossings the reset is 307 ps at slow and -40 C and 131 ps at fast and 125 C, outside 150 to 250 ps, which no row judges yet (listed under the crossings). The loop's static offset is split term by term in doc/design_notes.rst ("Loop offset budget", offset bench, `make offset`, taken on the PFD before its reset redesign).
@@ -79,30 +79,31 @@ That is within the 45 minutes allowed and over the 30 aimed at. The benches shar
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with the chip tools of this workplace (ngspice, Verilator, Icarus Verilog, signoff and the ihp-sg13g2 PDK under `PDK_ROOT`). Each installs the Debian packages it needs (cmake, g++, GoogleTest, matplotlib) and builds the measurement code, the loop model, the Verilated controller and the logic bench from source.
+Two commands do all the set-up on a fresh machine with the chip tools of this workplace (ngspice, Verilator, Icarus Verilog, Magic, netgen, KLayout, signoff and the ihp-sg13g2 PDK under `PDK_ROOT`). Each installs the Debian packages it needs (cmake, g++, GoogleTest, matplotlib) and builds the measurement code, the loop model, the Verilated controller and the logic bench from source.
 
 | Command | What it does |
 |---|---|
 | `make loop` | The main job: the whole transistor loop from reset release at one corner with the controller's RTL in ngspice (bench `loop_whole`, `signoff sim signoff/bowra.toml loop_whole --corner tt`, 33 to 48 minutes of one core) and its lock-transient plot in `doc/plots/lock_tt.png`. `CORNER=slow` or `fast` runs another corner, and `make loops` runs the three side by side. |
 | `make test` | The test command: the build, the unit tests (measurement code, loop model, the benches' own measurement code), then `signoff run` whole on every configuration in `signoff/`, its five longest runs, and the list of what is not met yet. It prints the wall time of each stage. CI runs it through `.ci/run`. |
 
-Other targets: `make model` (the model bench at one corner), `make offset` (the loop's static offset term by term at tt and slow), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
+Other targets: `make layout` (the drawn PFD and pump from its Magic script into `build/layout/pfd_pump.gds`, which `make test` builds before sign-off), `make layout-plot` (its picture), `make model` (the model bench at one corner), `make offset` (the loop's static offset term by term at tt and slow), `make logic` (the controller's bench and reset test), `make jitter` (jitter by source from the model at tt and slow with the code forced to 0 and 7, recorded in `doc/jitter_budget.rst`), `make plots` (tuning curves), `make loop-behavioural` (the loop on behavioural blocks, bench only).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches in `benches/` and `logic/` at the typical, slow and fast corners and in fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/bowra.limits.toml` (a locked copy, included by `signoff/bowra.toml`, which adds the cells, benches, faults and the project's own rows). Only a run whose last line reads SIGNOFF PASS is signed off. Until then, `signoff/pending` lists every row that is missed and every part not built yet, each with its reason, and a run ends SIGNOFF OPEN. The locked limits of the drawn PFD and pump (`signoff/pfd_pump.limits.toml`) are copied already and get their configuration once the block is drawn.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches in `benches/` and `logic/` at the typical, slow and fast corners and in fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/bowra.limits.toml` (a locked copy, included by `signoff/bowra.toml`, which adds the cells, benches, faults and the project's own rows). Only a run whose last line reads SIGNOFF PASS is signed off. Until then, `signoff/pending` lists every row that is missed and every part not built yet, each with its reason, and a run ends SIGNOFF OPEN. The drawn PFD and pump have a configuration of their own, `signoff/pfd_pump.toml` (kind analog, including the locked `signoff/pfd_pump.limits.toml`), which checks the layout with the kit's KLayout deck and netgen's LVS and runs pfd_cp on the netlist extracted from it. `make test` runs both configurations side by side.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | the leaf cells (bias, pfd, pump, lpf, preset, ring, fbdiv, outdiv) and `bowra_top.spice`, which places them |
+| `circuits/` | the leaf cells (bias, pfd_pump, lpf, preset, ring, fbdiv, outdiv) and `bowra_top.spice`, which places them |
+| `layout/` | the Magic script that draws pfd_pump from the kit's device generators, its build script and its plot |
 | `rtl/` | the controller, `bowra_ctrl.sv` |
 | `model/` | the event-driven loop model around the Verilated controller and its command `bowra-model` |
 | `logic/` | the controller's self-checking bench around the model and its Icarus reset test |
 | `benches/` | ngspice decks for each block, the ring bench (`ring.py` with `ring_curve.py`), the model bench (`model.py` with `model/`), the loop bench (`loop.py` with `loop/`: the settling run, the ten-cycle run, the whole loop and the controller's d_cosim wrappers), the offset budget (`offset.py` with `offset/`), the ring noise estimate (`jitter/`) and the behavioural loop (`behavioural/`, never part of the IP) |
 | `meas/` | the C++ measurement library and its command `bowra-measure` (period, duty, phase error, spur, first and last pulse, step error) |
 | `tests/` | unit tests (GoogleTest, run by ctest), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, jitter budget and plots |
 | `scripts/` | set-up, stage timing, the longest runs of a sign-off, plot scripts, and the Python benches' unit tests |
