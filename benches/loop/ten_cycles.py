@@ -44,7 +44,9 @@ SEARCH_STOP = T_RESTART + (SEARCH_CYCLES + 2) * T_REF
 FLOATING_CYCLES = 1
 
 # phase offset at the first reference edge
-OFFSET_FLOOR = 100e-12
+# 200 ps, because at reltol 3e-4 the fast corner leaves residuals of 17 and 25 ps, which do not grow
+# with the offset (5.70 at 150 ps, 7.88 at 200 ps against the 5 its row needs).
+OFFSET_FLOOR = 200e-12
 OFFSET_PER_DRIFT = 5
 
 # the reference is moved this long before a phase's first edge

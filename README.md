@@ -57,11 +57,26 @@ The whole transistor loop, with every block on transistors and the controller's 
 
 The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
-The loop bench measures what its runs need of every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 100 ps ahead of and 100 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
+The loop bench measures what its runs need of every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 200 ps ahead of and 200 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
 The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
 The PFD's flip-flops now reset q through one device, with the delay from an rhigh and cap_cmim ramp, and pfd_cp drives the PFD as the loop does (fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer, with its loads). At the temperature crossings the reset is 307 ps at slow and -40 C and 131 ps at fast and 125 C, outside 150 to 250 ps, which no row judges yet (listed under the crossings). The loop's static offset is split term by term in doc/design_notes.rst ("Loop offset budget", offset bench, `make offset`, taken on the PFD before its reset redesign).
+
+### The drawn PFD and pump
+
+The PFD and pump are drawn together as one cell, pfd_pump, by `layout/pfd_pump.tcl` from the kit's Magic device generators (`make layout`). The cell is 259.6 by 265.8 um (68,221 um2 as signoff measures it) with 269 devices, and passes the kit's KLayout DRC and netgen's LVS in `signoff/pfd_pump.toml`. It does not yet meet its wiring budget, so `signoff/bowra.toml` has no layout key for it and every bench of that configuration, the loop runs included, simulates the schematic. pfd_cp on the schematic and on the netlist extracted from the layout (capacitance only):
+
+| Figure | Limit | Schematic tt / slow / fast | Extracted tt / slow / fast |
+|---|---|---|---|
+| Static phase error (ps) | at most 50 | 5.2 / 19.6 / 12.2 | 60.8 / 74.8 / 71.6 |
+| Reset width (ps) | 150 to 250 | 193.5-197.2 / 235.2-237.8 / 150.6-155.9 | 271.0-276.5 / 341.4-342.7 / 199.5-211.8 |
+| Dead zone (ps) | at most 1 | 0 / 0 / 1 | 0 / 0 / 0 |
+| Pump match, output held (%) | at most 2 | 0.15 / 0.86 / 0.16 | 2.14 / 1.87 / 2.22 |
+
+The schematic figures come from `signoff sim signoff/bowra.toml pfd_cp` at f26510b and the extracted ones from the same bench's whole deck on the layout of f021e48 (the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
+
+![pfd_pump layout](doc/plots/layout_pfd_pump.png)
 
 ## CI
 
