@@ -287,7 +287,7 @@ Findings of the review of the PFD, ring bench and two-run CI
      - A simulation cache under build/spice_cache let the loop bench, the ring bench and the fault runs take simulations that the model bench had run, so benches shared results.
      - Breaks the independence of benches
      - The cache and every path into it are removed. Each bench simulates all that it prints in its own folder and measures only what its figures need.
-     - No cache path is left in benches/, scripts/ or the Makefile. CI_RESULT
+     - No cache path is left in benches/, scripts/ or the Makefile. The run of .ci/run on a clean clone of 6e82ee5 with an empty HOME is recorded in the README.
    * - R37
      - The ten-cycle run raised and cleared out_en at the default reltol, where the whole loop's offset had moved by about 8 ps.
      - May blur the sign check
@@ -297,7 +297,7 @@ Findings of the review of the PFD, ring bench and two-run CI
      - Without the cache CI's CPU grows by about 5100 CPU-s, past the 45-minute budget.
      - Breaks the time budget
      - Measure each bench's CPU first and make the cuts that fit.
-     - Each bench's CPU at tt without the cache and the cuts made are in the design notes ("Benches without a shared cache"). CI_TIME
+     - Each bench's CPU at tt without the cache and the cuts made are in the design notes ("Benches without a shared cache"). That run's wall time, stage times and five longest runs are in the README.
    * - R39
      - Slow at 125 C and fast at -40 C repeated the corners in the ring bench.
      - Wastes a sixth of the ring bench
@@ -307,10 +307,10 @@ Findings of the review of the PFD, ring bench and two-run CI
      - The C1 fault reran the whole model bench at three corners, noise decks included.
      - Puts the longest bench on the faults' path
      - The jitter estimate in a bench of its own.
-     - Not done as written, because the locked rows jitter and jitter_every_corner read model.jitter_ps, so the noise stays in the bench named model. The C1 fault is judged on a phase-margin row at tt instead (phase_margin_typical), one model bench run in place of three (design notes). FAULT_TIME
+     - Not done as written, because the locked rows jitter and jitter_every_corner read model.jitter_ps, so the noise stays in the bench named model. The C1 fault is judged on a phase-margin row at tt instead (phase_margin_typical), one model bench run in place of three (design notes).
    * - R41
      - Wiring on up, upb, dn, dnb, rst and ramp moves the PFD's thin margins, and a netlist-only fault no longer reaches pfd_cp once the layout is extracted.
      - Turns the drawn block into a CI failure
      - A capacitance budget for those nets, checked before the layout key goes in, and circuit faults made alike in the netlist and the layout script.
-     - The budget is 7 fF on up, upb, dn and dnb, 2 fF on rst and 1 fF on ramp, the wire loads that the schematic carried. The drawn cell misses it (16 to 22 fF on the switch nets, 40 fF on rst, 12 fF on ramp, signoff extract at 69f2fcc), and pfd_cp on the extracted cell reads 60.5 ps of static phase error at tt against 50 (signoff sim on the layout of 69f2fcc), so the layout key is not in signoff/bowra.toml and the models configuration still simulates the schematic. Listed. The pump's op-amp swap is now made alike in circuits/pfd_pump.spice and layout/pfd_pump.tcl, and the drawn cell's circuit fault (the dn source halved in both) waits on its row. PUMP_FAULT
+     - The budget is 7 fF on up, upb, dn and dnb, 2 fF on rst and 1 fF on ramp, the wire loads that the schematic carried. The drawn cell misses it (16 to 22 fF on the switch nets, 40 fF on rst, 12 fF on ramp, signoff extract at 69f2fcc), and pfd_cp on the extracted cell reads 60.5, 74.8 and 70.0 ps of static phase error at tt, slow and fast against 50 (signoff/pfd_pump.toml in the run of .ci/run at 6e82ee5), so the layout key is not in signoff/bowra.toml and the models configuration still simulates the schematic. Listed. The pump's op-amp swap is now made alike in circuits/pfd_pump.spice and layout/pfd_pump.tcl, and the drawn cell's circuit fault (the dn source halved in both) waits on its row.
 

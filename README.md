@@ -69,12 +69,12 @@ The PFD and pump are drawn together as one cell, pfd_pump, by `layout/pfd_pump.t
 
 | Figure | Limit | Schematic tt / slow / fast | Extracted tt / slow / fast |
 |---|---|---|---|
-| Static phase error (ps) | at most 50 | 5.2 / 19.6 / 12.2 | 60.8 / 74.8 / 71.6 |
+| Static phase error (ps) | at most 50 | 5.2 / 19.6 / 12.2 | 60.5 / 74.8 / 70.0 |
 | Reset width (ps) | 150 to 250 | 193.5-197.2 / 235.2-237.8 / 150.6-155.9 | 271.0-276.5 / 341.4-342.7 / 199.5-211.8 |
 | Dead zone (ps) | at most 1 | 0 / 0 / 1 | 0 / 0 / 0 |
 | Pump match, output held (%) | at most 2 | 0.15 / 0.86 / 0.16 | 2.14 / 1.87 / 2.22 |
 
-The schematic figures come from `signoff sim signoff/bowra.toml pfd_cp` at f26510b and the extracted ones from the same bench's whole deck on the layout of f021e48 (the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
+The schematic figures come from `signoff sim signoff/bowra.toml pfd_cp` at f26510b. The extracted static phase error comes from `signoff/pfd_pump.toml` in the run of `.ci/run` at 6e82ee5, and the other extracted figures from pfd_cp's whole deck on the layout of f021e48 (`signoff sim`, the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
 
 ![pfd_pump layout](doc/plots/layout_pfd_pump.png)
 
