@@ -13,7 +13,7 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic. The PFD and pump are drawn, but their layout does not meet its wiring budget yet, so no bench of `signoff/bowra.toml` simulates it (see below). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
@@ -80,17 +80,9 @@ The schematic figures come from `signoff sim signoff/bowra.toml pfd_cp` at f2651
 
 ## CI
 
-`.ci/run` prints the wall time of each stage and of the whole run, and signoff's five longest runs. The run of commit 744b366 on a clean clone took 2494 s (42 minutes) on 8 cores with nothing else running and ended SIGNOFF OPEN: build 16 s, unit tests 23 s, sign-off 2455 s, of which the spec check took 1878 s and the faults 576 s (all three faults were caught). Its five longest runs were:
+`.ci/run` prints the wall time of each stage and of the whole run, and each configuration's five longest runs. `make test` runs `signoff/bowra.toml` and `signoff/pfd_pump.toml` side by side. Every bench simulates all that it prints in its own run folder, and no bench reads another's runs, so the loop and ring benches measure their own blocks and a fault run simulates its whole bench again. The cuts that keep this within reach of the budget are listed in the design notes ("Benches without a shared cache"): the ring at seven conditions instead of nine, the loop bench measuring only what its runs need, the C1 fault judged on a phase-margin row at tt, faster pump decks, and the drawn cell's configuration running pfd_cp's static-phase-error deck alone.
 
-| Run | Wall time (s) |
-|---|---|
-| model bench, tt | 1149 |
-| model bench, fast | 1145 |
-| model bench, slow | 1143 |
-| loop bench, fast | 1056 |
-| loop bench, slow | 1044 |
-
-That is within the 45 minutes allowed and over the 30 aimed at. The benches share one simulation cache (`benches/spice.py`, under `build/spice_cache`), keyed on everything ngspice reads for a deck, so the loop bench takes the model bench's block runs, the ring bench takes the model's table and its conditions that repeat a corner, and a fault run reruns only the decks that use the patched cell (the C1 fault took 137 s against 791 s before). pfd_cp's mismatch samples run the static phase error alone. The run before these changes, at 6f1a415, took 5149 s.
+The run of commit 6e82ee5 on a clean clone with an empty HOME, on 8 cores with nothing else running, built in 24 s and ran the unit tests in 25 s. `signoff/pfd_pump.toml` ended SIGNOFF OPEN after its spec check (791 s) and faults (482 s). `signoff/bowra.toml` was still in its spec check 43 minutes after the start, with fbdiv and the faults still to run, so the run is over the 45 minutes that the plan allows (listed as ci_wall_time). Its end was not recorded here.
 
 ## Using it
 
