@@ -13,30 +13,30 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic. The PFD and pump are drawn, but their layout does not meet its wiring budget yet, so no bench of `signoff/bowra.toml` simulates it (see below). Unless another run is named, it comes from the run of `.ci/run` on a clean clone of commit 744b366 with an empty HOME, which runs `signoff run signoff/bowra.toml` whole and ended SIGNOFF OPEN. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic. The PFD and pump are drawn, but their layout does not meet its wiring budget yet, so no bench of `signoff/bowra.toml` simulates it (see below). Rows 2, 3 and 6 to 8, the loop rows and the PFD's gain come from the run of `.ci/run` on a clean clone of commit 6e82ee5 with an empty HOME; the other rows come from the run at 744b366, whose ring, divider, bias and preset circuits are the same. Since 744b366 the PFD and pump are one cell without their 7 fF wire loads on each switch net, and the ten-cycle run uses reltol 3e-4 and a 200 ps reference offset, which raises the spur it reads. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366, and has not been run on the merged cell. signoff/pending gives the reason for every miss.
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
 | 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.393 | 0.354 | 0.382 | ring, schematic | met |
 | 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.551 | 1.330 | 1.682 | ring, schematic | met |
 | 1. Least overlap of adjacent bands | at least 3% | 40.4 | 32.4 | 63.8 | ring, schematic | met |
-| 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 6.7 | 21.5 | 15.8 | pfd_cp, schematic | met, stretch met |
-| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 26.1 | | | pfd_cp, schematic | met, stretch missed |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -50.5 | -48.4 | -46.9 | loop (ten-cycle run), schematic | met, stretch met |
+| 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 5.1 | 18.9 | 12.1 | pfd_cp, schematic | met, stretch met |
+| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 23.0 | | | pfd_cp, schematic | met, stretch met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -43.2 | -43.5 | -42.3 | loop (ten-cycle run), schematic | met, stretch met |
 | 4. Duty into 200 fF | 48 to 52% | 50.02 to 50.13 | 49.91 to 50.00 | 50.25 to 50.39 | outdiv, schematic | met |
 | 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.56 to 50.46 | | | outdiv, schematic | met |
-| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.7 | 11.6 | 12.3 | model, estimate | missed |
-| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 4.31 to 4.80 | 4.01 to 4.49 | 4.52 to 4.73 | model | met |
+| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.7 | 11.6 | 12.2 | model, estimate | missed |
+| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 4.31 to 4.81 | 4.00 to 4.49 | 4.52 to 4.73 | model | met |
 | 6. Phase margin | at least 50 degrees | 58.9 | 59.3 | 58.8 | model | met |
 | 7. Lock time from reset release, worst N | at most 5 us | 4.03 | 4.28 | 3.89 | model | met |
-| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.62 | 4.70 | 6.73 | loop (ten-cycle run), schematic | met |
-| Loop settles within 20 ps from the close | at most 2000 ns | 380 | 710 | 390 | loop (settling run), schematic | met |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.9 | 13.2 | 0.9 | loop (settling run), schematic | met |
-| Static offset in lock, ref to fb | within 50 ps | -3.9 | -23.4 | +5.4 | loop (settling run), schematic | met |
-| Model against the transistors on the step from the close | at most 20% | 10.0 | 6.3 | 2.2 | loop (settling run) and model | met |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.60 | 4.68 | 6.71 | loop (ten-cycle run), schematic | met |
+| Loop settles within 20 ps from the close | at most 2000 ns | 370 | 710 | 400 | loop (settling run), schematic | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.8 | 15.1 | 0.4 | loop (settling run), schematic | met |
+| Static offset in lock, ref to fb | within 50 ps | -3.5 | -24.0 | +5.5 | loop (settling run), schematic | met |
+| Model against the transistors on the step from the close | at most 20% | 10.2 | 6.6 | 2.5 | loop (settling run) and model | met |
 | fb counts N ring cycles, correction of the right sign | 0 errors, both signs | 0, both | 0, both | 0, both | loop (ten-cycle run), schematic | met |
-| Offset over the residual it left, ten-cycle run | at least 5 | 16.1 | 10.6 | 6.1 | loop (ten-cycle run), schematic | met |
-| PFD gain near lock | 0.95 to 1.05 | 1.014 | 1.042 | 1.011 | model (from the PFD's measured widths) | met |
+| Offset over the residual it left, ten-cycle run | at least 5 | 58.6 | 10.6 | 7.9 | loop (ten-cycle run), schematic | met |
+| PFD gain near lock | 0.95 to 1.05 | 1.016 | 1.040 | 1.011 | model (from the PFD's measured widths) | met |
 | Divider headroom | at least 1.1 | 1.98 | 1.67 | 2.04 | model (from the fbdiv and ring measurements) | met |
 | Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
@@ -59,7 +59,7 @@ The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png
 
 The loop bench measures what its runs need of every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 200 ps ahead of and 200 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
-The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.15% with the output held), the PFD's reset width (198.7 to 202.2, 241.2 to 243.8 and 154.8 to 159.9 ps at tt, slow and fast against 150 to 250) and its dead zone (1, 0 and 0 ps against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the PFD's reset width (193.5 to 197.2, 235.2 to 237.9 and 150.7 to 155.9 ps at tt, slow and fast against 150 to 250, run of .ci/run at 6e82ee5) and its dead zone (0 ps at every corner against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
 The PFD's flip-flops now reset q through one device, with the delay from an rhigh and cap_cmim ramp, and pfd_cp drives the PFD as the loop does (fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer, with its loads). At the temperature crossings the reset is 307 ps at slow and -40 C and 131 ps at fast and 125 C, outside 150 to 250 ps, which no row judges yet (listed under the crossings). The loop's static offset is split term by term in doc/design_notes.rst ("Loop offset budget", offset bench, `make offset`, taken on the PFD before its reset redesign).
 
@@ -69,12 +69,12 @@ The PFD and pump are drawn together as one cell, pfd_pump, by `layout/pfd_pump.t
 
 | Figure | Limit | Schematic tt / slow / fast | Extracted tt / slow / fast |
 |---|---|---|---|
-| Static phase error (ps) | at most 50 | 5.2 / 19.6 / 12.2 | 60.5 / 74.8 / 70.0 |
-| Reset width (ps) | 150 to 250 | 193.5-197.2 / 235.2-237.8 / 150.6-155.9 | 271.0-276.5 / 341.4-342.7 / 199.5-211.8 |
-| Dead zone (ps) | at most 1 | 0 / 0 / 1 | 0 / 0 / 0 |
+| Static phase error (ps) | at most 50 | 5.1 / 18.9 / 12.1 | 60.5 / 74.8 / 70.0 |
+| Reset width (ps) | 150 to 250 | 193.5-197.2 / 235.2-237.9 / 150.7-155.9 | 271.0-276.5 / 341.4-342.7 / 199.5-211.8 |
+| Dead zone (ps) | at most 1 | 0 / 0 / 0 | 0 / 0 / 0 |
 | Pump match, output held (%) | at most 2 | 0.15 / 0.86 / 0.16 | 2.14 / 1.87 / 2.22 |
 
-The schematic figures come from `signoff sim signoff/bowra.toml pfd_cp` at f26510b. The extracted static phase error comes from `signoff/pfd_pump.toml` in the run of `.ci/run` at 6e82ee5, and the other extracted figures from pfd_cp's whole deck on the layout of f021e48 (`signoff sim`, the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
+The schematic figures come from `signoff/bowra.toml` in the run of `.ci/run` at 6e82ee5. The extracted static phase error comes from `signoff/pfd_pump.toml` in the run of `.ci/run` at 6e82ee5, and the other extracted figures from pfd_cp's whole deck on the layout of f021e48 (`signoff sim`, the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
 
 ![pfd_pump layout](doc/plots/layout_pfd_pump.png)
 
