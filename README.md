@@ -82,7 +82,7 @@ The schematic figures come from `signoff/bowra.toml` in the run of `.ci/run` at 
 
 `.ci/run` prints the wall time of each stage and of the whole run, and each configuration's five longest runs. `make test` runs `signoff/bowra.toml` and `signoff/pfd_pump.toml` side by side. Every bench simulates all that it prints in its own run folder, and no bench reads another's runs, so the loop and ring benches measure their own blocks and a fault run simulates its whole bench again. The cuts that keep this within reach of the budget are listed in the design notes ("Benches without a shared cache"): the ring at seven conditions instead of nine, the loop bench measuring only what its runs need, the C1 fault judged on a phase-margin row at tt, faster pump decks, and the drawn cell's configuration running pfd_cp's static-phase-error deck alone.
 
-The run of commit 6e82ee5 on a clean clone with an empty HOME, on 8 cores with nothing else running, built in 24 s and ran the unit tests in 25 s. `signoff/pfd_pump.toml` ended SIGNOFF OPEN after its spec check (791 s) and faults (482 s). `signoff/bowra.toml` was still in its spec check 43 minutes after the start, with fbdiv and the faults still to run, so the run is over the 45 minutes that the plan allows (listed as ci_wall_time). Its end was not recorded here.
+The run of commit 6e82ee5 on a clean clone with an empty HOME, on 8 cores with nothing else running, built in 24 s and ran the unit tests in 25 s. `signoff/pfd_pump.toml` ended SIGNOFF OPEN after its spec check (791 s) and faults (482 s). `signoff/bowra.toml` finished its spec check about 54 minutes after the start and was still running its faults (the C1 fault's model bench at tt, the pump fault's pfd_cp at three corners, the logic fault) 63 minutes after it, so the run is over the 45 minutes that the plan allows and over the 60-minute ceiling (listed as ci_wall_time). Its end and verdict were not recorded here. Its block figures in the table above were read from that run's bench folders.
 
 ## Using it
 
