@@ -226,7 +226,7 @@ Findings of the review of the controller, model and quiet ring
      - The whole transistor loop takes about 80 minutes of one core at fast, so CI ran 105 minutes with priorities set by hand and later failed on a clean clone.
      - Puts every landing at risk of CI's time-out
      - In CI the specification's two runs stand in for the whole loop, which stays the main job outside CI; the locked rows stand longest bench first.
-     - The loop bench in CI runs the settling run and the ten-cycle run side by side, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The benches share one simulation cache keyed on all that ngspice reads for a deck, so the loop bench takes its block measurement from the model bench, the ring bench its table and its repeated conditions, and a fault run reruns only the decks of the patched cell; pfd_cp's mismatch samples run the static phase error alone. The run of .ci/run on a clean clone of 744b366 with an empty HOME took 2494 s (42 minutes) on 8 cores and ended SIGNOFF OPEN, with the spec check at 1878 s and the faults at 576 s (README). The settling run's model step reads 10.0, 6.3 and 2.2% at tt, slow and fast in that run, since the settling run carries the ring's static lines and their bypass switches on the bypass pin (it read 30.3% at tt without them). The whole loop took 2421, 1950 and 2843 s of one core at tt, slow and fast with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) and is recorded in the README.
+     - The loop bench in CI runs the settling run and the ten-cycle run side by side, and the whole loop is the bench loop_whole (make loop, make loops), which signoff run leaves out because no row reads it. The benches then shared one simulation cache keyed on all that ngspice reads for a deck, so the loop bench took its block measurement from the model bench, the ring bench its table and its repeated conditions, and a fault run reran only the decks of the patched cell (the cache has since been removed, R36); pfd_cp's mismatch samples run the static phase error alone. The run of .ci/run on a clean clone of 744b366 with an empty HOME took 2494 s (42 minutes) on 8 cores and ended SIGNOFF OPEN, with the spec check at 1878 s and the faults at 576 s (README). The settling run's model step reads 10.0, 6.3 and 2.2% at tt, slow and fast in that run, since the settling run carries the ring's static lines and their bypass switches on the bypass pin (it read 30.3% at tt without them). The whole loop took 2421, 1950 and 2843 s of one core at tt, slow and fast with reltol 3e-4 (signoff sim loop_whole with the deck of 88d833a, schematic) and is recorded in the README.
    * - R30
      - R15's RC reset delay could not be built, because the flip-flop resets through its master and slave gates (311 to 336 ps at slow).
      - Lengthens the blind zone at slow
