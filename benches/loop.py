@@ -156,36 +156,7 @@ def block_parameters(corner):
     }
     results = dict(zip(jobs, in_pairs(list(jobs.values()), workers=len(jobs))))
     table, lag, delay, divider = results["ring"]
-    r_filter, c1, c2_total, _ = results["filter"]
-    levels, up, dn, leak = results["pump"]
-
-    parameters = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp_c, "fref_hz": F_REF,
-                  "ring.vctrl_v": grid}
-    parameters.update({f"ring.band{band}.f_hz": table[band] for band in range(model_bench.BANDS)})
-    parameters["ring.lag_s"] = lag
-    parameters["pump.vout_v"] = levels
-    parameters.update({f"pump.code{code}.up_a": up[code] for code in range(model_bench.CODES)})
-    parameters.update({f"pump.code{code}.dn_a": dn[code] for code in range(model_bench.CODES)})
-    for code, (dump_c, proportional, integral, trim_lag) in enumerate(results["trim"]):
-        parameters.update({f"pump.code{code}.dump_f": dump_c, f"pump.code{code}.trim_a_per_v": proportional,
-                           f"pump.code{code}.trim_a_per_v_s": integral, f"pump.code{code}.trim_lag_s": trim_lag})
-    parameters.update({
-        "pump.leak_a": leak,
-        "pfd.reset_width_s": results["reset"],
-        "pfd.pwin_window_s": results["window"],
-        "div.delay_s": delay,
-        "div.f_max_hz": divider,
-        "lpf.r_ohm": r_filter,
-        "lpf.c1_f": c1,
-        "lpf.c2_f": c2_total,
-        "preset.low_v": results["taps"]["low"],
-        "preset.mid_v": results["taps"]["mid"],
-        "preset.high_v": results["taps"]["high"],
-        "preset.release_step_v": results["release"],
-        "pfd.skew_s": results["widths"][0],
-        "pfd.up_width_s": results["widths"][1],
-        "pfd.dn_width_s": results["widths"][2],
-    })
+    parameters = model_bench.assemble_parameters(corner, grid, table, lag, delay, divider, results)
     model_bench.check_table(parameters)
     return parameters
 

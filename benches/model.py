@@ -1088,6 +1088,41 @@ def ring_lock_runs(corner, table, grid, ratios=(10, 6)):
     return points, max(lags), max(delays)
 
 
+def assemble_parameters(corner, grid, table, lag, delay, divider, results):
+    """The parameter file's keys at the corner, noise apart. results holds the block runs by the
+    names of measure()'s jobs, and divider is fbdiv's highest counting frequency."""
+    r_filter, c1, c2_total, _ = results["filter"]
+    levels, up, dn, leak = results["pump"]
+    parameters = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp_c, "fref_hz": F_REF,
+                  "ring.vctrl_v": grid}
+    parameters.update({f"ring.band{band}.f_hz": table[band] for band in range(BANDS)})
+    parameters["ring.lag_s"] = lag
+    parameters["pump.vout_v"] = levels
+    parameters.update({f"pump.code{code}.up_a": up[code] for code in range(CODES)})
+    parameters.update({f"pump.code{code}.dn_a": dn[code] for code in range(CODES)})
+    for code, (dump_c, proportional, integral, trim_lag) in enumerate(results["trim"]):
+        parameters.update({f"pump.code{code}.dump_f": dump_c, f"pump.code{code}.trim_a_per_v": proportional,
+                           f"pump.code{code}.trim_a_per_v_s": integral, f"pump.code{code}.trim_lag_s": trim_lag})
+    parameters.update({
+        "pump.leak_a": leak,
+        "pfd.reset_width_s": results["reset"],
+        "pfd.pwin_window_s": results["window"],
+        "div.delay_s": delay,
+        "div.f_max_hz": divider,
+        "lpf.r_ohm": r_filter,
+        "lpf.c1_f": c1,
+        "lpf.c2_f": c2_total,
+        "preset.low_v": results["taps"]["low"],
+        "preset.mid_v": results["taps"]["mid"],
+        "preset.high_v": results["taps"]["high"],
+        "preset.release_step_v": results["release"],
+        "pfd.skew_s": results["widths"][0],
+        "pfd.up_width_s": results["widths"][1],
+        "pfd.dn_width_s": results["widths"][2],
+    })
+    return parameters
+
+
 def measure(corner, noise=True):
     """Every block at the corner: the parameter file's keys and a few figures of the bench's own.
     Without noise the ring and pump noise runs are left out, with every noise key and figure."""
@@ -1114,36 +1149,9 @@ def measure(corner, noise=True):
         del jobs["noise"], jobs["pump_noise"]
     results = dict(zip(jobs, in_pairs(list(jobs.values()), workers=len(jobs))))
     points, lag, delay = results["lock"]
-    r_filter, c1, c2_total, c_load = results["filter"]
-    levels, up, dn, leak = results["pump"]
-
-    parameters = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp_c, "fref_hz": F_REF,
-                  "ring.vctrl_v": grid}
-    parameters.update({f"ring.band{band}.f_hz": table[band] for band in range(BANDS)})
-    parameters["ring.lag_s"] = lag
-    parameters["pump.vout_v"] = levels
-    parameters.update({f"pump.code{code}.up_a": up[code] for code in range(CODES)})
-    parameters.update({f"pump.code{code}.dn_a": dn[code] for code in range(CODES)})
-    for code, (dump_c, proportional, integral, trim_lag) in enumerate(results["trim"]):
-        parameters.update({f"pump.code{code}.dump_f": dump_c, f"pump.code{code}.trim_a_per_v": proportional,
-                           f"pump.code{code}.trim_a_per_v_s": integral, f"pump.code{code}.trim_lag_s": trim_lag})
-    parameters.update({
-        "pump.leak_a": leak,
-        "pfd.reset_width_s": results["reset"],
-        "pfd.pwin_window_s": results["window"],
-        "div.delay_s": delay,
-        "div.f_max_hz": results["divider"],
-        "lpf.r_ohm": r_filter,
-        "lpf.c1_f": c1,
-        "lpf.c2_f": c2_total,
-        "preset.low_v": results["taps"]["low"],
-        "preset.mid_v": results["taps"]["mid"],
-        "preset.high_v": results["taps"]["high"],
-        "preset.release_step_v": results["release"],
-        "pfd.skew_s": results["widths"][0],
-        "pfd.up_width_s": results["widths"][1],
-        "pfd.dn_width_s": results["widths"][2],
-    })
+    r_filter, _, c2_total, c_load = results["filter"]
+    levels, up, _, leak = results["pump"]
+    parameters = assemble_parameters(corner, grid, table, lag, delay, results["divider"], results)
     own = {
         "lock_band_n10": points[10][0],
         "lock_vctrl_n10_v": points[10][1],

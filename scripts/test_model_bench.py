@@ -294,6 +294,48 @@ class Files(unittest.TestCase):
         parameters["ring.band1.f_hz"] = [1, 2]
         bench.check_table(parameters, bands=2, codes=1)
 
+    def block_results(self):
+        levels = bench.pump_grid()
+        return {
+            "pump": (levels, {code: [10e-6 * (code + 1)] * len(levels) for code in range(bench.CODES)},
+                     {code: [11e-6 * (code + 1)] * len(levels) for code in range(bench.CODES)}, -5e-12),
+            "trim": [(2e-12, 3e-5, 4e3, 1e-10 * (code + 1)) for code in range(bench.CODES)],
+            "release": -1.5e-3,
+            "reset": 195e-12,
+            "window": 1.35e-9,
+            "filter": (8620.0, 20e-12, 0.7e-12, 0.1e-12),
+            "taps": {"low": 0.4, "mid": 0.575, "high": 0.75},
+            "widths": ([-1e-10, 0.0, 1e-10], [0.2e-9, 0.25e-9, 0.35e-9], [0.35e-9, 0.25e-9, 0.2e-9]),
+        }
+
+    def test_assembled_parameters(self):
+        corner = bench.Corner("/nowhere", 1.2, 27.0, "tt")
+        grid = bench.table_grid(corner.vdd)
+        table = {band: [1e9 - 4e7 * band + 1e8 * level for level in grid] for band in range(bench.BANDS)}
+        parameters = bench.assemble_parameters(corner, grid, table, 0.9e-9, 311e-12, 3.4e9, self.block_results())
+        bench.check_table(parameters)
+        keys = list(parameters)
+        self.assertEqual(keys[:6], ["corner", "vdd_v", "temp_c", "fref_hz", "ring.vctrl_v", "ring.band0.f_hz"])
+        self.assertEqual(keys[-1], "pfd.dn_width_s")
+        self.assertEqual(parameters["ring.band15.f_hz"], table[15])
+        self.assertEqual(parameters["pump.code7.up_a"][0], 80e-6)
+        self.assertEqual(parameters["pump.code7.dn_a"][0], 88e-6)
+        self.assertEqual(parameters["pump.code2.trim_lag_s"], 3e-10)
+        self.assertEqual(parameters["pump.leak_a"], -5e-12)
+        self.assertEqual((parameters["div.delay_s"], parameters["div.f_max_hz"]), (311e-12, 3.4e9))
+        self.assertEqual((parameters["lpf.r_ohm"], parameters["lpf.c2_f"]), (8620.0, 0.7e-12))
+        self.assertEqual(parameters["preset.release_step_v"], -1.5e-3)
+        self.assertEqual(parameters["pfd.up_width_s"], [0.2e-9, 0.25e-9, 0.35e-9])
+
+    def test_assembly_without_a_block_fails(self):
+        corner = bench.Corner("/nowhere", 1.2, 27.0, "tt")
+        grid = bench.table_grid(corner.vdd)
+        table = {band: [1e9] * len(grid) for band in range(bench.BANDS)}
+        results = self.block_results()
+        del results["taps"]
+        with self.assertRaises(KeyError):
+            bench.assemble_parameters(corner, grid, table, 0.9e-9, 311e-12, 3.4e9, results)
+
     def test_model_figures(self):
         figures = bench.parse_figures((CASES / "model_figures.txt").read_text())
         self.assertEqual(figures["lock_time_us"], 3.87)
