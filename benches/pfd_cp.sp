@@ -353,6 +353,14 @@ while code_index lt 3
       * at fast the pair's lag cycle came within 2 ps of it, so the 10 ps check is made here too.
       if dz_run
         let zero_setting = -10p + (offset - s_lead)*20p/(s_lag - s_lead)
+        * A pump with no zero within 1 ns fails the dead zone without its run, because frames
+        * centred that far off end past the run's last edge.
+        if abs(zero_setting) gt 1n
+          let dead_zone = 1n
+          let dz_run = 0
+        end
+      end
+      if dz_run
         alterparam sk0 = $&zero_setting
         alterparam sk1 = $&zero_setting
         let setting = zero_setting + 1p
