@@ -116,7 +116,7 @@ repeat 90
 
   * Speed search per ratio over the grid from 1.0 GHz, with a failed count
   * taken one step above the top. The first probe is the test frequency,
-  * then the last ratio's best and its neighbour, then bisection.
+  * then the lowest best of the ratios before, then bisection.
   if run[0] = 17
     let ratio[0] = 6
     let low[0] = -1
@@ -324,6 +324,11 @@ repeat 90
       end
       if good = 1
         let low[0] = index
+        * Only the lowest best is printed, so a ratio that counts at the lowest
+        * best so far ends its search there.
+        if index = guess[0]
+          let high[0] = index + 1
+        end
       else
         let high[0] = index
       end
