@@ -794,6 +794,25 @@ Over the window 800 to 1100 ns after bypass falls the ring still speeds up by 21
 
 The simulator term is numerical, not a property of the circuit. With the default ``chgtol`` the loop deck lets each pump pulse's charge err by about 0.2 fC, which is 7 ps at tt (5 at slow, none at fast), while pfd_cp and the offset bench keep ``chgtol=1e-16``. The short deck cannot reproduce every time step of the whole loop, so this row is the least certain one, and the 6 ps left at tt and 3 ps at fast are not explained. Until the loop deck tightens ``chgtol``, its offset should be read with 5 to 7 ps of numerical error, and with a few ps more from the ring's drift.
 
+With the PFD and pump merged into one cell and their 7 fF wire loads on the switch nets gone, the offset bench was run again at the same lock points (``signoff sim signoff/bowra.toml offset`` at tt and at slow, at 3f92a35, schematic, 318 and 327 s of CPU):
+
+===========================================================  ======  ======
+Term (ps)                                                    tt      slow
+===========================================================  ======  ======
+Identical sources at the lock point, first pair              -1.35   -2.14
+Pump state after five more cycles                            0.01    -0.39
+The loop's input edges                                       -1.46   -11.30
+Preset off, into vctrl and vz                                0.00    -1.58
+Ring V-to-I input                                            0.00    0.00
+Ring drift over the hold window                              -1.52   -5.02
+The loop deck's simulator settings                           -1.02   +4.16
+Sum                                                          -5.34   -16.27
+Whole loop (make loops at b6b333c, schematic)                -18.8   -22.6
+Not accounted for                                            -13.5   -6.3
+===========================================================  ======  ======
+
+Every term at slow and every physical term at tt moved by less than 0.4 ps. The simulator term at tt fell from -13.0 to -1.0 ps, and we do not know why. The deck's numerics are unchanged, so the merged cell's switch nets without their wire loads are the likely cause, which would also move the whole loop's own offset at tt. The whole loop has not been run on the merged cell, so the 13.5 ps left at tt stand against a loop figure of the old cell.
+
 The offset bench takes the lock points from the loop's run, so the budget on a new PFD is rerun with ``signoff sim signoff/bowra.toml offset --corner tt,slow -j 1``, which costs 450 to 550 s of CPU a corner. When the loop is rerun, its band, code, vctrl and offset go into the bench's table.
 
 pfd_cp with the loop's drive
