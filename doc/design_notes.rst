@@ -979,6 +979,9 @@ Ten-cycle run at the default tolerance
 Offset margin at fast with the tighter tolerance
    At reltol 3e-4 the ten-cycle run at fast left residuals of -17.0 ps in its lead phase and -24.6 ps in its lag phase, so its 100 ps offset gave an offset margin of 4.07 against the 5 that its row needs (loop bench at fast, schematic, at 1e006d2). It had read 6.1 at the default tolerance. The residuals come from the loop's own ringing after the pump's enable and do not grow with the offset: at 150 ps they read -16.9 and -26.3 ps (margin 5.70), and at 200 ps -17.0 and -25.4 ps (margin 7.88). The run now places the reference 200 ps off. The spur, which is read from the run's last cycles, rises with it, from -46.3 to -42.3 dBc at fast, still inside -32 and the stretch -35.
 
+Dead-zone run of a pump with no zero
+   In CI at 6e82ee5 the fault circuit_pump_amp_inputs_swapped was not caught, because pfd_cp ended with an ngspice error at slow instead of a figure. With the op-amp's feedback positive the pump's zero lay 2.2 ns off, and the dead-zone frames, centred on that zero, put the last reference edge past the end of the run, so a measure failed. A zero more than 1 ns off now fails the dead zone at 1000 ps without its run. The fault at slow then reads a pump match of 160.6% and a static phase error of 2182 ps (signoff sim pfd_cp with the fault's patch, at 3f92a35, schematic). Runs with a working pump are not changed, because their zero lies within 75 ps.
+
 The drawn PFD and pump
 ----------------------
 
