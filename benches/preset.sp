@@ -41,7 +41,7 @@ cw_ring_out ring_out 0 12f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran 0.1n 2300n
 linearize
 

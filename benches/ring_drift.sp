@@ -39,7 +39,7 @@ cload clk_out 0 200f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 * No rshunt or raised gmin here. The earlier ring needed both for its operating point at fast
 * and -40 C, and with the static reference biased from the bias cell they make every stepping
 * method fail there, while the default settings converge.
