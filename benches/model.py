@@ -198,6 +198,7 @@ def ring_deck(corner, title, band, vctrl_points, tstop, tmax, saves, ratio=10, b
     control = [
         ".control",
         "option method=trap",
+        "option klu",
         f"save {' '.join(saves)}",
         f"tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}",
         f"wrdata {title}.txt {' '.join(saves)}",
@@ -593,7 +594,7 @@ def pump_trim(corner, code, vout):
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     lines += pump_sources(corner.vdd, PUMP_UP_AT)
     saves = ["i(vhold)", f"v({pump_net('xpump.x')})"]
-    control = [".control", "option method=trap", f"save {' '.join(saves)}",
+    control = [".control", "option method=trap", "option klu", f"save {' '.join(saves)}",
                f"tran {TRIM_STEP:.4g} {TRIM_STOP:.4g} 0 {TRIM_STEP:.4g}", f"wrdata {name}.txt {' '.join(saves)}",
                ".endc", ".end"]
     text = deck_head(f"pump trim {code}", corner.vdd) + "\n".join(lines) + "\n" + (DECKS / "pump.sp").read_text() + "\n".join(control) + "\n"
@@ -680,7 +681,7 @@ def pfd_deck(corner, name, fb_skews, tmax, vout):
              f"vref ref_src 0 {pwl([(time, level * vdd) for time, level in ref])}",
              f"vfb fb_src 0 {pwl([(time, level * vdd) for time, level in fb])}"]
     saves = [f"v({pump_net('up')})", f"v({pump_net('dn')})", "v(pwin)"]
-    control = [".control", "option method=trap", f"save {' '.join(saves)}",
+    control = [".control", "option method=trap", "option klu", f"save {' '.join(saves)}",
                f"tran {tmax:.4g} {2e-9 + count * period:.6e} 0 {tmax:.4g}",
                f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end"]
     return deck_head(f"pfd {name}", vdd) + "\n".join(lines) + "\n" + (DECKS / "pfd.sp").read_text() + "\n".join(control) + "\n"
@@ -821,7 +822,7 @@ def divider_deck(corner, name, period):
         lines.append(f"v{node} {node}_drive 0 {pwl(points)}")
     saves = ["v(clk)", "v(fb)"]
     tmax = period / 20
-    control = [".control", "option method=trap", f"save {' '.join(saves)}",
+    control = [".control", "option method=trap", "option klu", f"save {' '.join(saves)}",
                f"tran {tmax:.4g} {start:.6e} 0 {tmax:.4g}",
                f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end"]
     text = deck_head(f"fbdiv {name}", vdd) + "\n".join(lines) + "\n" + (DECKS / "fbdiv.sp").read_text() + "\n".join(control) + "\n"
@@ -952,7 +953,7 @@ def preset_release(corner):
     vdd = corner.vdd
     edge = [(0.0, 0.0), (RELEASE_AT, 0.0), (RELEASE_AT + RELEASE_EDGE, vdd)]
     fall = [(time, vdd - level) for time, level in edge]
-    control = [".control", "option method=trap", "save v(vctrl)",
+    control = [".control", "option method=trap", "option klu", "save v(vctrl)",
                f"tran {RELEASE_STEP:.4g} {RELEASE_AFTER[1] + 1e-9:.4g} 0 {RELEASE_STEP:.4g}", f"wrdata {name}.txt v(vctrl)"]
     text = vctrl_deck(corner, name, control, sel=1, bypass=1, probe=False, includes=(Path(env("PDK_ROOT")) / STDCELLS,))
     for pin in RELEASE_PINS:
