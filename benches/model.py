@@ -103,7 +103,9 @@ PFD_WIDTH_STEP = 5e-12
 PWIN_STEPS = 8
 PWIN_LIMIT = 1.6e-9
 DIVIDER_RANGE = (1.5e9, 5.0e9)
-DIVIDER_STEPS = 6
+# Five halvings leave a bracket 3.8% wide. Only divider_headroom reads the result, and it reads
+# 1.67 to 2.04 against its limit of 1.1, so a sixth run of about 25 s buys nothing.
+DIVIDER_STEPS = 5
 DIVIDER_RESET = 3.3
 
 # noise
