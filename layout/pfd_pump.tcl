@@ -14,11 +14,12 @@ set gaps {sg13_lv_nmos 0.35 sg13_lv_pmos 0.0 rppd 0.6 rhigh 0.6 cap_cmim 2.0}
 
 # netlist
 set rows {}
-proc row {name kind {flip 0}} {
+proc row {name kind {flip 0} {merge 0}} {
     global rows cur
     lappend rows $name
     set ::rowkind($name) $kind
     set ::rowflip($name) $flip
+    set ::rowmerge($name) $merge
     set ::devs($name) {}
     set cur $name
 }
@@ -183,9 +184,10 @@ inv pwin pwin_n pwin 0.5 1
 window fb_win fb_ckm fb_win
 window_rc fb_win
 
-# reset start and ramp, under the reset driver
+# Reset start and ramp, under the reset driver. This pair alone shares its middle channel: in
+# the others two nets each came up beside the other's drop down, and no order of tracks served.
 row reset_n n
-row reset_p p 1
+row reset_p p 1 1
 set nrow reset_n
 set prow reset_p
 group
@@ -566,17 +568,26 @@ foreach r $rows {
     lappend ::pins($r) [list [tapnet $r] down 1.0 ring ring ring]
 }
 
-# Channels. Each row has one below it (b) and one above it (a). The ring's own pin sits on the
-# ring's left side.
-proc channel {r dir} {expr {$dir eq "up" ? "$r/a" : "$r/b"}}
+# Channels. Each row has one below it (b) and one above it (a), but a merged row takes the row
+# below's upper channel as its lower one, so that a net whose pins face each other across the
+# two rows needs one track and no column. The ring's own pin sits on the ring's left side.
+proc channel {r dir} {
+    if {$dir eq "up"} {return $r/a}
+    if {$::rowmerge($r)} {return [lindex $::rows [expr {[lsearch $::rows $r] - 1}]]/a}
+    return $r/b
+}
 set slotno 0
 set channels {}
 foreach r $rows {
-    set ::slot($r/b) $slotno
-    set ::slot($r) [expr {$slotno + 1}]
-    set ::slot($r/a) [expr {$slotno + 2}]
-    lappend channels $r/b $r/a
-    incr slotno 3
+    if {!$::rowmerge($r)} {
+        set ::slot($r/b) $slotno
+        lappend channels $r/b
+        incr slotno
+    }
+    set ::slot($r) $slotno
+    set ::slot($r/a) [expr {$slotno + 1}]
+    lappend channels $r/a
+    incr slotno 2
     foreach p $::pins($r) {
         if {[onring $r $p] || [lindex $p 4] eq "bar"} continue
         lassign $p net dir x
@@ -584,6 +595,7 @@ foreach r $rows {
             set x [expr {$::left($r) + 0.5 + ($::rowkind($r) eq "p" ? 1.0 : 0.6) / 2.0}]
         }
         set ch [channel $r $dir]
+        if {[lindex $p 4] ni {capbot captop}} {lappend ::drops($ch/$net/$dir) $x}
         lappend ::span($ch/$net) $x
         if {[lsearch [lindex [array get ::chans $net] 1] $ch] < 0} {lappend ::chans($net) $ch}
     }
@@ -643,6 +655,18 @@ foreach key [array names span] {
     set x0 [expr {[lindex $xs 0] - 0.25}]
     set ::extent($key) [list $x0 [expr {max([lindex $xs end] + 0.25, $x0 + 1.0)}]]
 }
+proc near {xs ys} {
+    foreach x $xs {
+        foreach y $ys {
+            if {abs($x - $y) < 0.5} {return 1}
+        }
+    }
+    return 0
+}
+set mergedchannels {}
+foreach r $rows {
+    if {$::rowmerge($r)} {lappend mergedchannels [channel $r down]}
+}
 foreach ch $channels {
     set keys {}
     foreach key [array names extent $ch/*] {lappend keys [list $key {*}$::extent($key)]}
@@ -652,20 +676,51 @@ foreach ch $channels {
     foreach item [lsort -real -index 1 $keys] {
         if {[lindex [split [lindex $item 0] /] 2] in $::timing} {lappend first $item} else {lappend rest $item}
     }
+    if {[lsearch $mergedchannels $ch] < 0} {
+        foreach item [concat $first $rest] {
+            lassign $item key x0 x1
+            for {set t 0} {$t < [llength $ends] && [lindex $ends $t] + 0.45 > $x0} {incr t} {}
+            if {$t == [llength $ends]} {lappend ends $x1} else {lset ends $t $x1}
+            set ::trackno($key) $t
+        }
+        set ::ntracks($ch) [llength $ends]
+        continue
+    }
+    # In a merged channel a drop from below and one from above, of two nets and at one x, must
+    # not pass each other, so the net whose drop comes up takes the lower track.
+    set placed {}
+    set n 0
     foreach item [concat $first $rest] {
         lassign $item key x0 x1
-        for {set t 0} {$t < [llength $ends] && [lindex $ends $t] + 0.45 > $x0} {incr t} {}
-        if {$t == [llength $ends]} {lappend ends $x1} else {lset ends $t $x1}
+        set up [lindex [array get ::drops $key/up] 1]
+        set down [lindex [array get ::drops $key/down] 1]
+        for {set t 0} {$t < 60} {incr t} {
+            set free 1
+            foreach q $placed {
+                lassign $q qt qx0 qx1 qup qdown
+                if {($qt == $t && $qx0 < $x1 + 0.45 && $x0 < $qx1 + 0.45) ||
+                    ($t >= $qt && [near $up $qdown]) || ($qt >= $t && [near $qup $down])} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        if {$t == 60} {error "no track left in $ch for $key"}
+        lappend placed [list $t $x0 $x1 $up $down]
         set ::trackno($key) $t
+        set n [expr {max($n, $t + 1)}]
     }
-    set ::ntracks($ch) [llength $ends]
+    set ::ntracks($ch) $n
 }
 
 set y 0.0
 foreach r $rows {
     set rw [expr {$::rowkind($r) eq "p" ? 1.0 : 0.6}]
-    set ::ch_y($r/b) [expr {$y + 0.7}]
-    set y [expr {$y + 0.9 + $pitch * $::ntracks($r/b)}]
+    if {!$::rowmerge($r)} {
+        set ::ch_y($r/b) [expr {$y + 0.7}]
+        set y [expr {$y + 0.9 + $pitch * $::ntracks($r/b)}]
+    }
     if {[lsearch -index 4 $::pins($r) captop] >= 0} {
         set y [expr {max($y, $::ch_y($r/b) + $pitch * $::ntracks($r/b) + 5.4)}]
     }
@@ -821,6 +876,24 @@ foreach r $rows {
             via via4 $x [expr {$b - 4.5}]
             rect metal4 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$b - 4.35}]
             via via3 $x $ty
+        }
+    }
+}
+
+# In a merged channel a net's drops from both sides that meet its track close together are
+# joined there on Metal2 with one via, which the spacing rules would otherwise refuse.
+foreach ch $mergedchannels {
+    foreach key [array names extent $ch/*] {
+        set ty $::track($key)
+        foreach a [lindex [array get ::drops $key/up] 1] {
+            foreach b [lindex [array get ::drops $key/down] 1] {
+                if {abs($a - $b) < 0.5} {
+                    box [expr {$b - 0.1}] [expr {$ty - 0.1}] [expr {$b + 0.1}] [expr {$ty + 0.1}]
+                    erase via2
+                    rect metal2 [expr {min($a, $b) - 0.1}] [expr {$ty - 0.15}] [expr {max($a, $b) + 0.1}] [expr {$ty + 0.15}]
+                    via via2 $a $ty
+                }
+            }
         }
     }
 }
