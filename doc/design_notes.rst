@@ -1011,3 +1011,15 @@ Op-amp output on the wrong net
 Wiring on the timing nets
    With one track per net along 300 um rows, up, upb, dn and dnb carried 94 to 120 fF. Rows by function, tracks packed at 0.8 um pitch and the timing nets on the tracks nearest their rows brought them to 16 to 22 fF, still two to three times the 7 fF budget that the PFD's margins allow (finding R41). rst carries 40.4 fF against 2, mostly along the 16 um pull-up's drain, ramp 11.9 fF against 1, and fb_ck 21.2 fF against ref_ck's 13.4 fF. On the extracted cell pfd_cp reads 60.8, 74.8 and 71.6 ps of static phase error at tt, slow and fast against 50, reset widths of 271 to 343 ps against 150 to 250, and a pump match of 2.14% at tt (pfd_cp's whole deck, signoff sim on the layout of f021e48, extracted). Moving the steering switches beside their drivers evened their gate wiring, but the longer sp, sn, out and x moved the static phase error at tt from +59 to -168 ps, so it was reverted. Placing each window's resistor and cap beside its own inverters took w2 from 28 to 12 fF, after its window ran past the end of the run at slow. The switch drivers' nets are the most uneven: gup_out and gup_dump carry 44.4 and 42.7 fF against 16.2 and 15.7 fF on gdn_out and gdn_dump, and up_q 30.8 fF against dn_q's 19.9 fF (signoff extract at 69f2fcc), while the schematic matches the rise and fall of each pair into its switch gate. The channel routing cannot meet these budgets, because much of the capacitance is inside the devices' own drain strips and along the shared channels. The nets need local Metal1 wiring drawn by hand, and until then the layout key stays out of signoff/bowra.toml and the models configuration simulates the schematic (listed).
 
+PFD beside the switches
+   The PFD now sits under the steering switches in short rows, from the bottom up the windows, the reset start and ramp, the flip-flops either side of the reset driver, the q inverters with the samplers, and the output buffers and switch drivers. The dn half is the mirror of the up half, the PMOS row of each pair is drawn upside down so that the gates of both rows face each other, logic devices are folded into fingers of at most 2.5 um, and the tracks are at 1.0 um pitch. The cell grew to 259.6 by 305.0 um (78,215 um2). The wiring fell to 10.4 to 11.8 fF on up, upb, dn and dnb, 20.1 fF on rst and 6.3 fF on ramp, and the switch gate nets are even at 8.4 to 9.5 fF. The static phase error on the extracted cell is 18.7, 16.5 and 23.3 ps at tt, slow and fast (signoff run signoff/pfd_pump.toml at e290dab), which meets its row. The failures on the way:
+
+   * One channel shared by the rows above and below it put Metal2 drops of two nets at the same x (M2.b), and Magic's extraction of the shorted layout ran for over 10 minutes. A track order that avoids the clashes, with Metal2 joins, serves the reset pair, whose two rows share their middle channel now. In the core, output and driver pairs two nets each rise beside the other's drop, and no order serves both, so those pairs keep a channel each.
+   * The folded fingers' gate contacts came 0.08 um apart (560 M1.b boxes), and single Metal2 drops fell under their least area (M2.d). Metal1 and Metal2 now run across each device's contacts.
+   * Mirroring whole groups moved each group's first device to the right end, which put the fb clock buffer beside the reset driver (fb_ck 13 fF against ref_ck's 7). The groups keep their first device on the left.
+   * With the switch drivers between the pump's rows, the static phase error at slow read -78 ps. The mirrors' gate nets dac and bpf crossed the driver rows and coupled 2.3 fF into upb. Stripping the pump-side wiring from the netlist gave -19.4 ps (the schematic reads -19.5), stripping the eight switch-path nets gave -68.8 ps, and evening the gate pairs with added capacitance left -78.9 ps. With the drivers below the pump's rows it read -23.7 ps.
+   * Tracks at 0.6 um pitch raised most nets through coupling, and 1.2 um was no better than 1.0 um.
+   * Magic's MIM.e boxes came from TopMetal1 strips that leave a cap's top plate. Caps of 6 um and more now reach their top plate through TopVia2 and TopMetal2, which leaves 4 boxes on the 2 um ramp cap, whose 1.6 um plate is too small for a TopVia2.
+
+   On the extracted cell the reset is 216 to 224 ps at tt, 266.4 to 267.6 ps at slow and 163.8 to 173.1 ps at fast (pfd_cp's whole deck, signoff sim at e290dab), so slow misses its 250 ps. Stripping wiring from the slow netlist took 60 ps off with ramp and rd bare, 48 ps with start bare and 34 ps with sense and rst bare, and 194 ps with no PFD wiring at all. The gain near lock, from the model bench's PFD width deck on the extracted cell, is 1.065 at tt, 1.123 at slow and 1.046 at fast against 1.05 (the schematic reads 1.040 at slow by the same method), because q reaches up slowly through 24.8 fF on up_qn and 20.2 fF on dn_qn. The dead zone is 0 ps and the pump match 0.78% at slow and 0.61% at fast.
+
