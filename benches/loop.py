@@ -261,10 +261,10 @@ def shorter_runs(corner, parameters, band, code):
         grid, curve = [0.0, *grid, corner.vdd], [curve[0], *curve, curve[-1]]
         return settling.settling_run(corner.folder, corner.vdd, band, code, parameters, grid, curve)
 
+    guess, gain = ten_cycles.table_guess(parameters, band, corner.vdd)
     settled, cycles = in_pairs([
         settle,
-        lambda: ten_cycles.ten_cycle_run(corner, band, code,
-                                         vctrl_guess=ten_cycles.table_guess(parameters, band, corner.vdd)),
+        lambda: ten_cycles.ten_cycle_run(corner, band, code, vctrl_guess=guess, gain=gain),
     ])
     found = {("settling_cpu_s" if name == "cpu_s" else name): value for name, value in settled.items()}
     for name, value in cycles.items():

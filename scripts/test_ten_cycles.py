@@ -4,6 +4,7 @@
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -116,6 +117,49 @@ class PhaseFigures(unittest.TestCase):
             ten_cycles.phase_figures(times, errors[:-1], OFFSET)
         with self.assertRaises(BenchError):
             ten_cycles.phase_figures([], [], OFFSET)
+
+
+class Search(unittest.TestCase):
+    GRID = [0.05 * index for index in range(25)]
+
+    def table(self, gain):
+        """A band whose frequency rises by gain times 1 GHz a volt and passes 1 GHz at 0.5 V."""
+        return {"ring.vctrl_v": self.GRID, "ring.band3.f_hz": [1e9 * (1 + gain * (level - 0.5)) for level in self.GRID]}
+
+    def test_table_guess_and_gain(self):
+        for gain in (1.0, 2.0):
+            vctrl, found = ten_cycles.table_guess(self.table(gain), 3, 1.2)
+            self.assertAlmostEqual(vctrl, 0.5, places=9)
+            self.assertAlmostEqual(found, gain, places=9)
+
+    def test_missing_or_falling_band_fails(self):
+        with self.assertRaises(KeyError):
+            ten_cycles.table_guess(self.table(1.0), 4, 1.2)
+        with self.assertRaises(BenchError):
+            ten_cycles.table_guess(self.table(-1.0), 3, 1.2)
+
+    def search(self, gain, ring_gain=0.6, start=0.518):
+        """The search on a ring whose fb period falls with vctrl at ring_gain, 1.2% slow at start."""
+        def ring(folder, vdd, band, vctrl, tag):
+            period = ten_cycles.T_REF * (1.012 - ring_gain * (vctrl - start))
+            return {"vctrl": vctrl, "fb_period": period, "fb_periods": [period], "fb_edges": []}
+
+        corner = mock.Mock(folder="/nowhere", vdd=1.2)
+        with mock.patch.object(ten_cycles, "open_loop_run", ring):
+            return ten_cycles.search_vctrl(corner, 3, start, lambda: "beside", gain)
+
+    def test_newton_step_at_the_ring_gain(self):
+        best, runs, beside = self.search(gain=0.6)
+        self.assertEqual(len(runs), 2)
+        self.assertEqual(beside, "beside")
+        self.assertAlmostEqual(best["vctrl"], 0.518 + 0.012 / 0.6, places=9)
+
+    def test_wrong_gain_takes_a_secant_more(self):
+        self.assertEqual(len(self.search(gain=1.2)[1]), 3)
+
+    def test_no_convergence_fails(self):
+        with self.assertRaises(BenchError):
+            self.search(gain=1.2, ring_gain=-0.6)
 
 
 class ReferenceDelays(unittest.TestCase):

@@ -1,5 +1,6 @@
 """Ten reference cycles of the whole chip on transistors, started in lock, with the reference on time, leading and lagging."""
 
+import bisect
 import sys
 from pathlib import Path
 
@@ -34,7 +35,7 @@ EDGE = 100e-12
 
 # vctrl search on the open-loop ring
 SEARCH_RUNS = 4
-SEARCH_GAIN = 1.0  # Kvco/f per volt for the first step, within the ring's 0.73 to 1.33
+SEARCH_GAIN = 1.0  # Kvco/f per volt for the first step without a table, within the ring's 0.73 to 1.33
 SEARCH_TOLERANCE = 1e-3
 SEARCH_FROM = T_RESTART + 5e-9
 SEARCH_CYCLES = 6
@@ -146,9 +147,9 @@ def open_loop_edges(waves, vdd, vctrl):
     return {"vctrl": vctrl, "fb_period": (fb[-1] - fb[0]) / (len(fb) - 1), "fb_periods": periods, "fb_edges": fb}
 
 
-def search_vctrl(corner, band, guess, beside):
+def search_vctrl(corner, band, guess, beside, gain=SEARCH_GAIN):
     """vctrl at which fb runs within SEARCH_TOLERANCE of the reference period: a first run at guess,
-    a step from the usual ring gain, then secants. beside runs next to the first run."""
+    a Newton step at gain (Kvco over f, 1/V), then secants. beside runs next to the first run."""
     first, alongside = in_pairs([lambda: open_loop_run(corner.folder, corner.vdd, band, guess, "search0"), beside])
     runs = [first]
     while True:
@@ -160,7 +161,7 @@ def search_vctrl(corner, band, guess, beside):
             raise BenchError(f"no vctrl within {SEARCH_TOLERANCE:.1%} of the reference period in {len(runs)} runs ({tried})")
         last = runs[-1]
         if len(runs) == 1:
-            slope = -T_REF * SEARCH_GAIN
+            slope = -T_REF * gain
         else:
             slope = (last["fb_period"] - runs[-2]["fb_period"]) / (last["vctrl"] - runs[-2]["vctrl"])
         if slope >= 0:
@@ -396,18 +397,25 @@ def cycle_figures(corner, waves, fb_first, offset, delays=None):
 
 
 def table_guess(parameters, band, vdd):
-    """vctrl for fb at the reference period on the model bench's ring table (bypass high), as a first guess."""
+    """vctrl for fb at the reference period on the model bench's ring table (bypass high), as a first
+    guess, and the table's Kvco over f there in 1/V, for the search's first step."""
+    grid = parameters["ring.vctrl_v"]
     curve = parameters[f"ring.band{band}.f_hz"]
-    return model_bench.lock_point({band: curve}, parameters["ring.vctrl_v"], vdd, N * F_REF)[1]
+    vctrl = model_bench.lock_point({band: curve}, grid, vdd, N * F_REF)[1]
+    index = min(max(bisect.bisect_left(grid, vctrl), 1), len(grid) - 1)
+    kvco = (curve[index] - curve[index - 1]) / (grid[index] - grid[index - 1])
+    if kvco <= 0:
+        raise BenchError(f"band {band}'s table does not rise at {vctrl:.3f} V")
+    return vctrl, kvco / (N * F_REF)
 
 
-def ten_cycle_run(corner, band, code, vctrl_guess=None):
+def ten_cycle_run(corner, band, code, vctrl_guess=None, gain=SEARCH_GAIN):
     """Ten reference cycles of bowra_top on transistors at band and code, started in lock, with the
     reference on time, then leading fb and then lagging it. corner is a model bench Corner."""
     guess = model_bench.TAP_MID * corner.vdd if vctrl_guess is None else vctrl_guess
 
     # vctrl for fb at the reference period, and the start that the floating filter needs to sit there
-    best, runs, step = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess))
+    best, runs, step = search_vctrl(corner, band, guess, lambda: floating_vctrl(corner, band, code, guess), gain)
     vstart = best["vctrl"] - step
 
     # The ring still creeps by up to a few ps a cycle after bypass falls, so the worst period sets the offset.
