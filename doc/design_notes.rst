@@ -965,6 +965,15 @@ Added up over the corners, conditions, samples and faults this came to about 27,
 * The drawn cell's own configuration runs pfd_cp's static-phase-error deck alone, its one row. On the extracted cell at tt that is 181 s against 722 s for the whole deck.
 * The two configurations run side by side.
 
+The run of .ci/run at 6e82ee5 still took 66.5 minutes, so we cut again, each cut measured on its bench at tt with the old and new deck run at the same time where the machine was shared (schematic):
+
+* fbdiv's deck ends a ratio's speed search once it counts at the lowest top frequency found so far, which is the one figure that search prints. It runs 33 transients instead of 42 and takes 374 s against 450 s, with every printed figure the same at the three corners.
+* The preset and ring_drift decks and the model bench's ring, step, trim, PFD, fbdiv and release decks solve with KLU. The N = 10 step run took 159 s against 179 s. The largest move was the preset's ladder current, from 0.5809 to 0.5856 uA, and the ring bench's figures moved in their sixth digit.
+* The model bench's fbdiv search takes five halvings instead of six (a 3.8% bracket). Only divider_headroom reads it (1.67 to 2.04 against 1.1), and in CI's run the sixth probe failed at every corner, so div_f_max_ghz is unchanged.
+* The ten-cycle run's vctrl search takes its first step at the slope of the loop bench's own ring table (0.92 GHz/V at slow, 1.31 GHz/V at fast) instead of a fixed 1 GHz/V, so slow and fast need two open-loop runs instead of three. The landing point moves inside the same 0.1% window: at fast the offset margin went from 7.88 to 7.30 and the spur from -42.32 to -41.99 dBc.
+
+Together these save about 1,200 CPU-s over the configuration. The rest of the budget would have to come from pfd_cp (about 4,600 CPU-s with its 20 samples and the pump fault), the ring noise runs (about 280 s each, four times) and the loop and ring benches' block runs. Cuts that were tried and dropped because a figure moved: KLU in pfd_cp (3% faster, static phase error moved by 0.005 ps, so not worth a change of the row's numerics), a 10 or 20 ps step in the PFD width deck (widths moved by 0.6 and 2 to 3 ps), 40 instead of 60 steps a cycle in the step runs (ring lag moved 3 to 4%), a shorter pump trim run (the dump node still moves at 60 ns) and an earlier settled window in the ring's start-up run (the ring still creeps there).
+
 Finding R40 asked for the jitter estimate in a bench of its own, so that the model bench would run no noise deck. The locked rows jitter and jitter_every_corner read model.jitter_ps, and bandwidth, phase margin and lock time are model figures too, so the noise has to stay in the bench named model. It costs 275 of the model bench's 1416 CPU-s, starts as soon as the ring table gives the lock point, and runs beside the block decks at nice 10. Moving the C1 fault to a tt row saves five times what splitting the noise out would have.
 
 Pump currents read inside the PFD's pulses
