@@ -18,9 +18,12 @@ xdn_ff fb_ck rst dn_q dn_qb vdd vss pfd_flop
 * reset start
 * The ramp starts from a NAND of inverters on qb. A series pair gated by both qb turned on about
 * 20 ps later when the two slow qb edges arrived together.
-xup_set up_qb up_set vdd vss pfd_inv wn=1u wp=2u
-xdn_set dn_qb dn_set vdd vss pfd_inv wn=1u wp=2u
-xstart up_set dn_set start vdd vss pfd_nand2 w=3u wp=2u
+* The 3/6 um inverters and the 9/6 um NAND are three times their first sizes, so that the drawn wiring
+* on up_set, dn_set and start (7 to 12 fF) lengthens the reset little at slow. With the first sizes
+* the extracted cell's reset ran from 164 ps at fast to 268 ps at slow.
+xup_set up_qb up_set vdd vss pfd_inv wn=3u wp=6u
+xdn_set dn_qb dn_set vdd vss pfd_inv wn=3u wp=6u
+xstart up_set dn_set start vdd vss pfd_nand2 w=9u wp=6u
 
 * reset ramp
 * ramp rises through the resistor into the cap_cmim while start is low, and is pulled down once either
@@ -28,7 +31,8 @@ xstart up_set dn_set start vdd vss pfd_nand2 w=3u wp=2u
 * The resistor is rhigh because its negative temperature coefficient shortens the RC at slow (125 C)
 * and lengthens it at fast (-40 C), against the gates in the loop. At the crossings (slow at -40 C,
 * fast at 125 C) it works with the gates instead, and the reset is about 307 and 130 ps there.
-xrc_p rd start vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+* 9 um, because the pull-up's resistance grows at slow and 125 C, where the rhigh's falls
+xrc_p rd start vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=2.61p ad=2.61p ps=18.58u pd=18.58u
 xr rd ramp vss rhigh w=0.5u l=1.11u b=0
 xc ramp vss cap_cmim w=2u l=2u
 * release, minimum width because its speed only sets the blind zone
@@ -41,10 +45,10 @@ xrst_drv sense en rst vdd vss pfd_nand2 w=5u wp=16u
 
 * complementary outputs to the pump switches
 * A pulse that ends before q and the buffer behind it have settled comes out short, so the gain near
-* lock rises. The 3/6 um inverter keeps the buffer's load off q. The buffer then runs on q inverted,
-* so its out and outb ports swap.
-xup_inv up_q up_qn vdd vss pfd_inv wn=3u wp=6u
-xdn_inv dn_q dn_qn vdd vss pfd_inv wn=3u wp=6u
+* lock rises. The 6/12 um inverter keeps the buffer's load off q and drives the drawn wiring of
+* up_qn and dn_qn (about 24 fF). The buffer then runs on q inverted, so its out and outb ports swap.
+xup_inv up_q up_qn vdd vss pfd_inv wn=6u wp=12u
+xdn_inv dn_q dn_qn vdd vss pfd_inv wn=6u wp=12u
 xup_out up_qn upb up vdd vss pfd_outbuf
 xdn_out dn_qn dnb dn vdd vss pfd_outbuf
 
@@ -99,12 +103,14 @@ xbk qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd
 xbkn qb q vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * q = nor(qb, r)
-* The 5 um series pull-up settles q well inside the shortest pulse, and the 4 um reset device wins
-* against it while r is still rising.
+* The 12 um series pull-up settles q, with its drawn wiring, before the reset of the later pulse
+* arrives. With 5 um the later pulse came out short near lock on the extracted cell, and the gain
+* there read 1.12 at slow. The reset device is as wide, so that it ends its fight with the pull-up
+* while r is still rising. Widening it from 4 to 8 um alone took about 30 ps off the reset at slow.
 xqn q qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xqr q r vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xqp1 q1 r vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=0.75p ps=10.58u pd=5.3u
-xqp2 q qb q1 vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=0.75p ad=1.45p ps=5.3u pd=10.58u
+xqr q r vss vss sg13_lv_nmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xqp1 q1 r vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=1.8p ps=24.58u pd=12.3u
+xqp2 q qb q1 vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=1.8p ad=3.48p ps=12.3u pd=24.58u
 .ends pfd_flop
 
 * q to up and upb

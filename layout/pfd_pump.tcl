@@ -114,10 +114,10 @@ proc flop {name ck r q qb} {
     group
     inn $name/qn 2 0.13 $q $qb vss
     inn $name/an 1 0.13 $armed $r vss
-    inn $name/qr 4 0.13 $q $r vss
+    inn $name/qr 12 0.13 $q $r vss
     inp $name/ap2 1 0.13 $armed $r $a1
-    inp $name/qp2 5 0.13 $q $qb $q1
-    inp $name/qp1 5 0.13 $q1 $r vdd
+    inp $name/qp2 12 0.13 $q $qb $q1
+    inp $name/qp1 12 0.13 $q1 $r vdd
 }
 
 proc outbuf {name q out outb} {
@@ -191,14 +191,14 @@ row reset_p p 1 1
 set nrow reset_n
 set prow reset_p
 group
-inv up_set up_qb up_set 1 2
+inv up_set up_qb up_set 3 6
 group
-nand2 start up_set dn_set start 3 2
+nand2 start up_set dn_set start 9 6
 group
-inv dn_set dn_qb dn_set 1 2
+inv dn_set dn_qb dn_set 3 6
 group
 set cur reset_p
-pmos rc_p 1.5 0.13 rd start vdd 2
+pmos rc_p 2.25 0.13 rd start vdd 4
 set cur reset_n
 nmos rc_n 1 0.13 ramp start vss
 res r rhigh 0.5 1.11 rd ramp
@@ -228,12 +228,12 @@ set prow out_p
 group
 sampler up_smp up_qn ref_win up_early
 group
-inv up_inv up_q up_qn 3 6
+inv up_inv up_q up_qn 6 12
 mirrored {
     group
     sampler dn_smp dn_qn fb_win dn_early
     group
-    inv dn_inv dn_q dn_qn 3 6
+    inv dn_inv dn_q dn_qn 6 12
 }
 
 # Output buffers and switch drivers, the up and dn sides mirrored. Their outputs meet between
