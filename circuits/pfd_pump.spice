@@ -30,7 +30,7 @@ xstart up_set dn_set start vdd vss pfd_nand2 w=9u wp=6u
 * qb is high again. qb rises only once its flip-flop has cleared, so a reset always completes.
 * The resistor is rhigh because its negative temperature coefficient shortens the RC at slow (125 C)
 * and lengthens it at fast (-40 C), against the gates in the loop. At the crossings (slow at -40 C,
-* fast at 125 C) it works with the gates instead, and the reset is about 307 and 130 ps there.
+* fast at 125 C) it works with the gates instead (307 and 131 ps there with the first gate sizes).
 * 9 um, because the pull-up's resistance grows at slow and 125 C, where the rhigh's falls
 xrc_p rd start vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=2.61p ad=2.61p ps=18.58u pd=18.58u
 xr rd ramp vss rhigh w=0.5u l=1.11u b=0
