@@ -1032,3 +1032,6 @@ PFD beside the switches
 
    On the extracted cell the reset is 216 to 224 ps at tt, 266.4 to 267.6 ps at slow and 163.8 to 173.1 ps at fast (pfd_cp's whole deck, signoff sim at e290dab), so slow misses its 250 ps. Stripping wiring from the slow netlist took 60 ps off with ramp and rd bare, 48 ps with start bare and 34 ps with sense and rst bare, and 194 ps with no PFD wiring at all. The gain near lock, from the model bench's PFD width deck on the extracted cell, is 1.065 at tt, 1.123 at slow and 1.046 at fast against 1.05 (the schematic reads 1.040 at slow by the same method), because q reaches up slowly through 24.8 fF on up_qn and 20.2 fF on dn_qn. The dead zone is 0 ps and the pump match 0.78% at slow and 0.61% at fast.
 
+Gates sized for the drawn wiring
+   The wiring on start, up_set, dn_set and sense lengthened the reset about twice as much at slow as at fast (cut to 40% on a copy of the extracted netlist, it took 65 ps off at slow and 29 ps at fast), and q's slow rise cut the later pulse short near lock. So the set inverters went from 1/2 to 3/6 um, the start NAND from 3/2 to 9/6 um, the ramp pull-up from 3 to 9 um, the flip-flop's q pull-up and reset device from 5 and 4 um to 12 um, and the inverters on q from 3/6 to 6/12 um, alike in the schematic and the layout (788b670). The ramp's resistor and cap are unchanged. On the extracted cell the gain near lock is now 1.021, 1.041 and 1.012 at tt, slow and fast, and the reset 214.1 to 215.6, 252.7 to 258.0 and 165.4 to 169.1 ps, so slow still misses its 250 ps. The static phase error reads 19.9, 17.6 and 23.9 ps, the dead zone 1, 0 and 0 ps (tt is at its limit) and the pump match 0.69, 0.75 and 0.61% (pfd_cp's whole deck and the model bench's PFD width deck on the extracted cell, signoff sim at 788b670). The wiring grew by 1 to 5 fF on most PFD nets with the larger devices. On the schematic the reset is 199.2 to 201.4, 238.4 to 242.5 and 156.2 to 160.7 ps and the gain 1.002 at slow (signoff sim). The trials that did not work, on edited copies of the extracted netlist at slow: a 3 um rhigh gave a gain of 1.02 but a reset near 424 ps, inverters on q at three times their first size loaded q and raised the gain to 1.158, larger output buffers raised it to 1.114 through their keepers, a reset driver 1.5 times wider changed nothing, and an 8 um pull-up with the 4 um reset device read 1.074 at slow on the real extraction. A shorter rhigh would take about 9 ps off at slow and 7 ps at fast, but the schematic at fast would then sit at 150 ps. The fix that narrows the spread between slow and fast is shorter local wiring on start, sense and rst, which is not drawn yet.
+
