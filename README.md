@@ -42,18 +42,20 @@ Every figure below is from the schematic. The PFD and pump are drawn, but their 
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
 | Routing and slack of the controller's flow | | | | | flow | not built |
 
-The whole transistor loop, with every block on transistors and the controller's RTL from reset release (signoff sim loop_whole with the deck of 88d833a, reltol 3e-4, whose circuits are those of 744b366, schematic):
+The whole transistor loop, with every block on transistors and the controller's RTL from reset release (`make loop` at each corner at 3f92a35, reltol 3e-4, schematic). These runs have the merged PFD and pump cell, but not the larger PFD gates of 788b670, which were sized for the drawn wiring afterwards:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band and code chosen on the model | 3, 4 | 1, 5 | 4, 2 |
-| Settling within 20 ps from the close (ns) | 330 | 660 | 410 |
-| Hold, last 300 ns p-p (ps) | 2.0 | 10.4 | 2.7 |
-| Static offset in lock (ps) | -14.4 | -25.8 | +1.1 |
-| Model against the transistors on the step (%) | 6.2 | 6.7 | 3.5 |
-| Spur on clk_out (dBc) | -53.6 | -51.9 | -57.6 |
-| Power (mW) | 5.61 | 4.66 | 6.72 |
-| CPU of the run (s) | 2421 | 1950 | 2843 |
+| Settling within 20 ps from the close (ns) | 340 | 660 | 410 |
+| Hold, last 300 ns p-p (ps) | 1.3 | 9.8 | 4.5 |
+| Static offset in lock (ps) | -14.1 | -26.1 | +1.5 |
+| Model against the transistors on the step (%) | 6.2 | 6.7 | 3.4 |
+| Spur on clk_out (dBc) | -53.7 | -52.0 | -57.6 |
+| Power (mW) | 5.60 | 4.65 | 6.72 |
+| CPU of the run (s) | 3730 | 3202 | 4641 |
+
+Against the runs of the separate PFD and pump cells (deck of 88d833a, circuits of 744b366) every figure moved by less than 2 ps, 10 ns or 0.1 percentage points, except the hold at fast (2.7 to 4.5 ps). The CPU is higher because the runs shared the machine.
 
 The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
@@ -65,16 +67,17 @@ The PFD's flip-flops now reset q through one device, with the delay from an rhig
 
 ### The drawn PFD and pump
 
-The PFD and pump are drawn together as one cell, pfd_pump, by `layout/pfd_pump.tcl` from the kit's Magic device generators (`make layout`). The cell is 259.6 by 265.8 um (68,221 um2 as signoff measures it) with 269 devices, and passes the kit's KLayout DRC and netgen's LVS in `signoff/pfd_pump.toml`. It does not yet meet its wiring budget, so `signoff/bowra.toml` has no layout key for it and every bench of that configuration, the loop runs included, simulates the schematic. pfd_cp on the schematic and on the netlist extracted from the layout (capacitance only):
+The PFD and pump are drawn together as one cell, pfd_pump, by `layout/pfd_pump.tcl` from the kit's Magic device generators (`make layout`). The PFD sits under the pump's steering switches in short rows, its dn half the mirror of its up half, with the pump's mirrors, op-amp and caps above. The cell is 259.6 by 303.1 um (77,711 um2 as signoff measures it) with 269 devices. It passes the kit's KLayout DRC and netgen's LVS, and on the extracted netlist (capacitance only) it meets its static phase error row in `signoff/pfd_pump.toml`. pfd_cp on the schematic and on the extracted cell:
 
 | Figure | Limit | Schematic tt / slow / fast | Extracted tt / slow / fast |
 |---|---|---|---|
-| Static phase error (ps) | at most 50 | 5.1 / 18.9 / 12.1 | 60.5 / 74.8 / 70.0 |
-| Reset width (ps) | 150 to 250 | 193.5-197.2 / 235.2-237.9 / 150.7-155.9 | 271.0-276.5 / 341.4-342.7 / 199.5-211.8 |
-| Dead zone (ps) | at most 1 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Pump match, output held (%) | at most 2 | 0.15 / 0.86 / 0.16 | 2.14 / 1.87 / 2.22 |
+| Static phase error (ps) | at most 50 | 4.5 / 17.4 / 11.7 | 19.9 / 17.6 / 23.9 |
+| Reset width (ps) | 150 to 250 | 199.2-201.5 / 239.1-242.8 / 156.3-160.7 | 214.1-215.6 / 252.7-258.0 / 165.4-169.1 |
+| Dead zone (ps) | at most 1 | 1 / 1 / 0 | 1 / 0 / 0 |
+| Pump match, output held (%) | at most 2 | 0.15 / 0.86 / 0.17 | 0.69 / 0.75 / 0.61 |
+| Gain near lock (model bench's PFD width deck) | 0.95 to 1.05 | slow 1.002 | 1.021 / 1.041 / 1.012 |
 
-The schematic figures come from `signoff/bowra.toml` in the run of `.ci/run` at 6e82ee5. The extracted static phase error comes from `signoff/pfd_pump.toml` in the run of `.ci/run` at 6e82ee5, and the other extracted figures from pfd_cp's whole deck on the layout of f021e48 (`signoff sim`, the layout has not changed since). The extracted cell carries 16 to 22 fF on up, upb, dn and dnb against a budget of 7 fF, 40 fF on the reset net against 2 and 12 fF on the reset ramp against 1, and the up switches' gate nets carry 43 to 44 fF against 16 fF on the dn switches' (design notes, "The drawn PFD and pump"). Magic's own DRC also reports 16 MIM.e errors on the larger capacitors, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
+Every figure is from pfd_cp's whole deck at 788b670 (`signoff sim`, with `--samples 0` on the schematic), and the gain from the model bench's PFD width deck on the same netlists. On the extracted cell the reset at slow is over its 250 ps, so `signoff/bowra.toml` has no layout key for pfd_pump yet, and every bench of that configuration, the loop runs included, simulates the schematic. The wiring is still over the budget that the PFD's margins allow: 10.7 to 12.5 fF on up, upb, dn and dnb against 7, 23.2 fF on the reset net against 2 and 6.4 fF on the ramp against 1 (design notes, "The drawn PFD and pump"). Magic's own DRC reports 4 MIM.e boxes on the 2 um ramp cap, which the kit's KLayout deck does not. All of this is listed in `signoff/pending`.
 
 ![pfd_pump layout](doc/plots/layout_pfd_pump.png)
 
