@@ -312,5 +312,5 @@ Findings of the review of the PFD, ring bench and two-run CI
      - Wiring on up, upb, dn, dnb, rst and ramp moves the PFD's thin margins, and a netlist-only fault no longer reaches pfd_cp once the layout is extracted.
      - Turns the drawn block into a CI failure
      - A capacitance budget for those nets, checked before the layout key goes in, and circuit faults made alike in the netlist and the layout script.
-     - The budget is 7 fF on up, upb, dn and dnb, 2 fF on rst and 1 fF on ramp, the wire loads that the schematic carried. The drawn cell misses it (16 to 22 fF on the switch nets, 40 fF on rst, 12 fF on ramp, signoff extract at 69f2fcc), and pfd_cp on the extracted cell reads 60.5, 74.8 and 70.0 ps of static phase error at tt, slow and fast against 50 (signoff/pfd_pump.toml in the run of .ci/run at 6e82ee5), so the layout key is not in signoff/bowra.toml and the models configuration still simulates the schematic. Listed. The pump's op-amp swap is now made alike in circuits/pfd_pump.spice and layout/pfd_pump.tcl, and the drawn cell's circuit fault (the dn source halved in both) waits on its row.
+     - The budget is 7 fF on up, upb, dn and dnb, 2 fF on rst and 1 fF on ramp, the wire loads that the schematic carried. The first drawn cell missed it (16 to 22 fF on the switch nets, 40 fF on rst, 12 fF on ramp) and read 60.5, 74.8 and 70.0 ps of static phase error at tt, slow and fast against 50 (run of .ci/run at 6e82ee5). With the PFD placed under the pump's switches and its gates sized for the drawn wiring (788b670) the switch nets carry 10.7 to 12.5 fF, rst 23.2 fF and ramp 6.4 fF, still over the budget. On the extracted cell the static phase error is 19.9, 17.6 and 23.9 ps, the gain near lock 1.021, 1.041 and 1.012, the dead zone 1, 0 and 0 ps and the pump match 0.61 to 0.75%, but the reset at slow is 252.7 to 258.0 ps against 250 (pfd_cp and the model bench's PFD width deck on the extracted cell, signoff sim). So the layout key is not in signoff/bowra.toml and the models configuration still simulates the schematic. Listed. The pump's op-amp swap is made alike in circuits/pfd_pump.spice and layout/pfd_pump.tcl, and the drawn cell's circuit fault (the dn source halved in both) is caught by its static phase error row in signoff/pfd_pump.toml.
 
