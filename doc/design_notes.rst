@@ -974,6 +974,8 @@ The run of .ci/run at 6e82ee5 still took 66.5 minutes, so we cut again, each cut
 
 Together these save about 1,200 CPU-s over the configuration. The rest of the budget would have to come from pfd_cp (about 4,600 CPU-s with its 20 samples and the pump fault), the ring noise runs (about 280 s each, four times) and the loop and ring benches' block runs. Cuts that were tried and dropped because a figure moved: KLU in pfd_cp (3% faster, static phase error moved by 0.005 ps, so not worth a change of the row's numerics), a 10 or 20 ps step in the PFD width deck (widths moved by 0.6 and 2 to 3 ps), 40 instead of 60 steps a cycle in the step runs (ring lag moved 3 to 4%), a shorter pump trim run (the dump node still moves at 60 ns) and an earlier settled window in the ring's start-up run (the ring still creeps there).
 
+With these cuts .ci/run on a clean clone of 9b634e8 was green in 3894 s, with a spec check of 2927 s against about 3040 s at 6e82ee5 and faults of 909 s. The faults are now the larger part of what is over the ceiling. The pump fault's pfd_cp ran its tt and slow corners together and fast only when slow had ended, each about 7 minutes of one core, while the C1 fault's model bench took about 6.5 minutes. fbdiv, listed after pfd_cp, also started its three 6-minute decks near the end of the spec check. Running pfd_cp's three codes as three decks side by side would take its corner to about 2.5 minutes, and listing fbdiv before pfd_cp would keep its decks off the tail. Neither is done yet.
+
 Finding R40 asked for the jitter estimate in a bench of its own, so that the model bench would run no noise deck. The locked rows jitter and jitter_every_corner read model.jitter_ps, and bandwidth, phase margin and lock time are model figures too, so the noise has to stay in the bench named model. It costs 275 of the model bench's 1416 CPU-s, starts as soon as the ring table gives the lock point, and runs beside the block decks at nice 10. Moving the C1 fault to a tt row saves five times what splitting the noise out would have.
 
 Pump currents read inside the PFD's pulses

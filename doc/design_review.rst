@@ -297,7 +297,7 @@ Findings of the review of the PFD, ring bench and two-run CI
      - Without the cache CI's CPU grows by about 5100 CPU-s, past the 45-minute budget.
      - Breaks the time budget
      - Measure each bench's CPU first and make the cuts that fit.
-     - Each bench's CPU at tt without the cache and the cuts made are in the design notes ("Benches without a shared cache"). That run's wall time, stage times and five longest runs are in the README.
+     - Each bench's CPU at tt without the cache and the cuts made are in the design notes ("Benches without a shared cache"). The run of .ci/run on a clean clone of 9b634e8 with an empty HOME was green in 3894 s, over the 45-minute budget and the 60-minute ceiling, with the faults at 909 s behind the pump fault's pfd_cp (README). Listed as ci_wall_time.
    * - R39
      - Slow at 125 C and fast at -40 C repeated the corners in the ring bench.
      - Wastes a sixth of the ring bench

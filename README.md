@@ -13,30 +13,30 @@ BOWRA is the sampling clock of an 8-bit, 500 MS/s converter on IHP SG13G2. It is
 
 ## Results
 
-Every figure below is from the schematic. The PFD and pump are drawn, but their layout does not meet its wiring budget yet, so no bench of `signoff/bowra.toml` simulates it (see below). Rows 2, 3 and 6 to 8, the loop rows and the PFD's gain come from the run of `.ci/run` on a clean clone of commit 6e82ee5 with an empty HOME; the other rows come from the run at 744b366, whose ring, divider, bias and preset circuits are the same. Since 744b366 the PFD and pump are one cell without their 7 fF wire loads on each switch net, and the ten-cycle run uses reltol 3e-4 and a 200 ps reference offset, which raises the spur it reads. Jitter figures are estimates from device noise. The whole transistor loop comes from `signoff sim signoff/bowra.toml loop_whole` at each corner with the deck of commit 88d833a (reltol 3e-4), whose circuits are those of 744b366, and has not been run on the merged cell. signoff/pending gives the reason for every miss.
+Every figure below is from the schematic. The PFD and pump are drawn, but on their extracted netlist the reset at slow is still over its limit, so no bench of `signoff/bowra.toml` simulates the layout yet (see below). Rows 2, 3 and 6 to 8, the loop rows and the PFD's gain come from the run of `.ci/run` on a clean clone of commit 9b634e8 with an empty HOME, with the PFD's gates sized for the drawn wiring (788b670); the ring, divider and duty rows come from the same run and read as at 744b366, whose ring, divider, bias and preset circuits are the same. Jitter figures are estimates from device noise. The whole transistor loop comes from `make loop` at each corner at 3f92a35, on the merged cell before its gates were resized. signoff/pending gives the reason for every miss.
 
 | Row of the specification | Limit | tt | slow | fast | Bench, kind | Status |
 |---|---|---|---|---|---|---|
 | 1. Lowest frequency, band 15 at 0.35 V | at most 0.6 GHz | 0.393 | 0.354 | 0.382 | ring, schematic | met |
 | 1. Highest frequency, band 0 at 0.80 V | at least 1.0 GHz | 1.551 | 1.330 | 1.682 | ring, schematic | met |
 | 1. Least overlap of adjacent bands | at least 3% | 40.4 | 32.4 | 63.8 | ring, schematic | met |
-| 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 5.1 | 18.9 | 12.1 | pfd_cp, schematic | met, stretch met |
-| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 23.0 | | | pfd_cp, schematic | met, stretch met |
-| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -43.2 | -43.5 | -42.3 | loop (ten-cycle run), schematic | met, stretch met |
+| 2. Static phase error, untrimmed, codes 0, 3, 7 over 0.30 to 0.85 V | at most 50 ps (stretch 25) | 4.5 | 17.4 | 11.7 | pfd_cp, schematic | met, stretch met |
+| 2. The same, worst of 20 mismatch samples at tt | at most 50 ps (stretch 25) | 22.8 | | | pfd_cp, schematic | met, stretch met |
+| 3. Reference spur at 100 MHz on clk_out | at most -32 dBc (stretch -35) | -43.4 | -43.0 | -41.9 | loop (ten-cycle run), schematic | met, stretch met |
 | 4. Duty into 200 fF | 48 to 52% | 50.02 to 50.13 | 49.91 to 50.00 | 50.25 to 50.39 | outdiv, schematic | met |
 | 4. The same, 20 mismatch samples at tt | 48 to 52% | 49.56 to 50.46 | | | outdiv, schematic | met |
-| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.7 | 11.6 | 12.2 | model, estimate | missed |
-| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 4.31 to 4.81 | 4.00 to 4.49 | 4.52 to 4.73 | model | met |
-| 6. Phase margin | at least 50 degrees | 58.9 | 59.3 | 58.8 | model | met |
+| 5. Integrated jitter, 10 kHz to 50 MHz | at most 8 ps at tt | 11.8 | 11.8 | 12.3 | model, estimate | missed |
+| 6. Bandwidth after trim, every N, band and start phase | 3 to 6 MHz | 4.23 to 4.72 | 3.86 to 4.33 | 4.46 to 4.66 | model | met |
+| 6. Phase margin | at least 50 degrees | 59.2 | 59.8 | 59.0 | model | met |
 | 7. Lock time from reset release, worst N | at most 5 us | 4.03 | 4.28 | 3.89 | model | met |
-| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.60 | 4.68 | 6.71 | loop (ten-cycle run), schematic | met |
+| 8. Power at 1.0 GHz in lock, analog core and the controller's output buffers | at most 12 mW at tt | 5.64 | 4.72 | 6.76 | loop (ten-cycle run), schematic | met |
 | Loop settles within 20 ps from the close | at most 2000 ns | 370 | 710 | 400 | loop (settling run), schematic | met |
-| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.8 | 15.1 | 0.4 | loop (settling run), schematic | met |
-| Static offset in lock, ref to fb | within 50 ps | -3.5 | -24.0 | +5.5 | loop (settling run), schematic | met |
-| Model against the transistors on the step from the close | at most 20% | 10.2 | 6.6 | 2.5 | loop (settling run) and model | met |
+| Loop holds lock, last 300 ns p-p | at most 20 ps | 1.7 | 13.9 | 0.6 | loop (settling run), schematic | met |
+| Static offset in lock, ref to fb | within 50 ps | -2.8 | -23.2 | +5.9 | loop (settling run), schematic | met |
+| Model against the transistors on the step from the close | at most 20% | 10.3 | 6.8 | 2.4 | loop (settling run) and model | met |
 | fb counts N ring cycles, correction of the right sign | 0 errors, both signs | 0, both | 0, both | 0, both | loop (ten-cycle run), schematic | met |
-| Offset over the residual it left, ten-cycle run | at least 5 | 58.6 | 10.6 | 7.9 | loop (ten-cycle run), schematic | met |
-| PFD gain near lock | 0.95 to 1.05 | 1.016 | 1.040 | 1.011 | model (from the PFD's measured widths) | met |
+| Offset over the residual it left, ten-cycle run | at least 5 | 48.4 | 10.4 | 7.0 | loop (ten-cycle run), schematic | met |
+| PFD gain near lock | 0.95 to 1.05 | 0.995 | 1.002 | 0.996 | model (from the PFD's measured widths) | met |
 | Divider headroom | at least 1.1 | 1.98 | 1.67 | 2.04 | model (from the fbdiv and ring measurements) | met |
 | Controller bench around the model, failures | 0 | 0 of 45 cases | | | logic, model | met |
 | Controller outputs unknown after reset | 0 | 0 | | | logic, Icarus | met |
@@ -57,11 +57,11 @@ The whole transistor loop, with every block on transistors and the controller's 
 
 Against the runs of the separate PFD and pump cells (deck of 88d833a, circuits of 744b366) every figure moved by less than 2 ps, 10 ns or 0.1 percentage points, except the hold at fast (2.7 to 4.5 ps). The CPU is higher because the runs shared the machine.
 
-The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.1% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.45%. The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset lies 2.4 ps from the whole loop's at slow and 10.5 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
+The lock transients of those runs are in `doc/plots/lock_tt.png`, `lock_slow.png` and `lock_fast.png`. The controller raised lock 936 ns after reset release at every corner in both the settling run and the whole loop, with lock_lost never set. In the ten-cycle run clk_out's first pulse after out_en was 100.1 to 101.0% of a half period and its last pulse before out_en cleared 100.1 to 100.7%, and its duty stayed within 49.81 to 50.41% (run of .ci/run at 9b634e8). The settling run's model step met the 20% row at every corner once the settling run carried the ring's static lines and their bypass switches on the bypass pin; without them bypass fell sooner than on the chip, the preset's release left vz 1.1 mV higher at tt than the model bench's release deck, and the step read 30.3% at tt (design notes). The settling run's static offset (run of .ci/run at 9b634e8) lies 2.9 ps from the whole loop's (3f92a35, before the PFD's gates were resized) at slow and 11.3 ps from it at tt. With ngspice's default reltol the whole loop's offset at tt moved from -1.6 to -19 ps when out_en let clk_out switch; decks of bowra_top started in lock show that move to be numerical (about -8 ps at the default, under 1 ps at reltol 3e-4), so the whole loop's deck now sets reltol 3e-4 for 1.3 times the CPU (design notes). What is left at tt is the ring's static-line creep: vctrl still falls 1.59 mV/us over the last 300 ns, the loop follows it with about -11.8 ps of offset, and less that term the whole loop reads -2.6 ps, 1.3 ps from the settling run, whose behavioural ring has no creep (listed with the ring's creep).
 
 The loop bench measures what its runs need of every block at the corner, lets the controller's RTL calibrate the model at N = 10 (Verilated) and then runs the specification's two shorter runs side by side. The settling run has a behavioural ring (d_osc on the ring bench's held curve of the chosen band, with its control lag) and a behavioural fbdiv counter. The ring's input devices stay on transistors on vctrl, with its static lines and their bypass switches on the bypass pin, and so do the bias, PFD, pump, filter, preset and fbdiv's clock buffer, retiming flip-flop and output stage, with the controller's RTL in ngspice through d_cosim from a vdd ramp and reset release. It gives settling, hold, the lock flag, lock_lost, the static offset and the step against the model. The ten-cycle run has every analog block on transistors, started in lock from a vctrl that the open-loop transistor ring finds at the target (fb within 0.1%). It keeps the reference on time for three edges and then places it 200 ps ahead of and 200 ps behind fb's next edge as predicted from the edges before. It gives fb's count, the sign of the pump's correction, the spur, the power, clk_out's duty and the first and last pulses as out_en is raised and cleared through its output cell. The whole transistor loop is the main job (`make loop`), outside CI.
 
-The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.16% with the output held), the PFD's reset width (193.5 to 197.2, 235.2 to 237.9 and 150.7 to 155.9 ps at tt, slow and fast against 150 to 250, run of .ci/run at 6e82ee5) and its dead zone (0 ps at every corner against 1), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
+The project's own rows hold the plan's rules and the findings of its reviews (`doc/design_review.rst`). Met at every corner: the bias, the preset taps and span, the load on vctrl, the pump's up and down match (0.15, 0.86 and 0.17% with the output held), the PFD's reset width (199.2 to 201.5, 239.1 to 242.8 and 156.3 to 160.7 ps at tt, slow and fast against 150 to 250, run of .ci/run at 9b634e8) and its dead zone (1, 1 and 0 ps against at most 1, so tt and slow sit at the limit since the gates were resized), fbdiv's counting, speed and its restart 10 ring cycles after rst at eight release phases, the ring's drift over temperature (+23.9, -50.2 and +50.7 mV against 100 mV, ring_drift bench), the loop's lock flag and lock_lost, and the ring bench against the model's table (0.10 to 0.22% at the mid tap and 0.72 to 1.71% over W). The ring rows are judged at each corner and at -40 and 125 C within it. Missed, and listed with their figures: the ring's 1/f2 phase noise (-83.8, -84.3 and -83.2 dBc/Hz at 1 MHz from 1 GHz against -93, model bench, estimate), its local Kvco at slow and -40 C (66.9% against 25%) and the 10% rule between the trim taps (10.06 to 68.2%).
 
 The PFD's flip-flops now reset q through one device, with the delay from an rhigh and cap_cmim ramp, and pfd_cp drives the PFD as the loop does (fb from a copy of fbdiv's output stage behind its clock buffer and the ring's output buffer, with its loads). At the temperature crossings the reset is 307 ps at slow and -40 C and 131 ps at fast and 125 C, outside 150 to 250 ps, which no row judges yet (listed under the crossings). The loop's static offset is split term by term in doc/design_notes.rst ("Loop offset budget", offset bench, `make offset`, taken on the PFD before its reset redesign).
 
@@ -83,9 +83,9 @@ Every figure is from pfd_cp's whole deck at 788b670 (`signoff sim`, with `--samp
 
 ## CI
 
-`.ci/run` prints the wall time of each stage and of the whole run, and each configuration's five longest runs. `make test` runs `signoff/bowra.toml` and `signoff/pfd_pump.toml` side by side. Every bench simulates all that it prints in its own run folder, and no bench reads another's runs, so the loop and ring benches measure their own blocks and a fault run simulates its whole bench again. The cuts that keep this within reach of the budget are listed in the design notes ("Benches without a shared cache"): the ring at seven conditions instead of nine, the loop bench measuring only what its runs need, the C1 fault judged on a phase-margin row at tt, faster pump decks, and the drawn cell's configuration running pfd_cp's static-phase-error deck alone.
+`.ci/run` prints the wall time of each stage and of the whole run, and each configuration's five longest runs. `make test` runs `signoff/bowra.toml` and `signoff/pfd_pump.toml` side by side. Every bench simulates all that it prints in its own run folder, and no bench reads another's runs, so the loop and ring benches measure their own blocks and a fault run simulates its whole bench again. The cuts that keep this within reach of the budget are listed in the design notes ("Benches without a shared cache"): the ring at seven conditions instead of nine, the loop bench measuring only what its runs need, the C1 fault judged on a phase-margin row at tt, faster pump decks, the drawn cell's configuration running pfd_cp's static-phase-error deck alone, KLU in the model, preset and drift decks, a shorter speed search in fbdiv's deck and a Newton first step in the ten-cycle run's vctrl search.
 
-The run of commit 6e82ee5 on a clean clone with an empty HOME, on 8 cores with nothing else running, built in 24 s and ran the unit tests in 25 s. `signoff/pfd_pump.toml` ended SIGNOFF OPEN after its spec check (791 s) and faults (482 s). `signoff/bowra.toml` finished its spec check about 54 minutes after the start and was still running its faults (the C1 fault's model bench at tt, the pump fault's pfd_cp at three corners, the logic fault) 63 minutes after it, so the run is over the 45 minutes that the plan allows and over the 60-minute ceiling (listed as ci_wall_time). Its end and verdict were not recorded here. Its block figures in the table above were read from that run's bench folders.
+The run of commit 9b634e8 on a clean clone with an empty HOME, on 8 cores with nothing else running, was green in 3894 s (64.9 minutes). It built in 24 s and ran the unit tests in 26 s. `signoff/bowra.toml` ended SIGNOFF OPEN with 95 of 105 spec items and 3 of 3 faults, its spec check taking 2927 s and its faults 909 s, and `signoff/pfd_pump.toml` ended SIGNOFF PASS beside it (spec 804 s, faults 479 s). The five longest runs were the loop bench at fast and tt (2001 and 1876 s) and the model bench at tt, fast and slow (2000, 1997 and 1990 s), each sharing the cores with the rest. That is over the 45 minutes that the plan allows and over the 60-minute ceiling (listed as ci_wall_time). The faults take 15 minutes because the pump fault's pfd_cp runs two corners at a time at about 7 minutes each. The figures in the tables above were read from this run's bench folders.
 
 ## Using it
 
